@@ -1,0 +1,4 @@
+* aglay_fill_1: rails, well and implant only
+.SUBCKT aglay_fill_1 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS
