@@ -1,0 +1,294 @@
+import math
+from pathlib import Path
+
+import klayout.db as db
+
+from aglay import devices, layers
+from aglay.route import NM, Router, Shape, centred, nm
+
+POWER = ("VDD", "VSS")
+
+
+class LayoutError(Exception):
+    pass
+
+
+def snap(value):
+    return int(round(value / 5.0)) * 5
+
+
+class Assembly:
+    def __init__(self, cell, placement, device_gds, template, rules, ports):
+        self.cell = cell
+        self.placement = placement
+        self.device_gds = device_gds
+        self.template = template
+        self.rules = rules
+        self.ports = ports
+        self.layout = db.Layout()
+        self.layout.dbu = 1.0 / NM
+        self.top = self.layout.create_cell(cell.name)
+        self.index = {name: self.layout.layer(*spec) for name, spec in layers.GDS.items()}
+        self.metal = []
+        self.terminals = {}
+        self.width = nm(placement.width)
+        self.height = nm(template.height)
+
+    def box(self, layer, box):
+        self.top.shapes(self.index[layer]).insert(db.Box(*box))
+
+    def terminal(self, net, box, kind):
+        self.metal.append(Shape("Metal1", box, net, kind))
+        self.terminals.setdefault(net, []).append([box])
+
+    # devices
+
+    def place_devices(self):
+        sources = {}
+        for kind, path in self.device_gds.items():
+            source = db.Layout()
+            source.read(str(path))
+            top = source.top_cell()
+            shapes = {}
+            for name in ("Activ", "GatPoly"):
+                index = source.find_layer(*layers.GDS[name])
+                region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+                scale = source.dbu / self.layout.dbu
+                shapes[name] = region.transformed(db.ICplxTrans(scale))
+            sources[kind] = shapes
+        n_top = nm(self.template.n_active[1])
+        p_bottom = nm(self.template.p_active[0])
+        for slot in self.placement.slots:
+            for finger, row in ((slot.n, "n"), (slot.p, "p")):
+                if finger is None:
+                    continue
+                device = self.cell_device(finger.device)
+                kind = devices.Kind(device.model, round(device.w / device.nf, 4), device.l, 1)
+                if kind not in sources:
+                    raise LayoutError(f"{self.cell.name}: no generated layout for {kind.name}")
+                half = nm(kind.w) // 2
+                dy = n_top - half if row == "n" else p_bottom + half
+                shift = db.Trans(nm(slot.x), dy)
+                for name, region in sources[kind].items():
+                    self.top.shapes(self.index[name]).insert(region.transformed(shift))
+
+    def cell_device(self, name):
+        for device in self.cell.devices:
+            if device.name == name:
+                return device
+        raise LayoutError(f"{self.cell.name}: placement names unknown device {name}")
+
+    # contacts and straps
+
+    def contact_columns(self):
+        active = db.Region(self.top.shapes(self.index["Activ"])).merged()
+        size = nm(self.rules["Cnt.a"])
+        space = nm(self.rules["Cnt.b"])
+        inset = nm(self.rules["Cnt.c"])
+        endcap = nm(self.rules["M1.c1"])
+        for column in self.placement.columns:
+            x = nm(column.x)
+            if column.row == "n":
+                band = (0, nm(self.template.n_active[1]))
+            else:
+                band = (nm(self.template.p_active[0]), self.height)
+            strip = active & db.Region(db.Box(x - size // 2, band[0], x + size // 2, band[1]))
+            pieces = [poly.bbox() for poly in strip.each() if poly.bbox().width() >= size]
+            if not pieces:
+                raise LayoutError(f"{self.cell.name}: no active under the contact column of {column.net} at x = {column.x}")
+            span = max(pieces, key=lambda b: b.height())
+            room = span.height() - 2 * inset
+            count = max(1, (room + space) // (size + space))
+            if room < size:
+                raise LayoutError(f"{self.cell.name}: active at x = {column.x} too short for a contact")
+            used = count * size + (count - 1) * space
+            y0 = snap(span.bottom + (span.height() - used) / 2)
+            for k in range(count):
+                y = y0 + k * (size + space)
+                self.box("Cont", (x - size // 2, y, x + size // 2, y + size))
+            strap = (x - size // 2 - endcap, y0 - endcap, x + size // 2 + endcap, y0 + used + endcap)
+            self.box("Metal1", strap)
+            self.terminal(column.net, strap, "strap")
+
+    # gates
+
+    def gates(self):
+        length = nm(self.rules["Gat.a"])
+        extension = nm(self.rules["Gat.c"])
+        size = nm(self.rules["Cnt.a"])
+        poly_enclosure = nm(self.rules["Cnt.d"])
+        endcap = nm(self.rules["M1.c1"])
+        pad_y = nm(self.template.pad_y)
+        n_end = nm(self.template.n_active[1]) + extension
+        p_end = nm(self.template.p_active[0]) - extension
+        head = size // 2 + poly_enclosure
+        for slot in self.placement.slots:
+            nets = {finger.gate for finger in (slot.n, slot.p) if finger is not None}
+            if len(nets) != 1:
+                raise LayoutError(f"{self.cell.name}: slot at x = {slot.x} has gates on {sorted(nets)}; split gates are not supported")
+            net = nets.pop()
+            x = nm(slot.x)
+            pad_x = nm(slot.pad_x)
+            low = n_end if slot.n is not None else pad_y - head
+            high = p_end if slot.p is not None else pad_y + head
+            self.box("GatPoly", (x - length // 2, low, x + length // 2, high))
+            self.box("GatPoly", (min(x - length // 2, pad_x - head), pad_y - head, max(x + length // 2, pad_x + head), pad_y + head))
+            self.box("Cont", centred(pad_x, pad_y, size, size))
+            pad = centred(pad_x, pad_y, size + 2 * endcap, size + 2 * endcap)
+            self.box("Metal1", pad)
+            self.terminal(net, pad, "pad")
+
+    # wells, implants, rails
+
+    def background(self):
+        t = self.template
+        extension = nm(self.rules["NW.c"])
+        self.box("NWell", (-extension, nm(t.nwell_lower), self.width + extension, self.height + extension))
+        self.box("pSD", (0, nm(t.psd_lower), self.width, self.height))
+        half = nm(t.rail_width) // 2
+        for net, y in (("VSS", 0), ("VDD", self.height)):
+            rail = (0, y - half, self.width, y + half)
+            self.box("Metal1", rail)
+            self.metal.append(Shape("Metal1", rail, net, "rail"))
+            self.terminals.setdefault(net, []).insert(0, [rail])
+        self.box("prBoundary", (0, 0, self.width, self.height))
+
+    # routing
+
+    def route(self, retries=None):
+        t = self.template
+        xs = [column.x for column in self.placement.columns]
+        xs += [slot.x for slot in self.placement.slots] + [slot.pad_x for slot in self.placement.slots]
+        xs += t.m2_tracks(self.placement.width)
+        ys = [t.track_y(k) for k in range(t.tracks + 1)]
+        for shape in self.metal:
+            ys.append(((shape.box[1] + shape.box[3]) / 2) / NM)
+        nets = {}
+        for net in sorted(self.terminals, key=lambda n: (n not in POWER, -len(self.terminals[n]), n)):
+            if len(self.terminals[net]) > 1 or net in self.ports:
+                nets[net] = self.terminals[net]
+        pins = [net for net in self.ports if net not in POWER]
+        for pin in pins:
+            if pin not in self.terminals:
+                raise LayoutError(f"{self.cell.name}: port {pin} reaches no device")
+        router = Router(self.placement.width, t.height, self.metal, self.rules, t, xs, ys, retries)
+        result = router.run(nets, pins)
+        for shape in result.shapes:
+            self.box("Metal1", shape.box)
+        self.landings = result.landings
+        self.attempts = result.attempts
+
+    def grow_small_metal(self):
+        """Stretch Metal1 pieces under M1.d along their longer side, inside the cell."""
+        region = db.Region(self.top.shapes(self.index["Metal1"])).merged()
+        minimum = self.rules["M1.d"] * NM * NM
+        for poly in region.each():
+            area = poly.area()
+            if area >= minimum:
+                continue
+            box = poly.bbox()
+            if box.height() >= box.width():
+                need = snap(math.ceil(minimum / box.width()) + 5)
+                grow = (need - box.height() + 1) // 2
+                grown = db.Box(box.left, box.bottom - grow, box.right, box.top + grow)
+            else:
+                need = snap(math.ceil(minimum / box.height()) + 5)
+                grow = (need - box.width() + 1) // 2
+                grown = db.Box(box.left - grow, box.bottom, box.right + grow, box.top)
+            self.top.shapes(self.index["Metal1"]).insert(grown)
+
+    # pins
+
+    def pins(self):
+        metal = db.Region(self.top.shapes(self.index["Metal1"])).merged()
+        text = self.index["Metal1.text"]
+        pin = self.index["Metal1.pin"]
+        for net in self.ports:
+            if net in POWER:
+                centre = db.Point(self.width // 2, 0 if net == "VSS" else self.height)
+            else:
+                landing = self.landings[net]
+                centre = db.Point((landing[0] + landing[2]) // 2, (landing[1] + landing[3]) // 2)
+            pieces = [poly for poly in metal.each() if poly.inside(centre)]
+            for poly in pieces:
+                self.top.shapes(pin).insert(poly)
+            self.top.shapes(text).insert(db.Text(net, db.Trans(centre.x, centre.y)))
+
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        for name in ("Metal1", "GatPoly", "Activ", "Cont"):
+            index = self.index[name]
+            merged = db.Region(self.top.shapes(index)).merged()
+            self.top.shapes(index).clear()
+            self.top.shapes(index).insert(merged)
+        self.layout.write(str(path))
+        return path
+
+
+def assemble(cell, placement, device_gds, template, rules, ports, out):
+    assembly = Assembly(cell, placement, device_gds, template, rules, ports)
+    assembly.background()
+    assembly.place_devices()
+    assembly.contact_columns()
+    assembly.gates()
+    assembly.route()
+    assembly.grow_small_metal()
+    assembly.pins()
+    assembly.write(out)
+    return assembly
+
+
+def spacer(cell, sites, template, rules, out):
+    """Fill cell: rails, well, implant and boundary only."""
+    placement = type("Empty", (), {"width": sites * template.site_width, "slots": [], "columns": []})()
+    assembly = Assembly(cell, placement, {}, template, rules, ["VDD", "VSS"])
+    assembly.background()
+    assembly.landings = {}
+    assembly.pins()
+    assembly.write(out)
+    return assembly
+
+
+def tap(cell, template, rules, out):
+    """Tap cell: a ptap by VSS and an ntap by VDD, each joined to its rail on Metal1."""
+    placement = type("Empty", (), {"width": template.tap_sites * template.site_width, "slots": [], "columns": []})()
+    assembly = Assembly(cell, placement, {}, template, rules, ["VDD", "VSS"])
+    assembly.background()
+    size = nm(rules["Cnt.a"])
+    inset = nm(rules["Cnt.c"])
+    endcap = nm(rules["M1.c1"])
+    side = max(size + 2 * inset, 10 * math.ceil(math.sqrt(rules["Act.d"]) * NM / 10))
+    centre = assembly.width // 2
+    half_rail = nm(template.rail_width) // 2
+
+    # ptap outside the well; its implant stays pSD.b/2 from the sides so that taps abut
+    implant_margin = 10 * math.ceil(nm(rules["pSD.b"]) / 20)
+    enclosure = nm(rules["pSD.c1"])
+    implant_width = assembly.width - 2 * implant_margin
+    bottom = nm(template.n_active[0])
+    ptap = (implant_margin + enclosure, bottom, assembly.width - implant_margin - enclosure, bottom + side)
+    assembly.box("Activ", ptap)
+    implant_height = max(side + 2 * enclosure, 10 * math.ceil(rules["pSD.k"] * NM * NM / implant_width / 10))
+    assembly.box("pSD", (implant_margin, bottom - enclosure, assembly.width - implant_margin, bottom - enclosure + implant_height))
+
+    # ntap inside the well; the implant band is left out of this cell
+    top = nm(template.p_active[1])
+    ntap = (centre - side // 2, top - side, centre + side // 2, top)
+    assembly.box("Activ", ntap)
+    implant = assembly.index["pSD"]
+    band = db.Region(assembly.top.shapes(implant))
+    assembly.top.shapes(implant).clear()
+    keep = band - db.Region(db.Box(-10**6, nm(template.psd_lower), assembly.width + 10**6, assembly.height + 10**6))
+    assembly.top.shapes(implant).insert(keep)
+
+    for active, rail_y in ((ptap, half_rail), (ntap, assembly.height - half_rail)):
+        contact = centred((active[0] + active[2]) // 2, (active[1] + active[3]) // 2, size, size)
+        assembly.box("Cont", contact)
+        low = min(contact[1] - endcap, rail_y)
+        high = max(contact[3] + endcap, rail_y)
+        assembly.box("Metal1", (contact[0] - endcap, low, contact[2] + endcap, high))
+    assembly.landings = {}
+    assembly.pins()
+    assembly.write(out)
+    return assembly
