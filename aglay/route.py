@@ -177,9 +177,6 @@ class Router:
             if found is None:
                 continue
             wires = self.path_shapes(net, found[1])
-            trial = [Shape("Metal1", box, net, "landing")]
-            if not all(self.clear(wire.box, net, [s for s in shapes]) for wire in trial):
-                continue
             if best is None or found[0] < best[0]:
                 best = (found[0], box, wires)
         if best is None:

@@ -1,0 +1,77 @@
+import argparse
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from aglay import cdl, devices, layout, place, rules, template
+from aglay.route import RouteError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+FAILURES = (
+    rules.RuleError, template.TemplateError, cdl.CdlError, place.PlaceError,
+    devices.DeviceError, layout.LayoutError, RouteError,
+)
+
+
+def library(path=ROOT / "cells" / "library.toml"):
+    return tomllib.loads(Path(path).read_text())
+
+
+def ports(cell, entry):
+    signal = list(entry.get("inputs", [])) + list(entry.get("outputs", {}))
+    missing = [pin for pin in signal + ["VDD", "VSS"] if pin not in cell.ports]
+    if missing:
+        raise layout.LayoutError(f"{cell.name}: cells/library.toml names pins {missing} that the CDL lacks")
+    return signal + ["VDD", "VSS"]
+
+
+def build(name, out, table, shape, entries):
+    start = time.monotonic()
+    if name not in entries:
+        raise layout.LayoutError(f"{name} is not in cells/library.toml")
+    entry = entries[name]
+    cell = cdl.read(ROOT / "cells" / f"{name}.cdl")
+    gds = Path(out) / "gds" / f"{name}.gds"
+    pins = ports(cell, entry)
+    if entry["kind"] == "tap":
+        result = layout.tap(cell, shape, table, gds)
+    elif entry["kind"] == "fill":
+        result = layout.spacer(cell, int(entry["sites"]), shape, table, gds)
+    else:
+        placement = place.place(cell, table, shape.site_width)
+        generated = devices.generate(cell, Path(out) / "cells" / name / "devices")
+        result = layout.assemble(cell, placement, generated, shape, table, pins, gds)
+    problems = template.fits(gds, name, shape, table)
+    problems += template.pin_access(gds, name, [p for p in pins if p not in layout.POWER], shape, table)
+    if problems:
+        raise template.TemplateError("\n".join(problems))
+    width = result.width / 1000
+    print(f"{name}: {width:g} um wide ({round(width / shape.site_width)} sites), "
+          f"Metal2 pieces {getattr(result, 'metal2', 0)}, router attempts {getattr(result, 'attempts', 0)}, "
+          f"{time.monotonic() - start:.1f} s")
+    return gds
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m aglay.build")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        table = rules.load()
+        shape = template.load()
+        template.check(shape, table)
+        entries = library()
+        for name in args.cells:
+            build(name, args.out, table, shape, entries)
+        table.write_json(Path(args.out) / "rules.json")
+    except FAILURES as error:
+        print(f"build: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
