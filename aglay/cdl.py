@@ -1,0 +1,162 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+DIRECTIONS = ("I", "O", "B")
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)$")
+SCALE = {"": 1e6, "u": 1.0, "n": 1e-3}
+
+
+class CdlError(Exception):
+    def __init__(self, path, line, message):
+        super().__init__(f"{path}:{line}: {message}")
+        self.path = str(path)
+        self.line = line
+        self.message = message
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w: float
+    l: float
+    nf: int = 1
+    m: int = 1
+
+    @property
+    def row(self):
+        return "n" if self.model == "sg13_lv_nmos" else "p"
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    pininfo: dict
+    devices: tuple
+
+
+def cards(text):
+    """Cards and PININFO lines with continuations joined, each with the number of its first line."""
+    card = None
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line:
+            continue
+        if line.startswith("+"):
+            if card is None:
+                yield number, line
+            else:
+                card[1] += " " + line[1:].strip()
+            continue
+        if line.startswith("*") and not line.upper().startswith("*.PININFO"):
+            continue
+        if card is not None:
+            yield tuple(card)
+        card = [number, line]
+    if card is not None:
+        yield tuple(card)
+
+
+def length(path, number, key, text):
+    match = NUMBER.match(text)
+    if not match or match.group(2).lower() not in SCALE:
+        raise CdlError(path, number, f"{key}={text} is not a length in u, n or plain metres")
+    value = float(match.group(1)) * SCALE[match.group(2).lower()]
+    if value <= 0:
+        raise CdlError(path, number, f"{key}={text} must be positive")
+    return round(value, 6)
+
+
+def count(path, number, key, text):
+    if not re.fullmatch(r"\d+", text) or int(text) < 1:
+        raise CdlError(path, number, f"{key}={text} is not a whole number of at least 1")
+    return int(text)
+
+
+def device(path, number, fields):
+    if len(fields) < 6:
+        raise CdlError(path, number, f"device {fields[0]} needs drain, gate, source, bulk and model")
+    name, drain, gate, source, bulk, model = fields[:6]
+    if "=" in "".join(fields[1:6]):
+        raise CdlError(path, number, f"device {name} needs drain, gate, source, bulk and model before its parameters")
+    if model.lower() not in MODELS:
+        raise CdlError(path, number, f"device {name} uses model {model}, not one of the kit's {', '.join(MODELS)}")
+    values = {}
+    for field in fields[6:]:
+        key, equals, text = field.partition("=")
+        key = key.lower()
+        if not equals or not text:
+            raise CdlError(path, number, f"device {name}: parameter {field} is not key=value")
+        if key in values:
+            raise CdlError(path, number, f"device {name}: parameter {key} given twice")
+        if key in ("w", "l"):
+            values[key] = length(path, number, key, text)
+        elif key in ("ng", "m"):
+            values[key] = count(path, number, key, text)
+        else:
+            raise CdlError(path, number, f"device {name}: parameter {key} is not understood (w, l, ng, m)")
+    for key in ("w", "l"):
+        if key not in values:
+            raise CdlError(path, number, f"device {name} has no {key}=")
+    return Device(name, model.lower(), drain, gate, source, bulk,
+                  values["w"], values["l"], values.get("ng", 1), values.get("m", 1))
+
+
+def read(path):
+    path = Path(path)
+    text = path.read_text(encoding="utf-8")
+    name = None
+    ports = ()
+    pininfo = {}
+    devices = []
+    ended = False
+    end = max(1, len(text.splitlines()))
+    for number, line in cards(text):
+        fields = line.split()
+        head = fields[0].upper()
+        if head.startswith("+"):
+            raise CdlError(path, number, "continuation line with no card before it")
+        if ended and head != ".SUBCKT":
+            raise CdlError(path, number, f"{fields[0]} after .ENDS")
+        if head == ".SUBCKT":
+            if name is not None:
+                raise CdlError(path, number, f"second .SUBCKT, but {path.name} may hold only {name}")
+            if len(fields) < 2:
+                raise CdlError(path, number, ".SUBCKT has no name")
+            name, ports = fields[1], tuple(fields[2:])
+            if len(set(ports)) != len(ports):
+                raise CdlError(path, number, f"{name} lists a port twice")
+            continue
+        if name is None:
+            raise CdlError(path, number, f"{fields[0]} before any .SUBCKT")
+        if head == "*.PININFO":
+            for field in fields[1:]:
+                port, colon, direction = field.rpartition(":")
+                if not colon or direction.upper() not in DIRECTIONS:
+                    raise CdlError(path, number, f"PININFO entry {field} is not PORT:I, PORT:O or PORT:B")
+                if port not in ports:
+                    raise CdlError(path, number, f"PININFO names {port}, which is not a port of {name}")
+                pininfo[port] = direction.upper()
+        elif head == ".ENDS":
+            if len(fields) > 2 or (len(fields) == 2 and fields[1] != name):
+                raise CdlError(path, number, f".ENDS does not close {name}")
+            ended = True
+        elif head.startswith("M"):
+            found = device(path, number, fields)
+            if any(other.name == found.name for other in devices):
+                raise CdlError(path, number, f"device {found.name} appears twice")
+            devices.append(found)
+        else:
+            raise CdlError(path, number, f"card {fields[0]} is not understood (.SUBCKT, M device, .ENDS)")
+    if name is None:
+        raise CdlError(path, end, "no .SUBCKT")
+    if not ended:
+        raise CdlError(path, end, f"{name} has no .ENDS")
+    return Cell(name, ports, pininfo, tuple(devices))

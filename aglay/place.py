@@ -1,0 +1,457 @@
+import itertools
+import math
+import random
+from dataclasses import dataclass
+
+RULES = ("Gat.a", "Gat.b", "Cnt.a", "Cnt.c", "Cnt.d", "Cnt.f", "Act.b", "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d")
+EXHAUSTIVE = 10
+PAIRINGS = 8
+RESTARTS = 8
+MOVES = 200
+SHORTLIST = 8
+CLUSTER = 5
+
+
+class PlaceError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Finger:
+    device: str
+    gate: str
+    left: str
+    right: str
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
+class Slot:
+    x: float
+    n: Finger | None
+    p: Finger | None
+    pad_x: float
+    contact_x: float
+
+
+@dataclass(frozen=True)
+class Column:
+    row: str
+    x: float
+    net: str
+    crosses: bool
+
+
+@dataclass(frozen=True)
+class Placement:
+    cell: str
+    slots: tuple
+    columns: tuple
+    width: float
+    sites: int
+    breaks: int
+
+    @property
+    def pad_x(self):
+        return tuple(slot.pad_x for slot in self.slots)
+
+
+class Sizes:
+    def __init__(self, rules, site, grid):
+        try:
+            rules = {name: rules[name] for name in RULES}
+        except KeyError as error:
+            raise PlaceError(f"rule table lacks {error.args[0]}") from None
+        unit = lambda name: round(rules[name] / grid)
+        self.grid = grid
+        self.site = round(site / grid)
+        self.min_length = rules["Gat.a"]
+        self.contact = unit("Cnt.a")
+        self.contact_half = half(self.contact)
+        self.gate_to_contact = unit("Cnt.f")
+        self.active_edge = self.contact_half + unit("Cnt.c")
+        self.diffusion_break = self.contact + 2 * unit("Cnt.c") + unit("Act.b")
+        self.poly_space = unit("Gat.b")
+        self.landing_half = self.contact_half + unit("Cnt.d")
+        self.metal_space = unit("M1.b")
+        self.strip = max(unit("M1.a"), self.contact + 2 * unit("M1.c"))
+        self.pad = self.contact + 2 * unit("M1.c1")
+        self.pad += self.pad % 2
+        self.pad_height = math.ceil(rules["M1.d"] / grid ** 2 / self.pad)
+        self.slide = self.contact_half + unit("M1.c")
+        self.active_keep = half(unit("Act.b"))
+        self.poly_keep = half(unit("Gat.b"))
+        self.metal_keep = half(unit("M1.b"))
+        self.pitch = 2 * self.reach(round(self.min_length / grid))
+
+    def reach(self, length):
+        return half(length) + self.gate_to_contact + self.contact_half
+
+    def length(self, finger):
+        return round(finger.l / self.grid)
+
+    def cluster(self, gates):
+        # extra width when this many gate pads must fit between two channel crossings
+        need = self.strip + (gates + 1) * self.metal_space + gates * self.pad
+        return max(0, need - gates * self.pitch)
+
+
+def half(units):
+    return (units + 1) // 2
+
+
+def pad_size(rules, grid=0.005):
+    sizes = Sizes(rules, 0, grid)
+    return round(sizes.pad * grid, 6), round(sizes.pad_height * grid, 6)
+
+
+# devices, fingers and groups
+
+def fingers(device, flip):
+    count = device.nf * device.m
+    first, second = (device.source, device.drain) if flip else (device.drain, device.source)
+    nets = [first if k % 2 == 0 else second for k in range(count + 1)]
+    width = round(device.w / device.nf, 6)
+    return [Finger(device.name, device.gate, nets[k], nets[k + 1], width, device.l) for k in range(count)]
+
+
+def options(n_device, p_device):
+    found = []
+    for n_flip, p_flip in itertools.product([None] if n_device is None else [False, True],
+                                            [None] if p_device is None else [False, True]):
+        n_side = fingers(n_device, n_flip) if n_device else [None] * (p_device.nf * p_device.m)
+        p_side = fingers(p_device, p_flip) if p_device else [None] * (n_device.nf * n_device.m)
+        slots = tuple(zip(n_side, p_side))
+        if slots not in found:
+            found.append(slots)
+    return found
+
+
+def pairings(devices):
+    n_devices = [d for d in devices if d.row == "n"]
+    p_devices = [d for d in devices if d.row == "p"]
+
+    def extend(index, used):
+        if index == len(n_devices):
+            yield []
+            return
+        device = n_devices[index]
+        partners = [p for p in p_devices if p.name not in used and p.gate == device.gate
+                    and p.nf * p.m == device.nf * device.m]
+        for partner in partners or [None]:
+            taken = used | {partner.name} if partner else used
+            for rest in extend(index + 1, taken):
+                yield [(device, partner)] + rest
+
+    for choice in itertools.islice(extend(0, frozenset()), PAIRINGS):
+        paired = {p.name for _, p in choice if p}
+        yield choice + [(None, p) for p in p_devices if p.name not in paired]
+
+
+# slot order search
+
+class Search:
+    def __init__(self, sizes, groups, crossing):
+        self.sizes = sizes
+        self.groups = groups
+        self.crossing = crossing
+        self.memo = {}
+
+    def boundary(self, left, right):
+        runs, broken, nets = 0, False, set()
+        for row in (0, 1):
+            a = left[row] if left else None
+            b = right[row] if right else None
+            if b is not None and (a is None or a.right != b.left):
+                runs += 1
+            if a is not None and b is not None and a.right != b.left:
+                broken = True
+            nets |= {net for net in (a and a.right, b and b.left) if net in self.crossing}
+        return runs, broken, nets
+
+    def enter(self, gates, before, choice):
+        """Diffusion runs and estimated width added by one oriented group, and the pads left since the last crossing."""
+        key = (gates, before, choice)
+        if key not in self.memo:
+            s = self.sizes
+            runs = width = 0
+            left = self.groups[before[0]][before[1]][-1] if before else None
+            for slot in self.groups[choice[0]][choice[1]]:
+                count, broken, nets = self.boundary(left, slot)
+                runs += count
+                if left is not None:
+                    width += s.pitch
+                    if broken:
+                        width += s.diffusion_break
+                    elif len(nets) > 1:
+                        width += (len(nets) - 1) * (s.strip + s.metal_space)
+                if nets:
+                    width += s.cluster(gates) if gates else 0
+                    gates = 0
+                if gates is not None:
+                    gates = min(gates + 1, CLUSTER)
+                left = slot
+            self.memo[key] = ((runs, width), gates)
+        return self.memo[key]
+
+    def exhaustive(self):
+        count = len(self.groups)
+        layers = [dict() for _ in range(1 << count)]
+        for g, group in enumerate(self.groups):
+            for o in range(len(group)):
+                cost, gates = self.enter(None, None, (g, o))
+                keep(layers[1 << g], (g, o, gates), cost, None)
+        for mask in range(1, 1 << count):
+            for (g, o, gates), (cost, _) in list(layers[mask].items()):
+                for g2, group in enumerate(self.groups):
+                    if mask >> g2 & 1:
+                        continue
+                    for o2 in range(len(group)):
+                        step, after = self.enter(gates, (g, o), (g2, o2))
+                        total = (cost[0] + step[0], cost[1] + step[1])
+                        keep(layers[mask | 1 << g2], (g2, o2, after), total, (mask, g, o, gates))
+        finals = []
+        for key, (cost, back) in layers[-1].items():
+            order = [key[:2]]
+            while back is not None:
+                mask, key = back[0], back[1:]
+                order.append(key[:2])
+                back = layers[mask][key][1]
+            finals.append((cost, order[::-1]))
+        return finals
+
+    def greedy(self, seed):
+        rng = random.Random(seed)
+        finals = []
+        for _ in range(RESTARTS):
+            order = self.build(rng)
+            best = self.orient(order)
+            for _ in range(MOVES):
+                trial = list(order)
+                trial.insert(rng.randrange(len(trial)), trial.pop(rng.randrange(len(trial))))
+                found = self.orient(trial)
+                if found[0] < best[0]:
+                    order, best = trial, found
+            finals.append(best)
+        return finals
+
+    def build(self, rng):
+        choices = [(g, o) for g, group in enumerate(self.groups) for o in range(len(group))]
+        order = [rng.choice(choices)]
+        gates = self.enter(None, None, order[0])[1]
+        while len(order) < len(self.groups):
+            used = {g for g, _ in order}
+            ranked = []
+            for choice in choices:
+                if choice[0] not in used:
+                    step, after = self.enter(gates, order[-1], choice)
+                    ranked.append((step, rng.random(), choice, after))
+            *_, choice, gates = min(ranked)
+            order.append(choice)
+        return [g for g, _ in order]
+
+    def orient(self, order):
+        """Best orientation of every group for a fixed group order."""
+        states = {(None, None): ((0, 0), [])}
+        for g in order:
+            following = {}
+            for (before, gates), (cost, path) in states.items():
+                for o in range(len(self.groups[g])):
+                    step, after = self.enter(gates, before, (g, o))
+                    total = (cost[0] + step[0], cost[1] + step[1])
+                    key = ((g, o), after)
+                    if key not in following or total < following[key][0]:
+                        following[key] = (total, path + [(g, o)])
+            states = following
+        return min(states.values())
+
+
+def keep(layer, key, cost, back):
+    if key not in layer or cost < layer[key][0]:
+        layer[key] = (cost, back)
+
+
+# geometry
+
+class Geometry:
+    """Difference constraints x[v] >= x[u] + d in grid units; node 0 is the left cell edge, node 1 the right."""
+
+    def __init__(self, sizes, slots, crossing):
+        s = self.sizes = sizes
+        self.slots = slots
+        self.count = 2
+        self.edges = []
+        self.gates = [self.node() for _ in slots]
+        self.pads = [self.node() for _ in slots]
+        self.contacts = [self.node() for _ in slots]
+        self.columns = []
+        for b in range(len(slots) + 1):
+            self.add_boundary(b, crossing)
+
+        # separate actives in a row
+        for row in (0, 1):
+            own = [c for c in self.columns if c["row"] == row]
+            for first, second in zip(own, own[1:]):
+                if first["left_of"] is None or first["left_of"] != second["right_of"]:
+                    self.ge(second["node"], first["node"], s.diffusion_break)
+
+        # Metal1 crossings of the gate channel
+        strips = sorted((c for c in self.columns if c["crosses"]),
+                        key=lambda c: (c["boundary"], c["right_of"] is None, c["row"]))
+        for first, second in zip(strips, strips[1:]):
+            apart = 0 if first["net"] == second["net"] else s.strip + s.metal_space
+            self.ge(second["node"], first["node"], apart)
+
+        for i in range(len(slots)):
+            self.add_gate(i)
+        for column in self.columns:
+            self.keep_out(column["node"], max(s.active_edge + s.active_keep, half(s.strip) + s.metal_keep))
+
+    def node(self):
+        self.count += 1
+        return self.count - 1
+
+    def ge(self, v, u, d):
+        self.edges.append((u, v, d))
+
+    def keep_out(self, v, low, high=None):
+        self.ge(v, 0, low)
+        self.ge(1, v, low if high is None else high)
+
+    def length(self, i):
+        return max(self.sizes.length(f) for f in self.slots[i] if f is not None)
+
+    def add_boundary(self, b, crossing):
+        s, slots = self.sizes, self.slots
+        for row in (0, 1):
+            a = slots[b - 1][row] if b > 0 else None
+            z = slots[b][row] if b < len(slots) else None
+            if a is not None and z is not None and a.right == z.left:
+                found = [(a.right, b - 1, b)]
+            else:
+                found = ([(a.right, b - 1, None)] if a else []) + ([(z.left, None, b)] if z else [])
+            for net, right_of, left_of in found:
+                node = self.node()
+                self.columns.append(dict(row=row, net=net, node=node, boundary=b, right_of=right_of,
+                                         left_of=left_of, crosses=net in crossing))
+                if right_of is not None:
+                    self.ge(node, self.gates[right_of], s.reach(s.length(slots[right_of][row])))
+                if left_of is not None:
+                    self.ge(self.gates[left_of], node, s.reach(s.length(slots[left_of][row])))
+                if b > 0:
+                    self.ge(node, self.gates[b - 1], s.reach(self.length(b - 1)))
+                if b < len(slots):
+                    self.ge(self.gates[b], node, s.reach(self.length(b)))
+
+    def add_gate(self, i):
+        s = self.sizes
+        gate, pad, contact = self.gates[i], self.pads[i], self.contacts[i]
+        stripe = half(self.length(i))
+
+        # the pad keeps M1.b from the crossings on both sides; the contact may sit anywhere inside it
+        for column in self.columns:
+            if column["crosses"] and column["boundary"] == i:
+                self.ge(pad, column["node"], half(s.strip) + s.metal_space)
+            if column["crosses"] and column["boundary"] == i + 1:
+                self.ge(column["node"], pad, s.pad + half(s.strip) + s.metal_space)
+        self.ge(contact, pad, s.slide)
+        self.ge(pad, contact, s.slide - s.pad)
+        self.keep_out(gate, stripe + s.poly_keep)
+        self.keep_out(contact, s.landing_half + s.poly_keep)
+        self.keep_out(pad, s.metal_keep, s.pad + s.metal_keep)
+        if i == 0:
+            return
+
+        # poly: stripe and landing of this gate against those of the previous one
+        before = half(self.length(i - 1))
+        self.ge(pad, self.pads[i - 1], s.pad + s.metal_space)
+        self.ge(gate, self.gates[i - 1], before + stripe + s.poly_space)
+        self.ge(gate, self.contacts[i - 1], s.landing_half + stripe + s.poly_space)
+        self.ge(contact, self.gates[i - 1], before + s.landing_half + s.poly_space)
+        self.ge(contact, self.contacts[i - 1], 2 * s.landing_half + s.poly_space)
+
+    def solve(self, pins=(), reverse=False):
+        edges = list(self.edges)
+        for v, value in pins:
+            edges += [(0, v, value), (v, 0, -value)]
+        if reverse:
+            edges = [(v, u, d) for u, v, d in edges]
+        x = [0] * self.count
+        for _ in range(self.count + 1):
+            changed = False
+            for u, v, d in edges:
+                if x[u] + d > x[v]:
+                    x[v] = x[u] + d
+                    changed = True
+            if not changed:
+                return x
+        raise PlaceError("placement constraints contradict each other")
+
+    def finish(self):
+        """Centre the packed row in whole sites, then bring each pad and contact as close to its gate as it may go."""
+        s = self.sizes
+        packed = self.solve()
+        sites = math.ceil(packed[1] / s.site)
+        width = sites * s.site
+        offset = (width - packed[1]) // 2
+        pins = [(1, width)] + [(v, packed[v] + offset) for v in self.gates + [c["node"] for c in self.columns]]
+        for i, gate in enumerate(self.gates):
+            centre = packed[gate] + offset
+            for v, target in ((self.pads[i], centre - s.pad // 2), (self.contacts[i], centre)):
+                low = self.solve(pins)[v]
+                high = width - self.solve(pins, reverse=True)[v]
+                pins.append((v, min(max(target, low), high)))
+        return dict(pins), sites
+
+
+# placement
+
+def crossing_nets(devices):
+    rows = {}
+    for device in devices:
+        for net in (device.drain, device.source):
+            rows.setdefault(net, set()).add(device.row)
+    return {net for net, found in rows.items() if len(found) == 2}
+
+
+def candidates(cell, sizes, crossing, seed):
+    for pairing in pairings(cell.devices):
+        groups = [options(n, p) for n, p in pairing]
+        search = Search(sizes, groups, crossing)
+        exhaustive = sum(len(group[0]) for group in groups) < EXHAUSTIVE
+        finals = search.exhaustive() if exhaustive else search.greedy(seed)
+        fewest = min(cost[0] for cost, _ in finals)
+        finals = sorted((cost, order) for cost, order in finals if cost[0] == fewest)
+        for cost, order in finals[:SHORTLIST]:
+            slots = [slot for g, o in order for slot in groups[g][o]]
+            rows = sum(any(slot[row] for slot in slots) for row in (0, 1))
+            yield cost[0] - rows, cost[1], slots
+
+
+def place(cell, rules, site, grid=0.005, seed=1):
+    sizes = Sizes(rules, site, grid)
+    for device in cell.devices:
+        if device.l < sizes.min_length:
+            raise PlaceError(f"{cell.name}: {device.name} has l = {device.l} um, below Gat.a ({sizes.min_length} um)")
+    if not cell.devices:
+        return Placement(cell.name, (), (), 0.0, 0, 0)
+    crossing = crossing_nets(cell.devices)
+    best = None
+    try:
+        for breaks, estimate, slots in candidates(cell, sizes, crossing, seed):
+            geometry = Geometry(sizes, slots, crossing)
+            packed = geometry.solve()[1]
+            rank = (breaks, math.ceil(packed / sizes.site), packed, estimate)
+            if best is None or rank < best[0]:
+                best = (rank, geometry)
+        (breaks, *_), geometry = best
+        x, sites = geometry.finish()
+    except PlaceError as error:
+        raise PlaceError(f"{cell.name}: {error}") from None
+    um = lambda units: round(units * grid, 6)
+    slots = tuple(Slot(um(x[geometry.gates[i]]), n, p, um(x[geometry.pads[i]] + sizes.pad // 2),
+                       um(x[geometry.contacts[i]])) for i, (n, p) in enumerate(geometry.slots))
+    columns = tuple(sorted((Column("np"[c["row"]], um(x[c["node"]]), c["net"], c["crosses"])
+                            for c in geometry.columns), key=lambda c: (c.x, c.row)))
+    return Placement(cell.name, slots, columns, um(sites * sizes.site), sites, breaks)

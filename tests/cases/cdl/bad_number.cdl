@@ -1,0 +1,4 @@
+.SUBCKT bad_number A Y VDD VSS
+MN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP1 Y A VDD VDD sg13_lv_pmos w=1.09x l=0.13u
+.ENDS

@@ -1,0 +1,3 @@
+.SUBCKT missing_fields A Y VDD VSS
+MN1 Y A VSS sg13_lv_nmos w=0.74u l=0.13u
+.ENDS

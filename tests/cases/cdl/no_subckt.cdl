@@ -1,0 +1,2 @@
+* devices with no .SUBCKT around them
+MN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u

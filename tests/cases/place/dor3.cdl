@@ -1,0 +1,11 @@
+* footed domino OR3 without keeper
+.SUBCKT dor3 CLK A B C Y VDD VSS
+*.PININFO CLK:I A:I B:I C:I Y:O VDD:B VSS:B
+MPC dyn CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+MA dyn A n_foot VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MB dyn B n_foot VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MC dyn C n_foot VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MF n_foot CLK VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MNI Y dyn VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MPI Y dyn VDD VDD sg13_lv_pmos w=1.09u l=0.13u ng=1 m=1
+.ENDS
