@@ -4,6 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 from aglay import devices, layers
+from aglay.place import pad_size
 from aglay.route import NM, Router, Shape, centred, nm
 
 POWER = ("VDD", "VSS")
@@ -72,6 +73,18 @@ class Assembly:
                 for name, region in sources[kind].items():
                     self.top.shapes(self.index[name]).insert(region.transformed(shift))
 
+                # columns spread from their gate need the diffusion carried out to them
+                left = self.column_x(row, finger.left, slot.x, -1)
+                right = self.column_x(row, finger.right, slot.x, 1)
+                edge = nm(self.rules["Cnt.a"]) // 2 + nm(self.rules["Cnt.c"])
+                self.box("Activ", (nm(left) - edge, dy - half, nm(right) + edge, dy + half))
+
+    def column_x(self, row, net, x, side):
+        found = [c.x for c in self.placement.columns if c.row == row and c.net == net and (c.x - x) * side > 0]
+        if not found:
+            raise LayoutError(f"{self.cell.name}: no {net} column beside the gate at x = {x}")
+        return min(found, key=lambda value: abs(value - x))
+
     def cell_device(self, name):
         for device in self.cell.devices:
             if device.name == name:
@@ -97,16 +110,17 @@ class Assembly:
             if not pieces:
                 raise LayoutError(f"{self.cell.name}: no active under the contact column of {column.net} at x = {column.x}")
             span = max(pieces, key=lambda b: b.height())
-            room = span.height() - 2 * inset
-            count = max(1, (room + space) // (size + space))
-            if room < size:
+            strap_inset = nm(self.template.strap_inset)
+            room = span.height() - 2 * (strap_inset + endcap)
+            if room < size or span.height() - 2 * inset < size:
                 raise LayoutError(f"{self.cell.name}: active at x = {column.x} too short for a contact")
+            count = max(1, (room + space) // (size + space))
             used = count * size + (count - 1) * space
             y0 = snap(span.bottom + (span.height() - used) / 2)
             for k in range(count):
                 y = y0 + k * (size + space)
                 self.box("Cont", (x - size // 2, y, x + size // 2, y + size))
-            strap = (x - size // 2 - endcap, y0 - endcap, x + size // 2 + endcap, y0 + used + endcap)
+            strap = (x - size // 2 - endcap, span.bottom + strap_inset, x + size // 2 + endcap, span.top - strap_inset)
             self.box("Metal1", strap)
             self.terminal(column.net, strap, "strap")
 
@@ -117,7 +131,8 @@ class Assembly:
         extension = nm(self.rules["Gat.c"])
         size = nm(self.rules["Cnt.a"])
         poly_enclosure = nm(self.rules["Cnt.d"])
-        endcap = nm(self.rules["M1.c1"])
+        pad_width, pad_height = (nm(v) for v in pad_size(self.rules))
+        pad_top = nm(self.template.pad_y) + size // 2 + nm(self.rules["M1.c1"])
         pad_y = nm(self.template.pad_y)
         n_end = nm(self.template.n_active[1]) + extension
         p_end = nm(self.template.p_active[0]) - extension
@@ -128,13 +143,16 @@ class Assembly:
                 raise LayoutError(f"{self.cell.name}: slot at x = {slot.x} has gates on {sorted(nets)}; split gates are not supported")
             net = nets.pop()
             x = nm(slot.x)
+            contact_x = nm(slot.contact_x)
             pad_x = nm(slot.pad_x)
             low = n_end if slot.n is not None else pad_y - head
             high = p_end if slot.p is not None else pad_y + head
             self.box("GatPoly", (x - length // 2, low, x + length // 2, high))
-            self.box("GatPoly", (min(x - length // 2, pad_x - head), pad_y - head, max(x + length // 2, pad_x + head), pad_y + head))
-            self.box("Cont", centred(pad_x, pad_y, size, size))
-            pad = centred(pad_x, pad_y, size + 2 * endcap, size + 2 * endcap)
+            self.box("GatPoly", (min(x - length // 2, contact_x - head), pad_y - head, max(x + length // 2, contact_x + head), pad_y + head))
+            self.box("Cont", centred(contact_x, pad_y, size, size))
+
+            # the pad hangs below its contact to reach M1.d, because the P strap is closer above
+            pad = (pad_x - pad_width // 2, pad_top - pad_height, pad_x + pad_width // 2, pad_top)
             self.box("Metal1", pad)
             self.terminal(net, pad, "pad")
 
@@ -173,10 +191,30 @@ class Assembly:
                 raise LayoutError(f"{self.cell.name}: port {pin} reaches no device")
         router = Router(self.placement.width, t.height, self.metal, self.rules, t, xs, ys, retries)
         result = router.run(nets, pins)
+        self.routed = result.shapes
         for shape in result.shapes:
             self.box("Metal1", shape.box)
+        self.close_notches()
         self.landings = result.landings
         self.attempts = result.attempts
+
+    def close_notches(self):
+        """Fill gaps under M1.b inside each net, where they stay M1.b from every other net."""
+        space = nm(self.rules["M1.b"])
+        grow = 5 * math.ceil(space / 10)
+        nets = {}
+        for shape in self.metal + self.routed:
+            nets.setdefault(shape.net, db.Region()).insert(db.Box(*shape.box))
+        for net, region in nets.items():
+            region.merge()
+            closed = region.sized(grow).sized(-grow) - region
+            others = db.Region()
+            for name, other in nets.items():
+                if name != net:
+                    others += other
+            for piece in closed.each():
+                if others.interacting(db.Region(piece).sized(space - 1)).is_empty():
+                    self.top.shapes(self.index["Metal1"]).insert(piece)
 
     def grow_small_metal(self):
         """Stretch Metal1 pieces under M1.d along their longer side, inside the cell."""

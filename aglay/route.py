@@ -118,11 +118,16 @@ class Router:
         return None
 
     def nodes_in(self, boxes):
+        """Grid nodes on the centre line of each box, so that wires join shapes square."""
         found = set()
-        for i, x in enumerate(self.xs):
-            for j, y in enumerate(self.ys):
-                if any(contains(box, (x, y)) for box in boxes):
-                    found.add((i, j))
+        for box in boxes:
+            upright = box[3] - box[1] >= box[2] - box[0]
+            middle = (box[0] + box[2]) // 2 if upright else (box[1] + box[3]) // 2
+            for i, x in enumerate(self.xs):
+                for j, y in enumerate(self.ys):
+                    on_line = abs((x if upright else y) - middle) <= 1
+                    if on_line and contains(box, (x, y)):
+                        found.add((i, j))
         return found
 
     def path_shapes(self, net, path):

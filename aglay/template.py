@@ -94,7 +94,9 @@ def gaps(template, rules):
     t = template
     half_rail = t.rail_width / 2
     land_long, land_short = landing(rules)
-    pad_half = rules["Cnt.a"] / 2 + rules["M1.c1"]
+    pad_top = t.pad_y + rules["Cnt.a"] / 2 + rules["M1.c1"]
+    pad_width = rules["Cnt.a"] + 2 * rules["M1.c1"]
+    pad_bottom = pad_top - math.ceil(round(rules["M1.d"] / pad_width / 0.005, 6)) * 0.005
     n_strap_top = t.n_active[1] - t.strap_inset
     p_strap_bottom = t.p_active[0] + t.strap_inset
     wire = rules["M1.a"]
@@ -119,8 +121,8 @@ def gaps(template, rules):
         ("pSD.c pSD around P active", t.p_active[0] - t.psd_lower, rules["pSD.c"]),
         ("Cnt.e gate contact to N active", t.pad_y - rules["Cnt.a"] / 2 - t.n_active[1], rules["Cnt.e"]),
         ("Cnt.e gate contact to P active", t.p_active[0] - t.pad_y - rules["Cnt.a"] / 2, rules["Cnt.e"]),
-        ("M1.b N strap to gate pad", t.pad_y - pad_half - n_strap_top, rules["M1.b"]),
-        ("M1.b gate pad to P strap", p_strap_bottom - t.pad_y - pad_half, rules["M1.b"]),
+        ("M1.b N strap to gate pad", pad_bottom - n_strap_top, rules["M1.b"]),
+        ("M1.b gate pad to P strap", p_strap_bottom - pad_top, rules["M1.b"]),
         ("M1.b N strap to pad landing", t.pad_y - land_short / 2 - n_strap_top, rules["M1.b"]),
         ("M1.b pad landing to P strap", p_strap_bottom - t.pad_y - land_short / 2, rules["M1.b"]),
     ]
