@@ -1,0 +1,99 @@
+Design review findings
+======================
+
+The architecture was reviewed before any design work (findings R1 to R14), and a second reading of the plan added three cases (S1 to S3). S1 to S3 were found by reading, and none of them has been simulated yet, because the cells they concern are not built. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row whose test is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Rules such as NW.d, Cnt.f, M1.d and V1.c1 are checked only by sg13g2_maximal.drc, which writes the value into the rule's text, so a table that accepts only drc_rules['KEY'] reads stopped every build.
+     - high
+     - aglay.rules also accepts a key whose number in the extra rules' text equals the JSON value, and stops on a mismatch.
+     - tests/test_rules.py: one key each way, a key in neither, NW_d at 0.32, a missing file and a garbled value.
+   * - R2
+     - NW.e was cited where NW.d applies, and N active up to 1.31 um left 0.29 um to the NWell edge. Drain straps came within 0.17 um of the rails.
+     - high
+     - N active 0.31 to 1.29 um, P active 1.96 to 3.05 um, NWell and pSD edges at 1.625 um. aglay.template computes each gap from the rule table. Magic's straps end 0.07 um inside the active (measured on its generator output), which leaves 0.23 um to the rails.
+     - tests/test_template.py moves each gap 0.01 um short; `signoff run --only drc,abutment` on the first cells.
+   * - R3
+     - The core sign-off run used all 13 cells, six of which have no layout on a clean clone.
+     - high
+     - The core variant lists the first-release cells and reads build/lib/core_CORNER.lib.
+     - The core `signoff` run in CI on a clean clone.
+   * - R4
+     - Power on Metal2 over the rows blocks the only pin-access layer.
+     - high
+     - No Metal2 power over the rows.
+     - The routed check of both blocks, not built yet (issue 3).
+   * - R5
+     - The defect analyser judged edges, so a 1 ohm dynamic-node short was never detected and every search was undecided.
+     - high
+     - Levels sampled at the end of each phase, a decade scan with bracket and monotonicity checks, and a bridge evaluation of twelve delays.
+     - Not built yet (listed in signoff/pending).
+   * - R6
+     - In the AND2 stack, gate A lies between the dyn and stack crossings, which leave no room for its pad.
+     - high
+     - The placer spreads the contact columns by pad + crossing + 2 M1.b less the gate pitch, 0.27 um, not the 0.29 um first estimated. Two pads between crossings one gate apart need 0.20 um more, which the placer also counts.
+     - tests/test_place.py on the AND2 and OR3 stacks. DRC of those cells is not built yet.
+   * - R7
+     - Vt by maximum transconductance is about 0.55 V, so 2.25 Vt lies above the 1.2 V point.
+     - medium
+     - The low point is 2.0 Vt, taken at each temperature, and must lie 5 % below nominal.
+     - Not built yet (listed in signoff/pending).
+   * - R8
+     - A tap with its diffusion under the rails breaks Act.b, pSD.d and pSD.j against the flipped row.
+     - medium
+     - aglay_tap keeps both ties and the ptap implant inside the cell, the implant pSD.b/2 from each side so that taps abut, and joins them to the rails on Metal1.
+     - `signoff` abutment (every flip) and drc of aglay_tap. The routed blocks are not built yet.
+   * - R9
+     - OR3 arcs with side inputs at 1 have no edge, and a DC point with CLK at 1 leaves a domino node half way.
+     - medium
+     - Side inputs at their non-controlling value, domino arcs as transients from a precharged state.
+     - Not built yet: no domino cell exists (listed in signoff/pending).
+   * - R10
+     - A plain DC sweep cannot agree with a timed search within 20 %.
+     - medium
+     - The search is repeated with a fifty-delay evaluation phase and compared with a DC sweep from the precharged state, within 10 %.
+     - Not built yet (listed in signoff/pending).
+   * - R11
+     - A keeper-penalty bound of 1.5 passes a ratio taken the wrong way round.
+     - medium
+     - The extra delay must be positive and within a factor of 2 of a hand estimate.
+     - Not built yet (listed in signoff/pending).
+   * - R12
+     - A 10 ps step was within 0.8 ps of a 1 ps step for a kit latch, too coarse against 2 ps.
+     - medium
+     - The step is chosen by a printed comparison with a 1 ps run at one point of every table, within 1 % or 0.5 ps.
+     - The comparison printed by every characterisation run, and tests/test_characterise.py.
+   * - R13
+     - The technology LEF's Metal2 offset of 0 puts tracks on cell edges.
+     - medium
+     - block/flow.tcl sets Metal2 tracks at an offset of 0.24 um.
+     - The routed check of both blocks, not built yet (issue 3).
+   * - R14
+     - A tapless cell alone fails LU.b, so lone-cell DRC cannot confirm the template.
+     - low
+     - The template is confirmed by `signoff run --only drc,abutment`, which places tapless cells between taps.
+     - The same run, which passes for aglay_inv_1, aglay_tap and both fill cells.
+   * - S1
+     - A domino input that falls after CLK rises leaves Y at 1 until precharge, while Liberty and Verilog say CLK & A & B returns to 0, and no constraint covers the domino inputs.
+     - high
+     - To build with the domino cells: setup and hold of falling A, B and C against rising CLK, judged by false or lost evaluation, in Liberty and Verilog, with a Verilog output that holds 1 until precharge.
+     - Not built yet: no domino cell exists (listed in signoff/pending).
+   * - S2
+     - A late falling GATE on aglay_icg_1 is stored correctly but lets a runt pulse through the AND, so a setup judged by the stored value admits runts.
+     - high
+     - To build with the clock gate: setup judged also by GCLK staying low through a gated cycle and giving a full pulse in an enabled one.
+     - Not built yet (listed in signoff/pending).
+   * - S3
+     - aglay_dor3_1 has no keeper, so its dynamic node leaks away in a long evaluation at 125 C and Y rises falsely at a slow clock.
+     - medium
+     - To build with the OR3: a weak keeper driven by Y, and a long evaluation with all inputs at 0 at 125 C.
+     - Not built yet (listed in signoff/pending).
