@@ -1,0 +1,659 @@
+import argparse
+import itertools
+import os
+import re
+import shlex
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from aglay import liberty
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL_TABLE = ROOT / "cells" / "library.toml"
+
+# table index, ns (20 to 80 % input slew) and pF
+SLEWS = (0.01, 0.03, 0.07, 0.15, 0.35, 0.75, 1.5)
+LOADS = (0.0005, 0.0015, 0.004, 0.01, 0.022, 0.047, 0.1)
+
+# transient step and its check against a finer run
+STEP_PS = 2.0
+FINE_STEP_PS = 1.0
+STEP_TOLERANCE = 0.01
+STEP_FLOOR_NS = 0.0005
+STEP_POINTS = ((0, 0), (1, 1), (3, 3))
+
+# a ramp rises 60 % of the swing between its 20 and 80 % points
+RAMP_SHARE = 0.6
+LEAD_NS = 0.02
+SETTLED = 0.01
+NGSPICE_TIMEOUT_S = 900
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temperature: float
+
+
+CORNERS = {
+    "typ_1p20V_25C": Corner("typ_1p20V_25C", "mos_tt", 1.20, 25.0),
+    "slow_1p08V_125C": Corner("slow_1p08V_125C", "mos_ss", 1.08, 125.0),
+}
+
+@dataclass
+class CellSpec:
+    name: str
+    kind: str
+    inputs: list
+    outputs: dict
+    area: float = 0.0
+    netlist: Path = None
+    ports: list = field(default_factory=list)
+
+
+@dataclass(frozen=True)
+class Group:
+    """One input edge of one arc in one side state, over the table points."""
+    pin: str
+    output: str
+    side: tuple
+    input_rises: bool
+    output_rises: bool
+
+    @property
+    def label(self):
+        side = "".join(f"_{name}{value}" for name, value in self.side)
+        return f"{self.pin}_{'rise' if self.input_rises else 'fall'}{side}_{self.output}"
+
+    @property
+    def table(self):
+        return "cell_rise" if self.output_rises else "cell_fall"
+
+
+@dataclass
+class Edge:
+    delay: float
+    slew: float
+    energy: float
+    capacitance: float
+
+
+# cell table, netlists, LEF
+
+def read_cell_table(path=CELL_TABLE):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def cell_spec(name, table):
+    if name not in table:
+        raise CharacteriseError(f"{name}: not in the cell table")
+    entry = table[name]
+    return CellSpec(name=name, kind=entry["kind"], inputs=list(entry.get("inputs", [])),
+                    outputs=dict(entry.get("outputs", {})))
+
+
+def subckt_ports(path, name):
+    text = Path(path).read_text(encoding="utf-8")
+    text = re.sub(r"\n\+", " ", text)
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return [word for word in words[2:] if "=" not in word]
+    raise CharacteriseError(f"{name}: no .subckt {name} in {path}")
+
+
+def lef_areas(path):
+    areas = {}
+    macro = None
+    for line in Path(path).read_text(encoding="utf-8").splitlines():
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "MACRO" and len(words) > 1:
+            macro = words[1]
+        elif words[0] == "END" and len(words) > 1 and words[1] == macro:
+            macro = None
+        elif macro and words[0] == "SIZE" and len(words) >= 4 and words[2] == "BY":
+            areas[macro] = float(words[1]) * float(words[3])
+    return areas
+
+
+# arcs
+
+def arc_groups(cell):
+    expressions = {output: liberty.parse_function(text) for output, text in cell.outputs.items()}
+    groups = []
+    senses = {}
+    for output, expression in expressions.items():
+        unknown = liberty.variables(expression) - set(cell.inputs)
+        if unknown:
+            raise CharacteriseError(f"{cell.name}: {output} uses {', '.join(sorted(unknown))}, not an input")
+        for pin in cell.inputs:
+            others = [name for name in cell.inputs if name != pin]
+            found = set()
+            for levels in itertools.product((0, 1), repeat=len(others)):
+                side = tuple(zip(others, levels))
+                values = dict(side)
+                low = liberty.evaluate(expression, {**values, pin: 0})
+                high = liberty.evaluate(expression, {**values, pin: 1})
+                if low == high:
+                    continue
+                positive = high == 1
+                found.add(positive)
+                for input_rises in (True, False):
+                    groups.append(Group(pin, output, side, input_rises, input_rises == positive))
+            if found:
+                senses[(pin, output)] = ("positive_unate" if found == {True} else
+                                         "negative_unate" if found == {False} else "non_unate")
+    return groups, senses
+
+
+def slowest(tables):
+    if not tables:
+        raise CharacteriseError("no side state to pick from")
+    return np.max(np.stack(tables), axis=0)
+
+
+# decks
+
+def spiceinit(pdk_root):
+    source = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    lines = []
+    for line in source.read_text(encoding="utf-8").splitlines():
+        if line.strip().startswith("osdi"):
+            line = line.replace("$PDK_ROOT", str(pdk_root)).replace("$PDK", "ihp-sg13g2")
+            lines.append(line.strip())
+    if not lines:
+        raise CharacteriseError(f"no osdi lines in {source}")
+    # ngspice sets its own OpenMP thread count and ignores OMP_NUM_THREADS; two threads
+    # on a shared or pinned core spin and ran a 2 s deck for 400 s
+    lines.append("set num_threads=1")
+    return "\n".join(lines) + "\n"
+
+
+def deck_header(cell, corner, pdk_root, title):
+    models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    return [
+        f"* {title}",
+        f".lib {models} {corner.section}",
+        f".include {Path(cell.netlist).resolve()}",
+        f".temp {corner.temperature:g}",
+    ]
+
+
+def instance(cell, name, nodes, supply="vdd"):
+    nodes = {**nodes, "VDD": supply, "VSS": "0"}
+    missing = [port for port in cell.ports if port not in nodes]
+    if missing:
+        raise CharacteriseError(f"{cell.name}: port {', '.join(missing)} is neither a pin nor a supply")
+    unused = [pin for pin in cell.inputs + list(cell.outputs) if pin not in cell.ports]
+    if unused:
+        raise CharacteriseError(f"{cell.name}: pin {', '.join(unused)} is not a port of the netlist")
+    return f"{name} {' '.join(nodes[port] for port in cell.ports)} {cell.name}"
+
+
+def ramp(input_rises, slew, vdd):
+    start, end = (0.0, vdd) if input_rises else (vdd, 0.0)
+    full = slew / RAMP_SHARE
+    return [0.0, start, LEAD_NS, start, LEAD_NS + full, end]
+
+
+def stop_time(slew, load):
+    # the run stops once the output has settled, so this bound is reached only by a cell that never does
+    return LEAD_NS + slew / RAMP_SHARE + 5.0 + 300.0 * load
+
+
+def pwl(values):
+    return " ".join(f"{value:g}n" if position % 2 == 0 else f"{value:g}"
+                    for position, value in enumerate(values))
+
+
+def timing_deck(cell, corner, group, points, step_ps, pdk_root):
+    """Each point is a (key, slew, load) tuple and gets its own transient and data file."""
+    vdd = corner.vdd
+    lines = deck_header(cell, corner, pdk_root, f"{cell.name} {group.label} {corner.name}")
+    lines.append(f"vvdd vdd 0 {vdd:g}")
+    nodes = {pin: f"n_{pin.lower()}" for pin in cell.inputs + list(cell.outputs)}
+    _, slew, load = points[0]
+    lines.append(f"vin {nodes[group.pin]} 0 pwl({pwl(ramp(group.input_rises, slew, vdd))})")
+    for name, level in group.side:
+        lines.append(f"vside_{name.lower()} {nodes[name]} 0 {vdd * level:g}")
+    lines.append(f"cload {nodes[group.output]} 0 {load:g}p")
+    lines.append(instance(cell, "xdut", nodes))
+    lines += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames"]
+    out = nodes[group.output]
+    threshold = vdd * (1 - SETTLED) if group.output_rises else vdd * SETTLED
+    comparison = ">" if group.output_rises else "<"
+    files = []
+    for number, (key, slew, load) in enumerate(points):
+        name = f"point{number}.txt"
+        files.append((key, slew, load, name))
+        lines += [
+            f"alter cload {load:g}p",
+            f"alter @vin[pwl] = [ {pwl(ramp(group.input_rises, slew, vdd))} ]",
+            f"stop when v({out}) {comparison} {threshold:g} when time > {(LEAD_NS + slew / RAMP_SHARE):g}n",
+            f"tran 1p {stop_time(slew, load):g}n 0 {step_ps:g}p",
+            f"wrdata {name} v({nodes[group.pin]}) v({out}) i(vvdd) i(vin)",
+            "destroy all",
+            "delete all",
+        ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", files
+
+
+def leakage_states(cell):
+    return list(itertools.product((0, 1), repeat=len(cell.inputs)))
+
+
+def leakage_deck(cell, corner, pdk_root):
+    lines = deck_header(cell, corner, pdk_root, f"{cell.name} leakage {corner.name}")
+    probes = []
+    for number, state in enumerate(leakage_states(cell)):
+        supply = f"vdd{number}"
+        nodes = {pin: f"n{number}_{pin.lower()}" for pin in cell.inputs + list(cell.outputs)}
+        lines.append(f"v{supply} {supply} 0 {corner.vdd:g}")
+        probes.append(f"i(v{supply})")
+        for pin, level in zip(cell.inputs, state):
+            lines.append(f"vin{number}_{pin.lower()} {nodes[pin]} 0 {corner.vdd * level:g}")
+            probes.append(f"i(vin{number}_{pin.lower()})")
+        lines.append(instance(cell, f"x{number}", nodes, supply))
+    lines += [".control", "op"]
+    lines += [f"print {probe}" for probe in probes]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes
+
+
+# running
+
+def run_ngspice(folder, deck, init):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.txt"):
+        stale.unlink()
+    (folder / ".spiceinit").write_text(init, encoding="utf-8")
+    (folder / "deck.sp").write_text(deck, encoding="utf-8")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=NGSPICE_TIMEOUT_S)
+    except subprocess.TimeoutExpired as error:
+        raise CharacteriseError(f"{folder}: ngspice ran past {NGSPICE_TIMEOUT_S} s") from error
+    log = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(log, encoding="utf-8")
+    check_log(log, result.returncode, folder)
+    return log
+
+
+def check_log(log, returncode, folder):
+    bad = [line.strip() for line in log.splitlines()
+           if re.search(r"error|timestep too small|singular matrix|not found|no such vector", line, re.I)]
+    if returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit status {returncode}"
+        raise CharacteriseError(f"{folder}: ngspice failed: {detail}")
+
+
+def read_waveform(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: ngspice wrote no data")
+    lines = path.read_text(encoding="utf-8").splitlines()
+    header = lines[0].split() if lines else []
+    if [word.lower() for word in header] != ["time"] + [name.lower() for name in names]:
+        raise CharacteriseError(f"{path}: unexpected columns {' '.join(header)!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise CharacteriseError(f"{path}:{number}: cannot read {line.strip()!r}") from None
+        if len(row) != len(header):
+            raise CharacteriseError(f"{path}:{number}: {len(row)} values, expected {len(header)}")
+        rows.append(row)
+    data = np.array(rows, dtype=float)
+    if len(rows) < 3 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise CharacteriseError(f"{path}: too few rows, or not finite and in time order")
+    return data
+
+
+def read_prints(log, probes):
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if not match or match.group(1).lower() not in probes:
+            continue
+        name = match.group(1).lower()
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise CharacteriseError(f"cannot read {line.strip()!r}") from None
+        if name in values:
+            raise CharacteriseError(f"{name} printed twice")
+        values[name] = value
+    missing = [probe for probe in probes if probe not in values]
+    if missing:
+        raise CharacteriseError(f"missing measure {', '.join(missing)}")
+    return values
+
+
+# measurement
+
+def crossing(time, values, level, rising, after):
+    start = np.searchsorted(time, after)
+    for index in range(max(start, 1), len(time)):
+        before, now = values[index - 1], values[index]
+        if (rising and before < level <= now) or (not rising and before > level >= now):
+            share = (level - before) / (now - before)
+            return time[index - 1] + share * (time[index] - time[index - 1])
+    return None
+
+
+def measure_edge(data, vdd, slew, load, output_rises, label="edge"):
+    time = data[:, 0] * 1e9
+    output = data[:, 2]
+    supply = -data[:, 3]
+    driver = -data[:, 4]
+    full = slew / RAMP_SHARE
+    levels = {}
+    for share in (0.2, 0.5, 0.8):
+        found = crossing(time, output, share * vdd, output_rises, LEAD_NS)
+        if found is None:
+            raise CharacteriseError(f"{label}: output never crossed {share:.0%} of VDD")
+        levels[share] = found
+    settled = output[-1] >= (1 - SETTLED) * vdd if output_rises else output[-1] <= SETTLED * vdd
+    if not settled or time[-1] < LEAD_NS + full:
+        raise CharacteriseError(f"{label}: output did not settle by {time[-1]:.3g} ns")
+    delay = levels[0.5] - (LEAD_NS + full / 2)
+    slew_out = abs(levels[0.8] - levels[0.2])
+
+    # energy beyond the starting state's leakage, and beyond the load's charge when VDD supplies it
+    seconds = data[:, 0]
+    charge = np.trapezoid(supply, seconds) - supply[0] * seconds[-1]
+    if output_rises:
+        charge -= load * 1e-12 * (output[-1] - output[0])
+    swing = data[-1, 1] - data[0, 1]
+    if abs(swing) < 0.9 * vdd:
+        raise CharacteriseError(f"{label}: input swung {swing:.3g} V only")
+    capacitance = np.trapezoid(driver, seconds) / swing * 1e12
+    return Edge(delay=delay, slew=slew_out, energy=vdd * charge * 1e12, capacitance=capacitance)
+
+
+def step_check(entries):
+    """Each entry is (table, point, coarse, fine) in ns. Returns the printed lines and the failures."""
+    lines = [f"{'table':<34} {'point':>6} {'coarse ns':>10} {'fine ns':>10} {'diff ps':>8} {'limit ps':>8}"]
+    failures = []
+    for table, point, coarse, fine in entries:
+        limit = max(STEP_TOLERANCE * abs(fine), STEP_FLOOR_NS)
+        difference = coarse - fine
+        mark = "" if abs(difference) <= limit else "  FAIL"
+        lines.append(f"{table:<34} {point[0]},{point[1]:<4} {coarse:10.5f} {fine:10.5f} "
+                     f"{difference * 1e3:8.3f} {limit * 1e3:8.3f}{mark}")
+        if mark:
+            failures.append(f"{table} at {point}: {difference * 1e3:.3f} ps against {limit * 1e3:.3f} ps")
+    return lines, failures
+
+
+# one cell
+
+ALL_POINTS = [(i, j) for i in range(len(SLEWS)) for j in range(len(LOADS))]
+
+
+def indexed(points):
+    return [((i, j), SLEWS[i], LOADS[j]) for i, j in points]
+
+
+def plan_cell(cell, corner, work, pdk_root, step_ps=STEP_PS):
+    groups, senses = arc_groups(cell)
+    folder = Path(work) / corner.name / cell.name
+    runs = []
+    for group in groups:
+        deck, files = timing_deck(cell, corner, group, indexed(ALL_POINTS), step_ps, pdk_root)
+        runs.append(("table", group, folder / group.label, deck, files))
+        deck, files = timing_deck(cell, corner, group, indexed(STEP_POINTS), FINE_STEP_PS, pdk_root)
+        runs.append(("fine", group, folder / f"fine_{group.label}", deck, files))
+    deck, probes = leakage_deck(cell, corner, pdk_root)
+    runs.append(("leakage", None, folder / "leakage", deck, probes))
+    return groups, senses, runs
+
+
+def measure_files(cell, corner, group, folder, files):
+    names = [f"v(n_{group.pin.lower()})", f"v(n_{group.output.lower()})", "i(vvdd)", "i(vin)"]
+    edges = {}
+    for key, slew, load, name in files:
+        data = read_waveform(Path(folder) / name, names)
+        label = f"{cell.name} {corner.name} {group.label} at {slew:g} ns, {load:g} pF"
+        edges[key] = measure_edge(data, corner.vdd, slew, load, group.output_rises, label)
+    return edges
+
+
+def measure_points(cell, corner, points, work, pdk_root, step_ps=STEP_PS):
+    """Edges of every arc group at the given (slew, load) points, for spot checks."""
+    groups, _ = arc_groups(cell)
+    init = spiceinit(pdk_root)
+    results = {}
+    for group in groups:
+        folder = Path(work) / corner.name / cell.name / f"spot_{group.label}"
+        deck, files = timing_deck(cell, corner, group, [(point, *point) for point in points], step_ps, pdk_root)
+        run_ngspice(folder, deck, init)
+        results[group] = measure_files(cell, corner, group, folder, files)
+    return results
+
+
+def leakage_power(cell, corner, currents):
+    """(when, pW) for every input state.
+
+    Inputs held high feed gate leakage through the cell, so their power counts as well. The
+    kit's inverter figures agree with this sum and not with the supply alone.
+    """
+    states = []
+    for number, state in enumerate(leakage_states(cell)):
+        power = -currents[f"i(vvdd{number})"] * corner.vdd
+        for pin, level in zip(cell.inputs, state):
+            power -= currents[f"i(vin{number}_{pin.lower()})"] * corner.vdd * level
+        when = "&".join(pin if level else f"!{pin}" for pin, level in zip(cell.inputs, state))
+        states.append((when, power * 1e12))
+    return states
+
+
+def finish_cell(cell, corner, groups, senses, outcomes):
+    shape = (len(SLEWS), len(LOADS))
+    measured = {}
+    fine = {}
+    leakage = None
+    for kind, group, folder, payload, log in outcomes:
+        if kind == "leakage":
+            leakage = read_prints(log, [probe.lower() for probe in payload])
+            continue
+        (measured if kind == "table" else fine)[group] = measure_files(cell, corner, group, folder, payload)
+
+    entries = []
+    for group in groups:
+        for point in STEP_POINTS:
+            coarse, exact = measured[group][point], fine[group][point]
+            name = f"{group.pin}->{group.output} {group.table}"
+            side = "".join(f" {pin}={value}" for pin, value in group.side)
+            transition = "rise_transition" if group.output_rises else "fall_transition"
+            entries.append((name + side, point, coarse.delay, exact.delay))
+            entries.append((f"{group.pin}->{group.output} {transition}{side}", point, coarse.slew, exact.slew))
+    lines, failures = step_check(entries)
+
+    def grid(edges, attribute):
+        table = np.zeros(shape)
+        for (i, j), edge in edges.items():
+            table[i, j] = getattr(edge, attribute)
+        return table
+
+    pins = {pin: liberty.Pin(pin, "input") for pin in cell.inputs}
+    capacitance = {pin: {True: [], False: []} for pin in cell.inputs}
+    for group, edges in measured.items():
+        capacitance[group.pin][group.input_rises].append(grid(edges, "capacitance"))
+    for pin in cell.inputs:
+        rises = np.stack(capacitance[pin][True]) if capacitance[pin][True] else None
+        falls = np.stack(capacitance[pin][False]) if capacitance[pin][False] else None
+        if rises is None or falls is None:
+            raise CharacteriseError(f"{cell.name}: no arc from {pin}, so no capacitance")
+        pins[pin].rise_capacitance = float(rises.mean())
+        pins[pin].fall_capacitance = float(falls.mean())
+        pins[pin].rise_capacitance_range = (float(rises.min()), float(rises.max()))
+        pins[pin].fall_capacitance_range = (float(falls.min()), float(falls.max()))
+
+    outputs = []
+    for output, function in cell.outputs.items():
+        pin = liberty.Pin(output, "output", function=function)
+        for related in cell.inputs:
+            if (related, output) not in senses:
+                continue
+            # timing from the slowest side state, energy averaged over them
+            tables = {}
+            for rises in (True, False):
+                chosen = [edges for group, edges in measured.items()
+                          if group.pin == related and group.output == output and group.output_rises == rises]
+                tables[rises] = (slowest([grid(edges, "delay") for edges in chosen]),
+                                 slowest([grid(edges, "slew") for edges in chosen]),
+                                 np.mean([grid(edges, "energy") for edges in chosen], axis=0))
+            pin.timings.append(liberty.Timing(
+                related_pin=related, sense=senses[(related, output)],
+                cell_rise=liberty.Table(tables[True][0].tolist()),
+                cell_fall=liberty.Table(tables[False][0].tolist()),
+                rise_transition=liberty.Table(tables[True][1].tolist()),
+                fall_transition=liberty.Table(tables[False][1].tolist()),
+                rise_energy=liberty.Table(tables[True][2].tolist()),
+                fall_energy=liberty.Table(tables[False][2].tolist())))
+        outputs.append(pin)
+
+    result = liberty.Cell(cell.name, cell.area, "static", leakage=leakage_power(cell, corner, leakage),
+                          pins=outputs + [pins[pin] for pin in cell.inputs])
+    return result, lines, failures
+
+
+def characterise(cells, corner, work, jobs, pdk_root, step_ps=STEP_PS, report=print):
+    init = spiceinit(pdk_root)
+    results = {}
+    errors = {}
+    plans = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for cell in cells:
+            if cell.kind in ("tap", "fill"):
+                results[cell.name] = liberty.Cell(cell.name, cell.area, cell.kind)
+                continue
+            if cell.kind != "static":
+                errors[cell.name] = f"{cell.name}: kind {cell.kind!r} is not characterised yet"
+                continue
+            try:
+                groups, senses, runs = plan_cell(cell, corner, work, pdk_root, step_ps)
+            except (CharacteriseError, liberty.LibertyError) as error:
+                errors[cell.name] = str(error)
+                continue
+            futures = [(kind, group, folder, payload, pool.submit(run_ngspice, folder, deck, init))
+                       for kind, group, folder, deck, payload in runs]
+            plans[cell.name] = (cell, groups, senses, futures)
+        for name, (cell, groups, senses, futures) in plans.items():
+            try:
+                outcomes = [(kind, group, folder, payload, future.result())
+                            for kind, group, folder, payload, future in futures]
+                result, lines, failures = finish_cell(cell, corner, groups, senses, outcomes)
+            except (CharacteriseError, OSError) as error:
+                for *_, future in futures:
+                    future.cancel()
+                errors[name] = str(error)
+                continue
+            report(f"step check {name} {corner.name}: {STEP_PS:g} ps against {FINE_STEP_PS:g} ps maximum step")
+            for line in lines:
+                report("  " + line)
+            if failures:
+                errors[name] = f"{name}: step check failed: " + "; ".join(failures)
+                continue
+            results[name] = result
+    return [results[cell.name] for cell in cells if cell.name in results], errors
+
+
+# command line
+
+def command_line(arguments):
+    words = ["python", "-m", "aglay.characterise", "--corner", arguments.corner, "--cells", *arguments.cells]
+    if arguments.netlists:
+        words += ["--netlists", str(arguments.netlists)]
+    if arguments.lef:
+        words += ["--lef", str(arguments.lef)]
+    for area in arguments.area:
+        words += ["--area", area]
+    if Path(arguments.table).resolve() != CELL_TABLE:
+        words += ["--table", str(arguments.table)]
+    words += ["--out", str(arguments.out)]
+    return shlex.join(words)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m aglay.characterise")
+    parser.add_argument("--corner", required=True, choices=sorted(CORNERS))
+    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--lef")
+    parser.add_argument("--area", action="append", default=[], metavar="CELL=UM2")
+    parser.add_argument("--table", default=str(CELL_TABLE))
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--work", default="build/char")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    arguments = parser.parse_args(argv)
+
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        parser.error("PDK_ROOT is not set")
+    corner = CORNERS[arguments.corner]
+    table = read_cell_table(arguments.table)
+    areas = lef_areas(arguments.lef) if arguments.lef else {}
+    for item in arguments.area:
+        name, _, value = item.partition("=")
+        areas[name] = float(value)
+
+    cells = []
+    problems = []
+    for name in arguments.cells:
+        try:
+            cell = cell_spec(name, table)
+            if name not in areas:
+                raise CharacteriseError(f"{name}: no area (no LEF macro and no --area)")
+            cell.area = areas[name]
+            if cell.kind not in ("tap", "fill"):
+                cell.netlist = Path(arguments.netlists) / f"{name}.spice"
+                if not cell.netlist.is_file():
+                    raise CharacteriseError(f"{name}: no netlist {cell.netlist}")
+                cell.ports = subckt_ports(cell.netlist, name)
+        except CharacteriseError as error:
+            problems.append(str(error))
+            continue
+        cells.append(cell)
+    if problems:
+        for problem in problems:
+            print(f"error: {problem}", file=sys.stderr)
+        return 1
+
+    start = time.monotonic()
+    results, errors = characterise(cells, corner, arguments.work, arguments.jobs, pdk_root)
+    if errors:
+        for message in errors.values():
+            print(f"error: {message}", file=sys.stderr)
+        print(f"{arguments.out} not written", file=sys.stderr)
+        return 1
+    conditions = liberty.Conditions(corner.name, corner.vdd, corner.temperature)
+    liberty.write_library(arguments.out, results, conditions, SLEWS, LOADS, command_line(arguments))
+    print(f"wrote {arguments.out}: {len(results)} cells in {time.monotonic() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,570 @@
+import argparse
+import re
+import shlex
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class LibertyError(Exception):
+    pass
+
+
+# boolean functions
+
+FUNCTION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]\.]*)|([01])|(.))")
+
+
+def parse_function(text):
+    tokens = []
+    position = 0
+    text = text.strip()
+    while position < len(text):
+        match = FUNCTION_TOKEN.match(text, position)
+        if match.end() == position:
+            break
+        position = match.end()
+        name, constant, symbol = match.groups()
+        if name:
+            tokens.append(("name", name))
+        elif constant:
+            tokens.append(("const", int(constant)))
+        elif symbol and not symbol.isspace():
+            tokens.append(("op", symbol))
+    return _FunctionParser(tokens, text).parse()
+
+
+class _FunctionParser:
+    def __init__(self, tokens, text):
+        self.tokens = tokens
+        self.position = 0
+        self.text = text
+
+    def fail(self, message):
+        raise LibertyError(f"function {self.text!r}: {message}")
+
+    def peek(self):
+        return self.tokens[self.position] if self.position < len(self.tokens) else None
+
+    def take(self):
+        token = self.peek()
+        self.position += 1
+        return token
+
+    def parse(self):
+        if not self.tokens:
+            self.fail("empty")
+        expression = self.parse_or()
+        if self.peek() is not None:
+            self.fail(f"unexpected {self.peek()[1]!r}")
+        return expression
+
+    def parse_or(self):
+        left = self.parse_and()
+        while self.peek() in (("op", "|"), ("op", "+")):
+            self.take()
+            left = ("or", left, self.parse_and())
+        return left
+
+    def starts_operand(self, token):
+        return token is not None and (token[0] in ("name", "const") or token in (("op", "("), ("op", "!")))
+
+    def parse_and(self):
+        left = self.parse_xor()
+        while True:
+            token = self.peek()
+            # two operands in a row are an implicit AND ("A B")
+            if token in (("op", "&"), ("op", "*")):
+                self.take()
+            elif not self.starts_operand(token):
+                return left
+            left = ("and", left, self.parse_xor())
+
+    def parse_xor(self):
+        left = self.parse_unary()
+        while self.peek() == ("op", "^"):
+            self.take()
+            left = ("xor", left, self.parse_unary())
+        return left
+
+    def parse_unary(self):
+        token = self.take()
+        if token is None:
+            self.fail("ends early")
+        if token == ("op", "!"):
+            operand = ("not", self.parse_unary())
+        elif token == ("op", "("):
+            operand = self.parse_or()
+            if self.take() != ("op", ")"):
+                self.fail("unbalanced parentheses")
+        elif token[0] == "name":
+            operand = ("var", token[1])
+        elif token[0] == "const":
+            operand = ("const", token[1])
+        else:
+            self.fail(f"unexpected {token[1]!r}")
+        while self.peek() == ("op", "'"):
+            self.take()
+            operand = ("not", operand)
+        return operand
+
+
+def evaluate(expression, values):
+    kind = expression[0]
+    if kind == "var":
+        if expression[1] not in values:
+            raise LibertyError(f"no value for {expression[1]}")
+        return int(bool(values[expression[1]]))
+    if kind == "const":
+        return expression[1]
+    if kind == "not":
+        return 1 - evaluate(expression[1], values)
+    left = evaluate(expression[1], values)
+    right = evaluate(expression[2], values)
+    if kind == "and":
+        return left & right
+    if kind == "or":
+        return left | right
+    return left ^ right
+
+
+def variables(expression):
+    if expression[0] == "var":
+        return {expression[1]}
+    if expression[0] == "const":
+        return set()
+    return set().union(*(variables(part) for part in expression[1:]))
+
+
+def to_verilog(expression):
+    kind = expression[0]
+    if kind == "var":
+        return expression[1]
+    if kind == "const":
+        return f"1'b{expression[1]}"
+    if kind == "not":
+        return "~" + _wrapped(expression[1])
+    symbol = {"and": "&", "or": "|", "xor": "^"}[kind]
+    return f"{_wrapped(expression[1])} {symbol} {_wrapped(expression[2])}"
+
+
+def _wrapped(expression):
+    text = to_verilog(expression)
+    return text if expression[0] in ("var", "const", "not") else f"({text})"
+
+
+# writer
+
+@dataclass
+class Table:
+    values: list
+
+
+@dataclass
+class Timing:
+    related_pin: str
+    sense: str
+    cell_rise: Table
+    cell_fall: Table
+    rise_transition: Table
+    fall_transition: Table
+    rise_energy: Table
+    fall_energy: Table
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    function: str = ""
+    rise_capacitance: float = 0.0
+    fall_capacitance: float = 0.0
+    rise_capacitance_range: tuple = ()
+    fall_capacitance_range: tuple = ()
+    timings: list = field(default_factory=list)
+
+
+@dataclass
+class Cell:
+    name: str
+    area: float
+    kind: str = "static"
+    leakage: list = field(default_factory=list)
+    pins: list = field(default_factory=list)
+
+
+@dataclass
+class Conditions:
+    name: str
+    voltage: float
+    temperature: float
+
+
+def number(value):
+    text = f"{value:.6g}"
+    return "0" if text == "-0" else text
+
+
+def _index(values):
+    return ", ".join(number(value) for value in values)
+
+
+def _table(lines, indent, kind, template, table):
+    pad = " " * indent
+    lines.append(f"{pad}{kind} ({template}) {{")
+    rows = [f'"{_index(row)}"' for row in table.values]
+    lines.append(f"{pad}  values ( \\")
+    for position, row in enumerate(rows):
+        ending = ", \\" if position < len(rows) - 1 else " \\"
+        lines.append(f"{pad}    {row}{ending}")
+    lines.append(f"{pad}  );")
+    lines.append(f"{pad}}}")
+
+
+def mean_leakage(leakage):
+    if not leakage:
+        return 0.0
+    return sum(value for _, value in leakage) / len(leakage)
+
+
+def write_library(path, cells, conditions, slews, loads, command):
+    path = Path(path)
+    name = path.stem
+    top_slew = max(slews)
+    top_load = max(loads)
+    lines = [
+        f"/* Generated by {command} */",
+        f"library ({name}) {{",
+        "  delay_model : table_lookup;",
+        "  time_unit : \"1ns\";",
+        "  voltage_unit : \"1V\";",
+        "  current_unit : \"1uA\";",
+        "  pulling_resistance_unit : \"1kohm\";",
+        "  leakage_power_unit : \"1pW\";",
+        "  capacitive_load_unit (1, pf);",
+        "  input_threshold_pct_rise : 50;",
+        "  input_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;",
+        "  output_threshold_pct_fall : 50;",
+        "  slew_lower_threshold_pct_rise : 20;",
+        "  slew_lower_threshold_pct_fall : 20;",
+        "  slew_upper_threshold_pct_rise : 80;",
+        "  slew_upper_threshold_pct_fall : 80;",
+        "  slew_derate_from_library : 1;",
+        "  nom_process : 1;",
+        f"  nom_voltage : {number(conditions.voltage)};",
+        f"  nom_temperature : {number(conditions.temperature)};",
+        "  default_cell_leakage_power : 0;",
+        "  default_leakage_power_density : 0;",
+        "  default_fanout_load : 1;",
+        "  default_inout_pin_cap : 0;",
+        "  default_input_pin_cap : 0;",
+        "  default_output_pin_cap : 0;",
+        f"  default_max_transition : {number(top_slew)};",
+        f"  operating_conditions ({conditions.name}) {{",
+        "    process : 1;",
+        f"    voltage : {number(conditions.voltage)};",
+        f"    temperature : {number(conditions.temperature)};",
+        "  }",
+        f"  default_operating_conditions : {conditions.name};",
+        "  lu_table_template (delay_7x7) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 (\"{_index(slews)}\");",
+        f"    index_2 (\"{_index(loads)}\");",
+        "  }",
+        "  power_lut_template (energy_7x7) {",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 (\"{_index(slews)}\");",
+        f"    index_2 (\"{_index(loads)}\");",
+        "  }",
+    ]
+    for cell in cells:
+        lines.append(f"  cell ({cell.name}) {{")
+        lines.append(f"    area : {number(cell.area)};")
+        if cell.kind in ("tap", "fill"):
+            lines.append("    dont_touch : true;")
+            lines.append("    dont_use : true;")
+            if cell.kind == "fill":
+                lines.append("    is_filler_cell : true;")
+        lines.append(f"    cell_leakage_power : {number(mean_leakage(cell.leakage))};")
+        for when, value in cell.leakage:
+            lines.append("    leakage_power () {")
+            lines.append(f"      when : \"{when}\";")
+            lines.append(f"      value : {number(value)};")
+            lines.append("    }")
+        for pin in cell.pins:
+            lines.append(f"    pin ({pin.name}) {{")
+            lines.append(f"      direction : {pin.direction};")
+            if pin.direction == "input":
+                capacitance = (pin.rise_capacitance + pin.fall_capacitance) / 2
+                lines.append(f"      capacitance : {number(capacitance)};")
+                lines.append(f"      rise_capacitance : {number(pin.rise_capacitance)};")
+                lines.append(f"      fall_capacitance : {number(pin.fall_capacitance)};")
+                if pin.rise_capacitance_range:
+                    low, high = pin.rise_capacitance_range
+                    lines.append(f"      rise_capacitance_range ({number(low)}, {number(high)});")
+                if pin.fall_capacitance_range:
+                    low, high = pin.fall_capacitance_range
+                    lines.append(f"      fall_capacitance_range ({number(low)}, {number(high)});")
+                lines.append(f"      max_transition : {number(top_slew)};")
+            else:
+                lines.append(f"      function : \"{pin.function}\";")
+                lines.append(f"      max_capacitance : {number(top_load)};")
+                lines.append(f"      max_transition : {number(top_slew)};")
+            for timing in pin.timings:
+                lines.append("      timing () {")
+                lines.append(f"        related_pin : \"{timing.related_pin}\";")
+                lines.append(f"        timing_sense : {timing.sense};")
+                lines.append("        timing_type : combinational;")
+                for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    _table(lines, 8, kind, "delay_7x7", getattr(timing, kind))
+                lines.append("      }")
+            for timing in pin.timings:
+                lines.append("      internal_power () {")
+                lines.append(f"        related_pin : \"{timing.related_pin}\";")
+                _table(lines, 8, "rise_power", "energy_7x7", timing.rise_energy)
+                _table(lines, 8, "fall_power", "energy_7x7", timing.fall_energy)
+                lines.append("      }")
+            lines.append("    }")
+        lines.append("  }")
+    lines.append("}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n", encoding="utf-8")
+    return path
+
+
+# reader
+
+@dataclass
+class Group:
+    kind: str
+    arguments: list
+    attributes: dict = field(default_factory=dict)
+    complex: list = field(default_factory=list)
+    groups: list = field(default_factory=list)
+
+    def find(self, kind, name=None):
+        return [group for group in self.groups
+                if group.kind == kind and (name is None or group.arguments[:1] == [name])]
+
+    def one(self, kind, name=None):
+        found = self.find(kind, name)
+        if len(found) != 1:
+            label = f"{kind} ({name})" if name else kind
+            raise LibertyError(f"{self.kind} ({', '.join(self.arguments)}): {len(found)} groups {label}")
+        return found[0]
+
+    def complex_values(self, name):
+        return [arguments for key, arguments in self.complex if key == name]
+
+
+LIBERTY_TOKEN = re.compile(r'\s*(?:("(?:[^"\\]|\\.)*")|([^\s(){};:,"]+)|([(){};:,]))', re.S)
+
+
+def _tokens(text):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    text = text.replace("\\\n", " ")
+    tokens = []
+    position = 0
+    while True:
+        match = LIBERTY_TOKEN.match(text, position)
+        if not match or match.end() == position:
+            break
+        position = match.end()
+        quoted, word, symbol = match.groups()
+        if quoted is not None:
+            tokens.append(("word", quoted[1:-1]))
+        elif word is not None:
+            tokens.append(("word", word))
+        elif symbol is not None:
+            tokens.append(("sym", symbol))
+    if text[position:].strip():
+        raise LibertyError(f"cannot read Liberty near {text[position:position + 40]!r}")
+    return tokens
+
+
+def parse(text):
+    tokens = _tokens(text)
+    position = 0
+
+    def expect(symbol):
+        nonlocal position
+        if position >= len(tokens) or tokens[position] != ("sym", symbol):
+            found = tokens[position][1] if position < len(tokens) else "end of file"
+            raise LibertyError(f"expected {symbol!r}, found {found!r}")
+        position += 1
+
+    def arguments():
+        nonlocal position
+        expect("(")
+        values = []
+        while tokens[position] != ("sym", ")"):
+            kind, value = tokens[position]
+            if kind == "word":
+                values.append(value)
+            elif value != ",":
+                raise LibertyError(f"unexpected {value!r} in arguments")
+            position += 1
+        expect(")")
+        return values
+
+    def body(group):
+        nonlocal position
+        expect("{")
+        while tokens[position] != ("sym", "}"):
+            kind, name = tokens[position]
+            if kind != "word":
+                raise LibertyError(f"unexpected {name!r} in {group.kind}")
+            position += 1
+            if tokens[position] == ("sym", ":"):
+                position += 1
+                value = []
+                while tokens[position] not in (("sym", ";"), ("sym", "}")):
+                    value.append(tokens[position][1])
+                    position += 1
+                if tokens[position] == ("sym", ";"):
+                    position += 1
+                group.attributes[name] = " ".join(value)
+                continue
+            values = arguments()
+            if position < len(tokens) and tokens[position] == ("sym", "{"):
+                child = Group(name, values)
+                body(child)
+                group.groups.append(child)
+            else:
+                group.complex.append((name, values))
+                if tokens[position] == ("sym", ";"):
+                    position += 1
+        expect("}")
+
+    if not tokens or tokens[0][0] != "word":
+        raise LibertyError("no library group")
+    position = 1
+    library = Group(tokens[0][1], [])
+    try:
+        library.arguments = arguments()
+        body(library)
+    except IndexError:
+        raise LibertyError("Liberty ends inside a group") from None
+    if position != len(tokens):
+        raise LibertyError("text after the library group")
+    return library
+
+
+def read(path):
+    return parse(Path(path).read_text(encoding="utf-8"))
+
+
+def numbers(text):
+    try:
+        return [float(part) for part in text.replace(",", " ").split()]
+    except ValueError as error:
+        raise LibertyError(f"not a list of numbers: {text!r}") from error
+
+
+def table_values(group, template=None):
+    rows = [numbers(row) for row in group.complex_values("values")[0]]
+    if template is None:
+        return rows
+    width = len(numbers(template.complex_values("index_2")[0][0]))
+    if any(len(row) != width for row in rows):
+        raise LibertyError(f"{group.kind}: rows do not match index_2")
+    return rows
+
+
+def template_index(library, group):
+    name = group.arguments[0]
+    for kind in ("lu_table_template", "power_lut_template"):
+        for template in library.find(kind, name):
+            first = numbers(template.complex_values("index_1")[0][0])
+            second = numbers(template.complex_values("index_2")[0][0])
+            own_first = group.complex_values("index_1")
+            own_second = group.complex_values("index_2")
+            if own_first:
+                first = numbers(own_first[0][0])
+            if own_second:
+                second = numbers(own_second[0][0])
+            return first, second
+    raise LibertyError(f"no template {name}")
+
+
+# subset
+
+def _cell_spans(text):
+    """(name, start, end) of every top-level cell group, by brace matching."""
+    spans = []
+    depth = 0
+    pattern = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|[{}]|\bcell\s*\(\s*"?([^)"\s]+)"?\s*\)', re.S)
+    start = name = None
+    for match in pattern.finditer(text):
+        token = match.group(0)
+        if match.group(1) and depth == 1 and start is None:
+            start, name = match.start(), match.group(1)
+        elif token == "{":
+            depth += 1
+        elif token == "}":
+            depth -= 1
+            if depth == 1 and start is not None:
+                end = match.end()
+                spans.append((name, text.rfind("\n", 0, start) + 1, end + 1 if text[end:end + 1] == "\n" else end))
+                start = name = None
+            if depth < 0:
+                raise LibertyError("unbalanced braces")
+    if depth != 0:
+        raise LibertyError("unbalanced braces")
+    return spans
+
+
+def subset(text, cells, name, command):
+    spans = _cell_spans(text)
+    found = {cell for cell, _, _ in spans}
+    missing = [cell for cell in cells if cell not in found]
+    if missing:
+        raise LibertyError(f"not in the library: {', '.join(missing)}")
+    if not spans:
+        raise LibertyError("no cells")
+    head = text[:spans[0][1]]
+    tail = text[spans[-1][2]:]
+    kept = "".join(text[start:end] for cell, start, end in spans if cell in cells)
+    head = re.sub(r"\A\s*/\*.*?\*/\s*\n", "", head, flags=re.S)
+    head, count = re.subn(r"^library\s*\(\s*[^)]*\)", f"library ({name})", head, count=1, flags=re.M)
+    if count != 1:
+        raise LibertyError("no library group")
+    result = f"/* Generated by {command} */\n" + head + kept + tail
+    parse(result)
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m aglay.liberty")
+    commands = parser.add_subparsers(dest="command", required=True)
+    part = commands.add_parser("subset", help="write a library that holds some of the cells of another")
+    part.add_argument("source")
+    part.add_argument("--cells", nargs="+", required=True)
+    part.add_argument("--out", required=True)
+    part.add_argument("--name")
+    arguments = parser.parse_args(argv)
+
+    out = Path(arguments.out)
+    name = arguments.name or out.stem
+    if name != out.stem:
+        parser.error(f"the library name {name} must be the file stem {out.stem}")
+    words = ["python", "-m", "aglay.liberty", "subset", "--cells", *arguments.cells,
+             "--name", name, "--out", arguments.out, arguments.source]
+    try:
+        text = subset(Path(arguments.source).read_text(encoding="utf-8"), arguments.cells, name,
+                      shlex.join(words))
+    except (LibertyError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text, encoding="utf-8")
+    print(f"wrote {out}: {len(arguments.cells)} cells")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

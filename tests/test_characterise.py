@@ -1,0 +1,257 @@
+import os
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from aglay import characterise as ch
+from aglay import liberty
+
+CASES = Path(__file__).parent / "cases" / "characterise"
+ROOT = Path(__file__).resolve().parent.parent
+KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_LIB = KIT_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+KIT_SPICE = KIT_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+TYPICAL = ch.CORNERS["typ_1p20V_25C"]
+
+
+def spec(name="inv", inputs=("A",), outputs=None):
+    return ch.CellSpec(name=name, kind="static", inputs=list(inputs), outputs=outputs or {"Y": "!A"},
+                       ports=list(inputs) + list(outputs or {"Y": "!A"}) + ["VDD", "VSS"])
+
+
+def falling_edge(vdd=1.2, slew=0.1, load=0.01, start=0.05, length=0.1, supply_pulse=1e-4):
+    """Input ramps up from 0; the output falls linearly from start to start + length (ns)."""
+    time = np.linspace(0.0, 1.0, 2001)
+    full = slew / ch.RAMP_SHARE
+    vin = np.clip((time - ch.LEAD_NS) / full, 0, 1) * vdd
+    vout = vdd * (1 - np.clip((time - start) / length, 0, 1))
+    supply = np.where((time > 0.1) & (time < 0.2), -supply_pulse, -1e-11)
+    driver = np.where((time > ch.LEAD_NS) & (time < ch.LEAD_NS + full), -0.01e-12 * vdd / (full * 1e-9), 0.0)
+    return np.column_stack([time * 1e-9, vin, vout, supply, driver])
+
+
+# step comparison
+
+def test_step_check_relative_limit():
+    inside = ch.step_check([("A->Y cell_rise", (3, 3), 1.0 + 0.0099, 1.0)])[1]
+    past = ch.step_check([("A->Y cell_rise", (3, 3), 1.0 - 0.0101, 1.0)])[1]
+    assert inside == []
+    assert len(past) == 1 and "cell_rise" in past[0]
+
+
+def test_step_check_absolute_floor():
+    inside = ch.step_check([("A->Y fall_transition", (0, 0), 0.02049, 0.02)])[1]
+    past = ch.step_check([("A->Y fall_transition", (0, 0), 0.01949, 0.02)])[1]
+    assert inside == []
+    assert len(past) == 1
+
+
+def test_step_check_prints_every_row():
+    lines, _ = ch.step_check([("a", (0, 0), 0.02, 0.02), ("b", (1, 1), 0.5, 0.6)])
+    assert len(lines) == 3
+    assert "FAIL" not in lines[1] and "FAIL" in lines[2]
+
+
+# picks and sums
+
+def test_slowest_takes_the_larger_value_in_either_order():
+    first = np.array([[1.0, 5.0], [3.0, 2.0]])
+    second = np.array([[2.0, 4.0], [3.5, 1.0]])
+    expected = np.array([[2.0, 5.0], [3.5, 2.0]])
+    assert np.array_equal(ch.slowest([first, second]), expected)
+    assert np.array_equal(ch.slowest([second, first]), expected)
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(ch.CharacteriseError):
+        ch.slowest([])
+
+
+def test_leakage_per_state_and_mean():
+    cell = spec()
+    log = "\n".join([
+        "i(vvdd0) = -2.5e-11",
+        "i(vin0_a) = 1.5e-11",
+        "i(vvdd1) = -5.0e-11",
+        "i(vin1_a) = -2.5e-11",
+    ])
+    currents = ch.read_prints(log, ["i(vvdd0)", "i(vin0_a)", "i(vvdd1)", "i(vin1_a)"])
+    states = ch.leakage_power(cell, TYPICAL, currents)
+    assert states[0][0] == "!A" and states[0][1] == pytest.approx(30.0)
+    assert states[1][0] == "A" and states[1][1] == pytest.approx(90.0)
+    assert liberty.mean_leakage(states) == pytest.approx(60.0)
+
+
+# arcs
+
+def test_inverter_arc_is_negative_unate():
+    groups, senses = ch.arc_groups(spec())
+    assert senses == {("A", "Y"): "negative_unate"}
+    assert {(group.input_rises, group.output_rises) for group in groups} == {(True, False), (False, True)}
+
+
+def test_nand_side_states():
+    groups, senses = ch.arc_groups(spec("nand", ("A", "B"), {"Y": "!(A&B)"}))
+    assert senses[("A", "Y")] == "negative_unate"
+    assert {group.side for group in groups if group.pin == "A"} == {(("B", 1),)}
+
+
+def test_xor_is_non_unate_with_two_side_states():
+    groups, senses = ch.arc_groups(spec("xor", ("A", "B"), {"Y": "A^B"}))
+    assert senses[("A", "Y")] == "non_unate"
+    assert len([group for group in groups if group.pin == "A"]) == 4
+
+
+def test_function_of_an_unknown_pin_fails():
+    with pytest.raises(ch.CharacteriseError):
+        ch.arc_groups(spec("bad", ("A",), {"Y": "!C"}))
+
+
+# inputs
+
+def test_lef_areas():
+    areas = ch.lef_areas(CASES / "cells.lef")
+    assert areas["aglay_inv_1"] == pytest.approx(1.44 * 3.36)
+    assert areas["aglay_fill_1"] == pytest.approx(0.48 * 3.36)
+    assert set(areas) == {"aglay_inv_1", "aglay_tap", "aglay_fill_1"}
+
+
+def test_ports_over_continuation_lines():
+    assert ch.subckt_ports(CASES / "split_ports.spice", "two_line_cell") == ["A", "B", "Y", "VDD", "VSS"]
+    with pytest.raises(ch.CharacteriseError):
+        ch.subckt_ports(CASES / "split_ports.spice", "other_cell")
+
+
+def test_port_that_is_no_pin_fails():
+    cell = spec()
+    cell.ports = ["A", "Y", "VDD", "VSS", "VBIAS"]
+    with pytest.raises(ch.CharacteriseError, match="VBIAS"):
+        ch.instance(cell, "x1", {"A": "a", "Y": "y"})
+
+
+# measurement
+
+def test_measure_edge_of_known_waveform():
+    data = falling_edge(start=0.05, length=0.1)
+    edge = ch.measure_edge(data, 1.2, 0.1, 0.01, output_rises=False)
+    full = 0.1 / ch.RAMP_SHARE
+    assert edge.delay == pytest.approx(0.05 + 0.05 - (ch.LEAD_NS + full / 2), abs=1e-6)
+    assert edge.slew == pytest.approx(0.06, abs=1e-6)
+    assert edge.capacitance == pytest.approx(0.01, rel=0.01)
+    assert edge.energy == pytest.approx(1.2 * 1e-4 * 0.1e-9 * 1e12, rel=0.02)
+
+
+def test_output_that_never_switches_fails():
+    data = falling_edge()
+    data[:, 2] = 1.2
+    with pytest.raises(ch.CharacteriseError, match="never crossed"):
+        ch.measure_edge(data, 1.2, 0.1, 0.01, output_rises=False)
+
+
+def test_output_that_does_not_settle_fails():
+    data = falling_edge()
+    data[:, 2] = np.maximum(data[:, 2], 0.1 * 1.2)
+    with pytest.raises(ch.CharacteriseError, match="settle"):
+        ch.measure_edge(data, 1.2, 0.1, 0.01, output_rises=False)
+
+
+def write_rows(path, header, rows):
+    path.write_text(header + "\n" + "\n".join(rows) + "\n", encoding="utf-8")
+    return path
+
+
+NAMES = ["v(n_a)", "v(n_y)", "i(vvdd)", "i(vin)"]
+HEADER = " time v(n_a) v(n_y) i(vvdd) i(vin)"
+GOOD = [f"{step * 1e-11:e} 0 1.2 -1e-11 0" for step in range(5)]
+
+
+def test_waveform_reads_back(tmp_path):
+    data = ch.read_waveform(write_rows(tmp_path / "p.txt", HEADER, GOOD), NAMES)
+    assert data.shape == (5, 5)
+
+
+@pytest.mark.parametrize("header, rows", [
+    (HEADER, GOOD[:2] + ["2e-11 0 1.2 -1e-11 garbage"] + GOOD[3:]),
+    (HEADER, GOOD[:2] + ["2e-11 0 1.2 -1e-11"] + GOOD[3:]),
+    (HEADER, GOOD[:2] + ["2e-11 0 nan -1e-11 0"] + GOOD[3:]),
+    (HEADER, [GOOD[0], GOOD[3], GOOD[1], GOOD[2]]),
+    (" time v(n_a) v(n_b) i(vvdd) i(vin)", GOOD),
+    (HEADER, GOOD[:1]),
+    ("", []),
+])
+def test_garbled_waveform_fails(tmp_path, header, rows):
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_waveform(write_rows(tmp_path / "p.txt", header, rows), NAMES)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(ch.CharacteriseError, match="no data"):
+        ch.read_waveform(tmp_path / "absent.txt", NAMES)
+
+
+def test_missing_printed_measure_fails():
+    with pytest.raises(ch.CharacteriseError, match="missing measure i\\(vvdd1\\)"):
+        ch.read_prints("i(vvdd0) = -2.5e-11\n", ["i(vvdd0)", "i(vvdd1)"])
+
+
+def test_garbled_printed_measure_fails():
+    with pytest.raises(ch.CharacteriseError, match="cannot read"):
+        ch.read_prints("i(vvdd0) = -2.5e-1x1\n", ["i(vvdd0)"])
+
+
+@pytest.mark.parametrize("log, returncode", [
+    ("Error: unknown subckt: xdut\n", 0),
+    ("doAnalyses: TRAN:  Timestep too small\n", 0),
+    ("all fine\n", 1),
+])
+def test_failed_ngspice_log_fails(tmp_path, log, returncode):
+    with pytest.raises(ch.CharacteriseError, match="ngspice failed"):
+        ch.check_log(log, returncode, tmp_path)
+
+
+def test_failed_run_stops_the_cell_and_writes_no_library(tmp_path, monkeypatch):
+    def broken(folder, deck, init):
+        raise ch.CharacteriseError(f"{folder}: ngspice failed: exit status 1")
+
+    netlist = tmp_path / "aglay_inv_1.spice"
+    netlist.write_text(".subckt aglay_inv_1 A Y VDD VSS\n.ends\n", encoding="utf-8")
+    monkeypatch.setattr(ch, "run_ngspice", broken)
+    monkeypatch.setattr(ch, "spiceinit", lambda root: "")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    out = tmp_path / "aglay_typ_1p20V_25C.lib"
+    status = ch.main(["--corner", "typ_1p20V_25C", "--cells", "aglay_inv_1", "aglay_fill_1",
+                      "--netlists", str(tmp_path), "--lef", str(CASES / "cells.lef"),
+                      "--out", str(out), "--work", str(tmp_path / "char"), "--jobs", "2"])
+    assert status == 1
+    assert not out.exists()
+
+
+def test_cell_without_area_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    status = ch.main(["--corner", "typ_1p20V_25C", "--cells", "aglay_fill_2",
+                      "--lef", str(CASES / "cells.lef"), "--out", str(tmp_path / "x.lib")])
+    assert status == 1
+    assert "no area" in capsys.readouterr().err
+
+
+# one real ngspice run against the kit's Liberty
+
+@pytest.mark.skipif(shutil.which("ngspice") is None or not KIT_SPICE.is_file(), reason="ngspice or kit not installed")
+def test_kit_inverter_delay_near_kit_liberty(tmp_path):
+    extracted = ROOT / "build" / "extracted" / "sg13g2_inv_1.spice"
+    netlist = extracted if extracted.is_file() else KIT_SPICE
+    table = ch.read_cell_table(CASES / "kit_cells.toml")
+    cell = ch.cell_spec("sg13g2_inv_1", table)
+    cell.netlist = netlist
+    cell.ports = ch.subckt_ports(netlist, cell.name)
+
+    kit = liberty.read(KIT_LIB / "sg13g2_stdcell_typ_1p20V_25C.lib")
+    timing = kit.one("cell", "sg13g2_inv_1").one("pin", "Y").one("timing")
+    slews, loads = liberty.template_index(kit, timing.one("cell_rise"))
+    point = (slews[3], loads[3])
+    edges = ch.measure_points(cell, TYPICAL, [point], tmp_path, str(KIT_ROOT))
+    for group, measured in edges.items():
+        kit_delay = liberty.table_values(timing.one(group.table))[3][3]
+        assert measured[point].delay == pytest.approx(kit_delay, rel=0.15), group.table
