@@ -15,3 +15,19 @@ GDS = {
 }
 
 DRAWN = ("Activ", "GatPoly", "Cont", "nSD", "Metal1", "Metal2", "pSD", "Via1", "NWell")
+
+
+def open_cell(path, name):
+    """The layout and its cell, or None for the cell when the file lacks it."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.cell(name)
+
+
+def region(layout, cell, name):
+    import klayout.db as db
+
+    index = layout.find_layer(*GDS[name])
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))

@@ -31,16 +31,13 @@ def rectangles(region, dbu):
 
 
 def macro(gds_path, name, entry, template):
-    layout = db.Layout()
-    layout.read(str(gds_path))
-    top = layout.cell(name)
+    layout, top = layers.open_cell(gds_path, name)
     if top is None:
         raise LefError(f"{gds_path}: no cell {name}")
     dbu = layout.dbu
 
     def region(layer):
-        index = layout.find_layer(*layers.GDS[layer])
-        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+        return layers.region(layout, top, layer)
 
     boundary = region("prBoundary").bbox()
     if boundary.empty():

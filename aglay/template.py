@@ -149,19 +149,14 @@ def fits(gds_path, cell, template, rules):
     path = Path(gds_path)
     if not path.is_file():
         raise TemplateError(f"layout not found: {path}")
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.cell(cell)
+    layout, top = layers.open_cell(path, cell)
     if top is None:
         raise TemplateError(f"{path}: no cell {cell}")
     dbu = layout.dbu
     problems = []
 
     def region(name):
-        index = layout.find_layer(*layers.GDS[name])
-        if index is None:
-            return db.Region()
-        return db.Region(top.begin_shapes_rec(index)).merged()
+        return layers.region(layout, top, name).merged()
 
     boundary = region("prBoundary")
     if boundary.count() != 1:
@@ -236,9 +231,9 @@ def pin_access(gds_path, cell, pins, template, rules):
     import klayout.db as db
     from aglay import layers
 
-    layout = db.Layout()
-    layout.read(str(gds_path))
-    top = layout.cell(cell)
+    if not Path(gds_path).is_file():
+        raise TemplateError(f"layout not found: {gds_path}")
+    layout, top = layers.open_cell(gds_path, cell)
     if top is None:
         raise TemplateError(f"{gds_path}: no cell {cell}")
     dbu = layout.dbu

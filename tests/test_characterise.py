@@ -1,5 +1,4 @@
 import os
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -238,7 +237,6 @@ def test_cell_without_area_fails(tmp_path, monkeypatch, capsys):
 
 # one real ngspice run against the kit's Liberty
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or not KIT_SPICE.is_file(), reason="ngspice or kit not installed")
 def test_kit_inverter_delay_near_kit_liberty(tmp_path):
     extracted = ROOT / "build" / "extracted" / "sg13g2_inv_1.spice"
     netlist = extracted if extracted.is_file() else KIT_SPICE

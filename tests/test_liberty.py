@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 
 import pytest
@@ -66,7 +65,6 @@ def test_fill_and_tap_have_area_only(tmp_path):
     assert float(tap.attributes["area"]) == pytest.approx(3.2256)
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA not installed")
 def test_opensta_reads_without_warning(tmp_path):
     path = library(tmp_path)
     script = tmp_path / "read.tcl"
@@ -78,7 +76,6 @@ def test_opensta_reads_without_warning(tmp_path):
     assert "warning" not in output.lower() and "error" not in output.lower(), output
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="Yosys not installed")
 def test_yosys_reads(tmp_path):
     path = library(tmp_path)
     result = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,

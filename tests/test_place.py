@@ -1,5 +1,4 @@
 import math
-import os
 from pathlib import Path
 
 import pytest
@@ -225,8 +224,6 @@ def test_missing_rule():
 # kit rule table
 
 def test_kit_rules():
-    if not os.environ.get("PDK_ROOT"):
-        pytest.skip("PDK_ROOT is not set")
     from aglay import rules
     table = rules.load()
     assert {name: table[name] for name in RULES} == RULES

@@ -1,17 +1,6 @@
 import pytest
 
-from aglay import rules, template
 from aglay.route import RouteError, Router, Shape, distance
-
-
-@pytest.fixture(scope="module")
-def table():
-    return rules.load()
-
-
-@pytest.fixture(scope="module")
-def shape():
-    return template.load()
 
 
 XS = [0.24, 0.42, 0.72, 0.93, 1.2]

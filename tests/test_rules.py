@@ -19,8 +19,6 @@ TEMPLATE_RULES = (
 
 @pytest.fixture
 def deck(tmp_path):
-    if not KIT_DECK.is_dir():
-        pytest.skip(f"kit deck not installed at {KIT_DECK}")
     copy = tmp_path / "rule_decks"
     (copy / "beol").mkdir(parents=True)
     for name in (rules.JSON_NAME, rules.EXTRA_NAME, "beol/5_16_metal1.drc"):
@@ -136,7 +134,6 @@ def test_accepted_skips_failing_keys(deck):
 
 # installed kit
 
-@pytest.mark.skipif(not KIT_DECK.is_dir(), reason="kit deck not installed")
 def test_template_rules_from_kit(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(KIT_ROOT))
     table = rules.load()

@@ -6,16 +6,6 @@ import pytest
 from aglay import layers, rules, template
 
 
-@pytest.fixture(scope="module")
-def table():
-    return rules.load()
-
-
-@pytest.fixture(scope="module")
-def shape():
-    return template.load()
-
-
 def broken(shape, table):
     return {name for name, have, need in template.gaps(shape, table) if have + template.EPS < need}
 
@@ -121,3 +111,13 @@ def test_pin_without_label_fails(tmp_path, shape, table):
     gds = pin_cell(tmp_path / "on.gds", (95, 1575, 385, 1785))
     problems = template.pin_access(gds, "probe", ["B"], shape, table)
     assert problems == ["probe: pin B has no label"]
+
+
+def test_pin_access_of_missing_layout_fails(tmp_path, shape, table):
+    with pytest.raises(template.TemplateError, match="not found"):
+        template.pin_access(tmp_path / "none.gds", "probe", ["A"], shape, table)
+
+
+def test_row_height_off_the_tracks_fails(shape, table):
+    moved = replace(shape, height=shape.height + 0.01)
+    assert "row height is whole Metal1 tracks" in broken(moved, table)

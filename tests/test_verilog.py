@@ -1,6 +1,5 @@
 import itertools
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -85,7 +84,6 @@ def test_tap_and_fill_are_empty_modules(model):
     assert text.count("`celldefine") == 4 == text.count("`endcelldefine")
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus not installed")
 def test_icarus_parses_and_functions_match(model, tmp_path):
     _, out = model
     bench = tmp_path / "bench.v"
@@ -112,7 +110,6 @@ def test_icarus_parses_and_functions_match(model, tmp_path):
         assert int(nand2) == liberty.evaluate(liberty.parse_function("!(A&B)"), values)
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="Yosys not installed")
 def test_yosys_reads(model):
     _, out = model
     result = subprocess.run(["yosys", "-p", f"read_verilog {out}; hierarchy -check"],
