@@ -3,7 +3,7 @@ import math
 import random
 from dataclasses import dataclass
 
-RULES = ("Gat.a", "Gat.b", "Cnt.a", "Cnt.c", "Cnt.d", "Cnt.f", "Act.b", "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d")
+RULES = ("Gat.a", "Gat.b", "Cnt.a", "Cnt.c", "Cnt.d", "Cnt.f", "Act.b", "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d", "pSD.c")
 EXHAUSTIVE = 10
 PAIRINGS = 8
 RESTARTS = 8
@@ -80,7 +80,8 @@ class Sizes:
         self.pad += self.pad % 2
         self.pad_height = math.ceil(rules["M1.d"] / grid ** 2 / self.pad)
         self.slide = self.contact_half + unit("M1.c")
-        self.active_keep = half(unit("Act.b"))
+        # the implant stops at the cell edge, so P active keeps pSD.c from it as well
+        self.active_keep = (half(unit("Act.b")), max(half(unit("Act.b")), unit("pSD.c")))
         self.poly_keep = half(unit("Gat.b"))
         self.metal_keep = half(unit("M1.b"))
         self.pitch = 2 * self.reach(round(self.min_length / grid))
@@ -306,7 +307,8 @@ class Geometry:
         for i in range(len(slots)):
             self.add_gate(i)
         for column in self.columns:
-            self.keep_out(column["node"], max(s.active_edge + s.active_keep, half(s.strip) + s.metal_keep))
+            keep = s.active_keep[column["row"]]
+            self.keep_out(column["node"], max(s.active_edge + keep, half(s.strip) + s.metal_keep))
 
     def node(self):
         self.count += 1

@@ -13,7 +13,7 @@ GRID = 0.005
 EPS = 1e-6
 RULES = {
     "Gat.a": 0.13, "Gat.b": 0.18, "Cnt.a": 0.16, "Cnt.c": 0.07, "Cnt.d": 0.07, "Cnt.f": 0.11,
-    "Act.b": 0.21, "M1.a": 0.16, "M1.b": 0.18, "M1.c": 0.0, "M1.c1": 0.05, "M1.d": 0.09,
+    "Act.b": 0.21, "M1.a": 0.16, "M1.b": 0.18, "M1.c": 0.0, "M1.c1": 0.05, "M1.d": 0.09, "pSD.c": 0.18,
 }
 PAD, PAD_HEIGHT = place.pad_size(RULES)
 STRIP = RULES["Cnt.a"] + 2 * RULES["M1.c"]
@@ -94,7 +94,8 @@ def check_geometry(placement):
         assert poly(b)[0] - poly(a)[1] >= RULES["Gat.b"] - EPS
 
     # side keep-out
-    edges = [(c.x - RULES["Cnt.a"] / 2 - RULES["Cnt.c"], c.x + RULES["Cnt.a"] / 2 + RULES["Cnt.c"], RULES["Act.b"]) for c in columns]
+    edges = [(c.x - RULES["Cnt.a"] / 2 - RULES["Cnt.c"], c.x + RULES["Cnt.a"] / 2 + RULES["Cnt.c"],
+              RULES["Act.b"] if c.row == "n" else max(RULES["Act.b"], 2 * RULES["pSD.c"])) for c in columns]
     edges += [(*poly(s), RULES["Gat.b"]) for s in slots]
     edges += [(s.pad_x - PAD / 2, s.pad_x + PAD / 2, RULES["M1.b"]) for s in slots]
     for low, high, space in edges:
