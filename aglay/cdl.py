@@ -111,7 +111,10 @@ def device(path, number, fields):
 
 def read(path):
     path = Path(path)
-    text = path.read_text(encoding="utf-8")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise CdlError(path, 0, f"cannot read the netlist: {error.strerror if isinstance(error, OSError) else error}") from None
     name = None
     ports = ()
     pininfo = {}

@@ -346,6 +346,13 @@ class Geometry:
                 if b < len(slots):
                     self.ge(self.gates[b], node, s.reach(self.length(b)))
 
+        # a net crossing the channel at this boundary gets one straight column in both rows
+        here = [c for c in self.columns if c["boundary"] == b and c["crosses"]]
+        for n_column in (c for c in here if c["row"] == 0):
+            for p_column in (c for c in here if c["row"] == 1 and c["net"] == n_column["net"]):
+                self.ge(n_column["node"], p_column["node"], 0)
+                self.ge(p_column["node"], n_column["node"], 0)
+
     def add_gate(self, i):
         s = self.sizes
         gate, pad, contact = self.gates[i], self.pads[i], self.contacts[i]

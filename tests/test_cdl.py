@@ -61,3 +61,8 @@ def test_rejected(name, line, words):
     assert error.line == line
     assert words in str(error)
     assert str(error).startswith(f"{path}:{line}: ")
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(CdlError, match="cannot read the netlist"):
+        cdl.read(tmp_path / "none.cdl")
