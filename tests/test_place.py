@@ -230,3 +230,9 @@ def test_kit_rules():
     assert {name: table[name] for name in RULES} == RULES
     cell = cdl.read(CASES / "dand2.cdl")
     assert place.place(cell, table, SITE) == place.place(cell, RULES, SITE)
+
+
+def test_crossing_net_is_one_straight_column():
+    placement = placed("inv")
+    crossing = {(c.row, c.net): c.x for c in placement.columns if c.crosses}
+    assert crossing[("n", "Y")] == crossing[("p", "Y")]
