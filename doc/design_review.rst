@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture was reviewed before any design work (findings R1 to R14), and a second reading of the plan added three cases (S1 to S3). S1 to S3 were found by reading, and none of them has been simulated yet, because the cells they concern are not built. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row whose test is not built yet says so.
+Findings R1 to R14 come from the architecture's design review, held before any design work, and a second reading of the plan added three cases (S1 to S3). S1 to S3 were found by reading, and none of them has been simulated yet, because the cells they concern are not built. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row whose test is not built yet says so.
 
 .. list-table::
    :header-rows: 1
