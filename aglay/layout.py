@@ -233,6 +233,9 @@ class Assembly:
                 need = snap(math.ceil(minimum / box.height()) + 5)
                 grow = (need - box.width() + 1) // 2
                 grown = db.Box(box.left - grow, box.bottom, box.right + grow, box.top)
+            others = region - db.Region(poly)
+            if not others.interacting(db.Region(grown).sized(nm(self.rules["M1.b"]) - 1)).is_empty():
+                raise LayoutError(f"{self.cell.name}: Metal1 at {box} is under M1.d and has no room to grow")
             self.top.shapes(self.index["Metal1"]).insert(grown)
 
     # pins
