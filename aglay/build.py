@@ -1,22 +1,18 @@
 import argparse
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 from aglay import cdl, devices, layout, place, rules, template
+from aglay import table as cell_table
 from aglay.route import RouteError
 
 ROOT = Path(__file__).resolve().parent.parent
 
 FAILURES = (
     rules.RuleError, template.TemplateError, cdl.CdlError, place.PlaceError,
-    devices.DeviceError, layout.LayoutError, RouteError,
+    devices.DeviceError, layout.LayoutError, RouteError, cell_table.TableError,
 )
-
-
-def library(path=ROOT / "cells" / "library.toml"):
-    return tomllib.loads(Path(path).read_text())
 
 
 def ports(cell, entry):
@@ -63,7 +59,7 @@ def main(argv=None):
         table = rules.load()
         shape = template.load()
         template.check(shape, table)
-        entries = library()
+        entries = cell_table.read()
         for name in args.cells:
             build(name, args.out, table, shape, entries)
         table.write_json(Path(args.out) / "rules.json")

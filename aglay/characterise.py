@@ -14,9 +14,10 @@ from pathlib import Path
 import numpy as np
 
 from aglay import liberty
+from aglay import table as table_file
 
 ROOT = Path(__file__).resolve().parent.parent
-CELL_TABLE = ROOT / "cells" / "library.toml"
+CELL_TABLE = table_file.DEFAULT
 
 # table index, ns (20 to 80 % input slew) and pF
 SLEWS = (0.01, 0.03, 0.07, 0.15, 0.35, 0.75, 1.5)
@@ -48,10 +49,24 @@ class Corner:
     temperature: float
 
 
-CORNERS = {
-    "typ_1p20V_25C": Corner("typ_1p20V_25C", "mos_tt", 1.20, 25.0),
-    "slow_1p08V_125C": Corner("slow_1p08V_125C", "mos_ss", 1.08, 125.0),
-}
+LIMITS = ROOT / "signoff" / "aglay.limits.toml"
+
+
+def load_corners(path=LIMITS):
+    """Library corners from the locked limits file; process tt selects the kit's mos_tt section."""
+    try:
+        with open(path, "rb") as handle:
+            entries = tomllib.load(handle).get("corner", [])
+        corners = {entry["name"]: Corner(entry["name"], f"mos_{entry['process']}", float(entry["vdd"]),
+                                         float(entry["temp"])) for entry in entries}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CharacteriseError(f"cannot read the corners from {path}: {error}") from None
+    if not corners:
+        raise CharacteriseError(f"{path} lists no corner")
+    return corners
+
+
+CORNERS = load_corners()
 
 @dataclass
 class CellSpec:
@@ -94,8 +109,10 @@ class Edge:
 # cell table, netlists, LEF
 
 def read_cell_table(path=CELL_TABLE):
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
+    try:
+        return table_file.read(path)
+    except table_file.TableError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def cell_spec(name, table):
@@ -614,7 +631,11 @@ def main(argv=None):
     if not pdk_root:
         parser.error("PDK_ROOT is not set")
     corner = CORNERS[arguments.corner]
-    table = read_cell_table(arguments.table)
+    try:
+        table = read_cell_table(arguments.table)
+    except CharacteriseError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     areas = lef_areas(arguments.lef) if arguments.lef else {}
     for item in arguments.area:
         name, _, value = item.partition("=")

@@ -1,10 +1,9 @@
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 
-from aglay import layers, template as template_module
+from aglay import layers, table, template as template_module
 
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 
@@ -129,10 +128,10 @@ def main(argv=None):
     parser.add_argument("--out", default="build/lef/aglay.lef")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
-    library = tomllib.loads(Path(args.library).read_text())
     try:
+        library = table.read(args.library)
         write(args.cells, args.gds, library, args.out, template_module.load())
-    except (LefError, template_module.TemplateError) as error:
+    except (LefError, table.TableError, template_module.TemplateError) as error:
         print(f"lef: {error}", file=sys.stderr)
         return 1
     return 0

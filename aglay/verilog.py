@@ -1,13 +1,11 @@
 import argparse
 import shlex
 import sys
-import tomllib
 from pathlib import Path
 
-from aglay import liberty
+from aglay import liberty, table as table_file
 
-ROOT = Path(__file__).resolve().parent.parent
-CELL_TABLE = ROOT / "cells" / "library.toml"
+CELL_TABLE = table_file.DEFAULT
 
 # specify delays come from this (input slew, load) entry of the typical tables
 SPECIFY_POINT = (2, 2)
@@ -15,11 +13,6 @@ SPECIFY_POINT = (2, 2)
 
 class VerilogError(Exception):
     pass
-
-
-def read_table(path):
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
 
 
 def arc_delays(library, cell, output, related):
@@ -120,7 +113,11 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*")
     arguments = parser.parse_args(argv)
 
-    table = read_table(arguments.table)
+    try:
+        table = table_file.read(arguments.table)
+    except table_file.TableError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     cells = arguments.cells or list(table)
     words = ["python", "-m", "aglay.verilog", "--lib", arguments.liberty, "--out", arguments.out]
     if Path(arguments.table).resolve() != CELL_TABLE:

@@ -2,6 +2,7 @@ import klayout.db as db
 import pytest
 
 from aglay import build, cdl, devices, layers, lef, rules, template
+from aglay import table as cell_table
 
 
 @pytest.fixture(scope="module")
@@ -9,7 +10,7 @@ def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
     table = rules.load()
     shape = template.load()
-    entries = build.library()
+    entries = cell_table.read()
     for name in ("aglay_inv_1", "aglay_tap", "aglay_fill_1"):
         build.build(name, out, table, shape, entries)
     return out, table, shape, entries
@@ -38,30 +39,28 @@ def test_tap_keeps_implant_inside(built):
     assert implant.left >= 155 and implant.right <= 960 - 155
 
 
-def test_fit_finds_a_moved_rail(built, tmp_path):
-    out, table, shape, _ = built
+def redrawn(out, tmp_path, layer, boxes):
+    """A copy of the built aglay_fill_1 with one layer replaced by the given boxes."""
     layout = db.Layout()
     layout.read(str(out / "gds" / "aglay_fill_1.gds"))
-    top = layout.top_cell()
-    metal = layout.find_layer(*layers.GDS["Metal1"])
-    top.shapes(metal).clear()
-    top.shapes(metal).insert(db.Box(0, -150, 480, 140))
-    top.shapes(metal).insert(db.Box(0, 3210, 480, 3510))
-    moved = tmp_path / "aglay_fill_1.gds"
-    layout.write(str(moved))
+    shapes = layout.top_cell().shapes(layout.find_layer(*layers.GDS[layer]))
+    shapes.clear()
+    for box in boxes:
+        shapes.insert(db.Box(*box))
+    path = tmp_path / "aglay_fill_1.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_fit_finds_a_moved_rail(built, tmp_path):
+    out, table, shape, _ = built
+    moved = redrawn(out, tmp_path, "Metal1", [(0, -150, 480, 140), (0, 3210, 480, 3510)])
     assert any("VSS rail" in problem for problem in template.fits(moved, "aglay_fill_1", shape, table))
 
 
 def test_fit_finds_a_width_off_the_site_grid(built, tmp_path):
     out, table, shape, _ = built
-    layout = db.Layout()
-    layout.read(str(out / "gds" / "aglay_fill_1.gds"))
-    top = layout.top_cell()
-    boundary = layout.find_layer(*layers.GDS["prBoundary"])
-    top.shapes(boundary).clear()
-    top.shapes(boundary).insert(db.Box(0, 0, 485, 3360))
-    wide = tmp_path / "aglay_fill_1.gds"
-    layout.write(str(wide))
+    wide = redrawn(out, tmp_path, "prBoundary", [(0, 0, 485, 3360)])
     assert any("whole number" in problem for problem in template.fits(wide, "aglay_fill_1", shape, table))
 
 

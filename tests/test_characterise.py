@@ -253,3 +253,21 @@ def test_kit_inverter_delay_near_kit_liberty(tmp_path):
     for group, measured in edges.items():
         kit_delay = liberty.table_values(timing.one(group.table))[3][3]
         assert measured[point].delay == pytest.approx(kit_delay, rel=0.15), group.table
+
+
+def test_corners_come_from_the_limits_file():
+    assert ch.CORNERS["typ_1p20V_25C"] == ch.Corner("typ_1p20V_25C", "mos_tt", 1.2, 25.0)
+    assert ch.CORNERS["slow_1p08V_125C"] == ch.Corner("slow_1p08V_125C", "mos_ss", 1.08, 125.0)
+
+
+def test_missing_or_garbled_limits_file_fails(tmp_path):
+    with pytest.raises(ch.CharacteriseError, match="cannot read the corners"):
+        ch.load_corners(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text('[[corner]]\nname = "typ"\nvdd = 1.2\n')
+    with pytest.raises(ch.CharacteriseError, match="cannot read the corners"):
+        ch.load_corners(garbled)
+    empty = tmp_path / "empty.toml"
+    empty.write_text('kind = "cells"\n')
+    with pytest.raises(ch.CharacteriseError, match="no corner"):
+        ch.load_corners(empty)
