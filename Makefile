@@ -14,15 +14,29 @@ LIBS := $(CORNERS:%=build/lib/aglay_%.lib)
 CORE_LIBS := $(CORNERS:%=build/lib/core_%.lib)
 VIEWS := build/lef/aglay.lef $(LIBS) $(CORE_LIBS) build/verilog/aglay.v
 
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+LAYER_MAP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
+BLOCK_SEED := 42
+
+# core block: origin on the 0.48 um Metal2 pitch, room for the TopMetal ring around the rows
+core_DIE := 0 0 35.04 33.6
+core_CORE := 7.2 10.08 27.84 23.52
+core_LIB := build/lib/core_typ_1p20V_25C.lib
+core_GDS := $(CORE_CELLS:%=build/gds/%.gds)
+
 # stage timer: name, then the command
 define stage
 	@mkdir -p build; echo "== $(1)"; start=$$(date +%s); $(2); status=$$?; \
 	echo "$(1): $$(( $$(date +%s) - start )) s (exit $$status)" >> build/stages.txt; exit $$status
 endef
 
-.PHONY: all cells extracted views update-views test check signoff-core signoff-full pending clean
+.SECONDEXPANSION:
 
-all: $(VIEWS)
+.PHONY: all cells extracted views blocks update-views test check signoff-core signoff-full pending clean
+
+all: $(VIEWS) blocks
+
+blocks: build/block/core.gds
 
 cells: $(GDS)
 
@@ -47,6 +61,21 @@ build/lib/core_%.lib: build/lib/aglay_%.lib
 build/verilog/aglay.v: build/lib/aglay_typ_1p20V_25C.lib
 	$(PYTHON) -m aglay.verilog --lib $< --out $@ $(CELLS)
 
+build/block/settings.tcl: $(SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) -m aglay.block settings > $@.tmp && mv $@.tmp $@
+
+build/block/%.odb: block/%.v block/%.sdc block/flow.tcl build/block/settings.tcl build/lef/aglay.lef $$(%_LIB)
+	BLOCK=$* OUT=build/block SETTINGS=build/block/settings.tcl TECH_LEF=$(TECH_LEF) CELL_LEF=build/lef/aglay.lef \
+		NETLIST=block/$*.v SDC=block/$*.sdc LIBERTY=$($*_LIB) DIE_AREA="$($*_DIE)" CORE_AREA="$($*_CORE)" \
+		SEED=$(BLOCK_SEED) openroad -no_init -exit block/flow.tcl > build/block/$*.log 2>&1 \
+		|| { tail -n 40 build/block/$*.log; exit 1; }
+	@grep "^block $*:" build/block/$*.log
+
+build/block/%.gds: build/block/%.odb block/stream.py $$(%_GDS)
+	$(PYTHON) block/stream.py --def build/block/$*.def --lef $(TECH_LEF) --lef build/lef/aglay.lef \
+		--map $(LAYER_MAP) $(foreach gds,$($*_GDS),--gds $(gds)) --out $@
+
 # committed views are renewed from the build on purpose, never by make check
 update-views: $(VIEWS)
 	cp build/lef/aglay.lef lef/aglay.lef
@@ -68,7 +97,8 @@ pending:
 check:
 	@rm -f build/stages.txt
 	$(call stage,unit tests,$(MAKE) --no-print-directory test)
-	$(call stage,first-release cells and views,$(MAKE) --no-print-directory all)
+	$(call stage,first-release cells and views,$(MAKE) --no-print-directory $(VIEWS))
+	$(call stage,core block,$(MAKE) --no-print-directory blocks)
 	$(call stage,signoff core,$(MAKE) --no-print-directory signoff-core)
 	$(call stage,signoff full,$(MAKE) --no-print-directory signoff-full)
 	@$(MAKE) --no-print-directory pending

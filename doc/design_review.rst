@@ -30,8 +30,8 @@ Findings R1 to R14 come from the architecture's design review, held before any d
    * - R4
      - Power on Metal2 over the rows blocks the only pin-access layer.
      - high
-     - No Metal2 power over the rows.
-     - The routed check of both blocks, not built yet (issue 3).
+     - No Metal2 power over the rows. block/flow.tcl feeds the Metal1 follow-pins from a TopMetal1 and TopMetal2 ring at the row ends and from TopMetal1 straps through via stacks on the rails.
+     - The `signoff` routed check (DRC and LVS) of the core block in both runs. The toggle block is not built yet.
    * - R5
      - The defect analyser judged edges, so a 1 ohm dynamic-node short was never detected and every search was undecided.
      - high
@@ -51,7 +51,7 @@ Findings R1 to R14 come from the architecture's design review, held before any d
      - A tap with its diffusion under the rails breaks Act.b, pSD.d and pSD.j against the flipped row.
      - medium
      - aglay_tap keeps both ties and the ptap implant inside the cell, the implant pSD.b/2 from each side so that taps abut, and joins them to the rails on Metal1.
-     - `signoff` abutment (every flip) and drc of aglay_tap. The routed blocks are not built yet.
+     - `signoff` abutment (every flip) and drc of aglay_tap, and the routed check of the core block, whose taps meet the flipped rows. The toggle block is not built yet.
    * - R9
      - OR3 arcs with side inputs at 1 have no edge, and a DC point with CLK at 1 leaves a domino node half way.
      - medium
@@ -75,8 +75,8 @@ Findings R1 to R14 come from the architecture's design review, held before any d
    * - R13
      - The technology LEF's Metal2 offset of 0 puts tracks on cell edges.
      - medium
-     - block/flow.tcl sets Metal2 tracks at an offset of 0.24 um.
-     - The routed check of both blocks, not built yet (issue 3).
+     - block/flow.tcl sets Metal2 tracks at an offset of 0.24 um from a core origin on a multiple of 0.48 um.
+     - The `signoff` routed check of the core block in both runs. The toggle block is not built yet.
    * - R14
      - A tapless cell alone fails LU.b, so lone-cell DRC cannot confirm the template.
      - low

@@ -1,0 +1,90 @@
+# place and route of one aglay block, driven by the Makefile through the environment
+
+foreach name {BLOCK OUT SETTINGS TECH_LEF CELL_LEF NETLIST SDC DIE_AREA CORE_AREA SEED} {
+    if {![info exists ::env($name)]} { error "flow.tcl: $name is not set" }
+}
+source $::env(SETTINGS)
+set block $::env(BLOCK)
+set out $::env(OUT)
+set core_area $::env(CORE_AREA)
+file mkdir $out
+
+# design
+read_lef $::env(TECH_LEF)
+read_lef $::env(CELL_LEF)
+if {[info exists ::env(LIBERTY)]} { read_liberty $::env(LIBERTY) }
+read_verilog $::env(NETLIST)
+link_design $block
+read_sdc $::env(SDC)
+
+# floorplan
+set metal2_pitch 0.48
+foreach coordinate [lrange $core_area 0 1] {
+    set tracks [expr {$coordinate / $metal2_pitch}]
+    if {abs($tracks - round($tracks)) > 1e-6} {
+        error "flow.tcl: core origin ($core_area) is not on a multiple of $metal2_pitch um"
+    }
+}
+initialize_floorplan -site $site -die_area $::env(DIE_AREA) -core_area $core_area
+
+# the technology LEF's Metal2 offset of 0 would put the tracks on cell edges, away from the pins
+make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+make_tracks Metal2 -x_offset 0.24 -x_pitch $metal2_pitch -y_offset 0.0 -y_pitch 0.42
+make_tracks Metal3 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+make_tracks Metal4 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+make_tracks Metal5 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
+
+place_pins -hor_layers Metal3 -ver_layers Metal2
+tapcell -tapcell_master $tap_cell -distance $tap_distance
+
+# power grid
+# Metal2 is the only access to the pins and pdngen ignores cell obstructions, so no power runs on
+# Metal2 over the rows. The rails are fed at the row ends from the ring and at each crossing of a
+# TopMetal1 strap through a via stack.
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -name CORE -power VDD -ground VSS
+define_pdn_grid -name grid -voltage_domains CORE -pins {TopMetal1 TopMetal2}
+add_pdn_ring -grid grid -layers {TopMetal2 TopMetal1} -widths {2.0 2.0} -spacings {2.0 2.0} \
+    -core_offsets {1.0 1.0}
+add_pdn_stripe -grid grid -layer Metal1 -width $rail_width -followpins -extend_to_core_ring
+add_pdn_stripe -grid grid -layer TopMetal1 -width 2.2 -pitch 8.0 -offset 2.0 -extend_to_core_ring
+add_pdn_connect -grid grid -layers {Metal1 TopMetal1}
+add_pdn_connect -grid grid -layers {TopMetal1 TopMetal2}
+pdngen
+
+# placement
+global_placement -density 0.5 -skip_io
+detailed_placement
+check_placement -verbose
+
+# routing
+set_routing_layers -signal Metal2-Metal5
+global_route
+detailed_route -or_seed $::env(SEED) -output_drc $out/$block.route_drc.rpt -verbose 1
+
+# fill
+filler_placement $fill_cells
+check_placement
+
+write_db $out/$block.odb
+write_def $out/$block.def
+write_verilog $out/$block.routed.v
+
+# summary
+set counts [dict create]
+foreach inst [[ord::get_db_block] getInsts] {
+    dict incr counts [[$inst getMaster] getName]
+}
+set die [[ord::get_db_block] getDieArea]
+set dbu [[ord::get_db_block] getDbUnitsPerMicron]
+puts "block $block: die [expr {[$die dx] / double($dbu)}] by [expr {[$die dy] / double($dbu)}] um"
+dict for {master count} $counts { puts "block $block: $count $master" }
+set report [open $out/$block.route_drc.rpt]
+set violations [regexp -all -line {^\s*violation type:} [read $report]]
+close $report
+puts "block $block: $violations detailed-route violations"
+if {[info exists ::env(LIBERTY)]} { report_checks -path_delay max -format end }

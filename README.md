@@ -1,6 +1,6 @@
 # aglay
 
-aglay is a cell library for IHP SG13G2 and the Python synthesiser that draws it. Each cell starts as a hand-written CDL netlist of sg13_lv_nmos and sg13_lv_pmos devices at 1.2 V (cells/). Magic 8.3 generates the devices in batch, the placer puts them in one row with shared diffusion, the router wires them on Metal1, and klayout.db writes the GDS. Every rule value comes from the kit's KLayout DRC deck. From the layout and the netlist that `signoff extract` writes, aglay makes the LEF abstract, Liberty at a typical and a slow corner from its own ngspice runs, and a Verilog model with specify delays taken from that Liberty.
+aglay is a cell library for IHP SG13G2 and the Python synthesiser that draws it. Each cell starts as a hand-written CDL netlist of sg13_lv_nmos and sg13_lv_pmos devices at 1.2 V (cells/). Magic 8.3 generates the devices in batch, the placer puts them in one row with shared diffusion, the router wires them on Metal1, and klayout.db writes the GDS. Every rule value comes from the kit's KLayout DRC deck. From the layout and the netlist that `signoff extract` writes, aglay makes the LEF abstract, Liberty at a typical and a slow corner from its own ngspice runs, and a Verilog model with specify delays taken from that Liberty. OpenROAD places and routes a block of the library's row cells, which `signoff` signs off as the routed check.
 
 The library serves domino logic and its clocks. The design is described in the architecture and its review; the project's own review table is doc/design_review.rst.
 
@@ -8,13 +8,13 @@ The library serves domino logic and its clocks. The design is described in the a
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell into build/gds, extracts it, and writes build/lef/aglay.lef, build/lib/*.lib and build/verilog/aglay.v |
+| `make` | builds every cell into build/gds, extracts it, writes build/lef/aglay.lef, build/lib/*.lib and build/verilog/aglay.v, and places and routes the core block into build/block/core.odb, .def, .gds and core.routed.v |
 | `make check` | runs the unit tests, the build, `signoff run signoff/aglay.toml -D set=core` and then `signoff run signoff/aglay.toml`, prints signoff/pending and the time of each stage |
 | `make update-views` | copies the built LEF, Liberty and Verilog over the committed ones in lef/, lib/ and verilog/ |
 
 On a fresh machine, `bash .ci/run` makes the virtual environment (.venv, from $PYTHON_EXE with its site packages, plus pytest) and runs `make check`.
 
-The project needs these tools on PATH: `signoff`, Magic 8.3, ngspice 45, KLayout with its Python module, OpenSTA (`sta`), Yosys and Icarus Verilog, with the IHP SG13G2 kit under $PDK_ROOT. Every tool that the specification names is installed here, so no substitute is used.
+The project needs these tools on PATH: `signoff`, Magic 8.3, ngspice 45, KLayout with its Python module, OpenROAD, OpenSTA (`sta`), Yosys and Icarus Verilog, with the IHP SG13G2 kit under $PDK_ROOT. Every tool that the specification names is installed here, so no substitute is used.
 
 `signoff` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every item of the specification that is not built or not met yet, with its reason.
 
@@ -44,11 +44,31 @@ The row is 3.36 um high, eight Metal1 tracks of 0.42 um, on the site aglay_site 
 
 Logic cells are tapless. aglay_tap holds a ptap by VSS and an ntap by VDD, both inside the cell.
 
+## Core block
+
+block/core.v holds the first-release row cells. Until the latch, the domino AND2 and the clock gate exist, it is a clock port CLK into two aglay_inv_1 that make GCLKB and GCLK, and four aglay_inv_1 from D to QB. block/flow.tcl places and routes it with OpenROAD, and block/stream.py merges the cell layouts into build/block/core.gds with KLayout. The routed check of both `signoff` runs holds this block to the cells as now drawn, with the kit's DRC (main and extra rules) and LVS.
+
+| item | value |
+|---|---|
+| die | 35.04 by 33.6 um |
+| core | 4 rows of 43 sites (20.64 by 13.44 um), origin at (7.2, 10.08) um |
+| Metal2 tracks | x = 0.24 + 0.48 j, the site centres |
+| signal layers | Metal2 to Metal5, with Via1 onto the Metal1 pins |
+| power | Metal1 follow-pins, TopMetal1 straps 2.2 um wide at an 8 um pitch, and a TopMetal1 and TopMetal2 ring |
+| taps | aglay_tap, tapcell distance 18.72 um |
+| fill | aglay_fill_1 and aglay_fill_2 after routing |
+| seed | 42, the detailed router's |
+
+No power runs on Metal2 over the rows, because Metal2 is the only access to the pins and pdngen does not treat a cell's obstructions as blockages. The rails are fed from the ring at the row ends and through a via stack at each strap crossing.
+
+The tap distance comes from the rule table. OpenROAD's tapcell puts the first tap of a row one distance from its start, and the taps of two rows that share a well one distance apart. The farthest active device is then the distance plus the tap width (0.96 um) away along the row and at most one row height across. aglay.block therefore takes the distance as the square root of LU squared less the row height squared, less the tap width, rounded down to whole sites, where LU is the lesser of LU.a and LU.b.
+
 ## Repository
 
 | path | holds |
 |---|---|
-| aglay/ | the package: rules, template, table, cdl, devices, place, route, layout, lef, characterise, liberty, verilog, build |
+| aglay/ | the package: rules, template, table, cdl, devices, place, route, layout, lef, characterise, liberty, verilog, block, build |
+| block/ | the core block's netlist and SDC, flow.tcl for OpenROAD and stream.py for KLayout |
 | cells/ | one CDL file a cell, and library.toml with each cell's function, pins, LEF class and kind |
 | template/ | the row template |
 | lef/, lib/, verilog/ | committed views, generated by `make update-views` |
