@@ -36,7 +36,7 @@ endef
 
 all: $(VIEWS) blocks
 
-blocks: build/block/core.gds
+blocks: build/block/core.odb build/block/core.gds
 
 cells: $(GDS)
 
