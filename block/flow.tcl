@@ -18,21 +18,16 @@ link_design $block
 read_sdc $::env(SDC)
 
 # floorplan
-set metal2_pitch 0.48
-foreach coordinate [lrange $core_area 0 1] {
-    set tracks [expr {$coordinate / $metal2_pitch}]
-    if {abs($tracks - round($tracks)) > 1e-6} {
-        error "flow.tcl: core origin ($core_area) is not on a multiple of $metal2_pitch um"
-    }
+set tracks [expr {[lindex $core_area 0] / $metal2_pitch}]
+if {abs($tracks - round($tracks)) > 1e-6} {
+    error "flow.tcl: core origin ($core_area) is not on a multiple of $metal2_pitch um in x"
 }
 initialize_floorplan -site $site -die_area $::env(DIE_AREA) -core_area $core_area
 
 # the technology LEF's Metal2 offset of 0 would put the tracks on cell edges, away from the pins
-make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
-make_tracks Metal2 -x_offset 0.24 -x_pitch $metal2_pitch -y_offset 0.0 -y_pitch 0.42
-make_tracks Metal3 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
-make_tracks Metal4 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
-make_tracks Metal5 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+    make_tracks $layer -x_offset $metal2_offset -x_pitch $metal2_pitch -y_offset 0.0 -y_pitch $metal1_pitch
+}
 make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
 make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
 
@@ -65,6 +60,7 @@ check_placement -verbose
 set_routing_layers -signal Metal2-Metal5
 global_route
 detailed_route -or_seed $::env(SEED) -output_drc $out/$block.route_drc.rpt -verbose 1
+set violations [detailed_route_num_drvs]
 
 # fill
 filler_placement $fill_cells
@@ -83,8 +79,5 @@ set die [[ord::get_db_block] getDieArea]
 set dbu [[ord::get_db_block] getDbUnitsPerMicron]
 puts "block $block: die [expr {[$die dx] / double($dbu)}] by [expr {[$die dy] / double($dbu)}] um"
 dict for {master count} $counts { puts "block $block: $count $master" }
-set report [open $out/$block.route_drc.rpt]
-set violations [regexp -all -line {^\s*violation type:} [read $report]]
-close $report
 puts "block $block: $violations detailed-route violations"
 if {[info exists ::env(LIBERTY)]} { report_checks -path_delay max -format end }

@@ -48,9 +48,9 @@ def test_garbled_rule(tmp_path, shape):
         block.rule_tap_distance(rules.load(deck), shape)
 
 
-def test_command_prints_distance(capsys):
-    assert block.main(["tap-distance"]) == 0
-    assert capsys.readouterr().out.strip() == "18.72"
+def test_command_prints_settings(capsys):
+    assert block.main(["settings"]) == 0
+    assert "set tap_distance 18.72" in capsys.readouterr().out.splitlines()
 
 
 def test_settings(table, shape):
@@ -61,6 +61,8 @@ def test_settings(table, shape):
     assert "set fill_cells {aglay_fill_1 aglay_fill_2}" in lines
     assert "set tap_distance 18.72" in lines
     assert "set rail_width 0.3" in lines
+    assert "set metal2_offset 0.24" in lines
+    assert "set metal2_pitch 0.48" in lines
 
 
 def test_settings_without_fill(table, shape):
