@@ -1,5 +1,6 @@
 PYTHON ?= $(shell if [ -x .venv/bin/python ]; then echo .venv/bin/python; else echo $${PYTHON_EXE:-python3}; fi)
-JOBS ?= $(shell nproc)
+# nproc obeys the OMP_NUM_THREADS exported below, so count the cpus this process may run on
+JOBS ?= $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS = 1
 

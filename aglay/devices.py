@@ -60,7 +60,7 @@ def script(kinds_list):
     return "\n".join(lines) + "\n"
 
 
-def generate(cell, folder, timeout=300):
+def generate(cell, folder):
     """Run Magic once for the cell's distinct devices; returns {Kind: gds path}."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -73,12 +73,10 @@ def generate(cell, folder, timeout=300):
     try:
         run = subprocess.run(
             ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), "devices.tcl"],
-            cwd=folder, capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL,
+            cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
         )
     except FileNotFoundError:
         raise DeviceError("magic is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise DeviceError(f"{cell.name}: Magic did not finish in {timeout} s") from None
     log = run.stdout + run.stderr
     (folder / "magic.log").write_text(log)
     errors = [line for line in log.splitlines() if line.startswith(("Error", "error")) or "couldn't" in line.lower() and "Cell " not in line]

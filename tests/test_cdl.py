@@ -52,6 +52,11 @@ def test_units_and_continuation():
     ("missing_ends", 3, "has no .ENDS"),
     ("pininfo_not_port", 2, "PININFO names B, which is not a port"),
     ("second_subckt", 4, "second .SUBCKT"),
+    ("zero_width", 2, "w=0 must be positive"),
+    ("zero_fingers", 2, "ng=0 is not a whole number of at least 1"),
+    ("twice_device", 3, "device MN1 appears twice"),
+    ("twice_port", 1, "twice_port lists a port twice"),
+    ("wrong_ends", 3, ".ENDS does not close wrong_ends"),
 ])
 def test_rejected(name, line, words):
     path = CASES / f"{name}.cdl"

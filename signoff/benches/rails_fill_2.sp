@@ -2,6 +2,7 @@
 xdut vdd 0 aglay_fill_2
 vdd vdd 0 {vdd}
 .control
+set num_threads=1
 op
 let current_na = abs(i(vdd)) * 1e9
 echo "rail_current_na = $&current_na"

@@ -1,0 +1,3 @@
+.SUBCKT zero_width A Y VDD VSS
+MN1 Y A VSS VSS sg13_lv_nmos w=0 l=0.13u
+.ENDS
