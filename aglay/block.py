@@ -11,7 +11,6 @@ class BlockError(Exception):
 
 
 def tap_distance(latchup_a, latchup_b, height, tap_width, site_width):
-    """The tapcell -distance in um, a whole number of sites."""
     reach = min(latchup_a, latchup_b)
     if reach <= height:
         raise BlockError(f"latch-up reach {reach} um is not above the row height {height} um")
@@ -33,7 +32,6 @@ def rule_tap_distance(table, shape):
 
 
 def settings(table, shape, entries):
-    """Tcl lines for block/flow.tcl."""
     fills = sorted(name for name, entry in entries.items() if entry.get("kind") == "fill")
     if not fills:
         raise BlockError("cells/library.toml has no cell of kind fill")

@@ -61,7 +61,6 @@ def script(kinds_list):
 
 
 def generate(cell, folder):
-    """Run Magic once for the cell's distinct devices; returns {Kind: gds path}."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     wanted = kinds(cell)

@@ -18,7 +18,7 @@ DRAWN = ("Activ", "GatPoly", "Cont", "nSD", "Metal1", "Metal2", "pSD", "Via1", "
 
 
 def open_cell(path, name):
-    """The layout and its cell, or None for the cell when the file lacks it."""
+    # the cell is None when the file lacks it
     import klayout.db as db
 
     layout = db.Layout()

@@ -9,7 +9,6 @@ class TableError(Exception):
 
 
 def read(path=DEFAULT):
-    """The cell table: function, pins, LEF class, kind and nearest kit cell of each cell."""
     path = Path(path)
     try:
         return tomllib.loads(path.read_text(encoding="utf-8"))
