@@ -29,12 +29,12 @@ FINE_STEP_PS = 1.0
 STEP_TOLERANCE = 0.01
 STEP_FLOOR_NS = 0.0005
 STEP_POINTS = ((0, 0), (1, 1), (3, 3))
+STEP_UNITS = {"time": (1.0, "ns", "ps"), "energy": (1e3, "fJ", "aJ")}
 
 # a ramp rises 60 % of the swing between its 20 and 80 % points
 RAMP_SHARE = 0.6
 LEAD_NS = 0.02
 SETTLED = 0.01
-NGSPICE_TIMEOUT_S = 900
 
 
 class CharacteriseError(Exception):
@@ -53,7 +53,7 @@ LIMITS = ROOT / "signoff" / "aglay.limits.toml"
 
 
 def load_corners(path=LIMITS):
-    """Library corners from the locked limits file; process tt selects the kit's mos_tt section."""
+    # process tt selects the model section mos_tt
     try:
         with open(path, "rb") as handle:
             entries = tomllib.load(handle).get("corner", [])
@@ -79,9 +79,9 @@ class CellSpec:
     ports: list = field(default_factory=list)
 
 
+# one input edge of one arc in one side state
 @dataclass(frozen=True)
 class Group:
-    """One input edge of one arc in one side state, over the table points."""
     pin: str
     output: str
     side: tuple
@@ -240,7 +240,6 @@ def pwl(values):
 
 
 def timing_deck(cell, corner, group, points, step_ps, pdk_root):
-    """Each point is a (key, slew, load) tuple and gets its own transient and data file."""
     vdd = corner.vdd
     lines = deck_header(cell, corner, pdk_root, f"{cell.name} {group.label} {corner.name}")
     lines.append(f"vvdd vdd 0 {vdd:g}")
@@ -304,11 +303,11 @@ def run_ngspice(folder, deck, init):
     (folder / ".spiceinit").write_text(init, encoding="utf-8")
     (folder / "deck.sp").write_text(deck, encoding="utf-8")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=NGSPICE_TIMEOUT_S)
-    except subprocess.TimeoutExpired as error:
-        raise CharacteriseError(f"{folder}: ngspice ran past {NGSPICE_TIMEOUT_S} s") from error
+
+    # no limit in seconds: the stop time, step and point count bound the run, and a hung
+    # ngspice is left to the CI job's own time limit
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "ngspice.out").write_text(log, encoding="utf-8")
     check_log(log, result.returncode, folder)
@@ -409,18 +408,32 @@ def measure_edge(data, vdd, slew, load, output_rises, label="edge"):
     return Edge(delay=delay, slew=slew_out, energy=vdd * charge * 1e12, capacitance=capacitance)
 
 
-def step_check(entries):
-    """Each entry is (table, point, coarse, fine) in ns. Returns the printed lines and the failures."""
-    lines = [f"{'table':<34} {'point':>6} {'coarse ns':>10} {'fine ns':>10} {'diff ps':>8} {'limit ps':>8}"]
+def step_floor(quantity, vdd):
+    if quantity == "time":
+        return STEP_FLOOR_NS
+    # 1 % of C*VDD^2/2 for the smallest table load, in pJ. A power tool adds C*VDD^2/2 of the net
+    # to every edge, so an error under this floor stays under 1 % of any edge's total energy.
+    return STEP_TOLERANCE * LOADS[0] * vdd ** 2 / 2
+
+
+def step_check(entries, vdd):
+    lines = []
     failures = []
-    for table, point, coarse, fine in entries:
-        limit = max(STEP_TOLERANCE * abs(fine), STEP_FLOOR_NS)
-        difference = coarse - fine
-        mark = "" if abs(difference) <= limit else "  FAIL"
-        lines.append(f"{table:<34} {point[0]},{point[1]:<4} {coarse:10.5f} {fine:10.5f} "
-                     f"{difference * 1e3:8.3f} {limit * 1e3:8.3f}{mark}")
-        if mark:
-            failures.append(f"{table} at {point}: {difference * 1e3:.3f} ps against {limit * 1e3:.3f} ps")
+    for quantity, (scale, unit, small) in STEP_UNITS.items():
+        rows = [entry for entry in entries if entry[4] == quantity]
+        if not rows:
+            continue
+        lines.append(f"{'table':<34} {'point':>6} {'coarse ' + unit:>10} {'fine ' + unit:>10} "
+                     f"{'diff ' + small:>8} {'limit ' + small:>8}")
+        for table, point, coarse, fine, _ in rows:
+            limit = max(STEP_TOLERANCE * abs(fine), step_floor(quantity, vdd))
+            difference = coarse - fine
+            mark = "" if abs(difference) <= limit else "  FAIL"
+            lines.append(f"{table:<34} {point[0]},{point[1]:<4} {coarse * scale:10.5f} {fine * scale:10.5f} "
+                         f"{difference * scale * 1e3:8.3f} {limit * scale * 1e3:8.3f}{mark}")
+            if mark:
+                failures.append(f"{table} at {point}: {difference * scale * 1e3:.3f} {small} "
+                                f"against {limit * scale * 1e3:.3f} {small}")
     return lines, failures
 
 
@@ -458,7 +471,6 @@ def measure_files(cell, corner, group, folder, files):
 
 
 def measure_points(cell, corner, points, work, pdk_root, step_ps=STEP_PS):
-    """Edges of every arc group at the given (slew, load) points, for spot checks."""
     groups, _ = arc_groups(cell)
     init = spiceinit(pdk_root)
     results = {}
@@ -471,11 +483,8 @@ def measure_points(cell, corner, points, work, pdk_root, step_ps=STEP_PS):
 
 
 def leakage_power(cell, corner, currents):
-    """(when, pW) for every input state.
-
-    Inputs held high feed gate leakage through the cell, so their power counts as well. The
-    kit's inverter figures agree with this sum and not with the supply alone.
-    """
+    # inputs held high feed gate leakage through the cell, so their power counts as well;
+    # the kit's inverter figures agree with this sum and not with the supply alone
     states = []
     for number, state in enumerate(leakage_states(cell)):
         power = -currents[f"i(vvdd{number})"] * corner.vdd
@@ -503,10 +512,13 @@ def finish_cell(cell, corner, groups, senses, outcomes):
             coarse, exact = measured[group][point], fine[group][point]
             name = f"{group.pin}->{group.output} {group.table}"
             side = "".join(f" {pin}={value}" for pin, value in group.side)
-            transition = "rise_transition" if group.output_rises else "fall_transition"
-            entries.append((name + side, point, coarse.delay, exact.delay))
-            entries.append((f"{group.pin}->{group.output} {transition}{side}", point, coarse.slew, exact.slew))
-    lines, failures = step_check(entries)
+            direction = "rise" if group.output_rises else "fall"
+            entries.append((name + side, point, coarse.delay, exact.delay, "time"))
+            entries.append((f"{group.pin}->{group.output} {direction}_transition{side}", point,
+                            coarse.slew, exact.slew, "time"))
+            entries.append((f"{group.pin}->{group.output} {direction}_power{side}", point,
+                            coarse.energy, exact.energy, "energy"))
+    lines, failures = step_check(entries, corner.vdd)
 
     def grid(edges, attribute):
         table = np.zeros(shape)

@@ -1,4 +1,5 @@
 import os
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,7 @@ KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_LIB = KIT_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
 KIT_SPICE = KIT_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 TYPICAL = ch.CORNERS["typ_1p20V_25C"]
+SAMPLE_NS = 0.0005
 
 
 def spec(name="inv", inputs=("A",), outputs=None):
@@ -20,37 +22,108 @@ def spec(name="inv", inputs=("A",), outputs=None):
                        ports=list(inputs) + list(outputs or {"Y": "!A"}) + ["VDD", "VSS"])
 
 
-def falling_edge(vdd=1.2, slew=0.1, load=0.01, start=0.05, length=0.1, supply_pulse=1e-4):
-    """Input ramps up from 0; the output falls linearly from start to start + length (ns)."""
-    time = np.linspace(0.0, 1.0, 2001)
+def edge_waveform(output_rises, vdd=1.2, slew=0.1, load=0.01, start=0.05, length=0.1, pulse=1e-4):
+    # output ramps linearly from start over length (ns); VDD gives 1e-11 A of leakage, a pulse
+    # of short-circuit current from 0.1 to 0.2 ns and, on a rising output, the load's charge
+    samples = np.arange(2001)
+    time = samples * SAMPLE_NS
     full = slew / ch.RAMP_SHARE
-    vin = np.clip((time - ch.LEAD_NS) / full, 0, 1) * vdd
-    vout = vdd * (1 - np.clip((time - start) / length, 0, 1))
-    supply = np.where((time > 0.1) & (time < 0.2), -supply_pulse, -1e-11)
-    driver = np.where((time > ch.LEAD_NS) & (time < ch.LEAD_NS + full), -0.01e-12 * vdd / (full * 1e-9), 0.0)
-    return np.column_stack([time * 1e-9, vin, vout, supply, driver])
+
+    # a block of n samples integrates to exactly n samples' width under the trapezoid rule
+    def block(begin, width):
+        first = round(begin / SAMPLE_NS)
+        return ((samples >= first) & (samples < first + round(width / SAMPLE_NS))).astype(float)
+
+    rising_input = np.clip((time - ch.LEAD_NS) / full, 0, 1)
+    rising_output = np.clip((time - start) / length, 0, 1)
+    vin = vdd * (1 - rising_input if output_rises else rising_input)
+    vout = vdd * (rising_output if output_rises else 1 - rising_output)
+    supply = 1e-11 + pulse * block(0.1, 0.1)
+    if output_rises:
+        supply += load * 1e-12 * vdd / (length * 1e-9) * block(start, length)
+    driver = 0.01e-12 * vdd / (full * 1e-9) * block(ch.LEAD_NS, full) * (-1 if output_rises else 1)
+    return np.column_stack([time * 1e-9, vin, vout, -supply, -driver])
 
 
 # step comparison
 
 def test_step_check_relative_limit():
-    inside = ch.step_check([("A->Y cell_rise", (3, 3), 1.0 + 0.0099, 1.0)])[1]
-    past = ch.step_check([("A->Y cell_rise", (3, 3), 1.0 - 0.0101, 1.0)])[1]
+    inside = ch.step_check([("A->Y cell_rise", (3, 3), 1.0 + 0.0099, 1.0, "time")], 1.2)[1]
+    past = ch.step_check([("A->Y cell_rise", (3, 3), 1.0 - 0.0101, 1.0, "time")], 1.2)[1]
     assert inside == []
     assert len(past) == 1 and "cell_rise" in past[0]
 
 
 def test_step_check_absolute_floor():
-    inside = ch.step_check([("A->Y fall_transition", (0, 0), 0.02049, 0.02)])[1]
-    past = ch.step_check([("A->Y fall_transition", (0, 0), 0.01949, 0.02)])[1]
+    inside = ch.step_check([("A->Y fall_transition", (0, 0), 0.02049, 0.02, "time")], 1.2)[1]
+    past = ch.step_check([("A->Y fall_transition", (0, 0), 0.01949, 0.02, "time")], 1.2)[1]
+    assert inside == []
+    assert len(past) == 1
+
+
+def test_step_check_energy_relative_limit():
+    inside = ch.step_check([("A->Y rise_power", (3, 3), 0.004 * 1.0099, 0.004, "energy")], 1.2)[1]
+    past = ch.step_check([("A->Y rise_power", (3, 3), 0.004 * 0.9899, 0.004, "energy")], 1.2)[1]
+    assert inside == []
+    assert len(past) == 1 and "rise_power" in past[0] and "aJ" in past[0]
+
+
+def test_step_check_energy_floor():
+    # 1 % of half of 0.5 fF at 1.2 V squared is 3.6 aJ, in pJ here
+    floor = 0.01 * ch.LOADS[0] * 1.2 ** 2 / 2
+    assert floor == pytest.approx(3.6e-6)
+    inside = ch.step_check([("A->Y fall_power", (0, 0), -0.0001 + 0.99 * floor, -0.0001, "energy")], 1.2)[1]
+    past = ch.step_check([("A->Y fall_power", (0, 0), -0.0001 + 1.01 * floor, -0.0001, "energy")], 1.2)[1]
     assert inside == []
     assert len(past) == 1
 
 
 def test_step_check_prints_every_row():
-    lines, _ = ch.step_check([("a", (0, 0), 0.02, 0.02), ("b", (1, 1), 0.5, 0.6)])
+    lines, _ = ch.step_check([("a", (0, 0), 0.02, 0.02, "time"), ("b", (1, 1), 0.5, 0.6, "time")], 1.2)
     assert len(lines) == 3
     assert "FAIL" not in lines[1] and "FAIL" in lines[2]
+
+
+def test_step_check_prints_energy_under_its_own_units():
+    lines, _ = ch.step_check([("a", (0, 0), 0.02, 0.02, "time"), ("b", (0, 0), 0.004, 0.004, "energy")], 1.2)
+    assert len(lines) == 4
+    assert "ns" in lines[0] and "fJ" in lines[2]
+    assert "4.00000" in lines[3]
+
+
+def fake_edges(energy_share):
+    def measure(cell, corner, group, folder, points):
+        share = energy_share if Path(folder).name.startswith("fine_") else 1.0
+        return {point: ch.Edge(delay=0.1, slew=0.05, energy=0.004 * share, capacitance=0.003) for point in points}
+    return measure
+
+
+def finished(tmp_path, monkeypatch, energy_share):
+    cell = spec()
+    groups, senses = ch.arc_groups(cell)
+    outcomes = []
+    for group in groups:
+        outcomes.append(("table", group, tmp_path / group.label, ch.ALL_POINTS, ""))
+        outcomes.append(("fine", group, tmp_path / f"fine_{group.label}", list(ch.STEP_POINTS), ""))
+    probes = ["i(vvdd0)", "i(vin0_a)", "i(vvdd1)", "i(vin1_a)"]
+    outcomes.append(("leakage", None, tmp_path / "leakage", probes,
+                     "\n".join(f"{probe} = -1e-11" for probe in probes)))
+    monkeypatch.setattr(ch, "measure_files", fake_edges(energy_share))
+    return ch.finish_cell(cell, TYPICAL, groups, senses, outcomes)
+
+
+def test_cell_step_check_covers_energy(tmp_path, monkeypatch):
+    _, lines, failures = finished(tmp_path, monkeypatch, 1.02)
+    assert sum("rise_power" in line for line in lines) == len(ch.STEP_POINTS)
+    assert sum("fall_power" in line for line in lines) == len(ch.STEP_POINTS)
+    assert len(failures) == 2 * len(ch.STEP_POINTS)
+    assert all("_power" in failure for failure in failures)
+
+
+def test_cell_step_check_passes_matching_energy(tmp_path, monkeypatch):
+    _, lines, failures = finished(tmp_path, monkeypatch, 1.005)
+    assert failures == []
+    assert len(lines) == 2 + 3 * 2 * len(ch.STEP_POINTS)
 
 
 # picks and sums
@@ -132,25 +205,41 @@ def test_port_that_is_no_pin_fails():
 
 # measurement
 
-def test_measure_edge_of_known_waveform():
-    data = falling_edge(start=0.05, length=0.1)
-    edge = ch.measure_edge(data, 1.2, 0.1, 0.01, output_rises=False)
+@pytest.mark.parametrize("output_rises", [False, True])
+def test_measure_edge_of_known_waveform(output_rises):
+    data = edge_waveform(output_rises, start=0.05, length=0.1)
+    edge = ch.measure_edge(data, 1.2, 0.1, 0.01, output_rises=output_rises)
     full = 0.1 / ch.RAMP_SHARE
     assert edge.delay == pytest.approx(0.05 + 0.05 - (ch.LEAD_NS + full / 2), abs=1e-6)
     assert edge.slew == pytest.approx(0.06, abs=1e-6)
     assert edge.capacitance == pytest.approx(0.01, rel=0.01)
-    assert edge.energy == pytest.approx(1.2 * 1e-4 * 0.1e-9 * 1e12, rel=0.02)
+
+
+def test_falling_output_energy_is_the_short_circuit_pulse():
+    # 1e-4 A for 0.1 ns at 1.2 V is 12 fJ, and the load discharges to ground, not through VDD
+    edge = ch.measure_edge(edge_waveform(False), 1.2, 0.1, 0.01, output_rises=False)
+    assert edge.energy == pytest.approx(1.2 * 1e-4 * 0.1e-9 * 1e12, rel=1e-6)
+
+
+def test_rising_output_energy_leaves_out_the_load_charge():
+    # VDD gives 10 fC of short-circuit charge and the load's 0.01 pF * 1.2 V = 12 fC;
+    # only the 10 fC counts, 12 fJ at 1.2 V
+    data = edge_waveform(True)
+    seconds = data[:, 0]
+    assert -np.trapezoid(data[:, 3], seconds) == pytest.approx(10e-15 + 12e-15 + 1e-11 * 1e-9, rel=1e-6)
+    edge = ch.measure_edge(data, 1.2, 0.1, 0.01, output_rises=True)
+    assert edge.energy == pytest.approx(1.2 * 10e-15 * 1e12, rel=1e-6)
 
 
 def test_output_that_never_switches_fails():
-    data = falling_edge()
+    data = edge_waveform(False)
     data[:, 2] = 1.2
     with pytest.raises(ch.CharacteriseError, match="never crossed"):
         ch.measure_edge(data, 1.2, 0.1, 0.01, output_rises=False)
 
 
 def test_output_that_does_not_settle_fails():
-    data = falling_edge()
+    data = edge_waveform(False)
     data[:, 2] = np.maximum(data[:, 2], 0.1 * 1.2)
     with pytest.raises(ch.CharacteriseError, match="settle"):
         ch.measure_edge(data, 1.2, 0.1, 0.01, output_rises=False)
@@ -208,6 +297,20 @@ def test_garbled_printed_measure_fails():
 def test_failed_ngspice_log_fails(tmp_path, log, returncode):
     with pytest.raises(ch.CharacteriseError, match="ngspice failed"):
         ch.check_log(log, returncode, tmp_path)
+
+
+def test_ngspice_runs_without_a_limit_in_seconds(tmp_path, monkeypatch):
+    calls = []
+
+    def failing(command, **options):
+        calls.append(options)
+        return subprocess.CompletedProcess(command, 1, stdout="", stderr="")
+
+    monkeypatch.setattr(ch.subprocess, "run", failing)
+    with pytest.raises(ch.CharacteriseError, match="ngspice failed: exit status 1"):
+        ch.run_ngspice(tmp_path / "run", "* deck\n.end\n", "")
+    assert len(calls) == 1 and "timeout" not in calls[0]
+    assert (tmp_path / "run" / "ngspice.out").is_file()
 
 
 def test_failed_run_stops_the_cell_and_writes_no_library(tmp_path, monkeypatch):
