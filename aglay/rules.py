@@ -9,6 +9,9 @@ EXTRA_NAME = "sg13g2_maximal.drc"
 DECK_SUBDIR = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks")
 
 MAIN_USE = re.compile(r"""drc_rules\[\s*(["'])(\w+)\1\s*\]""")
+GRID_STATEMENT = re.compile(r"^\s*GRID\s*=\s*(\d+(?:\.\d+)?)\.(nm|um)\s*$")
+GRID_KEY = "grid"
+UNITS = {"nm": 1e-3, "um": 1.0}
 EXTRA_OUTPUT = re.compile(r'output\(\s*"([^"]+)"\s*,\s*"((?:[^"\\]|\\.)*)"')
 
 
@@ -38,7 +41,7 @@ class RuleTable:
     def __init__(self, deck):
         self.deck = Path(deck)
         self.values = self._read_json(self.deck / JSON_NAME)
-        self.main_keys = self._read_main(self.deck)
+        self.main_keys, self.grid_statements = self._read_main(self.deck)
         self.extra_texts = self._read_extra(self.deck / EXTRA_NAME)
         self.looked_up = {}
 
@@ -63,13 +66,18 @@ class RuleTable:
         if not files:
             raise RuleError(f"no main rule files (*.drc) in {deck}")
         keys = {}
+        grids = []
         for path in files:
+            name = path.relative_to(deck).as_posix()
             for line in path.read_text(encoding="utf-8").splitlines():
                 if line.lstrip().startswith("#"):
                     continue
                 for match in MAIN_USE.finditer(line):
-                    keys.setdefault(match.group(2), path.relative_to(deck).as_posix())
-        return keys
+                    keys.setdefault(match.group(2), name)
+                stated = GRID_STATEMENT.match(line)
+                if stated:
+                    grids.append((name, float(stated.group(1)) * UNITS[stated.group(2)]))
+        return keys, grids
 
     @staticmethod
     def _read_extra(path):
@@ -99,6 +107,8 @@ class RuleTable:
 
     def _check(self, key):
         value = self._json_value(key)
+        if key == GRID_KEY:
+            return self._check_grid(value), "main"
         if key in self.main_keys:
             return value, "main"
         if key not in self.extra_texts:
@@ -119,6 +129,15 @@ class RuleTable:
                 )
         return value, "extra"
 
+    def _check_grid(self, value):
+        # the main files state the drawing grid as a constant (GRID = 5.nm), never through drc_rules
+        if not self.grid_statements:
+            raise RuleError(f"no GRID statement in the main rule files of {self.deck}")
+        for name, stated in self.grid_statements:
+            if not math.isclose(stated, value, rel_tol=0, abs_tol=1e-9):
+                raise RuleError(f"grid is {value} um in {JSON_NAME} but {round(stated, 9)} um in {name}")
+        return value
+
     # lookup
 
     def _lookup(self, name):
@@ -132,6 +151,10 @@ class RuleTable:
 
     def how(self, name):
         return self._lookup(name)[1]
+
+    @property
+    def grid(self):
+        return self[GRID_KEY]
 
     def accepted(self):
         passing = []

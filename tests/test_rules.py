@@ -10,6 +10,7 @@ from aglay.rules import RuleError
 
 KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_DECK = KIT_ROOT / rules.DECK_SUBDIR
+OFFGRID = "geometry/3_1_offgrid.drc"
 
 TEMPLATE_RULES = (
     "NW.c NW.d pSD.c pSD.i pSD.j Cnt.a Cnt.f Gat.c Gat.a M1.a M1.b M1.d "
@@ -21,7 +22,8 @@ TEMPLATE_RULES = (
 def deck(tmp_path):
     copy = tmp_path / "rule_decks"
     (copy / "beol").mkdir(parents=True)
-    for name in (rules.JSON_NAME, rules.EXTRA_NAME, "beol/5_16_metal1.drc"):
+    (copy / "geometry").mkdir()
+    for name in (rules.JSON_NAME, rules.EXTRA_NAME, "beol/5_16_metal1.drc", OFFGRID):
         shutil.copy(KIT_DECK / name, copy / name)
     return copy
 
@@ -31,6 +33,13 @@ def edit_json(deck, **changes):
     data = json.loads(path.read_text(encoding="utf-8"))
     data["drc_rules"].update(changes)
     path.write_text(json.dumps(data), encoding="utf-8")
+
+
+def edit_grid(deck, statement):
+    path = deck / OFFGRID
+    text = path.read_text(encoding="utf-8")
+    assert "    GRID = 5.nm\n" in text
+    path.write_text(text.replace("    GRID = 5.nm\n", f"    {statement}\n"), encoding="utf-8")
 
 
 # acceptance routes
@@ -50,6 +59,55 @@ def test_extra_rule(deck):
 
 def test_extra_rule_with_area_unit(deck):
     assert rules.load(deck)["M1.d"] == 0.09
+
+
+# drawing grid
+
+def test_grid(deck):
+    table = rules.load(deck)
+    assert table.grid == 0.005
+    assert table.how("grid") == "main"
+
+
+@pytest.mark.parametrize("statement", ["GRID = 10.nm", "GRID = 0.01.um"])
+def test_grid_of_ten_nm(deck, statement):
+    edit_json(deck, grid=0.01)
+    edit_grid(deck, statement)
+    assert rules.load(deck).grid == 0.01
+
+
+def test_grid_statement_missing(deck):
+    (deck / OFFGRID).unlink()
+    with pytest.raises(RuleError, match="no GRID statement"):
+        rules.load(deck).grid
+
+
+def test_grid_statement_commented_out(deck):
+    edit_grid(deck, "# GRID = 5.nm")
+    with pytest.raises(RuleError, match="no GRID statement"):
+        rules.load(deck).grid
+
+
+def test_grid_statement_disagrees_with_json(deck):
+    edit_grid(deck, "GRID = 10.nm")
+    with pytest.raises(RuleError, match=r"grid is 0\.005 um in .* but 0\.01 um in geometry/3_1_offgrid\.drc"):
+        rules.load(deck).grid
+
+
+def test_grid_statements_disagree(deck):
+    extra = deck / "geometry" / "extra.drc"
+    extra.write_text("GRID = 10.nm\n", encoding="utf-8")
+    with pytest.raises(RuleError, match="extra.drc"):
+        rules.load(deck).grid
+
+
+def test_grid_missing_from_json(deck):
+    path = deck / rules.JSON_NAME
+    data = json.loads(path.read_text(encoding="utf-8"))
+    del data["drc_rules"]["grid"]
+    path.write_text(json.dumps(data), encoding="utf-8")
+    with pytest.raises(RuleError, match="grid"):
+        rules.load(deck).grid
 
 
 # rejections
@@ -118,10 +176,12 @@ def test_write_json(deck, tmp_path):
     table = rules.load(deck)
     table["M1.b"]
     table["NW.d"]
+    table.grid
     written = json.loads(table.write_json(tmp_path / "build" / "rules.json").read_text())
     assert written["rules"] == {
         "M1_b": {"value": 0.18, "how": "main"},
         "NW_d": {"value": 0.31, "how": "extra"},
+        "grid": {"value": 0.005, "how": "main"},
     }
 
 
@@ -143,3 +203,4 @@ def test_template_rules_from_kit(monkeypatch):
     assert table["M1.b"] == 0.18
     assert table["NW.d"] == 0.31
     assert table["LU.a"] == 20.0
+    assert table.grid == 0.005
