@@ -3,7 +3,7 @@ import sys
 import time
 from pathlib import Path
 
-from aglay import cdl, devices, layout, place, rules, template
+from aglay import cdl, devices, layers, layout, place, rules, template
 from aglay import table as cell_table
 from aglay.route import RouteError
 
@@ -23,6 +23,16 @@ def ports(cell, entry):
     return signal + ["VDD", "VSS"]
 
 
+def metal2_pieces(gds, name):
+    path = Path(gds)
+    if not path.is_file():
+        raise layout.LayoutError(f"layout not found: {path}")
+    written, top = layers.open_cell(path, name)
+    if top is None:
+        raise layout.LayoutError(f"{path}: no cell {name}")
+    return layers.region(written, top, "Metal2").merged().count()
+
+
 def build(name, out, table, shape, entries):
     start = time.monotonic()
     if name not in entries:
@@ -36,7 +46,7 @@ def build(name, out, table, shape, entries):
     elif entry["kind"] == "fill":
         result = layout.spacer(cell, int(entry["sites"]), shape, table, gds)
     else:
-        placement = place.place(cell, table, shape.site_width)
+        placement = place.place(cell, table, shape.site_width, table.grid)
         generated = devices.generate(cell, Path(out) / "cells" / name / "devices")
         result = layout.assemble(cell, placement, generated, shape, table, pins, gds)
     problems = template.fits(gds, name, shape, table)
@@ -44,9 +54,11 @@ def build(name, out, table, shape, entries):
     if problems:
         raise template.TemplateError("\n".join(problems))
     width = result.width / 1000
-    print(f"{name}: {width:g} um wide ({round(width / shape.site_width)} sites), "
-          f"Metal2 pieces {getattr(result, 'metal2', 0)}, router attempts {getattr(result, 'attempts', 0)}, "
-          f"{time.monotonic() - start:.1f} s")
+    figures = [f"{width:g} um wide ({round(width / shape.site_width)} sites)", f"Metal2 pieces {metal2_pieces(gds, name)}"]
+    if result.attempts is not None:
+        figures.append(f"router attempts {result.attempts}")
+    figures.append(f"{time.monotonic() - start:.1f} s")
+    print(f"{name}: " + ", ".join(figures))
     return gds
 
 

@@ -25,7 +25,6 @@ class Shape:
 class Result:
     shapes: list = field(default_factory=list)
     landings: dict = field(default_factory=dict)
-    metal2: int = 0
     attempts: int = 0
 
 
@@ -44,7 +43,7 @@ def centred(x, y, w, h):
 
 
 class Router:
-    """Maze router on Metal1 over a grid of the cell's columns and tracks."""
+    # maze router on Metal1 over the cell's columns and tracks
 
     def __init__(self, width, height, fixed, rules, template, xs, ys, retries=None):
         self.width = nm(width)
@@ -81,7 +80,6 @@ class Router:
     # search
 
     def search(self, net, shapes, sources, targets):
-        """Cheapest Metal1 path from any source node to any target node."""
         xs, ys = self.xs, self.ys
         best = {}
         queue = []
@@ -118,7 +116,7 @@ class Router:
         return None
 
     def nodes_in(self, boxes):
-        """Grid nodes on the centre line of each box, so that wires join shapes square."""
+        # only nodes on a box's centre line, so that wires join shapes square
         found = set()
         for box in boxes:
             upright = box[3] - box[1] >= box[2] - box[0]
@@ -161,7 +159,7 @@ class Router:
         return added
 
     def land(self, net, shapes):
-        """Extend a pin's metal to a Via1 landing on a Metal2 track and a pin track."""
+        # a Via1 landing on a Metal2 track and a pin track, inside the pin's metal or joined to it at least cost
         own = [shape.box for shape in shapes if shape.net == net and shape.layer == "Metal1"]
         options = []
         for x in (nm(v) for v in self.template.m2_tracks(self.width / NM)):
@@ -170,7 +168,7 @@ class Router:
                     box = centred(x, y, w, h)
                     if not self.clear(box, net, shapes):
                         continue
-                    if any(box[0] >= o[0] and box[1] >= o[1] and box[2] <= o[2] and box[3] <= o[3] for o in own):
+                    if any(box[0] >= piece[0] and box[1] >= piece[1] and box[2] <= piece[2] and box[3] <= piece[3] for piece in own):
                         return box, []
                     options.append((box, (x, y)))
         best = None
@@ -189,7 +187,7 @@ class Router:
         return best[1], best[2]
 
     def run(self, nets, pins):
-        """nets: {name: [terminal box lists]} in routing order; pins: signal nets that need a landing."""
+        # nets in routing order; a net that fails is moved to the front for the next attempt
         order = list(nets)
         limit = self.retries if self.retries is not None else len(order) + 1
         failed = None

@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from aglay import build, cdl, devices, layers, lef, rules, template
+from aglay import build, cdl, devices, layers, layout, lef, rules, template
 from aglay import table as cell_table
 
 
@@ -62,6 +62,34 @@ def test_fit_finds_a_width_off_the_site_grid(built, tmp_path):
     out, table, shape, _ = built
     wide = redrawn(out, tmp_path, "prBoundary", [(0, 0, 485, 3360)])
     assert any("whole number" in problem for problem in template.fits(wide, "aglay_fill_1", shape, table))
+
+
+def test_metal2_pieces_are_counted_merged(tmp_path):
+    written = db.Layout()
+    written.dbu = 0.001
+    top = written.create_cell("probe")
+    metal2 = top.shapes(written.layer(*layers.GDS["Metal2"]))
+    for box in ((0, 0, 200, 1000), (100, 900, 600, 1100), (1000, 0, 1200, 1000), (2000, 0, 2200, 1000)):
+        metal2.insert(db.Box(*box))
+    top.shapes(written.layer(*layers.GDS["Metal2.pin"])).insert(db.Box(3000, 0, 3200, 1000))
+    top.shapes(written.layer(*layers.GDS["Metal1"])).insert(db.Box(3000, 0, 3200, 1000))
+    written.write(str(tmp_path / "probe.gds"))
+    assert build.metal2_pieces(tmp_path / "probe.gds", "probe") == 3
+
+
+def test_metal2_pieces_of_a_missing_layout_fail(tmp_path):
+    with pytest.raises(layout.LayoutError, match="not found"):
+        build.metal2_pieces(tmp_path / "none.gds", "probe")
+
+
+def test_built_cells_print_what_was_measured(tmp_path, capsys):
+    table, shape, entries = rules.load(), template.load(), cell_table.read()
+    for name in ("aglay_inv_1", "aglay_fill_1"):
+        build.build(name, tmp_path, table, shape, entries)
+    inverter, filler = capsys.readouterr().out.splitlines()
+    assert inverter.startswith("aglay_inv_1: 1.44 um wide (3 sites), Metal2 pieces 0, router attempts 1, ")
+    assert filler.startswith("aglay_fill_1: 0.48 um wide (1 sites), Metal2 pieces 0, ")
+    assert "router" not in filler
 
 
 def test_missing_layout_is_an_error(tmp_path, built):

@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import pytest
 
 from aglay.route import RouteError, Router, Shape, distance
@@ -57,3 +59,14 @@ def test_terminal_off_grid_is_an_error(table, shape):
     router = Router(1.44, 3.36, fixed, table, shape, XS, YS)
     with pytest.raises(RouteError, match="no grid node"):
         router.run({"Y": [[fixed[2].box], [fixed[3].box]]}, [])
+
+
+@pytest.mark.parametrize("tracks", [[0.72, 1.2], [1.2, 0.72]])
+def test_landing_takes_the_cheaper_track_in_either_order(table, shape, tracks):
+    # the pin's metal holds no landing, so one is reached by a wire: 0.48 um to x = 0.72, 0.96 um to x = 1.2
+    offered = SimpleNamespace(m2_tracks=lambda width: tracks, pin_ys=lambda: [1.68])
+    pin = Shape("Metal1", (160, 1600, 320, 1760), "A")
+    router = Router(1.44, 3.36, [pin], table, offered, [0.24, 0.72, 1.2], YS)
+    box, wires = router.land("A", [pin])
+    assert (box[0] + box[2]) // 2 == 720
+    assert wires and max(wire.box[2] for wire in wires) < 1200
