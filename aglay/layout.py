@@ -6,6 +6,7 @@ import klayout.db as db
 from aglay import devices, layers
 from aglay.place import pad_size
 from aglay.route import NM, Router, Shape, centred, nm
+from aglay.template import strap_inset
 
 POWER = ("VDD", "VSS")
 
@@ -14,8 +15,12 @@ class LayoutError(Exception):
     pass
 
 
-def snap(value):
-    return int(round(value / 5.0)) * 5
+def snap(value, grid):
+    return int(round(value / grid)) * grid
+
+
+def ceil_to(value, step):
+    return step * math.ceil(value / step)
 
 
 class Assembly:
@@ -26,6 +31,8 @@ class Assembly:
         self.template = template
         self.rules = rules
         self.ports = ports
+        self.grid = nm(rules.grid)
+        self.attempts = None
         self.layout = db.Layout()
         self.layout.dbu = 1.0 / NM
         self.top = self.layout.create_cell(cell.name)
@@ -99,6 +106,7 @@ class Assembly:
         space = nm(self.rules["Cnt.b"])
         inset = nm(self.rules["Cnt.c"])
         endcap = nm(self.rules["M1.c1"])
+        strap_end = nm(strap_inset(self.rules))
         for column in self.placement.columns:
             x = nm(column.x)
             if column.row == "n":
@@ -110,17 +118,16 @@ class Assembly:
             if not pieces:
                 raise LayoutError(f"{self.cell.name}: no active under the contact column of {column.net} at x = {column.x}")
             span = max(pieces, key=lambda b: b.height())
-            strap_inset = nm(self.template.strap_inset)
-            room = span.height() - 2 * (strap_inset + endcap)
+            room = span.height() - 2 * (strap_end + endcap)
             if room < size or span.height() - 2 * inset < size:
                 raise LayoutError(f"{self.cell.name}: active at x = {column.x} too short for a contact")
             count = max(1, (room + space) // (size + space))
             used = count * size + (count - 1) * space
-            y0 = snap(span.bottom + (span.height() - used) / 2)
+            y0 = snap(span.bottom + (span.height() - used) / 2, self.grid)
             for k in range(count):
                 y = y0 + k * (size + space)
                 self.box("Cont", (x - size // 2, y, x + size // 2, y + size))
-            strap = (x - size // 2 - endcap, span.bottom + strap_inset, x + size // 2 + endcap, span.top - strap_inset)
+            strap = (x - size // 2 - endcap, span.bottom + strap_end, x + size // 2 + endcap, span.top - strap_end)
             self.box("Metal1", strap)
             self.terminal(column.net, strap, "strap")
 
@@ -131,7 +138,7 @@ class Assembly:
         extension = nm(self.rules["Gat.c"])
         size = nm(self.rules["Cnt.a"])
         poly_enclosure = nm(self.rules["Cnt.d"])
-        pad_width, pad_height = (nm(v) for v in pad_size(self.rules))
+        pad_width, pad_height = (nm(v) for v in pad_size(self.rules, self.rules.grid))
         pad_top = nm(self.template.pad_y) + size // 2 + nm(self.rules["M1.c1"])
         pad_y = nm(self.template.pad_y)
         n_end = nm(self.template.n_active[1]) + extension
@@ -159,11 +166,10 @@ class Assembly:
     # wells, implants, rails
 
     def background(self):
-        t = self.template
         extension = nm(self.rules["NW.c"])
-        self.box("NWell", (-extension, nm(t.nwell_lower), self.width + extension, self.height + extension))
-        self.box("pSD", (0, nm(t.psd_lower), self.width, self.height))
-        half = nm(t.rail_width) // 2
+        self.box("NWell", (-extension, nm(self.template.nwell_lower), self.width + extension, self.height + extension))
+        self.box("pSD", (0, nm(self.template.psd_lower), self.width, self.height))
+        half = nm(self.template.rail_width) // 2
         for net, y in (("VSS", 0), ("VDD", self.height)):
             rail = (0, y - half, self.width, y + half)
             self.box("Metal1", rail)
@@ -174,11 +180,11 @@ class Assembly:
     # routing
 
     def route(self, retries=None):
-        t = self.template
+        template = self.template
         xs = [column.x for column in self.placement.columns]
         xs += [slot.x for slot in self.placement.slots] + [slot.pad_x for slot in self.placement.slots]
-        xs += t.m2_tracks(self.placement.width)
-        ys = [t.track_y(k) for k in range(t.tracks + 1)]
+        xs += template.m2_tracks(self.placement.width)
+        ys = [template.track_y(k) for k in range(template.tracks + 1)]
         for shape in self.metal:
             ys.append(((shape.box[1] + shape.box[3]) / 2) / NM)
         nets = {}
@@ -189,7 +195,7 @@ class Assembly:
         for pin in pins:
             if pin not in self.terminals:
                 raise LayoutError(f"{self.cell.name}: port {pin} reaches no device")
-        router = Router(self.placement.width, t.height, self.metal, self.rules, t, xs, ys, retries)
+        router = Router(self.placement.width, template.height, self.metal, self.rules, template, xs, ys, retries)
         result = router.run(nets, pins)
         self.routed = result.shapes
         for shape in result.shapes:
@@ -199,9 +205,9 @@ class Assembly:
         self.attempts = result.attempts
 
     def close_notches(self):
-        """Fill gaps under M1.b inside each net, where they stay M1.b from every other net."""
+        # gaps under M1.b inside a net are filled where the fill stays M1.b from every other net
         space = nm(self.rules["M1.b"])
-        grow = 5 * math.ceil(space / 10)
+        grow = ceil_to(space / 2, self.grid)
         nets = {}
         for shape in self.metal + self.routed:
             nets.setdefault(shape.net, db.Region()).insert(db.Box(*shape.box))
@@ -217,7 +223,7 @@ class Assembly:
                     self.top.shapes(self.index["Metal1"]).insert(piece)
 
     def grow_small_metal(self):
-        """Stretch Metal1 pieces under M1.d along their longer side, inside the cell."""
+        # pieces under M1.d are stretched along their longer side
         region = db.Region(self.top.shapes(self.index["Metal1"])).merged()
         minimum = self.rules["M1.d"] * NM * NM
         for poly in region.each():
@@ -226,12 +232,12 @@ class Assembly:
                 continue
             box = poly.bbox()
             if box.height() >= box.width():
-                need = snap(math.ceil(minimum / box.width()) + 5)
-                grow = (need - box.height() + 1) // 2
+                need = snap(math.ceil(minimum / box.width()) + self.grid, self.grid)
+                grow = ceil_to((need - box.height()) / 2, self.grid)
                 grown = db.Box(box.left, box.bottom - grow, box.right, box.top + grow)
             else:
-                need = snap(math.ceil(minimum / box.height()) + 5)
-                grow = (need - box.width() + 1) // 2
+                need = snap(math.ceil(minimum / box.height()) + self.grid, self.grid)
+                grow = ceil_to((need - box.width()) / 2, self.grid)
                 grown = db.Box(box.left - grow, box.bottom, box.right + grow, box.top)
             others = region - db.Region(poly)
             if not others.interacting(db.Region(grown).sized(nm(self.rules["M1.b"]) - 1)).is_empty():
@@ -281,7 +287,6 @@ def assemble(cell, placement, device_gds, template, rules, ports, out):
 
 
 def spacer(cell, sites, template, rules, out):
-    """Fill cell: rails, well, implant and boundary only."""
     placement = type("Empty", (), {"width": sites * template.site_width, "slots": [], "columns": []})()
     assembly = Assembly(cell, placement, {}, template, rules, ["VDD", "VSS"])
     assembly.background()
@@ -292,25 +297,27 @@ def spacer(cell, sites, template, rules, out):
 
 
 def tap(cell, template, rules, out):
-    """Tap cell: a ptap by VSS and an ntap by VDD, each joined to its rail on Metal1."""
     placement = type("Empty", (), {"width": template.tap_sites * template.site_width, "slots": [], "columns": []})()
     assembly = Assembly(cell, placement, {}, template, rules, ["VDD", "VSS"])
     assembly.background()
     size = nm(rules["Cnt.a"])
     inset = nm(rules["Cnt.c"])
     endcap = nm(rules["M1.c1"])
-    side = max(size + 2 * inset, 10 * math.ceil(math.sqrt(rules["Act.d"]) * NM / 10))
+    grid = assembly.grid
+
+    # tap side in whole pairs of grid steps, so that the centred ntap stays on grid
+    side = ceil_to(max(size + 2 * inset, math.sqrt(rules["Act.d"]) * NM), 2 * grid)
     centre = assembly.width // 2
     half_rail = nm(template.rail_width) // 2
 
     # ptap outside the well; its implant stays pSD.b/2 from the sides so that taps abut
-    implant_margin = 10 * math.ceil(nm(rules["pSD.b"]) / 20)
+    implant_margin = ceil_to(nm(rules["pSD.b"]) / 2, grid)
     enclosure = nm(rules["pSD.c1"])
     implant_width = assembly.width - 2 * implant_margin
     bottom = nm(template.n_active[0])
     ptap = (implant_margin + enclosure, bottom, assembly.width - implant_margin - enclosure, bottom + side)
     assembly.box("Activ", ptap)
-    implant_height = max(side + 2 * enclosure, 10 * math.ceil(rules["pSD.k"] * NM * NM / implant_width / 10))
+    implant_height = max(side + 2 * enclosure, ceil_to(rules["pSD.k"] * NM * NM / implant_width, grid))
     assembly.box("pSD", (implant_margin, bottom - enclosure, assembly.width - implant_margin, bottom - enclosure + implant_height))
 
     # ntap inside the well; the implant band is left out of this cell

@@ -102,7 +102,7 @@ def half(units):
     return (units + 1) // 2
 
 
-def pad_size(rules, grid=0.005):
+def pad_size(rules, grid):
     sizes = Sizes(rules, 0, grid)
     return round(sizes.pad * grid, 6), round(sizes.pad_height * grid, 6)
 
@@ -172,23 +172,23 @@ class Search:
         return runs, broken, nets
 
     def enter(self, gates, before, choice):
-        """Diffusion runs and estimated width added by one oriented group, and the pads left since the last crossing."""
+        # diffusion runs and width one oriented group adds, and the gate pads since the last crossing
         key = (gates, before, choice)
         if key not in self.memo:
-            s = self.sizes
+            sizes = self.sizes
             runs = width = 0
             left = self.groups[before[0]][before[1]][-1] if before else None
             for slot in self.groups[choice[0]][choice[1]]:
                 count, broken, nets = self.boundary(left, slot)
                 runs += count
                 if left is not None:
-                    width += s.pitch
+                    width += sizes.pitch
                     if broken:
-                        width += s.diffusion_break
+                        width += sizes.diffusion_break
                     elif len(nets) > 1:
-                        width += (len(nets) - 1) * (s.strip + s.metal_space)
+                        width += (len(nets) - 1) * (sizes.strip + sizes.metal_space)
                 if nets:
-                    width += s.cluster(gates) if gates else 0
+                    width += sizes.cluster(gates) if gates else 0
                     gates = 0
                 if gates is not None:
                     gates = min(gates + 1, CLUSTER)
@@ -253,7 +253,6 @@ class Search:
         return [g for g, _ in order]
 
     def orient(self, order):
-        """Best orientation of every group for a fixed group order."""
         states = {(None, None): ((0, 0), [])}
         for g in order:
             following = {}
@@ -276,10 +275,10 @@ def keep(layer, key, cost, back):
 # geometry
 
 class Geometry:
-    """Difference constraints x[v] >= x[u] + d in grid units; node 0 is the left cell edge, node 1 the right."""
+    # edges read x[v] >= x[u] + d in grid steps; node 0 is the left cell edge, node 1 the right
 
     def __init__(self, sizes, slots, crossing):
-        s = self.sizes = sizes
+        self.sizes = sizes
         self.slots = slots
         self.count = 2
         self.edges = []
@@ -295,20 +294,20 @@ class Geometry:
             own = [c for c in self.columns if c["row"] == row]
             for first, second in zip(own, own[1:]):
                 if first["left_of"] is None or first["left_of"] != second["right_of"]:
-                    self.ge(second["node"], first["node"], s.diffusion_break)
+                    self.ge(second["node"], first["node"], sizes.diffusion_break)
 
         # Metal1 crossings of the gate channel
         strips = sorted((c for c in self.columns if c["crosses"]),
                         key=lambda c: (c["boundary"], c["right_of"] is None, c["row"]))
         for first, second in zip(strips, strips[1:]):
-            apart = 0 if first["net"] == second["net"] else s.strip + s.metal_space
+            apart = 0 if first["net"] == second["net"] else sizes.strip + sizes.metal_space
             self.ge(second["node"], first["node"], apart)
 
         for i in range(len(slots)):
             self.add_gate(i)
         for column in self.columns:
-            keep = s.active_keep[column["row"]]
-            self.keep_out(column["node"], max(s.active_edge + keep, half(s.strip) + s.metal_keep))
+            keep = sizes.active_keep[column["row"]]
+            self.keep_out(column["node"], max(sizes.active_edge + keep, half(sizes.strip) + sizes.metal_keep))
 
     def node(self):
         self.count += 1
@@ -325,7 +324,7 @@ class Geometry:
         return max(self.sizes.length(f) for f in self.slots[i] if f is not None)
 
     def add_boundary(self, b, crossing):
-        s, slots = self.sizes, self.slots
+        sizes, slots = self.sizes, self.slots
         for row in (0, 1):
             a = slots[b - 1][row] if b > 0 else None
             z = slots[b][row] if b < len(slots) else None
@@ -338,13 +337,13 @@ class Geometry:
                 self.columns.append(dict(row=row, net=net, node=node, boundary=b, right_of=right_of,
                                          left_of=left_of, crosses=net in crossing))
                 if right_of is not None:
-                    self.ge(node, self.gates[right_of], s.reach(s.length(slots[right_of][row])))
+                    self.ge(node, self.gates[right_of], sizes.reach(sizes.length(slots[right_of][row])))
                 if left_of is not None:
-                    self.ge(self.gates[left_of], node, s.reach(s.length(slots[left_of][row])))
+                    self.ge(self.gates[left_of], node, sizes.reach(sizes.length(slots[left_of][row])))
                 if b > 0:
-                    self.ge(node, self.gates[b - 1], s.reach(self.length(b - 1)))
+                    self.ge(node, self.gates[b - 1], sizes.reach(self.length(b - 1)))
                 if b < len(slots):
-                    self.ge(self.gates[b], node, s.reach(self.length(b)))
+                    self.ge(self.gates[b], node, sizes.reach(self.length(b)))
 
         # a net crossing the channel at this boundary gets one straight column in both rows
         here = [c for c in self.columns if c["boundary"] == b and c["crosses"]]
@@ -354,31 +353,31 @@ class Geometry:
                 self.ge(p_column["node"], n_column["node"], 0)
 
     def add_gate(self, i):
-        s = self.sizes
+        sizes = self.sizes
         gate, pad, contact = self.gates[i], self.pads[i], self.contacts[i]
         stripe = half(self.length(i))
 
         # the pad keeps M1.b from the crossings on both sides; the contact may sit anywhere inside it
         for column in self.columns:
             if column["crosses"] and column["boundary"] == i:
-                self.ge(pad, column["node"], half(s.strip) + s.metal_space)
+                self.ge(pad, column["node"], half(sizes.strip) + sizes.metal_space)
             if column["crosses"] and column["boundary"] == i + 1:
-                self.ge(column["node"], pad, s.pad + half(s.strip) + s.metal_space)
-        self.ge(contact, pad, s.slide)
-        self.ge(pad, contact, s.slide - s.pad)
-        self.keep_out(gate, stripe + s.poly_keep)
-        self.keep_out(contact, s.landing_half + s.poly_keep)
-        self.keep_out(pad, s.metal_keep, s.pad + s.metal_keep)
+                self.ge(column["node"], pad, sizes.pad + half(sizes.strip) + sizes.metal_space)
+        self.ge(contact, pad, sizes.slide)
+        self.ge(pad, contact, sizes.slide - sizes.pad)
+        self.keep_out(gate, stripe + sizes.poly_keep)
+        self.keep_out(contact, sizes.landing_half + sizes.poly_keep)
+        self.keep_out(pad, sizes.metal_keep, sizes.pad + sizes.metal_keep)
         if i == 0:
             return
 
         # poly: stripe and landing of this gate against those of the previous one
         before = half(self.length(i - 1))
-        self.ge(pad, self.pads[i - 1], s.pad + s.metal_space)
-        self.ge(gate, self.gates[i - 1], before + stripe + s.poly_space)
-        self.ge(gate, self.contacts[i - 1], s.landing_half + stripe + s.poly_space)
-        self.ge(contact, self.gates[i - 1], before + s.landing_half + s.poly_space)
-        self.ge(contact, self.contacts[i - 1], 2 * s.landing_half + s.poly_space)
+        self.ge(pad, self.pads[i - 1], sizes.pad + sizes.metal_space)
+        self.ge(gate, self.gates[i - 1], before + stripe + sizes.poly_space)
+        self.ge(gate, self.contacts[i - 1], sizes.landing_half + stripe + sizes.poly_space)
+        self.ge(contact, self.gates[i - 1], before + sizes.landing_half + sizes.poly_space)
+        self.ge(contact, self.contacts[i - 1], 2 * sizes.landing_half + sizes.poly_space)
 
     def solve(self, pins=(), reverse=False):
         edges = list(self.edges)
@@ -398,16 +397,16 @@ class Geometry:
         raise PlaceError("placement constraints contradict each other")
 
     def finish(self):
-        """Centre the packed row in whole sites, then bring each pad and contact as close to its gate as it may go."""
-        s = self.sizes
+        # centre the packed row in whole sites, then bring each pad and contact as close to its gate as it may go
+        sizes = self.sizes
         packed = self.solve()
-        sites = math.ceil(packed[1] / s.site)
-        width = sites * s.site
+        sites = math.ceil(packed[1] / sizes.site)
+        width = sites * sizes.site
         offset = (width - packed[1]) // 2
         pins = [(1, width)] + [(v, packed[v] + offset) for v in self.gates + [c["node"] for c in self.columns]]
         for i, gate in enumerate(self.gates):
             centre = packed[gate] + offset
-            for v, target in ((self.pads[i], centre - s.pad // 2), (self.contacts[i], centre)):
+            for v, target in ((self.pads[i], centre - sizes.pad // 2), (self.contacts[i], centre)):
                 low = self.solve(pins)[v]
                 high = width - self.solve(pins, reverse=True)[v]
                 pins.append((v, min(max(target, low), high)))
@@ -438,7 +437,7 @@ def candidates(cell, sizes, crossing, seed):
             yield cost[0] - rows, cost[1], slots
 
 
-def place(cell, rules, site, grid=0.005, seed=1):
+def place(cell, rules, site, grid, seed=1):
     sizes = Sizes(rules, site, grid)
     for device in cell.devices:
         if device.l < sizes.min_length:

@@ -1,7 +1,8 @@
-import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from aglay.place import pad_size
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "template" / "aglay.toml"
@@ -26,7 +27,6 @@ class Template:
     pin_tracks: tuple
     n_active: tuple
     p_active: tuple
-    strap_inset: float
     nwell_lower: float
     psd_lower: float
     pad_track: int
@@ -70,7 +70,6 @@ def load(path=DEFAULT):
             pin_tracks=tuple(int(k) for k in data["pins"]["tracks"]),
             n_active=tuple(float(v) for v in data["active"]["n"]),
             p_active=tuple(float(v) for v in data["active"]["p"]),
-            strap_inset=float(data["active"]["strap_inset"]),
             nwell_lower=float(data["nwell"]["lower"]),
             psd_lower=float(data["psd"]["lower"]),
             pad_track=int(data["channel"]["pad_track"]),
@@ -84,47 +83,53 @@ def load(path=DEFAULT):
 
 
 def landing(rules):
-    """Via1 landing on Metal1 as (along, across): endcaps on the long sides."""
+    # along the wire, then across it; the V1.c1 endcaps sit on the long sides
     cut = rules["V1.a"]
     return cut + 2 * rules["V1.c1"], cut + 2 * rules["V1.c"]
 
 
+def strap_inset(rules):
+    # the strap ends Cnt.c inside the active, so every contact under it, M1.c1 further in, keeps Cnt.c as well
+    return rules["Cnt.c"]
+
+
 def gaps(template, rules):
-    """Each template constraint as (name, have, need); have >= need passes."""
-    t = template
-    half_rail = t.rail_width / 2
-    land_long, land_short = landing(rules)
-    pad_top = t.pad_y + rules["Cnt.a"] / 2 + rules["M1.c1"]
-    pad_width = rules["Cnt.a"] + 2 * rules["M1.c1"]
-    pad_bottom = pad_top - math.ceil(round(rules["M1.d"] / pad_width / 0.005, 6)) * 0.005
-    n_strap_top = t.n_active[1] - t.strap_inset
-    p_strap_bottom = t.p_active[0] + t.strap_inset
+    half_rail = template.rail_width / 2
+    height = template.height
+    n_active, p_active = template.n_active, template.p_active
+    _, land_short = landing(rules)
+    _, pad_height = pad_size(rules, rules.grid)
+    pad_top = template.pad_y + rules["Cnt.a"] / 2 + rules["M1.c1"]
+    pad_bottom = pad_top - pad_height
+    inset = strap_inset(rules)
+    n_strap_top = n_active[1] - inset
+    p_strap_bottom = p_active[0] + inset
     wire = rules["M1.a"]
-    first_pin = t.track_y(min(t.pin_tracks))
-    last_pin = t.track_y(max(t.pin_tracks))
+    first_pin = template.track_y(min(template.pin_tracks))
+    last_pin = template.track_y(max(template.pin_tracks))
     rows = [
-        ("row height is whole Metal1 tracks", -abs(t.height - t.tracks * t.m1_pitch), 0.0),
-        ("site width is the Metal2 pitch", -abs(t.site_width - t.m2_pitch), 0.0),
-        ("Metal2 tracks on site centres", -abs(t.m2_offset - t.site_width / 2), 0.0),
-        ("rail under the M1.e wide-metal width", rules["M1_e_w"] - t.rail_width, 0.0),
-        ("M1.b VSS rail to N strap", t.n_active[0] + t.strap_inset - half_rail, rules["M1.b"]),
-        ("M1.b P strap to VDD rail", t.height - half_rail - (t.p_active[1] - t.strap_inset), rules["M1.b"]),
-        ("M1.b VSS rail to track 1 wire", t.track_y(1) - wire / 2 - half_rail, rules["M1.b"]),
-        ("M1.b track 7 wire to VDD rail", t.height - half_rail - t.track_y(t.tracks - 1) - wire / 2, rules["M1.b"]),
+        ("row height is whole Metal1 tracks", -abs(height - template.tracks * template.m1_pitch), 0.0),
+        ("site width is the Metal2 pitch", -abs(template.site_width - template.m2_pitch), 0.0),
+        ("Metal2 tracks on site centres", -abs(template.m2_offset - template.site_width / 2), 0.0),
+        ("rail under the M1.e wide-metal width", rules["M1_e_w"] - template.rail_width, 0.0),
+        ("M1.b VSS rail to N strap", n_active[0] + inset - half_rail, rules["M1.b"]),
+        ("M1.b P strap to VDD rail", height - half_rail - (p_active[1] - inset), rules["M1.b"]),
+        ("M1.b VSS rail to track 1 wire", template.track_y(1) - wire / 2 - half_rail, rules["M1.b"]),
+        ("M1.b track 7 wire to VDD rail", height - half_rail - template.track_y(template.tracks - 1) - wire / 2, rules["M1.b"]),
         ("M1.b VSS rail to lowest pin landing", first_pin - land_short / 2 - half_rail, rules["M1.b"]),
-        ("M1.b highest pin landing to VDD rail", t.height - half_rail - last_pin - land_short / 2, rules["M1.b"]),
-        ("NW.d N active to NWell", t.nwell_lower - t.n_active[1], rules["NW.d"]),
-        ("NW.c NWell around P active", t.p_active[0] - t.nwell_lower, rules["NW.c"]),
-        ("pSD.j pSD to NFET gate", t.psd_lower - t.n_active[1], rules["pSD.j"]),
-        ("pSD.i pSD below PFET gate", t.p_active[0] - t.psd_lower, rules["pSD.i"]),
-        ("pSD.i pSD above PFET gate", t.height - t.p_active[1], rules["pSD.i"]),
-        ("pSD.c pSD around P active", t.p_active[0] - t.psd_lower, rules["pSD.c"]),
-        ("Cnt.e gate contact to N active", t.pad_y - rules["Cnt.a"] / 2 - t.n_active[1], rules["Cnt.e"]),
-        ("Cnt.e gate contact to P active", t.p_active[0] - t.pad_y - rules["Cnt.a"] / 2, rules["Cnt.e"]),
+        ("M1.b highest pin landing to VDD rail", height - half_rail - last_pin - land_short / 2, rules["M1.b"]),
+        ("NW.d N active to NWell", template.nwell_lower - n_active[1], rules["NW.d"]),
+        ("NW.c NWell around P active", p_active[0] - template.nwell_lower, rules["NW.c"]),
+        ("pSD.j pSD to NFET gate", template.psd_lower - n_active[1], rules["pSD.j"]),
+        ("pSD.i pSD below PFET gate", p_active[0] - template.psd_lower, rules["pSD.i"]),
+        ("pSD.i pSD above PFET gate", height - p_active[1], rules["pSD.i"]),
+        ("pSD.c pSD around P active", p_active[0] - template.psd_lower, rules["pSD.c"]),
+        ("Cnt.e gate contact to N active", template.pad_y - rules["Cnt.a"] / 2 - n_active[1], rules["Cnt.e"]),
+        ("Cnt.e gate contact to P active", p_active[0] - template.pad_y - rules["Cnt.a"] / 2, rules["Cnt.e"]),
         ("M1.b N strap to gate pad", pad_bottom - n_strap_top, rules["M1.b"]),
         ("M1.b gate pad to P strap", p_strap_bottom - pad_top, rules["M1.b"]),
-        ("M1.b N strap to pad landing", t.pad_y - land_short / 2 - n_strap_top, rules["M1.b"]),
-        ("M1.b pad landing to P strap", p_strap_bottom - t.pad_y - land_short / 2, rules["M1.b"]),
+        ("M1.b N strap to pad landing", template.pad_y - land_short / 2 - n_strap_top, rules["M1.b"]),
+        ("M1.b pad landing to P strap", p_strap_bottom - template.pad_y - land_short / 2, rules["M1.b"]),
     ]
     return [(name, round(have, 6), need) for name, have, need in rows]
 
@@ -141,9 +146,7 @@ def _um(value):
     return round(value, 4)
 
 
-def fits(gds_path, cell, template, rules):
-    """Problems that keep a built cell from fitting the template; empty when it fits."""
-    import klayout.db as db
+def _open(gds_path, cell):
     from aglay import layers
 
     path = Path(gds_path)
@@ -152,16 +155,35 @@ def fits(gds_path, cell, template, rules):
     layout, top = layers.open_cell(path, cell)
     if top is None:
         raise TemplateError(f"{path}: no cell {cell}")
+    return layout, top
+
+
+def _boundary(layout, top, cell):
+    # counted before merging, so that a second box drawn over the first is found as well
+    from aglay import layers
+
+    shapes = layers.region(layout, top, "prBoundary")
+    if shapes.count() != 1:
+        return None, f"{cell}: expected one prBoundary box, found {shapes.count()}"
+    if not next(shapes.each()).is_box():
+        return None, f"{cell}: prBoundary is not a box"
+    return shapes.bbox(), None
+
+
+def fits(gds_path, cell, template, rules):
+    import klayout.db as db
+    from aglay import layers
+
+    layout, top = _open(gds_path, cell)
     dbu = layout.dbu
     problems = []
 
     def region(name):
         return layers.region(layout, top, name).merged()
 
-    boundary = region("prBoundary")
-    if boundary.count() != 1:
-        return [f"{cell}: expected one prBoundary box, found {boundary.count()}"]
-    box = boundary.bbox()
+    box, problem = _boundary(layout, top, cell)
+    if box is None:
+        return [problem]
     width, height = _um(box.width() * dbu), _um(box.height() * dbu)
     if box.left != 0 or box.bottom != 0:
         problems.append(f"{cell}: prBoundary does not start at the origin")
@@ -227,19 +249,18 @@ def fits(gds_path, cell, template, rules):
 
 
 def pin_access(gds_path, cell, pins, template, rules):
-    """Signal pins that cover no Via1 landing on a Metal2 track and a pin track."""
     import klayout.db as db
     from aglay import layers
 
-    if not Path(gds_path).is_file():
-        raise TemplateError(f"layout not found: {gds_path}")
-    layout, top = layers.open_cell(gds_path, cell)
-    if top is None:
-        raise TemplateError(f"{gds_path}: no cell {cell}")
+    layout, top = _open(gds_path, cell)
     dbu = layout.dbu
+    box, problem = _boundary(layout, top, cell)
+    if box is None:
+        return [problem]
+    left = box.left * dbu
+    tracks = [left + x for x in template.m2_tracks(box.width() * dbu)]
     pin_layer = layout.find_layer(*layers.GDS["Metal1.pin"])
     text_layer = layout.find_layer(*layers.GDS["Metal1.text"])
-    width = top.bbox().width() * dbu
     shapes = db.Region() if pin_layer is None else db.Region(top.shapes(pin_layer))
     labels = {}
     if text_layer is not None:
@@ -261,11 +282,11 @@ def pin_access(gds_path, cell, pins, template, rules):
         for poly in pieces:
             shape.insert(poly)
         found = False
-        for x in template.m2_tracks(width):
+        for x in tracks:
             for y in template.pin_ys():
                 for w, h in ((along, across), (across, along)):
-                    box = db.Box(round((x - w / 2) / dbu), round((y - h / 2) / dbu), round((x + w / 2) / dbu), round((y + h / 2) / dbu))
-                    if (db.Region(box) - shape).is_empty():
+                    target = db.Box(round((x - w / 2) / dbu), round((y - h / 2) / dbu), round((x + w / 2) / dbu), round((y + h / 2) / dbu))
+                    if (db.Region(target) - shape).is_empty():
                         found = True
         if not found:
             missing.append(f"{cell}: pin {pin} covers no Via1 landing on a Metal2 track and a pin track")

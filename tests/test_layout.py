@@ -1,8 +1,14 @@
-import klayout.db as db
-import pytest
+import json
+import shutil
 from types import SimpleNamespace
 
-from aglay import layout
+import klayout.db as db
+import pytest
+
+from aglay import layers, layout, rules
+from aglay.route import nm
+
+KIT_DECK = rules.default_deck()
 
 
 def assembly(table, shape):
@@ -29,3 +35,61 @@ def test_small_metal_without_room_is_an_error(table, shape):
     built.box("Metal1", (600, 600, 860, 1320))
     with pytest.raises(layout.LayoutError, match="no room to grow"):
         built.grow_small_metal()
+
+
+def test_grown_metal_stays_on_the_grid(table, shape):
+    # 250 nm square: the growth is an odd number of grid steps
+    built = assembly(table, shape)
+    built.box("Metal1", (600, 1500, 850, 1750))
+    built.grow_small_metal()
+    (piece,) = metal(built).each()
+    step = nm(table.grid)
+    assert piece.area() >= table["M1.d"] * 1e6
+    assert all(point.x % step == 0 and point.y % step == 0 for point in piece.each_point_hull())
+
+
+# drawing grid from the deck
+
+@pytest.fixture(scope="module")
+def coarse(tmp_path_factory):
+    deck = tmp_path_factory.mktemp("deck") / "rule_decks"
+    shutil.copytree(KIT_DECK, deck)
+    path = deck / rules.JSON_NAME
+    data = json.loads(path.read_text(encoding="utf-8"))
+    data["drc_rules"]["grid"] = 0.01
+    path.write_text(json.dumps(data), encoding="utf-8")
+    offgrid = deck / "geometry" / "3_1_offgrid.drc"
+    offgrid.write_text(offgrid.read_text(encoding="utf-8").replace("GRID = 5.nm", "GRID = 10.nm"), encoding="utf-8")
+    return rules.load(deck)
+
+
+def vertices(path):
+    written = db.Layout()
+    written.read(str(path))
+    top = written.top_cell()
+    found = {}
+    for info in written.layer_infos():
+        region = db.Region(top.begin_shapes_rec(written.find_layer(info)))
+        found[info.layer, info.datatype] = {(point.x, point.y) for poly in region.each() for point in poly.each_point_hull()}
+    return found
+
+
+def test_snap_follows_the_grid():
+    assert layout.snap(1237, 5) == 1235
+    assert layout.snap(1237, 10) == 1240
+
+
+def test_tap_follows_the_deck_grid(tmp_path, table, coarse, shape):
+    assert coarse.grid == 0.01
+    layout.tap(SimpleNamespace(name="aglay_tap"), shape, table, tmp_path / "fine.gds")
+    layout.tap(SimpleNamespace(name="aglay_tap"), shape, coarse, tmp_path / "coarse.gds")
+    drawn = [layers.GDS[name] for name in ("Activ", "Cont", "Metal1", "pSD")]
+    fine = vertices(tmp_path / "fine.gds")
+    wide = vertices(tmp_path / "coarse.gds")
+    assert all(x % 10 == 0 and y % 10 == 0 for spec in drawn for x, y in wide[spec])
+    assert any(x % 10 for spec in drawn for x, _ in fine[spec])
+
+    # the ptap implant keeps pSD.b/2 from the side, rounded up to the deck's grid
+    implant = layers.GDS["pSD"]
+    assert min(x for x, _ in fine[implant]) == 155
+    assert min(x for x, _ in wide[implant]) == 160

@@ -15,7 +15,7 @@ RULES = {
     "Gat.a": 0.13, "Gat.b": 0.18, "Cnt.a": 0.16, "Cnt.c": 0.07, "Cnt.d": 0.07, "Cnt.f": 0.11,
     "Act.b": 0.21, "M1.a": 0.16, "M1.b": 0.18, "M1.c": 0.0, "M1.c1": 0.05, "M1.d": 0.09, "pSD.c": 0.18,
 }
-PAD, PAD_HEIGHT = place.pad_size(RULES)
+PAD, PAD_HEIGHT = place.pad_size(RULES, GRID)
 STRIP = RULES["Cnt.a"] + 2 * RULES["M1.c"]
 LANDING = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
 REACH = RULES["Gat.a"] / 2 + RULES["Cnt.f"] + RULES["Cnt.a"] / 2
@@ -24,7 +24,7 @@ BREAK = RULES["Cnt.a"] + 2 * RULES["Cnt.c"] + RULES["Act.b"]
 
 
 def placed(name):
-    return place.place(cdl.read(CASES / f"{name}.cdl"), RULES, SITE)
+    return place.place(cdl.read(CASES / f"{name}.cdl"), RULES, SITE, GRID)
 
 
 def slot_of(placement, device):
@@ -205,7 +205,7 @@ def test_chain_greedy():
 
 @pytest.mark.parametrize("name", ["aglay_tap", "aglay_fill_1", "aglay_fill_2"])
 def test_empty(name):
-    placement = place.place(cdl.read(ROOT / "cells" / f"{name}.cdl"), RULES, SITE)
+    placement = place.place(cdl.read(ROOT / "cells" / f"{name}.cdl"), RULES, SITE, GRID)
     assert placement.slots == () and placement.columns == ()
     assert placement.sites == 0
 
@@ -219,7 +219,7 @@ def test_missing_rule():
     rules = dict(RULES)
     del rules["Cnt.d"]
     with pytest.raises(PlaceError, match="lacks Cnt.d"):
-        place.place(cdl.read(CASES / "inv.cdl"), rules, SITE)
+        place.place(cdl.read(CASES / "inv.cdl"), rules, SITE, GRID)
 
 
 # kit rule table
@@ -229,10 +229,23 @@ def test_kit_rules():
     table = rules.load()
     assert {name: table[name] for name in RULES} == RULES
     cell = cdl.read(CASES / "dand2.cdl")
-    assert place.place(cell, table, SITE) == place.place(cell, RULES, SITE)
+    assert table.grid == GRID
+    assert place.place(cell, table, SITE, table.grid) == place.place(cell, RULES, SITE, GRID)
 
 
 def test_crossing_net_is_one_straight_column():
     placement = placed("inv")
     crossing = {(c.row, c.net): c.x for c in placement.columns if c.crosses}
     assert crossing[("n", "Y")] == crossing[("p", "Y")]
+
+
+def test_coarser_grid_moves_the_placement():
+    coarse = 2 * GRID
+    on_coarse = lambda x: abs(x / coarse - round(x / coarse)) < EPS
+    fine = placed("inv")
+    placement = place.place(cdl.read(CASES / "inv.cdl"), RULES, SITE, coarse)
+    (slot,) = placement.slots
+    assert all(on_coarse(x) for x in (slot.x, slot.pad_x, slot.contact_x))
+    assert all(on_coarse(column.x) for column in placement.columns)
+    assert slot.pad_x != fine.slots[0].pad_x
+    assert place.Sizes(RULES, SITE, coarse).active_keep[0] * coarse > RULES["Act.b"] / 2

@@ -1,9 +1,11 @@
 from dataclasses import replace
+from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
 
-from aglay import layers, rules, template
+from aglay import layers, layout, template
+from aglay.route import nm
 
 
 def broken(shape, table):
@@ -23,6 +25,9 @@ def shortfall(shape, table, name):
 
 
 MOVES = {
+    "row height is whole Metal1 tracks": lambda t, d: replace(t, height=t.height + d),
+    "site width is the Metal2 pitch": lambda t, d: replace(t, site_width=t.site_width + d),
+    "Metal2 tracks on site centres": lambda t, d: replace(t, m2_offset=t.m2_offset + d),
     "M1.b VSS rail to N strap": lambda t, d: replace(t, n_active=(t.n_active[0] - d, t.n_active[1])),
     "M1.b P strap to VDD rail": lambda t, d: replace(t, p_active=(t.p_active[0], t.p_active[1] + d)),
     "NW.d N active to NWell": lambda t, d: replace(t, n_active=(t.n_active[0], t.n_active[1] + d)),
@@ -59,7 +64,29 @@ def test_gap_exactly_met_passes(shape, table):
 
 
 def test_every_gap_has_a_case(shape, table):
-    assert {name for name, _, need in template.gaps(shape, table) if need > 0} <= set(MOVES)
+    assert {name for name, _, _ in template.gaps(shape, table)} <= set(MOVES)
+
+
+class Edited:
+    def __init__(self, table, **values):
+        self.table = table
+        self.values = values
+        self.grid = table.grid
+
+    def __getitem__(self, name):
+        return self.values.get(name.replace(".", "_"), self.table[name])
+
+
+def gap(shape, table, name):
+    return dict((row, have) for row, have, _ in template.gaps(shape, table))[name]
+
+
+def test_strap_inset_is_cnt_c(shape, table):
+    assert template.strap_inset(table) == table["Cnt.c"]
+    wider = Edited(table, Cnt_c=table["Cnt.c"] + 0.02)
+    assert template.strap_inset(wider) == pytest.approx(table["Cnt.c"] + 0.02)
+    for name in ("M1.b VSS rail to N strap", "M1.b P strap to VDD rail", "M1.b N strap to gate pad", "M1.b gate pad to P strap"):
+        assert gap(shape, wider, name) == pytest.approx(gap(shape, table, name) + 0.02)
 
 
 def test_missing_and_garbled_template(tmp_path):
@@ -75,19 +102,22 @@ def test_missing_and_garbled_template(tmp_path):
         template.load(cut)
 
 
-def pin_cell(path, box):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("probe")
-    metal = layout.layer(*layers.GDS["Metal1"])
-    pin = layout.layer(*layers.GDS["Metal1.pin"])
-    text = layout.layer(*layers.GDS["Metal1.text"])
-    layout.cell("probe").shapes(layout.layer(*layers.GDS["prBoundary"])).insert(db.Box(0, 0, 1440, 3360))
+def pin_cell(path, box, well=False, boundaries=((0, 0, 1440, 3360),)):
+    cell = db.Layout()
+    cell.dbu = 0.001
+    top = cell.create_cell("probe")
+    metal = cell.layer(*layers.GDS["Metal1"])
+    pin = cell.layer(*layers.GDS["Metal1.pin"])
+    text = cell.layer(*layers.GDS["Metal1.text"])
+    for boundary in boundaries:
+        top.shapes(cell.layer(*layers.GDS["prBoundary"])).insert(db.Box(*boundary))
+    if well:
+        top.shapes(cell.layer(*layers.GDS["NWell"])).insert(db.Box(-310, 1625, 1750, 3670))
     for index in (metal, pin):
         top.shapes(index).insert(db.Box(*box))
     centre = ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
     top.shapes(text).insert(db.Text("A", db.Trans(*centre)))
-    layout.write(str(path))
+    cell.write(str(path))
     return path
 
 
@@ -121,3 +151,89 @@ def test_pin_access_of_missing_layout_fails(tmp_path, shape, table):
 def test_row_height_off_the_tracks_fails(shape, table):
     moved = replace(shape, height=shape.height + 0.01)
     assert "row height is whole Metal1 tracks" in broken(moved, table)
+
+
+def test_pin_on_a_track_outside_the_boundary_fails(tmp_path, shape, table):
+    # the NWell overhang makes the cell's bounding box 2.06 um wide, a fourth Metal2 track at 1.68 um
+    gds = pin_cell(tmp_path / "outside.gds", (1535, 1575, 1825, 1785), well=True)
+    problems = template.pin_access(gds, "probe", ["A"], shape, table)
+    assert problems and "covers no Via1 landing" in problems[0]
+
+
+def test_pin_beside_the_well_overhang_passes(tmp_path, shape, table):
+    gds = pin_cell(tmp_path / "inside.gds", (1055, 1575, 1345, 1785), well=True)
+    assert template.pin_access(gds, "probe", ["A"], shape, table) == []
+
+
+def test_pin_access_with_two_boundaries_fails(tmp_path, shape, table):
+    gds = pin_cell(tmp_path / "two.gds", (95, 1575, 385, 1785), boundaries=[(0, 0, 1440, 3360), (0, 0, 1440, 3360)])
+    assert template.pin_access(gds, "probe", ["A"], shape, table) == ["probe: expected one prBoundary box, found 2"]
+
+
+# fit of a built cell at its limits
+
+@pytest.fixture
+def filler(tmp_path, shape, table):
+    path = tmp_path / "probe.gds"
+    layout.spacer(SimpleNamespace(name="probe"), 3, shape, table, path)
+    return path
+
+
+def edited(path, name, boxes, keep=False):
+    cell = db.Layout()
+    cell.read(str(path))
+    shapes = cell.top_cell().shapes(cell.layer(*layers.GDS[name]))
+    if not keep:
+        shapes.clear()
+    for box in boxes:
+        shapes.insert(db.Box(*box))
+    out = path.with_name(f"edited_{name}.gds")
+    cell.write(str(out))
+    return out
+
+
+def test_filler_fits(filler, shape, table):
+    assert template.fits(filler, "probe", shape, table) == []
+
+
+EDGE_RULES = {"Activ": ("Act.b", 500, 800), "GatPoly": ("Gat.b", 500, 800), "Metal1": ("M1.b", 1500, 1800)}
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("name", sorted(EDGE_RULES))
+@pytest.mark.parametrize("past", [0, 1])
+def test_side_edge_margin(filler, shape, table, name, side, past):
+    rule, low, high = EDGE_RULES[name]
+    width = nm(3 * shape.site_width)
+    edge = nm(table[rule] / 2) - past * nm(table.grid)
+    box = (edge, low, edge + 300, high) if side == "left" else (width - edge - 300, low, width - edge, high)
+    problems = template.fits(edited(filler, name, [box], keep=True), "probe", shape, table)
+    near = [problem for problem in problems if "of a side edge" in problem]
+    assert near if past else problems == []
+
+
+@pytest.mark.parametrize("step, message", [(1, "NWell does not cover the cell"), (-1, "NWell below")])
+def test_nwell_edge_moved_by_a_grid_step(filler, shape, table, step, message):
+    width = nm(3 * shape.site_width)
+    overhang = nm(table["NW.c"])
+    lower = nm(shape.nwell_lower) + step * nm(table.grid)
+    moved = edited(filler, "NWell", [(-overhang, lower, width + overhang, nm(shape.height) + overhang)])
+    assert any(message in problem for problem in template.fits(moved, "probe", shape, table))
+
+
+@pytest.mark.parametrize("step, message", [(1, "pSD does not cover the cell"), (-1, "pSD below")])
+def test_psd_edge_moved_by_a_grid_step(filler, shape, table, step, message):
+    width = nm(3 * shape.site_width)
+    lower = nm(shape.psd_lower) + step * nm(table.grid)
+    moved = edited(filler, "pSD", [(0, lower, width, nm(shape.height))])
+    assert any(message in problem for problem in template.fits(moved, "probe", shape, table))
+
+
+@pytest.mark.parametrize("boxes", [
+    [(0, 0, 1440, 3360), (0, 0, 1440, 3360)],
+    [(0, 0, 720, 3360), (720, 0, 1440, 3360)],
+    [(0, 0, 480, 3360), (960, 0, 1440, 3360)],
+])
+def test_two_boundaries_fail(filler, shape, table, boxes):
+    moved = edited(filler, "prBoundary", boxes)
+    assert template.fits(moved, "probe", shape, table) == ["probe: expected one prBoundary box, found 2"]
