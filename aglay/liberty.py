@@ -5,6 +5,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from liberty import parser as liberty_parser, tokenized as liberty_tokens, types as liberty_types
+
 
 class LibertyError(Exception):
     pass
@@ -223,7 +225,7 @@ def _table(lines, indent, kind, template, table):
 
 def mean_leakage(leakage):
     if not leakage:
-        return 0.0
+        raise LibertyError("no leakage states to average")
     return sum(value for _, value in leakage) / len(leakage)
 
 
@@ -254,8 +256,6 @@ def write_library(path, cells, conditions, slews, loads, command):
         "  nom_process : 1;",
         f"  nom_voltage : {number(conditions.voltage)};",
         f"  nom_temperature : {number(conditions.temperature)};",
-        "  default_cell_leakage_power : 0;",
-        "  default_leakage_power_density : 0;",
         "  default_fanout_load : 1;",
         "  default_inout_pin_cap : 0;",
         "  default_input_pin_cap : 0;",
@@ -288,7 +288,9 @@ def write_library(path, cells, conditions, slews, loads, command):
             lines.append("    dont_use : true;")
             if cell.kind == "fill":
                 lines.append("    is_filler_cell : true;")
-        lines.append(f"    cell_leakage_power : {number(mean_leakage(cell.leakage))};")
+        # cells without devices carry no leakage attribute because nothing was measured
+        if cell.leakage:
+            lines.append(f"    cell_leakage_power : {number(mean_leakage(cell.leakage))};")
         for when, value in cell.leakage:
             lines.append("    leakage_power () {")
             lines.append(f"      when : \"{when}\";")
@@ -360,102 +362,78 @@ class Group:
         return [arguments for key, arguments in self.complex if key == name]
 
 
-LIBERTY_TOKEN = re.compile(r'\s*(?:("(?:[^"\\]|\\.)*")|([^\s(){};:,"]+)|([(){};:,]))', re.S)
+PUNCTUATION = {";", ":", ",", "(", ")", "{", "}"}
 
 
-def _tokens(text):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    text = re.sub(r"//[^\n]*", " ", text)
-    text = text.replace("\\\n", " ")
-    tokens = []
-    position = 0
-    while True:
-        match = LIBERTY_TOKEN.match(text, position)
-        if not match or match.end() == position:
-            break
-        position = match.end()
-        quoted, word, symbol = match.groups()
-        if quoted is not None:
-            tokens.append(("word", quoted[1:-1]))
-        elif word is not None:
-            tokens.append(("word", word))
-        elif symbol is not None:
-            tokens.append(("sym", symbol))
-    if text[position:].strip():
-        raise LibertyError(f"cannot read Liberty near {text[position:position + 40]!r}")
-    return tokens
+def _text(value):
+    # liberty-parser turns numbers into int or float and keeps backslash-newline inside quotes
+    if isinstance(value, liberty_types.EscapedString):
+        return value.value.replace("\\\n", " ")
+    if isinstance(value, float):
+        return repr(value)
+    if isinstance(value, liberty_types.WithUnit):
+        return _text(value.value) + value.unit
+    if isinstance(value, liberty_types.ArithExpression):
+        return value.value
+    return str(value)
+
+
+def _group(source):
+    group = Group(source.group_name, [_text(argument) for argument in source.args])
+    for attribute in source.attributes:
+        if isinstance(attribute.value, list):
+            group.complex.append((attribute.name, [_text(argument) for argument in attribute.value]))
+            continue
+        value = _text(attribute.value)
+        if value in PUNCTUATION:
+            raise LibertyError(f"{group.kind} ({', '.join(group.arguments)}): {attribute.name} has no value")
+        group.attributes[attribute.name] = value
+    for define in source.defines:
+        group.complex.append(("define", [define.attribute_name, define.group_name, define.attribute_type]))
+    group.groups = [_group(child) for child in source.groups]
+    return group
+
+
+def _token(token):
+    if token is None:
+        return "end of file"
+    if isinstance(token, list):
+        token = "".join(token)
+    return repr(token)
 
 
 def parse(text):
-    tokens = _tokens(text)
-    position = 0
-
-    def expect(symbol):
-        nonlocal position
-        if position >= len(tokens) or tokens[position] != ("sym", symbol):
-            found = tokens[position][1] if position < len(tokens) else "end of file"
-            raise LibertyError(f"expected {symbol!r}, found {found!r}")
-        position += 1
-
-    def arguments():
-        nonlocal position
-        expect("(")
-        values = []
-        while tokens[position] != ("sym", ")"):
-            kind, value = tokens[position]
-            if kind == "word":
-                values.append(value)
-            elif value != ",":
-                raise LibertyError(f"unexpected {value!r} in arguments")
-            position += 1
-        expect(")")
-        return values
-
-    def body(group):
-        nonlocal position
-        expect("{")
-        while tokens[position] != ("sym", "}"):
-            kind, name = tokens[position]
-            if kind != "word":
-                raise LibertyError(f"unexpected {name!r} in {group.kind}")
-            position += 1
-            if tokens[position] == ("sym", ":"):
-                position += 1
-                value = []
-                while tokens[position] not in (("sym", ";"), ("sym", "}")):
-                    value.append(tokens[position][1])
-                    position += 1
-                if tokens[position] == ("sym", ";"):
-                    position += 1
-                group.attributes[name] = " ".join(value)
-                continue
-            values = arguments()
-            if position < len(tokens) and tokens[position] == ("sym", "{"):
-                child = Group(name, values)
-                body(child)
-                group.groups.append(child)
-            else:
-                group.complex.append((name, values))
-                if tokens[position] == ("sym", ";"):
-                    position += 1
-        expect("}")
-
-    if not tokens or tokens[0][0] != "word":
+    if not text.strip():
         raise LibertyError("no library group")
-    position = 1
-    library = Group(tokens[0][1], [])
     try:
-        library.arguments = arguments()
-        body(library)
-    except IndexError:
-        raise LibertyError("Liberty ends inside a group") from None
-    if position != len(tokens):
+        tops = liberty_parser.parse_multi_liberty(text)
+    except liberty_parser.ExceptionWithLineNum as error:
+        where = f"line {error.line_num + 1}, column {error.char_num}"
+        cause = error.e
+        if not isinstance(cause, liberty_tokens.UnexpectedToken):
+            raise LibertyError(f"{where}: {cause!r}") from None
+        expected = cause.expected if isinstance(cause.expected, str) else _token(cause.expected)
+        message = f"{where}: expected {expected.replace(' | ', ' or ')}, found {_token(cause.actual)}"
+        # a missing brace, an open quote and text after the library all run into the end of the file
+        if cause.actual is None:
+            message += " (unbalanced braces or quotes, or text after the library group)"
+        raise LibertyError(message) from None
+    if len(tops) != 1:
         raise LibertyError("text after the library group")
-    return library
+    if tops[0].group_name != "library":
+        raise LibertyError(f"top group is {tops[0].group_name}, not library")
+    return _group(tops[0])
 
 
 def read(path):
-    return parse(Path(path).read_text(encoding="utf-8"))
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"cannot read {path}: {error}") from None
+    try:
+        return parse(text)
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}") from None
 
 
 def numbers(text):
@@ -465,11 +443,18 @@ def numbers(text):
         raise LibertyError(f"not a list of numbers: {text!r}") from error
 
 
+def _arguments(group, name):
+    found = group.complex_values(name)
+    if not found or not found[0]:
+        raise LibertyError(f"{group.kind} ({', '.join(group.arguments)}): no {name}")
+    return found[0]
+
+
 def table_values(group, template=None):
-    rows = [numbers(row) for row in group.complex_values("values")[0]]
+    rows = [numbers(row) for row in _arguments(group, "values")]
     if template is None:
         return rows
-    width = len(numbers(template.complex_values("index_2")[0][0]))
+    width = len(numbers(_arguments(template, "index_2")[0]))
     if any(len(row) != width for row in rows):
         raise LibertyError(f"{group.kind}: rows do not match index_2")
     return rows
@@ -479,14 +464,12 @@ def template_index(library, group):
     name = group.arguments[0]
     for kind in ("lu_table_template", "power_lut_template"):
         for template in library.find(kind, name):
-            first = numbers(template.complex_values("index_1")[0][0])
-            second = numbers(template.complex_values("index_2")[0][0])
-            own_first = group.complex_values("index_1")
-            own_second = group.complex_values("index_2")
-            if own_first:
-                first = numbers(own_first[0][0])
-            if own_second:
-                second = numbers(own_second[0][0])
+            first = numbers(_arguments(template, "index_1")[0])
+            second = numbers(_arguments(template, "index_2")[0])
+            if group.complex_values("index_1"):
+                first = numbers(_arguments(group, "index_1")[0])
+            if group.complex_values("index_2"):
+                second = numbers(_arguments(group, "index_2")[0])
             return first, second
     raise LibertyError(f"no template {name}")
 
@@ -494,7 +477,6 @@ def template_index(library, group):
 # subset
 
 def _cell_spans(text):
-    """(name, start, end) of every top-level cell group, by brace matching."""
     spans = []
     depth = 0
     pattern = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|[{}]|\bcell\s*\(\s*"?([^)"\s]+)"?\s*\)', re.S)

@@ -1,8 +1,13 @@
+import os
+import re
 import subprocess
+from pathlib import Path
 
 import pytest
 
 from aglay import liberty
+
+KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
 
 SLEWS = (0.01, 0.03, 0.07, 0.15, 0.35, 0.75, 1.5)
 LOADS = (0.0005, 0.0015, 0.004, 0.01, 0.022, 0.047, 0.1)
@@ -27,6 +32,16 @@ def library(tmp_path, name="aglay_typ_1p20V_25C"):
     cells = [inverter(), liberty.Cell("aglay_tap", 3.2256, "tap"), liberty.Cell("aglay_fill_1", 1.6128, "fill")]
     return liberty.write_library(tmp_path / f"{name}.lib", cells, CONDITIONS, SLEWS, LOADS,
                                  "python -m aglay.characterise --corner typ_1p20V_25C")
+
+
+def assert_opensta_reads(path, cells):
+    script = path.with_suffix(".tcl")
+    script.write_text(f"read_liberty {path}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
+    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert f"cells {cells}" in output
+    assert "warning" not in output.lower() and "error" not in output.lower(), output
 
 
 def test_written_library_reads_back(tmp_path):
@@ -65,33 +80,77 @@ def test_fill_and_tap_have_area_only(tmp_path):
     assert float(tap.attributes["area"]) == pytest.approx(3.2256)
 
 
-def test_opensta_reads_without_warning(tmp_path):
+def test_unmeasured_cells_have_no_leakage(tmp_path):
     path = library(tmp_path)
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
-    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert "cells 3" in output
-    assert "warning" not in output.lower() and "error" not in output.lower(), output
+    top = liberty.read(path)
+    for name in ("aglay_tap", "aglay_fill_1"):
+        cell = top.one("cell", name)
+        assert "cell_leakage_power" not in cell.attributes
+        assert cell.find("leakage_power") == []
+    assert not any(key.startswith("default_") and "leakage" in key for key in top.attributes)
+    assert path.read_text().count("cell_leakage_power") == 1
+
+
+def test_measured_cell_keeps_its_leakage(tmp_path):
+    cell = liberty.read(library(tmp_path)).one("cell", "aglay_inv_1")
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(57.1)
+    assert [float(group.attributes["value"]) for group in cell.find("leakage_power")] == [36.9, 77.3]
+
+
+def test_mean_of_no_leakage_fails():
+    with pytest.raises(liberty.LibertyError, match="no leakage"):
+        liberty.mean_leakage([])
+
+
+def test_opensta_reads_without_warning(tmp_path):
+    assert_opensta_reads(library(tmp_path), 3)
 
 
 def test_yosys_reads(tmp_path):
     path = library(tmp_path)
-    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
-                            timeout=60)
+    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "warning" not in result.stdout.lower()
 
 
-@pytest.mark.parametrize("text", [
-    "library (x) { cell (a) { area : 1; }",
-    "library (x) { cell (a) { area : 1; } } }",
-    "library (x) { cell (a) { values (\"1, 2\" ; } }",
+@pytest.mark.parametrize("text, message", [
+    ("library (x) { cell (a) { area : 1; }", "unbalanced braces"),
+    ("library (x) { cell (a) { area : 1; } } }", "text after the library"),
+    ("library (x) { cell (a) { area : 1; } } cell (b) { }", "text after the library"),
+    ("library (x) { } library (y) { }", "text after the library"),
+    ("library (x) { cell (a) { values (\"1, 2\" ; } }", "expected ','"),
+    ("library (x) {\n  cell (a) {\n    function : \"!A;\n  }\n}\n", "quotes"),
+    ("library (x) { cell (a) { area : ; } }", "area has no value"),
+    ("cell (a) { area : 1; }", "not library"),
+    ("", "no library group"),
 ])
-def test_garbled_liberty_fails(text):
-    with pytest.raises(liberty.LibertyError):
+def test_garbled_liberty_fails(text, message):
+    with pytest.raises(liberty.LibertyError, match=re.escape(message)):
         liberty.parse(text)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="cannot read .*none.lib"):
+        liberty.read(tmp_path / "none.lib")
+
+
+def test_garbled_file_names_file_and_line(tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text("library (x) {\n  cell (a) {\n    area : 1;\n    values (\"1\" \"2\");\n  }\n}\n")
+    with pytest.raises(liberty.LibertyError, match=r"garbled\.lib: line 4"):
+        liberty.read(path)
+
+
+def test_table_of_words_fails():
+    top = liberty.parse('library (x) { cell_rise (delay_7x7) { values ("1, 2", "3, four"); } }')
+    with pytest.raises(liberty.LibertyError, match="not a list of numbers"):
+        liberty.table_values(top.one("cell_rise"))
+
+
+def test_table_without_values_fails():
+    top = liberty.parse("library (x) { cell_rise (delay_7x7) { } }")
+    with pytest.raises(liberty.LibertyError, match="no values"):
+        liberty.table_values(top.one("cell_rise"))
 
 
 def test_table_row_of_wrong_width_fails(tmp_path):
@@ -101,6 +160,45 @@ def test_table_row_of_wrong_width_fails(tmp_path):
     rise.complex[0][1][0] = "1, 2, 3"
     with pytest.raises(liberty.LibertyError):
         liberty.table_values(rise, template)
+
+
+# kit libraries
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_kit_library_matches_its_text(corner):
+    path = KIT_LIB / f"sg13g2_stdcell_{corner}.lib"
+    text = path.read_text()
+    top = liberty.read(path)
+    assert len(top.find("cell")) == len(re.findall(r"^\s*cell \(", text, re.M)) == 84
+
+    tables = []
+    pending = [top]
+    while pending:
+        group = pending.pop()
+        if group.complex_values("values"):
+            tables.append(group)
+        pending.extend(reversed(group.groups))
+    read_values = [value for table in tables for row in liberty.table_values(table) for value in row]
+    text_values = [float(value) for block in re.findall(r"\bvalues \(([^)]*)\)", text)
+                   for value in re.findall(r"[-+0-9.eE]+", block)]
+    assert len(tables) == text.count("values (") == 2197
+    assert read_values == text_values
+
+    inverter = top.one("cell", "sg13g2_inv_1")
+    assert inverter.one("pin", "A").attributes["direction"] == "input"
+    output = inverter.one("pin", "Y")
+    assert (output.attributes["direction"], output.attributes["function"]) == ("output", "!(A)")
+    timing = output.one("timing")
+    assert (timing.attributes["related_pin"], timing.attributes["timing_sense"]) == ("A", "negative_unate")
+    slews, loads = liberty.template_index(top, timing.one("cell_rise"))
+    assert slews[-1] == 2.5074 and loads == [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+    assert [group.attributes["when"] for group in inverter.find("leakage_power")] == ["A&!Y", "!A&Y"]
+
+
+@pytest.mark.xfail(strict=True, reason="liberty-parser reads the unquoted name 0_1k as the number 1 with unit k")
+def test_wire_load_name_starting_with_digit():
+    top = liberty.parse("library (x) { wire_load_selection (w) { wire_load_from_area (0, 635, 0_1k); } }")
+    assert top.one("wire_load_selection").complex_values("wire_load_from_area") == [["0", "635", "0_1k"]]
 
 
 # functions
@@ -138,11 +236,24 @@ def test_garbled_function_fails(text):
 def test_subset_keeps_listed_cells(tmp_path):
     text = library(tmp_path).read_text()
     core = liberty.subset(text, ["aglay_inv_1", "aglay_tap"], "core_typ_1p20V_25C", "python -m aglay.liberty subset")
+    path = tmp_path / "core_typ_1p20V_25C.lib"
+    path.write_text(core)
+    assert_opensta_reads(path, 2)
     top = liberty.parse(core)
     assert top.arguments == ["core_typ_1p20V_25C"]
     assert [cell.arguments[0] for cell in top.find("cell")] == ["aglay_inv_1", "aglay_tap"]
     assert core.splitlines()[0] == "/* Generated by python -m aglay.liberty subset */"
     assert core.count("/* Generated") == 1
+
+
+def test_subset_reads_in_opensta(tmp_path):
+    out = tmp_path / "core_typ_1p20V_25C.lib"
+    assert liberty.main(["subset", "--cells", "sg13g2_inv_1", "sg13g2_nand2_1", "--out", str(out),
+                         str(KIT_LIB / "sg13g2_stdcell_typ_1p20V_25C.lib")]) == 0
+    top = liberty.read(out)
+    assert [cell.arguments[0] for cell in top.find("cell")] == ["sg13g2_inv_1", "sg13g2_nand2_1"]
+    assert top.one("lu_table_template", "TIMING_DELAY_7x7ds1")
+    assert_opensta_reads(out, 2)
 
 
 def test_subset_of_missing_cell_fails(tmp_path):

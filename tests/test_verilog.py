@@ -98,10 +98,10 @@ def test_icarus_parses_and_functions_match(model, tmp_path):
     bench.write_text("\n".join(lines) + "\n")
     binary = tmp_path / "bench.vvp"
     compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(binary), str(out), str(bench)],
-                              capture_output=True, text=True, timeout=60)
+                              capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     assert "warning" not in compiled.stderr.lower(), compiled.stderr
-    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=60)
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
     rows = [line.split() for line in run.stdout.splitlines() if re.match(r"[01]{2} ", line)]
     assert len(rows) == 4
     for inputs, inv, nand2 in rows:
@@ -112,8 +112,7 @@ def test_icarus_parses_and_functions_match(model, tmp_path):
 
 def test_yosys_reads(model):
     _, out = model
-    result = subprocess.run(["yosys", "-p", f"read_verilog {out}; hierarchy -check"],
-                            capture_output=True, text=True, timeout=60)
+    result = subprocess.run(["yosys", "-p", f"read_verilog {out}; hierarchy -check"], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
 
 
