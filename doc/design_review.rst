@@ -20,7 +20,7 @@ Findings R1 to R14 come from the architecture's design review, held before any d
    * - R2
      - NW.e was cited where NW.d applies, and N active up to 1.31 um left 0.29 um to the NWell edge. Drain straps came within 0.17 um of the rails.
      - high
-     - N active 0.31 to 1.29 um, P active 1.96 to 3.05 um, NWell and pSD edges at 1.625 um. aglay.template computes each gap from the rule table. Magic's straps end 0.07 um inside the active (measured on its generator output), which leaves 0.23 um to the rails.
+     - N active 0.31 to 1.29 um, P active 1.96 to 3.05 um, NWell and pSD edges at 1.625 um. aglay.template computes each gap from the rule table. The assembler ends each source and drain strap Cnt.c inside the active, which leaves 0.23 um to the rails.
      - tests/test_template.py moves each gap 0.01 um short; `signoff run --only drc,abutment` on the first cells.
    * - R3
      - The core sign-off run used all 13 cells, six of which have no layout on a clean clone.
@@ -70,8 +70,8 @@ Findings R1 to R14 come from the architecture's design review, held before any d
    * - R12
      - A 10 ps step was within 0.8 ps of a 1 ps step for a kit latch, too coarse against 2 ps.
      - medium
-     - The step is chosen by a printed comparison with a 1 ps run at one point of every table, within 1 % or 0.5 ps.
-     - The comparison printed by every characterisation run, and tests/test_characterise.py.
+     - The 2 ps step is checked by a printed comparison with a 1 ps run at three points ((0,0), (1,1) and (3,3)) of every delay, slew and energy table. Delay and slew must agree within 1 % or 0.5 ps. Energy must agree within 1 % or 1 % of C VDD^2/2 at the smallest table load (3.6 aJ at 1.2 V), because a power tool adds C VDD^2/2 to each edge.
+     - The comparison printed by every characterisation run, and tests/test_characterise.py. In the CI run of 8a4f155 the closest row was the typical fall_power of aglay_inv_1 at (0,0), 4.615 aJ apart against a limit of 4.616 aJ.
    * - R13
      - The technology LEF's Metal2 offset of 0 puts tracks on cell edges.
      - medium
@@ -81,7 +81,7 @@ Findings R1 to R14 come from the architecture's design review, held before any d
      - A tapless cell alone fails LU.b, so lone-cell DRC cannot confirm the template.
      - low
      - The template is confirmed by `signoff run --only drc,abutment`, which places tapless cells between taps.
-     - The same run, which passes for aglay_inv_1, aglay_tap and both fill cells.
+     - The same run, which passed for aglay_inv_1, aglay_tap and both fill cells in both `signoff` runs of `.ci/run` on a clean clone of 8a4f155.
    * - S1
      - A domino input that falls after CLK rises leaves Y at 1 until precharge, while Liberty and Verilog say CLK & A & B returns to 0, and no constraint covers the domino inputs.
      - high

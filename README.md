@@ -12,9 +12,11 @@ The library serves domino logic and its clocks. The design is described in the a
 | `make check` | runs the unit tests, the build, `signoff run signoff/aglay.toml -D set=core` and then `signoff run signoff/aglay.toml`, prints signoff/pending and the time of each stage |
 | `make update-views` | copies the built LEF, Liberty and Verilog over the committed ones in lef/, lib/ and verilog/ |
 
-On a fresh machine, `bash .ci/run` makes the virtual environment (.venv, from $PYTHON_EXE with its site packages, plus pytest) and runs `make check`.
+On a fresh machine, `bash .ci/run` makes the virtual environment (.venv, from $PYTHON_EXE with its site packages, plus pytest and liberty-parser) and runs `make check`.
 
 The project needs these tools on PATH: `signoff`, Magic 8.3, ngspice 45, KLayout with its Python module, OpenROAD, OpenSTA (`sta`), Yosys and Icarus Verilog, with the IHP SG13G2 kit under $PDK_ROOT. Every tool that the specification names is installed here, so no substitute is used.
+
+Liberty is read through liberty-parser 0.0.29 (PyPI), for the kit's files and for this library's own, and is written by aglay.liberty. The two readers were compared on the kit's six Liberty files and both of this library's, and every table, area, leakage, pin direction, function and arc came out the same. One construct is misread: an unquoted name that starts with a digit and ends in a letter is taken for a number with a unit, so the kit's `wire_load_from_area (0, 635, 0_1k);` gives `1.0k` as its third argument. Nothing in aglay reads wire-load selections, and tests/test_liberty.py keeps the case as an expected failure.
 
 `signoff` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every item of the specification that is not built or not met yet, with its reason.
 
@@ -27,11 +29,11 @@ The project needs these tools on PATH: `signoff`, Magic 8.3, ngspice 45, KLayout
 | aglay_fill_1 | fill | 1 | 1.6128 | sg13g2_fill_1 | |
 | aglay_fill_2 | fill | 2 | 3.2256 | sg13g2_fill_2 | |
 
-Areas are those of the `signoff` lvs figures of the full run in CI. The other cells of the library stand in signoff/pending.
+Areas are the lvs figures of the full `signoff` run of `.ci/run` on a clean clone of 8a4f155. The other cells of the library stand in signoff/pending.
 
 ## Template
 
-The row is 3.36 um high, eight Metal1 tracks of 0.42 um, on the site aglay_site of 0.48 by 3.36 um. template/aglay.toml states every value with its reason, and aglay.template checks each vertical gap against the rule table at every build.
+The row is 3.36 um high, eight Metal1 tracks of 0.42 um, on the site aglay_site of 0.48 by 3.36 um. template/aglay.toml states every value with its reason, and aglay.template checks each vertical gap against the rule table at every build. The drawing grid (GRID of the kit's deck, 5 nm) and the strap inset (Cnt.c) are read from the rule table, not written in the template.
 
 | item | value |
 |---|---|
