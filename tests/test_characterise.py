@@ -366,7 +366,8 @@ def kit_inverter(tmp_path_factory):
     edges = ch.measure_points(cell, TYPICAL, [point], tmp_path_factory.mktemp("kit"), str(KIT_ROOT))
     measured = {group.output_rises: group_edges[point] for group, group_edges in edges.items()}
 
-    # energy is internal energy per edge in pJ, load charge excluded, as in rise_power and fall_power
+    # our energy is supply energy per edge in pJ less the load's charge; the kit's Liberty does not
+    # state how its rise_power and fall_power are split
     pairs = {}
     for quantity, (kind, rise, fall) in KIT_TABLES.items():
         group = output.one(kind)
