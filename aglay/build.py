@@ -1,4 +1,5 @@
 import argparse
+import json
 import sys
 import time
 from pathlib import Path
@@ -33,12 +34,18 @@ def metal2_pieces(gds, name):
     return layers.region(written, top, "Metal2").merged().count()
 
 
-def build(name, out, table, shape, entries):
+def build(name, out, table, shape, entries, folder=None):
     start = time.monotonic()
-    if name not in entries:
-        raise layout.LayoutError(f"{name} is not in cells/library.toml")
-    entry = entries[name]
-    cell = cdl.read(ROOT / "cells" / f"{name}.cdl")
+    if folder is None:
+        if name not in entries:
+            raise layout.LayoutError(f"{name} is not in cells/library.toml")
+        entry = entries[name]
+        cell = cdl.read(ROOT / "cells" / f"{name}.cdl")
+    else:
+        cell = cdl.read(Path(folder) / f"{name}.cdl")
+        if cell.name != name:
+            raise layout.LayoutError(f"{folder}/{name}.cdl holds {cell.name}, not {name}")
+        entry = cell_table.from_pininfo(cell)
     gds = Path(out) / "gds" / f"{name}.gds"
     pins = ports(cell, entry)
     if entry["kind"] == "tap":
@@ -54,17 +61,33 @@ def build(name, out, table, shape, entries):
     if problems:
         raise template.TemplateError("\n".join(problems))
     width = result.width / 1000
-    figures = [f"{width:g} um wide ({round(width / shape.site_width)} sites)", f"Metal2 pieces {metal2_pieces(gds, name)}"]
-    if result.attempts is not None:
-        figures.append(f"router attempts {result.attempts}")
-    figures.append(f"{time.monotonic() - start:.1f} s")
+    record = {
+        "cell": name,
+        "devices": len(cell.devices),
+        "width_um": width,
+        "sites": round(width / shape.site_width),
+        "router": getattr(result, "router", None),
+        "iterations": getattr(result, "iterations", None),
+        "wire_um": getattr(result, "wire", {}),
+        "metal2_shapes": metal2_pieces(gds, name),
+        "seconds": round(time.monotonic() - start, 1),
+    }
+    figures = [f"{width:g} um wide ({record['sites']} sites)"]
+    if record["router"] is not None:
+        figures.append(f"router {record['router']} after {record['iterations']} iterations")
+        figures.append("wire " + ", ".join(f"{layer} {length:g} um" for layer, length in record["wire_um"].items()))
+    figures += [f"Metal2 shapes {record['metal2_shapes']}", f"{record['seconds']:.1f} s"]
     print(f"{name}: " + ", ".join(figures))
+    summary = Path(out) / "cells" / name / "build.json"
+    summary.parent.mkdir(parents=True, exist_ok=True)
+    summary.write_text(json.dumps(record, indent=1) + "\n")
     return gds
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m aglay.build")
     parser.add_argument("--out", default="build")
+    parser.add_argument("--cdl", help="read CELL.cdl from this folder, pins from its .PININFO, instead of cells/")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     try:
@@ -73,7 +96,7 @@ def main(argv=None):
         template.check(shape, table)
         entries = cell_table.read()
         for name in args.cells:
-            build(name, args.out, table, shape, entries)
+            build(name, args.out, table, shape, entries, args.cdl)
         table.write_json(Path(args.out) / "rules.json")
     except FAILURES as error:
         print(f"build: {error}", file=sys.stderr)
