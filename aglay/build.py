@@ -34,6 +34,19 @@ def metal2_pieces(gds, name):
     return layers.region(written, top, "Metal2").merged().count()
 
 
+def synthesise(cell, pins, entry, out, table, shape, gds):
+    # candidates in rank order; one that cannot be placed or routed is dropped and the next tried
+    bands = {"n": shape.n_active[1] - shape.n_active[0], "p": shape.p_active[1] - shape.p_active[0]}
+    cell = place.fold(cell, bands, table.grid)
+    generated = devices.generate(cell, Path(out) / "cells" / cell.name / "devices")
+    held = list(entry.get("inputs", []))
+    found = place.candidates(cell, table, shape.site_width, table.grid, held)
+    attempt = lambda placement: layout.assemble(cell, placement, generated, shape, table, pins, gds)
+    result, tried = place.choose(cell.name, found, attempt, (place.PlaceError, RouteError, layout.LayoutError))
+    result.candidates = tried
+    return result
+
+
 def build(name, out, table, shape, entries, folder=None):
     start = time.monotonic()
     if folder is None:
@@ -53,9 +66,7 @@ def build(name, out, table, shape, entries, folder=None):
     elif entry["kind"] == "fill":
         result = layout.spacer(cell, int(entry["sites"]), shape, table, gds)
     else:
-        placement = place.place(cell, table, shape.site_width, table.grid)
-        generated = devices.generate(cell, Path(out) / "cells" / name / "devices")
-        result = layout.assemble(cell, placement, generated, shape, table, pins, gds)
+        result = synthesise(cell, pins, entry, out, table, shape, gds)
     problems = template.fits(gds, name, shape, table)
     problems += template.pin_access(gds, name, [p for p in pins if p not in layout.POWER], shape, table)
     if problems:
@@ -70,6 +81,7 @@ def build(name, out, table, shape, entries, folder=None):
         "iterations": getattr(result, "iterations", None),
         "wire_um": getattr(result, "wire", {}),
         "metal2_shapes": metal2_pieces(gds, name),
+        "candidates": getattr(result, "candidates", None),
         "seconds": round(time.monotonic() - start, 1),
     }
     figures = [f"{width:g} um wide ({record['sites']} sites)"]

@@ -4,9 +4,9 @@ from pathlib import Path
 import klayout.db as db
 
 from aglay import devices, layers
-from aglay.place import pad_size
-from aglay.route import NM, Router, Shape, centred, nm
+from aglay.route import NM, RouteError, Shape, centred, nm
 from aglay.template import strap_inset
+from aglay.wiring import Terminal, Wiring
 
 POWER = ("VDD", "VSS")
 
@@ -32,7 +32,12 @@ class Assembly:
         self.rules = rules
         self.ports = ports
         self.grid = nm(rules.grid)
-        self.attempts = None
+        self.router = None
+        self.iterations = None
+        self.wire = {}
+        self.terminal_list = []
+        self.specials = {}
+        self.contact_spans = []
         self.layout = db.Layout()
         self.layout.dbu = 1.0 / NM
         self.top = self.layout.create_cell(cell.name)
@@ -45,9 +50,11 @@ class Assembly:
     def box(self, layer, box):
         self.top.shapes(self.index[layer]).insert(db.Box(*box))
 
-    def terminal(self, net, box, kind):
-        self.metal.append(Shape("Metal1", box, net, kind))
-        self.terminals.setdefault(net, []).append([box])
+    def terminal(self, net, boxes, kind):
+        for box in boxes:
+            self.metal.append(Shape("Metal1", box, net, kind))
+        self.terminals.setdefault(net, []).append(list(boxes))
+        self.terminal_list.append(Terminal(net, list(boxes), kind))
 
     # devices
 
@@ -98,38 +105,82 @@ class Assembly:
                 return device
         raise LayoutError(f"{self.cell.name}: placement names unknown device {name}")
 
-    # contacts and straps
+    # contact columns
 
-    def contact_columns(self):
+    def active_span(self, column):
         active = db.Region(self.top.shapes(self.index["Activ"])).merged()
+        size = nm(self.rules["Cnt.a"])
+        x = nm(column.x)
+        if column.row == "n":
+            band = (0, nm(self.template.n_active[1]))
+        else:
+            band = (nm(self.template.p_active[0]), self.height)
+        strip = active & db.Region(db.Box(x - size // 2, band[0], x + size // 2, band[1]))
+        pieces = [poly.bbox() for poly in strip.each() if poly.bbox().width() >= size]
+        if not pieces:
+            raise LayoutError(f"{self.cell.name}: no active under the contact column of {column.net} at x = {column.x}")
+        return max(pieces, key=lambda b: b.height())
+
+    def column_terminals(self):
+        # one contact and its Metal1 at the column, on the band's middle track where the active allows
+        size = nm(self.rules["Cnt.a"])
+        endcap = nm(self.rules["M1.c1"])
+        strap_end = nm(strap_inset(self.rules))
+        for column in self.placement.columns:
+            if not column.contact:
+                continue
+            x = nm(column.x)
+            span = self.active_span(column)
+            low = span.bottom + strap_end + endcap + size // 2
+            high = span.top - strap_end - endcap - size // 2
+            middle = nm(self.template.track_y(2 if column.row == "n" else self.template.tracks - 2))
+            if high >= low:
+                y = min(max(middle, low), high)
+                box = (x - size // 2, y - size // 2 - endcap, x + size // 2, y + size // 2 + endcap)
+            else:
+                # a narrow device: one contact Cnt.c inside its active, the Metal1 end caps to the sides
+                low, high = span.bottom + strap_end + size // 2, span.top - strap_end - size // 2
+                if high < low:
+                    raise LayoutError(f"{self.cell.name}: active at x = {column.x} too short for a contact")
+                y = min(max(middle, low), high)
+                box = (x - size // 2 - endcap, y - size // 2, x + size // 2 + endcap, y + size // 2)
+            self.box("Metal1", box)
+            self.terminal(column.net, [box], "contact")
+            self.specials.setdefault(x, set()).add(y)
+            self.contact_spans.append((column, span))
+
+    def diffusion_contacts(self):
+        # contacts wherever the column's own Metal1 covers the active with its end cap
         size = nm(self.rules["Cnt.a"])
         space = nm(self.rules["Cnt.b"])
         inset = nm(self.rules["Cnt.c"])
         endcap = nm(self.rules["M1.c1"])
-        strap_end = nm(strap_inset(self.rules))
-        for column in self.placement.columns:
+        nets = {}
+        for shape in self.metal + self.routed:
+            if shape.layer == "Metal1":
+                nets.setdefault(shape.net, db.Region()).insert(db.Box(*shape.box))
+        for column, span in self.contact_spans:
             x = nm(column.x)
-            if column.row == "n":
-                band = (0, nm(self.template.n_active[1]))
-            else:
-                band = (nm(self.template.p_active[0]), self.height)
-            strip = active & db.Region(db.Box(x - size // 2, band[0], x + size // 2, band[1]))
-            pieces = [poly.bbox() for poly in strip.each() if poly.bbox().width() >= size]
-            if not pieces:
-                raise LayoutError(f"{self.cell.name}: no active under the contact column of {column.net} at x = {column.x}")
-            span = max(pieces, key=lambda b: b.height())
-            room = span.height() - 2 * (strap_end + endcap)
-            if room < size or span.height() - 2 * inset < size:
-                raise LayoutError(f"{self.cell.name}: active at x = {column.x} too short for a contact")
-            count = max(1, (room + space) // (size + space))
-            used = count * size + (count - 1) * space
-            y0 = snap(span.bottom + (span.height() - used) / 2, self.grid)
-            for k in range(count):
-                y = y0 + k * (size + space)
-                self.box("Cont", (x - size // 2, y, x + size // 2, y + size))
-            strap = (x - size // 2 - endcap, span.bottom + strap_end, x + size // 2 + endcap, span.top - strap_end)
-            self.box("Metal1", strap)
-            self.terminal(column.net, strap, "strap")
+            low = span.bottom + inset + size // 2
+            high = span.top - inset - size // 2
+            bottom, top = low - size // 2 - endcap, high + size // 2 + endcap
+            window = db.Region(db.Box(x - size // 2, bottom, x + size // 2, top))
+            gaps = sorted((poly.bbox().bottom, poly.bbox().top) for poly in (window - nets[column.net]).each())
+            covered, start = [], bottom
+            for gap_bottom, gap_top in gaps + [(top, top)]:
+                if gap_bottom > start:
+                    covered.append((start, gap_bottom))
+                start = max(start, gap_top)
+            for piece_bottom, piece_top in covered:
+                first = max(low, piece_bottom + endcap + size // 2)
+                last = min(high, piece_top - endcap - size // 2)
+                if last < first:
+                    continue
+                count = (last - first) // (size + space) + 1
+                used = (count - 1) * (size + space)
+                y0 = first + (last - first - used) // 2 // self.grid * self.grid
+                for k in range(count):
+                    self.box("Cont", centred(x, y0 + k * (size + space), size, size))
 
     # gates
 
@@ -138,12 +189,12 @@ class Assembly:
         extension = nm(self.rules["Gat.c"])
         size = nm(self.rules["Cnt.a"])
         poly_enclosure = nm(self.rules["Cnt.d"])
-        pad_width, pad_height = (nm(v) for v in pad_size(self.rules, self.rules.grid))
-        pad_top = nm(self.template.pad_y) + size // 2 + nm(self.rules["M1.c1"])
+        area = self.rules["M1.d"] * NM * NM
         pad_y = nm(self.template.pad_y)
         n_end = nm(self.template.n_active[1]) + extension
         p_end = nm(self.template.p_active[0]) - extension
         head = size // 2 + poly_enclosure
+        runs = []
         for slot in self.placement.slots:
             nets = {finger.gate for finger in (slot.n, slot.p) if finger is not None}
             if len(nets) != 1:
@@ -158,10 +209,20 @@ class Assembly:
             self.box("GatPoly", (min(x - length // 2, contact_x - head), pad_y - head, max(x + length // 2, contact_x + head), pad_y + head))
             self.box("Cont", centred(contact_x, pad_y, size, size))
 
-            # the pad hangs below its contact to reach M1.d, because the P strap is closer above
-            pad = (pad_x - pad_width // 2, pad_top - pad_height, pad_x + pad_width // 2, pad_top)
+            width = nm(slot.pad_width)
+            height = ceil_to(area / width, 2 * self.grid)
+            pad = (pad_x - width // 2, pad_y - height // 2, pad_x + width // 2, pad_y + height // 2)
             self.box("Metal1", pad)
-            self.terminal(net, pad, "pad")
+
+            # neighbouring gates of one net share their poly in the channel
+            if runs and runs[-1][0] == net:
+                last = runs[-1][1][-1]
+                self.box("GatPoly", (last[0] - head, pad_y - head, contact_x + head, pad_y + head))
+                runs[-1][1].append((contact_x, pad))
+            else:
+                runs.append((net, [(contact_x, pad)]))
+        for net, members in runs:
+            self.terminal(net, [pad for _, pad in members], "gate pad")
 
     # wells, implants, rails
 
@@ -175,34 +236,48 @@ class Assembly:
             self.box("Metal1", rail)
             self.metal.append(Shape("Metal1", rail, net, "rail"))
             self.terminals.setdefault(net, []).insert(0, [rail])
+            self.terminal_list.append(Terminal(net, [rail], "rail"))
         self.box("prBoundary", (0, 0, self.width, self.height))
 
     # routing
 
-    def route(self, retries=None):
-        template = self.template
-        xs = [column.x for column in self.placement.columns]
-        xs += [slot.x for slot in self.placement.slots] + [slot.pad_x for slot in self.placement.slots]
-        xs += template.m2_tracks(self.placement.width)
-        ys = [template.track_y(k) for k in range(template.tracks + 1)]
-        for shape in self.metal:
-            ys.append(((shape.box[1] + shape.box[3]) / 2) / NM)
-        nets = {}
-        for net in sorted(self.terminals, key=lambda n: (n not in POWER, -len(self.terminals[n]), n)):
-            if len(self.terminals[net]) > 1 or net in self.ports:
-                nets[net] = self.terminals[net]
+    def route(self, iterations=None):
         pins = [net for net in self.ports if net not in POWER]
         for pin in pins:
             if pin not in self.terminals:
                 raise LayoutError(f"{self.cell.name}: port {pin} reaches no device")
-        router = Router(self.placement.width, template.height, self.metal, self.rules, template, xs, ys, retries)
-        result = router.run(nets, pins)
-        self.routed = result.shapes
-        for shape in result.shapes:
-            self.box("Metal1", shape.box)
+        xs = [nm(column.x) for column in self.placement.columns if column.contact]
+        for slot in self.placement.slots:
+            xs += [nm(slot.x), nm(slot.pad_x), nm(slot.contact_x)]
+        wiring = Wiring(self.width, self.height, self.template, self.rules)
+        options = {} if iterations is None else {"iterations": iterations}
+        wired = wiring.run(self.terminal_list, pins, xs, self.specials, **options)
+        self.routed = [shape for shape in wired.shapes if shape.layer == "Metal1"]
+        for shape in wired.shapes:
+            self.box(shape.layer, shape.box)
+        self.landings = wired.landings
+        self.router = wired.router
+        self.iterations = wired.iterations
+        self.wire = wired.wire
+        self.diffusion_contacts()
         self.close_notches()
-        self.landings = result.landings
-        self.attempts = result.attempts
+
+    def check_drawn(self):
+        # spacing, width and area that the routing grid does not see
+        for layer, width, space, area in (("Metal1", "M1.a", "M1.b", "M1.d"), ("Metal2", "Mn.a", "Mn.b", "M2.d")):
+            region = db.Region(self.top.shapes(self.index[layer])).merged()
+            problems = []
+            narrow = region.width_check(nm(self.rules[width]))
+            if not narrow.is_empty():
+                problems.append(f"{width} at {narrow.bbox()}")
+            close = region.space_check(nm(self.rules[space]))
+            if not close.is_empty():
+                problems.append(f"{space} at {close.bbox()}")
+            small = [poly.bbox() for poly in region.each() if poly.area() < self.rules[area] * NM * NM]
+            if small:
+                problems.append(f"{area} at {small[0]}")
+            if problems:
+                raise RouteError(f"{self.cell.name}: drawn {layer} breaks " + ", ".join(problems))
 
     def close_notches(self):
         # gaps under M1.b inside a net are filled where the fill stays M1.b from every other net
@@ -277,10 +352,11 @@ def assemble(cell, placement, device_gds, template, rules, ports, out):
     assembly = Assembly(cell, placement, device_gds, template, rules, ports)
     assembly.background()
     assembly.place_devices()
-    assembly.contact_columns()
+    assembly.column_terminals()
     assembly.gates()
     assembly.route()
     assembly.grow_small_metal()
+    assembly.check_drawn()
     assembly.pins()
     assembly.write(out)
     return assembly

@@ -1,10 +1,13 @@
 import itertools
 import math
 import random
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
-RULES = ("Gat.a", "Gat.b", "Cnt.a", "Cnt.c", "Cnt.d", "Cnt.f", "Act.b", "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d", "pSD.c")
+RULES = ("Gat.a", "Gat.b", "Cnt.a", "Cnt.c", "Cnt.d", "Cnt.f", "Act.b", "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d", "pSD.c",
+         "V1.a", "V1.c1")
 EXHAUSTIVE = 10
+CANDIDATES = 8
+WIDER = 2
 PAIRINGS = 8
 RESTARTS = 8
 MOVES = 200
@@ -33,6 +36,7 @@ class Slot:
     p: Finger | None
     pad_x: float
     contact_x: float
+    pad_width: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -41,6 +45,7 @@ class Column:
     x: float
     net: str
     crosses: bool
+    contact: bool = True
 
 
 @dataclass(frozen=True)
@@ -76,9 +81,14 @@ class Sizes:
         self.landing_half = self.contact_half + unit("Cnt.d")
         self.metal_space = unit("M1.b")
         self.strip = max(unit("M1.a"), self.contact + 2 * unit("M1.c"))
-        self.pad = self.contact + 2 * unit("M1.c1")
+        # a square pad at M1.d, centred on its track, leaves the tracks above and below it free
+        self.pad = max(self.contact + 2 * unit("M1.c1"), math.ceil(math.sqrt(rules["M1.d"]) / grid - 1e-9))
         self.pad += self.pad % 2
-        self.pad_height = math.ceil(rules["M1.d"] / grid ** 2 / self.pad)
+        self.pad_height = math.ceil(rules["M1.d"] / grid ** 2 / self.pad - 1e-9)
+        self.pad_height += self.pad_height % 2
+        # an input pad also holds a Via1 landing, V1.c1 beyond the cut along the pad
+        self.input_pad = max(self.pad, unit("V1.a") + 2 * unit("V1.c1"))
+        self.input_pad += self.input_pad % 2
         self.slide = self.contact_half + unit("M1.c")
         # the implant stops at the cell edge, so P active keeps pSD.c from it as well
         self.active_keep = (half(unit("Act.b")), max(half(unit("Act.b")), unit("pSD.c")))
@@ -109,6 +119,22 @@ def pad_size(rules, grid):
 
 # devices, fingers and groups
 
+def fold(cell, bands, grid):
+    # a device wider than its band becomes fingers of one width on the grid
+    devices = []
+    for device in cell.devices:
+        band = bands[device.row]
+        count = max(device.nf, math.ceil(device.w / band - 1e-9))
+        if count == device.nf:
+            devices.append(device)
+            continue
+        steps = round(device.w / count / grid)
+        if steps * grid > band + 1e-9:
+            steps -= 1
+        devices.append(replace(device, w=round(steps * grid * count, 6), nf=count))
+    return replace(cell, devices=tuple(devices))
+
+
 def fingers(device, flip):
     count = device.nf * device.m
     first, second = (device.source, device.drain) if flip else (device.drain, device.source)
@@ -118,14 +144,18 @@ def fingers(device, flip):
 
 
 def options(n_device, p_device):
+    # fingers of the two devices side by side; the longer run keeps its extra fingers alone
     found = []
     for n_flip, p_flip in itertools.product([None] if n_device is None else [False, True],
                                             [None] if p_device is None else [False, True]):
-        n_side = fingers(n_device, n_flip) if n_device else [None] * (p_device.nf * p_device.m)
-        p_side = fingers(p_device, p_flip) if p_device else [None] * (n_device.nf * n_device.m)
-        slots = tuple(zip(n_side, p_side))
-        if slots not in found:
-            found.append(slots)
+        n_side = fingers(n_device, n_flip) if n_device else []
+        p_side = fingers(p_device, p_flip) if p_device else []
+        longer, shorter = max(len(n_side), len(p_side)), min(len(n_side), len(p_side))
+        for shift in range(longer - shorter + 1):
+            pad = lambda side: [None] * shift + side + [None] * (longer - shift - len(side)) if len(side) == shorter else side
+            slots = tuple(zip(pad(n_side), pad(p_side)))
+            if slots not in found:
+                found.append(slots)
     return found
 
 
@@ -138,8 +168,9 @@ def pairings(devices):
             yield []
             return
         device = n_devices[index]
-        partners = [p for p in p_devices if p.name not in used and p.gate == device.gate
-                    and p.nf * p.m == device.nf * device.m]
+        count = device.nf * device.m
+        partners = sorted((p for p in p_devices if p.name not in used and p.gate == device.gate),
+                          key=lambda p: abs(p.nf * p.m - count))
         for partner in partners or [None]:
             taken = used | {partner.name} if partner else used
             for rest in extend(index + 1, taken):
@@ -277,17 +308,27 @@ def keep(layer, key, cost, back):
 class Geometry:
     # edges read x[v] >= x[u] + d in grid steps; node 0 is the left cell edge, node 1 the right
 
-    def __init__(self, sizes, slots, crossing):
+    def __init__(self, sizes, slots, crossing, series=frozenset(), held=()):
         self.sizes = sizes
         self.slots = slots
         self.count = 2
+        self.names = ["left edge", "right edge"]
         self.edges = []
-        self.gates = [self.node() for _ in slots]
-        self.pads = [self.node() for _ in slots]
-        self.contacts = [self.node() for _ in slots]
+        self.gates = [self.node(f"gate {i + 1} ({self.gate_net(i)})") for i in range(len(slots))]
+        self.pads = [self.node(f"pad {i + 1} ({self.gate_net(i)})") for i in range(len(slots))]
+        self.contacts = [self.node(f"gate contact {i + 1} ({self.gate_net(i)})") for i in range(len(slots))]
+
+        # one pad of each input net holds a Via1 landing on a Metal2 track; any of its pads may be the one
+        self.held = {net: [i for i in range(len(slots)) if self.gate_net(i) == net] for net in held}
+        self.held = {net: found for net, found in self.held.items() if found}
+        holding = {i for found in self.held.values() for i in found}
+        self.pad_widths = [sizes.input_pad if i in holding else sizes.pad for i in range(len(slots))]
+
         self.columns = []
+        self.crossing = crossing
         for b in range(len(slots) + 1):
-            self.add_boundary(b, crossing)
+            self.add_boundary(b, crossing, series)
+        self.mark_crossings()
 
         # separate actives in a row
         for row in (0, 1):
@@ -309,7 +350,11 @@ class Geometry:
             keep = sizes.active_keep[column["row"]]
             self.keep_out(column["node"], max(sizes.active_edge + keep, half(sizes.strip) + sizes.metal_keep))
 
-    def node(self):
+    def gate_net(self, i):
+        return next(f.gate for f in self.slots[i] if f is not None)
+
+    def node(self, name):
+        self.names.append(name)
         self.count += 1
         return self.count - 1
 
@@ -323,7 +368,7 @@ class Geometry:
     def length(self, i):
         return max(self.sizes.length(f) for f in self.slots[i] if f is not None)
 
-    def add_boundary(self, b, crossing):
+    def add_boundary(self, b, crossing, series):
         sizes, slots = self.sizes, self.slots
         for row in (0, 1):
             a = slots[b - 1][row] if b > 0 else None
@@ -333,9 +378,15 @@ class Geometry:
             else:
                 found = ([(a.right, b - 1, None)] if a else []) + ([(z.left, None, b)] if z else [])
             for net, right_of, left_of in found:
-                node = self.node()
+                contact = not (right_of is not None and left_of is not None and net in series)
+                node = self.node(f"{'np'[row]} column {net}")
                 self.columns.append(dict(row=row, net=net, node=node, boundary=b, right_of=right_of,
-                                         left_of=left_of, crosses=net in crossing))
+                                         left_of=left_of, crosses=False, contact=contact))
+                if not contact:
+                    # a series node with no other terminal: bare diffusion, gates only Gat.b apart
+                    self.ge(node, self.gates[right_of], half(sizes.length(a)))
+                    self.ge(self.gates[left_of], node, half(sizes.length(z)))
+                    continue
                 if right_of is not None:
                     self.ge(node, self.gates[right_of], sizes.reach(sizes.length(slots[right_of][row])))
                 if left_of is not None:
@@ -346,15 +397,29 @@ class Geometry:
                     self.ge(self.gates[b], node, sizes.reach(self.length(b)))
 
         # a net crossing the channel at this boundary gets one straight column in both rows
-        here = [c for c in self.columns if c["boundary"] == b and c["crosses"]]
+        here = [c for c in self.columns if c["boundary"] == b and c["net"] in crossing]
         for n_column in (c for c in here if c["row"] == 0):
             for p_column in (c for c in here if c["row"] == 1 and c["net"] == n_column["net"]):
                 self.ge(n_column["node"], p_column["node"], 0)
                 self.ge(p_column["node"], n_column["node"], 0)
+                n_column["crosses"] = p_column["crosses"] = True
+
+    def mark_crossings(self):
+        # a crossing net with no straight column reserves the nearest N and P pair for its Metal1
+        for net in sorted(self.crossing):
+            own = [c for c in self.columns if c["net"] == net and c["contact"]]
+            if any(c["crosses"] for c in own):
+                continue
+            pairs = [(abs(n["boundary"] - p["boundary"]), n["boundary"], n, p)
+                     for n in own if n["row"] == 0 for p in own if p["row"] == 1]
+            if pairs:
+                *_, n_column, p_column = min(pairs, key=lambda pair: pair[:2])
+                n_column["crosses"] = p_column["crosses"] = True
 
     def add_gate(self, i):
         sizes = self.sizes
         gate, pad, contact = self.gates[i], self.pads[i], self.contacts[i]
+        width = self.pad_widths[i]
         stripe = half(self.length(i))
 
         # the pad keeps M1.b from the crossings on both sides; the contact may sit anywhere inside it
@@ -362,18 +427,18 @@ class Geometry:
             if column["crosses"] and column["boundary"] == i:
                 self.ge(pad, column["node"], half(sizes.strip) + sizes.metal_space)
             if column["crosses"] and column["boundary"] == i + 1:
-                self.ge(column["node"], pad, sizes.pad + half(sizes.strip) + sizes.metal_space)
+                self.ge(column["node"], pad, width + half(sizes.strip) + sizes.metal_space)
         self.ge(contact, pad, sizes.slide)
-        self.ge(pad, contact, sizes.slide - sizes.pad)
+        self.ge(pad, contact, sizes.slide - width)
         self.keep_out(gate, stripe + sizes.poly_keep)
         self.keep_out(contact, sizes.landing_half + sizes.poly_keep)
-        self.keep_out(pad, sizes.metal_keep, sizes.pad + sizes.metal_keep)
+        self.keep_out(pad, sizes.metal_keep, width + sizes.metal_keep)
         if i == 0:
             return
 
         # poly: stripe and landing of this gate against those of the previous one
         before = half(self.length(i - 1))
-        self.ge(pad, self.pads[i - 1], sizes.pad + sizes.metal_space)
+        self.ge(pad, self.pads[i - 1], self.pad_widths[i - 1] + sizes.metal_space)
         self.ge(gate, self.gates[i - 1], before + stripe + sizes.poly_space)
         self.ge(gate, self.contacts[i - 1], sizes.landing_half + stripe + sizes.poly_space)
         self.ge(contact, self.gates[i - 1], before + sizes.landing_half + sizes.poly_space)
@@ -386,30 +451,75 @@ class Geometry:
         if reverse:
             edges = [(v, u, d) for u, v, d in edges]
         x = [0] * self.count
+        parent = [None] * self.count
+        changed = None
         for _ in range(self.count + 1):
-            changed = False
+            changed = None
             for u, v, d in edges:
                 if x[u] + d > x[v]:
                     x[v] = x[u] + d
-                    changed = True
-            if not changed:
+                    parent[v] = u
+                    changed = v
+            if changed is None:
                 return x
-        raise PlaceError("placement constraints contradict each other")
+        raise PlaceError("placement constraints contradict each other: " + self.cycle(parent, changed))
 
-    def finish(self):
-        # centre the packed row in whole sites, then bring each pad and contact as close to its gate as it may go
+    def cycle(self, parent, start):
+        v = start
+        for _ in range(self.count):
+            v = parent[v]
+        found = [v]
+        u = parent[v]
+        while u != v and u is not None and len(found) <= self.count:
+            found.append(u)
+            u = parent[u]
+        return " > ".join(self.names[k] for k in reversed(found))
+
+    def hold(self, pins, width, near=None):
+        # per input net, the first of its pads that reaches a Metal2 track is pinned to the track nearest its target
+        sizes = self.sizes
+        tracks = [sizes.site // 2 + j * sizes.site for j in range(width // sizes.site)]
+        for net, found in self.held.items():
+            for i in found:
+                pad, pad_width = self.pads[i], self.pad_widths[i]
+                low = self.solve(pins)[pad] + pad_width // 2
+                high = width - self.solve(pins, reverse=True)[pad] + pad_width // 2
+                target = near[i] if near else dict(pins).get(self.gates[i], (low + high) // 2)
+                reach = sorted((t for t in tracks if low <= t <= high), key=lambda t: (abs(t - target), t))
+                if reach:
+                    pins = pins + [(pad, reach[0] - pad_width // 2)]
+                    break
+            else:
+                return None, net
+        return pins, None
+
+    def settle(self, pins, nodes, target, width):
+        # pin each node to its target, or as near as the pins so far allow
+        for v in nodes:
+            low = self.solve(pins)[v]
+            high = width - self.solve(pins, reverse=True)[v]
+            pins = pins + [(v, min(max(target(v), low), high))]
+        return pins
+
+    def finish(self, extra_sites=0):
+        # whole sites, held pads on Metal2 tracks, the row centred around them, then pads and contacts by their gates
         sizes = self.sizes
         packed = self.solve()
-        sites = math.ceil(packed[1] / sizes.site)
+        sites = math.ceil(packed[1] / sizes.site) + extra_sites
         width = sites * sizes.site
-        offset = (width - packed[1]) // 2
-        pins = [(1, width)] + [(v, packed[v] + offset) for v in self.gates + [c["node"] for c in self.columns]]
+        shift = (width - packed[1]) // 2
+        near = {i: packed[self.pads[i]] + shift + self.pad_widths[i] // 2
+                for found in self.held.values() for i in found}
+        pins, missed = self.hold([(1, width)], width, near)
+        if pins is None:
+            raise PlaceError(f"the input pad of {missed} reaches no Metal2 track")
+        fixed = sorted(self.gates + [c["node"] for c in self.columns], key=lambda v: (packed[v], v))
+        pins = self.settle(pins, fixed, lambda v: packed[v] + shift, width)
+        pinned = dict(pins)
         for i, gate in enumerate(self.gates):
-            centre = packed[gate] + offset
-            for v, target in ((self.pads[i], centre - sizes.pad // 2), (self.contacts[i], centre)):
-                low = self.solve(pins)[v]
-                high = width - self.solve(pins, reverse=True)[v]
-                pins.append((v, min(max(target, low), high)))
+            if self.pads[i] not in pinned:
+                pins = self.settle(pins, [self.pads[i]], lambda v: pinned[gate] - self.pad_widths[i] // 2, width)
+            pins = self.settle(pins, [self.contacts[i]], lambda v: pinned[gate], width)
         return dict(pins), sites
 
 
@@ -423,7 +533,19 @@ def crossing_nets(devices):
     return {net for net, found in rows.items() if len(found) == 2}
 
 
-def candidates(cell, sizes, crossing, seed):
+def series_nets(cell):
+    # nets on exactly two single-finger ends of one row, with no gate and no port
+    ends, rows = {}, {}
+    gates = {device.gate for device in cell.devices}
+    for device in cell.devices:
+        for net in {device.drain, device.source}:
+            ends[net] = ends.get(net, 0) + (1 if device.nf * device.m == 1 else 3)
+            rows.setdefault(net, set()).add(device.row)
+    return {net for net, count in ends.items()
+            if count == 2 and len(rows[net]) == 1 and net not in gates and net not in cell.ports}
+
+
+def arrangements(cell, sizes, crossing, seed):
     for pairing in pairings(cell.devices):
         groups = [options(n, p) for n, p in pairing]
         search = Search(sizes, groups, crossing)
@@ -437,29 +559,78 @@ def candidates(cell, sizes, crossing, seed):
             yield cost[0] - rows, cost[1], slots
 
 
-def place(cell, rules, site, grid, seed=1):
+def checked(cell, rules, site, grid):
     sizes = Sizes(rules, site, grid)
     for device in cell.devices:
         if device.l < sizes.min_length:
             raise PlaceError(f"{cell.name}: {device.name} has l = {device.l} um, below Gat.a ({sizes.min_length} um)")
+    return sizes
+
+
+def candidates(cell, rules, site, grid, held=(), seed=1, count=CANDIDATES):
+    # placements in rank order; a candidate that cannot be placed comes as its PlaceError
+    sizes = checked(cell, rules, site, grid)
     if not cell.devices:
-        return Placement(cell.name, (), (), 0.0, 0, 0)
+        yield Placement(cell.name, (), (), 0.0, 0, 0)
+        return
     crossing = crossing_nets(cell.devices)
-    best = None
-    try:
-        for breaks, estimate, slots in candidates(cell, sizes, crossing, seed):
-            geometry = Geometry(sizes, slots, crossing)
+    series = series_nets(cell)
+    ranked = []
+    for index, (breaks, estimate, slots) in enumerate(arrangements(cell, sizes, crossing, seed)):
+        geometry = Geometry(sizes, slots, crossing, series, held)
+        try:
             packed = geometry.solve()[1]
-            rank = (breaks, math.ceil(packed / sizes.site), packed, estimate)
-            if best is None or rank < best[0]:
-                best = (rank, geometry)
-        (breaks, *_), geometry = best
-        x, sites = geometry.finish()
-    except PlaceError as error:
-        raise PlaceError(f"{cell.name}: {error}") from None
-    um = lambda units: round(units * grid, 6)
-    slots = tuple(Slot(um(x[geometry.gates[i]]), n, p, um(x[geometry.pads[i]] + sizes.pad // 2),
-                       um(x[geometry.contacts[i]])) for i, (n, p) in enumerate(geometry.slots))
-    columns = tuple(sorted((Column("np"[c["row"]], um(x[c["node"]]), c["net"], c["crosses"])
+            ranked.append(((0, breaks, math.ceil(packed / sizes.site), packed, estimate, index), geometry, None))
+        except PlaceError as error:
+            ranked.append(((1, breaks, 0, 0, estimate, index), geometry, error))
+    ranked.sort(key=lambda entry: entry[0])
+    for rank, geometry, error in ranked[:count]:
+        if error is not None:
+            yield PlaceError(f"{cell.name}: {error}")
+            continue
+        for extra in range(WIDER + 1):
+            try:
+                x, sites = geometry.finish(extra)
+            except PlaceError as failed:
+                error = failed
+                continue
+            yield finished(cell, sizes, geometry, x, sites, rank[1])
+            break
+        else:
+            yield PlaceError(f"{cell.name}: {error}")
+
+
+def finished(cell, sizes, geometry, x, sites, breaks):
+    um = lambda units: round(units * sizes.grid, 6)
+    slots = tuple(Slot(um(x[geometry.gates[i]]), n, p, um(x[geometry.pads[i]] + geometry.pad_widths[i] // 2),
+                       um(x[geometry.contacts[i]]), um(geometry.pad_widths[i]))
+                  for i, (n, p) in enumerate(geometry.slots))
+    columns = tuple(sorted((Column("np"[c["row"]], um(x[c["node"]]), c["net"], c["crosses"], c["contact"])
                             for c in geometry.columns), key=lambda c: (c.x, c.row)))
     return Placement(cell.name, slots, columns, um(sites * sizes.site), sites, breaks)
+
+
+def place(cell, rules, site, grid, held=(), seed=1):
+    first = None
+    for found in candidates(cell, rules, site, grid, held, seed):
+        if isinstance(found, Placement):
+            return found
+        first = first or found
+    raise first
+
+
+def choose(name, found, attempt, failures=(PlaceError,)):
+    # the first candidate that places and passes attempt; the error of the best one when none does
+    first, tried = None, 0
+    for candidate in found:
+        tried += 1
+        if isinstance(candidate, PlaceError):
+            first = first or candidate
+            continue
+        try:
+            return attempt(candidate), tried
+        except failures as error:
+            first = first or error
+    if first is None:
+        raise PlaceError(f"{name}: no candidate placement")
+    raise PlaceError(f"{first} (the best of {tried} candidates; every one failed)")

@@ -106,6 +106,8 @@ class RuleTable:
         return float(value)
 
     def _check(self, key):
+        if key not in self.values and key in self.extra_texts:
+            return self._extra_only(key), "extra text"
         value = self._json_value(key)
         if key == GRID_KEY:
             return self._check_grid(value), "main"
@@ -128,6 +130,25 @@ class RuleTable:
                     f"rule {name} ({key}) is {value} in {JSON_NAME} but {tail.strip()} in {EXTRA_NAME}"
                 )
         return value, "extra"
+
+    def _extra_only(self, key):
+        # Metal2 via enclosures and area are stated only in the extra rules (M2.c); the JSON holds the generic Mn_c
+        values = set()
+        for name, message in self.extra_texts[key]:
+            _, equals, tail = message.rpartition("=")
+            try:
+                if not equals:
+                    raise ValueError
+                values.add(float(tail.strip()))
+            except ValueError:
+                raise RuleError(f"rule {name} ({key}) has no numeric value in {EXTRA_NAME}: {message!r}") from None
+        if len(values) != 1:
+            raise RuleError(f"rule {key} states {sorted(values)} in {EXTRA_NAME}")
+        value = values.pop()
+        generic = re.sub(r"^M\d_", "Mn_", key)
+        if generic != key and generic in self.values and self._json_value(generic) != value:
+            raise RuleError(f"rule {key} is {value} in {EXTRA_NAME} but {generic} is {self.values[generic]} in {JSON_NAME}")
+        return value
 
     def _check_grid(self, value):
         # the main files state the drawing grid as a constant (GRID = 5.nm), never through drc_rules

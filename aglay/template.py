@@ -99,8 +99,8 @@ def gaps(template, rules):
     n_active, p_active = template.n_active, template.p_active
     _, land_short = landing(rules)
     _, pad_height = pad_size(rules, rules.grid)
-    pad_top = template.pad_y + rules["Cnt.a"] / 2 + rules["M1.c1"]
-    pad_bottom = pad_top - pad_height
+    pad_top = template.pad_y + pad_height / 2
+    pad_bottom = template.pad_y - pad_height / 2
     inset = strap_inset(rules)
     n_strap_top = n_active[1] - inset
     p_strap_bottom = p_active[0] + inset

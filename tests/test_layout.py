@@ -93,3 +93,43 @@ def test_tap_follows_the_deck_grid(tmp_path, table, coarse, shape):
     implant = layers.GDS["pSD"]
     assert min(x for x, _ in fine[implant]) == 155
     assert min(x for x, _ in wide[implant]) == 160
+
+
+# rules checked on the drawn shapes
+
+def test_drawn_metal_that_is_clean_passes(table, shape):
+    built = assembly(table, shape)
+    built.box("Metal1", (300, 1000, 460, 1600))
+    built.box("Metal1", (640, 1000, 800, 1600))
+    built.check_drawn()
+
+
+@pytest.mark.parametrize("gap, fails", [(175, True), (180, False)])
+def test_drawn_metal_spacing_just_under_m1b_fails(table, shape, gap, fails):
+    built = assembly(table, shape)
+    built.box("Metal1", (300, 1000, 460, 1600))
+    built.box("Metal1", (460 + gap, 1000, 620 + gap, 1600))
+    if fails:
+        with pytest.raises(layout.RouteError, match="M1.b"):
+            built.check_drawn()
+    else:
+        built.check_drawn()
+
+
+@pytest.mark.parametrize("length, fails", [(715, True), (720, False)])
+def test_drawn_metal2_under_m2d_fails(table, shape, length, fails):
+    # 0.20 um wide, so 0.72 um long is exactly 0.144 um2
+    built = assembly(table, shape)
+    built.box("Metal2", (620, 1000, 820, 1000 + length))
+    if fails:
+        with pytest.raises(layout.RouteError, match="M2.d"):
+            built.check_drawn()
+    else:
+        built.check_drawn()
+
+
+def test_drawn_metal1_under_width_fails(table, shape):
+    built = assembly(table, shape)
+    built.box("Metal1", (300, 1000, 455, 1700))
+    with pytest.raises(layout.RouteError, match="M1.a"):
+        built.check_drawn()

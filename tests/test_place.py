@@ -14,6 +14,7 @@ EPS = 1e-6
 RULES = {
     "Gat.a": 0.13, "Gat.b": 0.18, "Cnt.a": 0.16, "Cnt.c": 0.07, "Cnt.d": 0.07, "Cnt.f": 0.11,
     "Act.b": 0.21, "M1.a": 0.16, "M1.b": 0.18, "M1.c": 0.0, "M1.c1": 0.05, "M1.d": 0.09, "pSD.c": 0.18,
+    "V1.a": 0.19, "V1.c1": 0.05,
 }
 PAD, PAD_HEIGHT = place.pad_size(RULES, GRID)
 STRIP = RULES["Cnt.a"] + 2 * RULES["M1.c"]
@@ -65,7 +66,7 @@ def check_geometry(placement):
     assert all(on_grid(column.x) for column in columns)
 
     # contacts on active clear every gate of their row
-    for column in columns:
+    for column in (c for c in columns if c.contact):
         for slot in slots:
             if getattr(slot, column.row) is not None:
                 assert abs(column.x - slot.x) >= REACH - EPS
@@ -81,10 +82,10 @@ def check_geometry(placement):
     crossings = [c.x for c in columns if c.crosses]
     for slot in slots:
         for x in crossings:
-            assert abs(slot.pad_x - x) >= PAD / 2 + STRIP / 2 + RULES["M1.b"] - EPS
-        assert abs(slot.contact_x - slot.pad_x) <= (PAD - RULES["Cnt.a"]) / 2 - RULES["M1.c"] + EPS
+            assert abs(slot.pad_x - x) >= slot.pad_width / 2 + STRIP / 2 + RULES["M1.b"] - EPS
+        assert abs(slot.contact_x - slot.pad_x) <= (slot.pad_width - RULES["Cnt.a"]) / 2 - RULES["M1.c"] + EPS
     for a, b in zip(slots, slots[1:]):
-        assert b.pad_x - a.pad_x >= PAD + RULES["M1.b"] - EPS
+        assert b.pad_x - a.pad_x >= (a.pad_width + b.pad_width) / 2 + RULES["M1.b"] - EPS
 
     # poly stripes and contact landings
     def poly(slot):
@@ -97,7 +98,7 @@ def check_geometry(placement):
     edges = [(c.x - RULES["Cnt.a"] / 2 - RULES["Cnt.c"], c.x + RULES["Cnt.a"] / 2 + RULES["Cnt.c"],
               RULES["Act.b"] if c.row == "n" else max(RULES["Act.b"], 2 * RULES["pSD.c"])) for c in columns]
     edges += [(*poly(s), RULES["Gat.b"]) for s in slots]
-    edges += [(s.pad_x - PAD / 2, s.pad_x + PAD / 2, RULES["M1.b"]) for s in slots]
+    edges += [(s.pad_x - s.pad_width / 2, s.pad_x + s.pad_width / 2, RULES["M1.b"]) for s in slots]
     for low, high, space in edges:
         assert low >= space / 2 - EPS
         assert placement.width - high >= space / 2 - EPS
@@ -106,7 +107,7 @@ def check_geometry(placement):
 # pad size
 
 def test_pad_size():
-    assert (PAD, PAD_HEIGHT) == (0.26, 0.35)
+    assert (PAD, PAD_HEIGHT) == (0.30, 0.30)
     assert PAD * PAD_HEIGHT >= RULES["M1.d"]
 
 
@@ -150,7 +151,7 @@ def test_and2_pad_between_crossings():
     assert slot.pad_x - PAD / 2 - (left.x + STRIP / 2) >= RULES["M1.b"] - EPS
     assert (right.x - STRIP / 2) - (slot.pad_x + PAD / 2) >= RULES["M1.b"] - EPS
     spread = PAD + STRIP + 2 * RULES["M1.b"] - PITCH
-    assert spread == pytest.approx(0.27)
+    assert spread == pytest.approx(0.31)
     assert right.x - left.x >= PITCH + spread - EPS
 
 
@@ -249,3 +250,146 @@ def test_coarser_grid_moves_the_placement():
     assert all(on_coarse(column.x) for column in placement.columns)
     assert slot.pad_x != fine.slots[0].pad_x
     assert place.Sizes(RULES, SITE, coarse).active_keep[0] * coarse > RULES["Act.b"] / 2
+
+
+# folding
+
+BANDS = {"n": 0.98, "p": 1.09}
+
+
+def test_wide_pmos_folds_into_two_fingers():
+    cell = place.fold(cdl.read(CASES / "inv_fold.cdl"), BANDS, GRID)
+    devices = {device.name: device for device in cell.devices}
+    assert (devices["MP1"].nf, devices["MP1"].w) == (2, 1.12)
+    assert (devices["MN1"].nf, devices["MN1"].w) == (1, 0.74)
+
+
+@pytest.mark.parametrize("width, count", [(1.09, 1), (1.095, 2), (2.18, 2), (2.185, 3)])
+def test_fold_at_the_band_edge(width, count):
+    cell = cdl.read(CASES / "inv_fold.cdl")
+    wide = cell.devices[1].__class__(**{**cell.devices[1].__dict__, "w": width})
+    folded = place.fold(cell.__class__(cell.name, cell.ports, cell.pininfo, (cell.devices[0], wide)), BANDS, GRID)
+    device = folded.devices[1]
+    assert device.nf == count
+    assert device.w / device.nf <= BANDS["p"] + EPS
+    assert abs(device.w - width) <= count * GRID / 2 + EPS
+
+
+def test_unequal_fingers_share_a_slot():
+    cell = place.fold(cdl.read(CASES / "inv_fold.cdl"), BANDS, GRID)
+    placement = place.place(cell, RULES, SITE, GRID)
+    check_geometry(placement)
+    assert len(placement.slots) == 2
+    assert sum(slot.n is not None and slot.p is not None for slot in placement.slots) == 1
+    assert all(slot.p is not None for slot in placement.slots)
+
+
+# series nodes
+
+def test_series_node_gets_no_contact():
+    placement = placed("nand2")
+    check_geometry(placement)
+    bare = [c for c in placement.columns if not c.contact]
+    assert [(c.row, c.net) for c in bare] == [("n", "n1")]
+    assert all(c.contact for c in placement.columns if c.net != "n1")
+
+
+def test_series_node_that_is_a_port_keeps_its_contact():
+    placement = placed("nand2_tapped")
+    check_geometry(placement)
+    assert all(c.contact for c in placement.columns)
+    assert any(c.net == "n1" for c in placement.columns)
+
+
+# input pads on Metal2 tracks
+
+def on_track(x):
+    return abs((x - SITE / 2) / SITE - round((x - SITE / 2) / SITE)) < EPS
+
+
+def test_input_pad_is_held_to_a_track():
+    placement = place.place(cdl.read(CASES / "nand2.cdl"), RULES, SITE, GRID, held=("A", "B"))
+    check_geometry(placement)
+    pads = {slot.n.gate: slot for slot in placement.slots if slot.n}
+    for net in ("A", "B"):
+        assert on_track(pads[net].pad_x)
+        assert pads[net].pad_width == pytest.approx(0.30)
+
+
+def inverter_geometry():
+    cell = cdl.read(CASES / "inv.cdl")
+    sizes = place.Sizes(RULES, SITE, GRID)
+    crossing = place.crossing_nets(cell.devices)
+    _, _, slots = next(place.arrangements(cell, sizes, crossing, 1))
+    return sizes, place.Geometry(sizes, slots, crossing, held=("A",))
+
+
+@pytest.mark.parametrize("contact, track", [(0.96, None), (1.15, 1.2), (1.2, 1.2)])
+def test_held_pad_reaches_a_track_only_within_its_slide(contact, track):
+    # the contact holds the 0.30 um pad to within 0.07 um of it, and the crossing keeps it above 0.89 um
+    sizes, geometry = inverter_geometry()
+    width = round(3 * SITE / GRID)
+    packed = geometry.solve()
+    shift = (width - packed[1]) // 2
+    pins = [(1, width)] + [(v, packed[v] + shift) for v in geometry.gates + [c["node"] for c in geometry.columns]]
+    pins.append((geometry.contacts[0], round(contact / GRID)))
+    held, missed = geometry.hold(pins, width)
+    if track is None:
+        assert (held, missed) == (None, "A")
+    else:
+        centre = dict(held)[geometry.pads[0]] + geometry.pad_widths[0] // 2
+        assert centre * GRID == pytest.approx(track)
+
+
+def test_candidate_whose_pad_misses_every_track_is_dropped(monkeypatch):
+    calls = []
+    original = place.Geometry.hold
+
+    def first_fails(self, pins, width, near=None):
+        calls.append(self)
+        if calls[0] is self:
+            return None, "A"
+        return original(self, pins, width, near)
+
+    monkeypatch.setattr(place.Geometry, "hold", first_fails)
+    found = list(place.candidates(cdl.read(CASES / "nand2.cdl"), RULES, SITE, GRID, held=("A",), count=2))
+    assert isinstance(found[0], PlaceError) and "input pad of A reaches no Metal2 track" in str(found[0])
+    assert isinstance(found[1], place.Placement)
+    chosen, tried = place.choose("nand2", iter(found), lambda placement: placement)
+    assert chosen is found[1] and tried == 2
+
+
+# candidate choice
+
+def test_infeasible_first_candidate_then_a_feasible_one():
+    chosen, tried = place.choose("probe", iter([PlaceError("probe: first contradicts"), "second"]), lambda c: c.upper())
+    assert (chosen, tried) == ("SECOND", 2)
+
+
+def test_every_candidate_infeasible_names_the_best():
+    found = [PlaceError("probe: first contradicts"), PlaceError("probe: second contradicts")]
+    with pytest.raises(PlaceError, match=r"probe: first contradicts \(the best of 2 candidates; every one failed\)"):
+        place.choose("probe", iter(found), lambda c: c)
+
+
+def test_candidate_that_fails_to_route_is_dropped():
+    def attempt(candidate):
+        if candidate == "first":
+            raise ValueError("net Y cannot be routed")
+        return candidate
+
+    assert place.choose("probe", iter(["first", "second"]), attempt, (ValueError,)) == ("second", 2)
+    with pytest.raises(PlaceError, match="net Y cannot be routed"):
+        place.choose("probe", iter(["first"]), attempt, (ValueError,))
+
+
+def test_no_candidate_at_all_fails():
+    with pytest.raises(PlaceError, match="no candidate"):
+        place.choose("probe", iter([]), lambda c: c)
+
+
+def test_contradiction_names_its_cycle():
+    sizes, geometry = inverter_geometry()
+    geometry.ge(geometry.gates[0], 1, 1)
+    with pytest.raises(PlaceError, match="contradict each other: .*gate 1 \\(A\\)"):
+        geometry.solve()

@@ -204,3 +204,27 @@ def test_template_rules_from_kit(monkeypatch):
     assert table["NW.d"] == 0.31
     assert table["LU.a"] == 20.0
     assert table.grid == 0.005
+
+
+# rules stated only in the extra file
+
+def test_metal2_enclosure_from_extra_text(deck):
+    table = rules.load(deck)
+    assert (table["M2.c"], table["M2.c1"], table["M2.d"]) == (0.005, 0.05, 0.144)
+    assert table.how("M2.c") == "extra text"
+
+
+def test_metal2_enclosure_disagrees_with_generic(deck):
+    edit_json(deck, Mn_c=0.01)
+    with pytest.raises(RuleError, match=r"M2_c.*Mn_c"):
+        rules.load(deck)["M2.c"]
+
+
+def test_metal2_area_garbled(deck):
+    path = deck / rules.EXTRA_NAME
+    text = path.read_text(encoding="utf-8")
+    original = '"Min. Metal2 area (µm²) = 0.144"'
+    assert original in text
+    path.write_text(text.replace(original, '"Min. Metal2 area (µm²) = ?"'), encoding="utf-8")
+    with pytest.raises(RuleError, match=r"M2\.d"):
+        rules.load(deck)["M2.d"]

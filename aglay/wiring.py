@@ -1,0 +1,138 @@
+from dataclasses import dataclass, field
+
+from aglay import route
+from aglay.route import NM, Edge, Graph, Net, RouteError, nm
+from aglay.template import landing
+
+POWER = ("VDD", "VSS")
+
+# base costs per nm of wire, and per via
+METAL1_COST = 1.0
+METAL2_COST = 3.0
+VIA_COST = 1500.0
+
+
+@dataclass
+class Terminal:
+    net: str
+    boxes: list
+    kind: str
+
+
+@dataclass
+class Wired:
+    shapes: list = field(default_factory=list)
+    landings: dict = field(default_factory=dict)
+    router: str = ""
+    iterations: int = 0
+    wire: dict = field(default_factory=dict)
+
+
+class Wiring:
+    def __init__(self, width, height, template, rules):
+        self.width = width
+        self.height = height
+        self.template = template
+        self.half = nm(rules["M1.a"]) // 2
+        self.spacing = {"Metal1": nm(rules["M1.b"]), "Metal2": nm(rules["Mn.b"]), "Via1": nm(rules["V1.b"])}
+        self.margin = (nm(rules["M1.b"]) + 1) // 2
+        along, across = landing(rules)
+        self.landing = (nm(along), nm(across))
+        self.cut = nm(rules["V1.a"])
+        self.m2_half = max(nm(rules["Mn.a"]), self.cut + 2 * nm(rules["M2.c"])) // 2
+        # a Metal2 piece between two neighbouring tracks must still reach M2.d
+        ends = self.cut // 2 + nm(rules["M2.c1"])
+        pitch = nm(template.m1_pitch)
+        area = rules["M2.d"] * NM * NM
+        self.m2_end = max(ends, -(-int(area / (2 * self.m2_half) - pitch) // 2))
+        self.m2_end += self.m2_end % 5
+        self.tracks = [nm(template.track_y(k)) for k in range(1, template.tracks)]
+        self.pin_ys = [nm(y) for y in template.pin_ys()]
+        self.m2_xs = [nm(x) for x in template.m2_tracks(width / NM)]
+
+    # graph
+
+    def inside(self, x):
+        return x - self.half >= self.margin and x + self.half <= self.width - self.margin
+
+    def graph(self, xs, specials, pins=()):
+        half = self.half
+        xs = sorted({x for x in xs if self.inside(x)} | {x for x in self.m2_xs if self.inside(x)})
+        self.xs = xs
+        edges = []
+
+        # Metal1 along the tracks, and up and down at every x
+        for y in self.tracks:
+            for a, b in zip(xs, xs[1:]):
+                edges.append(Edge(("Metal1", a, y), ("Metal1", b, y), METAL1_COST * (b - a),
+                                  (("Metal1", (a - half, y - half, b + half, y + half)),), "Metal1", b - a))
+        for x in xs:
+            ys = sorted({0, self.height} | set(self.tracks) | set(specials.get(x, ())))
+            for a, b in zip(ys, ys[1:]):
+                edges.append(Edge(("Metal1", x, a), ("Metal1", x, b), METAL1_COST * (b - a),
+                                  (("Metal1", (x - half, a - half, x + half, b + half)),), "Metal1", b - a))
+
+        # Metal2 on site centres, Via1 and pin landings on the pin tracks
+        along, across = self.landing
+        for x in self.m2_xs:
+            if not self.inside(x):
+                continue
+            for a, b in zip(self.pin_ys, self.pin_ys[1:]):
+                box = (x - self.m2_half, a - self.m2_end, x + self.m2_half, b + self.m2_end)
+                edges.append(Edge(("Metal2", x, a), ("Metal2", x, b), METAL2_COST * (b - a), (("Metal2", box),), "Metal2", b - a))
+            for y in self.pin_ys:
+                pad = (x - along // 2, y - across // 2, x + along // 2, y + across // 2)
+                cut = (x - self.cut // 2, y - self.cut // 2, x + self.cut // 2, y + self.cut // 2)
+                top = (x - self.m2_half, y - self.m2_end, x + self.m2_half, y + self.m2_end)
+                edges.append(Edge(("Metal1", x, y), ("Metal2", x, y), VIA_COST,
+                                  (("Metal1", pad), ("Via1", cut), ("Metal2", top)), "Via1", 0))
+                for pin in pins:
+                    edges.append(Edge(("Metal1", x, y), (f"pin {pin}", x, y), 0.0, (("Metal1", pad),), "landing", 0))
+        return Graph(edges, self.spacing)
+
+    def nodes_in(self, graph, box):
+        # nodes whose wire end lies wholly inside the box
+        half = self.half
+        found = []
+        for node in graph.nodes:
+            tag, x, y = node
+            if tag == "Metal1" and box[0] <= x - half and x + half <= box[2] and box[1] <= y - half and y + half <= box[3]:
+                found.append(node)
+        return found
+
+    # routing
+
+    def run(self, terminals, pins, xs, specials, iterations=route.ITERATIONS):
+        graph = self.graph(xs, specials, pins)
+        fixed = [(t.net, "Metal1", box) for t in terminals for box in t.boxes]
+        groups = {}
+        for terminal in terminals:
+            nodes = []
+            for box in terminal.boxes:
+                nodes += self.nodes_in(graph, box)
+            if not nodes:
+                raise RouteError(f"net {terminal.net}: a {terminal.kind} at {terminal.boxes[0]} holds no grid node")
+            groups.setdefault(terminal.net, []).append(nodes)
+        for pin in pins:
+            if pin not in groups:
+                raise RouteError(f"pin {pin} reaches no device")
+            groups[pin].append([node for node in graph.nodes if node[0] == f"pin {pin}"])
+        blocked = graph.blocked(fixed)
+        nets = [Net(net, found, blocked[net], frozenset([len(found) - 1]) if net in pins else frozenset())
+                for net, found in groups.items() if len(found) > 1]
+        routing = route.route(graph, nets, iterations=iterations)
+
+        wired = Wired(router=routing.router, iterations=routing.iterations)
+        lengths = {"Metal1": 0, "Metal2": 0}
+        for net, used in routing.edges.items():
+            for index in sorted(used):
+                edge = graph.edges[index]
+                if edge.layer in lengths:
+                    lengths[edge.layer] += edge.length
+                for layer, box in edge.shapes:
+                    kind = "landing" if edge.layer == "landing" else "wire"
+                    wired.shapes.append(route.Shape(layer, box, net, kind))
+                if edge.layer == "landing":
+                    wired.landings[net] = edge.shapes[0][1]
+        wired.wire = {layer: round(length / NM, 3) for layer, length in lengths.items()}
+        return wired
