@@ -33,7 +33,7 @@ endef
 
 .SECONDEXPANSION:
 
-.PHONY: all cells extracted views blocks update-views test check signoff-core signoff-full pending clean
+.PHONY: all cells extracted views blocks update-views test check signoff-core signoff-full pending suite clean
 
 all: $(VIEWS) blocks
 
@@ -94,6 +94,10 @@ signoff-full:
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
+
+# the synthesiser's score on tests/cases/synth; misses stand in signoff/pending
+suite:
+	$(PYTHON) -m aglay.suite
 
 check:
 	@rm -f build/stages.txt

@@ -1,0 +1,297 @@
+import argparse
+import json
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from aglay import cdl, lef, table, template
+
+ROOT = Path(__file__).resolve().parent.parent
+TAP = "aglay_tap"
+CHECKS = ("drc", "lvs", "abutment")
+ACCEPTED = ("PASS", "OPEN", "PARTIAL")
+STATUSES = ("pass", "fail", "error")
+BUILD_KEYS = ("cell", "devices", "width_um", "sites", "router", "iterations", "wire_um", "metal2_shapes", "seconds")
+
+# a hung build fails the run instead of holding CI to its budget
+BUILD_TIMEOUT = 900
+
+
+class SuiteError(Exception):
+    pass
+
+
+@dataclass
+class Build:
+    cell: str
+    devices: int
+    status: str
+    seconds: float
+    error: str = ""
+    record: dict = field(default_factory=dict)
+
+
+def classify(returncode, stderr):
+    if "Traceback (most recent call last)" in stderr:
+        lines = [line for line in stderr.splitlines() if line.strip()]
+        return "crash", f"traceback: {lines[-1].strip()}"
+    if returncode == 0:
+        return "built", ""
+    if returncode == 1:
+        for line in stderr.splitlines():
+            if line.startswith("build: "):
+                return "miss", line[len("build: "):].strip()
+        return "crash", "exit 1 with no 'build:' line on stderr"
+    if returncode < 0:
+        return "crash", f"killed by signal {-returncode}"
+    return "crash", f"exit {returncode}: {stderr.strip().splitlines()[-1] if stderr.strip() else 'no message'}"
+
+
+def read_record(path, cell):
+    try:
+        record = json.loads(Path(path).read_text(encoding="utf-8"))
+    except OSError:
+        raise SuiteError(f"{cell}: build exited 0 but {path} is missing") from None
+    except json.JSONDecodeError as error:
+        raise SuiteError(f"{cell}: {path} is not JSON ({error})") from None
+    missing = [key for key in BUILD_KEYS if not isinstance(record, dict) or key not in record]
+    if missing:
+        raise SuiteError(f"{cell}: {path} lacks {', '.join(missing)}")
+    if record["cell"] != cell:
+        raise SuiteError(f"{cell}: {path} is the record of {record['cell']}")
+    return record
+
+
+def build_cell(cell, folder, out, devices, run=subprocess.run):
+    command = [sys.executable, "-m", "aglay.build", "--out", str(out)]
+    if folder is not None:
+        command += ["--cdl", str(folder)]
+    command.append(cell)
+    start = time.monotonic()
+    try:
+        done = run(command, cwd=ROOT, capture_output=True, text=True, timeout=BUILD_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        return Build(cell, devices, "crash", round(time.monotonic() - start, 1), f"no exit after {BUILD_TIMEOUT} s")
+    seconds = round(time.monotonic() - start, 1)
+    log = Path(out) / "cells" / cell / "build.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(done.stdout + done.stderr)
+    status, error = classify(done.returncode, done.stderr)
+    if status != "built":
+        # a build that stops after writing its GDS leaves no layout for signoff to judge
+        (Path(out) / "gds" / f"{cell}.gds").unlink(missing_ok=True)
+        return Build(cell, devices, status, seconds, error)
+    gds = Path(out) / "gds" / f"{cell}.gds"
+    if not gds.is_file():
+        return Build(cell, devices, "crash", seconds, f"build exited 0 but wrote no {gds}")
+    try:
+        record = read_record(Path(out) / "cells" / cell / "build.json", cell)
+    except SuiteError as problem:
+        return Build(cell, devices, "crash", seconds, str(problem))
+    return Build(cell, devices, "built", seconds, record=record)
+
+
+def clear(out, cells):
+    out = Path(out)
+    for cell in cells:
+        (out / "gds" / f"{cell}.gds").unlink(missing_ok=True)
+        (out / "cells" / cell / "build.json").unlink(missing_ok=True)
+    for path in (out / "lef" / "suite.lef", out / "suite.md"):
+        path.unlink(missing_ok=True)
+
+
+def write_lef(builds, folder, out, shape):
+    """LEF of every built cell and the tap; a cell whose macro cannot be written becomes a miss."""
+    entries = {TAP: table.read()[TAP]}
+    for build in builds:
+        if build.status != "built":
+            continue
+        entry = table.from_pininfo(cdl.read(Path(folder) / f"{build.cell}.cdl"))
+        try:
+            lef.macro(Path(out) / "gds" / f"{build.cell}.gds", build.cell, entry, shape)
+        except lef.LefError as error:
+            build.status, build.error = "miss", f"lef: {error}"
+            (Path(out) / "gds" / f"{build.cell}.gds").unlink(missing_ok=True)
+            continue
+        entries[build.cell] = entry
+    return lef.write(list(entries), Path(out) / "gds", entries, Path(out) / "lef" / "suite.lef", shape)
+
+
+def report_path(config):
+    config = Path(config)
+    try:
+        data = tomllib.loads((ROOT / config).read_text(encoding="utf-8"))
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SuiteError(f"cannot read {config}: {error}") from None
+    name = data.get("name", config.stem)
+    for key, value in data.get("vars", {}).items():
+        name = name.replace(f"${key}", str(value))
+    return ROOT / "build" / "signoff" / name / "report.json"
+
+
+def verdict(output):
+    lines = [line.strip() for line in output.splitlines() if line.strip()]
+    if not lines:
+        raise SuiteError("signoff printed nothing")
+    match = re.match(r"SIGNOFF (\w+)", lines[-1])
+    if not match:
+        raise SuiteError(f"signoff ended without a verdict: {lines[-1]}")
+    if match.group(1) not in ACCEPTED:
+        raise SuiteError(f"signoff ended in {lines[-1]}")
+    return match.group(1)
+
+
+def read_report(path):
+    path = Path(path)
+    try:
+        report = json.loads(path.read_text(encoding="utf-8"))
+    except OSError:
+        raise SuiteError(f"no signoff report at {path}") from None
+    except json.JSONDecodeError as error:
+        raise SuiteError(f"{path} is not JSON ({error})") from None
+    checks = report.get("checks") if isinstance(report, dict) else None
+    if not isinstance(checks, dict):
+        raise SuiteError(f"{path} has no checks")
+    for check in CHECKS:
+        items = checks[check].get("items") if isinstance(checks.get(check), dict) else None
+        if not isinstance(items, list):
+            raise SuiteError(f"{path} has no items for {check}")
+        for item in items:
+            if not isinstance(item, dict) or not all(isinstance(item.get(key), str) for key in ("name", "status", "text")):
+                raise SuiteError(f"{path}: an item of {check} lacks its name, status or text: {item}")
+            if item["status"] not in STATUSES:
+                raise SuiteError(f"{path}: item {check}:{item['name']} has status {item['status']}")
+    return report
+
+
+def describe(item, cell):
+    name = item["name"].removeprefix(cell + "/")
+    return f"fail: {item['text']}" if name == cell else f"fail: {name}: {item['text']}"
+
+
+def judge(report, cell, cells):
+    result = {}
+    for check in CHECKS:
+        items = report["checks"][check]["items"]
+        own = [item for item in items if item["name"] == cell or item["name"].startswith(cell + "/")]
+        if own:
+            failing = [item for item in own if item["status"] != "pass"]
+        elif check == "abutment":
+            # abutment names a cell only when it cannot place it, and a row item names just the
+            # first pairs of each rule, so a cell missing from that text is counted clean
+            rows = [item for item in items if item["name"].split("/")[0] not in cells]
+            if not rows:
+                raise SuiteError(f"abutment has neither an item of {cell} nor a row item")
+            named = re.compile(rf"(?<!\w){re.escape(cell)}(?!\w)")
+            failing = [item for item in rows if item["status"] != "pass" and named.search(item["text"])]
+        else:
+            raise SuiteError(f"{check} has no item of {cell}")
+        result[check] = describe(failing[0], cell) if failing else "pass"
+    return result
+
+
+def cell_text(value):
+    return "-" if value is None or value == "" else str(value).replace("|", "\\|").replace("\n", " ")
+
+
+def table_lines(builds, results):
+    lines = [
+        "| cell | devices | sites | router | iterations | Metal2 shapes | drc | lvs | abutment | build (s) | build error |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for build in builds:
+        record = build.record
+        checks = results.get(build.cell, {})
+        row = [
+            build.cell, build.devices, record.get("sites"), record.get("router"), record.get("iterations"),
+            record.get("metal2_shapes"), checks.get("drc"), checks.get("lvs"), checks.get("abutment"),
+            f"{build.seconds:.1f}", build.error,
+        ]
+        lines.append("| " + " | ".join(cell_text(value) for value in row) + " |")
+    clean = sum(1 for build in builds if all(results.get(build.cell, {}).get(check) == "pass" for check in CHECKS))
+    lines += ["", f"{clean} of {len(builds)} cells clean in drc, lvs and abutment"]
+    return lines
+
+
+def run_signoff(config, log, run=subprocess.run):
+    """The report, and the verdict's problem if signoff did not end in PASS, OPEN or PARTIAL."""
+    report = report_path(config)
+    report.unlink(missing_ok=True)
+    command = ["signoff", "run", str(config), "--only", ",".join(CHECKS)]
+    try:
+        done = run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except OSError as error:
+        raise SuiteError(f"cannot start signoff: {error}") from None
+    Path(log).parent.mkdir(parents=True, exist_ok=True)
+    Path(log).write_text(done.stdout)
+    problem = ""
+    try:
+        word = verdict(done.stdout)
+        if done.returncode != 0:
+            problem = f"signoff ended in SIGNOFF {word} with exit {done.returncode}"
+    except SuiteError as error:
+        problem = str(error)
+    return read_report(report), problem
+
+
+def main(argv=None, run=subprocess.run):
+    parser = argparse.ArgumentParser(prog="python -m aglay.suite")
+    parser.add_argument("--cdl", default="tests/cases/synth", help="folder of CELL.cdl netlists")
+    parser.add_argument("--out", default="build/suite")
+    parser.add_argument("--config", default="signoff/suite.toml")
+    args = parser.parse_args(argv)
+    folder, out = ROOT / args.cdl, ROOT / args.out
+    cells = sorted(path.stem for path in folder.glob("*.cdl"))
+    if not cells:
+        print(f"suite: no netlists in {args.cdl}", file=sys.stderr)
+        return 1
+    problems = []
+
+    # builds
+    clear(out, cells + [TAP])
+    builds = []
+    for cell in cells:
+        try:
+            devices = len(cdl.read(folder / f"{cell}.cdl").devices)
+        except cdl.CdlError as error:
+            print(f"suite: {error}", file=sys.stderr)
+            return 1
+        build = build_cell(cell, folder, out, devices, run)
+        print(f"{cell}: {build.status}" + (f", {build.error}" if build.error else ""), flush=True)
+        if build.status == "crash":
+            problems.append(f"build of {cell} crashed: {build.error}")
+        builds.append(build)
+    tap = build_cell(TAP, None, out, 0, run)
+    if tap.status != "built":
+        problems.append(f"build of {TAP} failed: {tap.error}")
+
+    # views and signoff
+    results = {}
+    if not problems:
+        try:
+            write_lef(builds, folder, out, template.load())
+            report, problem = run_signoff(args.config, out / "signoff.log", run)
+            if problem:
+                problems.append(problem)
+            names = set(cells) | {TAP}
+            for build in builds:
+                judged = judge(report, build.cell, names)
+                results[build.cell] = judged if build.status == "built" else {check: "-" for check in CHECKS}
+        except (SuiteError, lef.LefError, table.TableError, template.TemplateError, cdl.CdlError) as error:
+            problems.append(str(error))
+
+    lines = table_lines(builds, results)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "suite.md").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    for problem in problems:
+        print(f"suite: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

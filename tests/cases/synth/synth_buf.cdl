@@ -1,0 +1,8 @@
+* synth_buf: Y = A, a small inverter driving an output inverter
+.SUBCKT synth_buf A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN1 n1 A VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
+MP1 n1 A VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+MN2 Y n1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP2 Y n1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ENDS

@@ -1,0 +1,6 @@
+* synth_inv_fold: Y = !A, its PMOS wider than the P band, so it is folded into two fingers
+.SUBCKT synth_inv_fold A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ENDS
