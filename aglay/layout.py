@@ -59,21 +59,20 @@ class Assembly:
     # devices
 
     def place_devices(self):
+        # Magic's gate poly is kept; the active is drawn here, because Magic's runs 0.34 um past the gate
+        # and would come within Gat.d of a narrower neighbour's poly
         sources = {}
         for kind, path in self.device_gds.items():
             source = db.Layout()
             source.read(str(path))
             top = source.top_cell()
-            shapes = {}
-            for name in ("Activ", "GatPoly"):
-                index = source.find_layer(*layers.GDS[name])
-                region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
-                scale = source.dbu / self.layout.dbu
-                shapes[name] = region.transformed(db.ICplxTrans(scale))
-            sources[kind] = shapes
-        n_top = nm(self.template.n_active[1])
-        p_bottom = nm(self.template.p_active[0])
-        for slot in self.placement.slots:
+            index = source.find_layer(*layers.GDS["GatPoly"])
+            region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+            sources[kind] = region.transformed(db.ICplxTrans(source.dbu / self.layout.dbu))
+        edge = nm(self.rules["Cnt.a"]) // 2 + nm(self.rules["Cnt.c"])
+        poly_space = nm(self.rules["Gat.d"])
+        slots = self.placement.slots
+        for i, slot in enumerate(slots):
             for finger, row in ((slot.n, "n"), (slot.p, "p")):
                 if finger is None:
                     continue
@@ -81,17 +80,39 @@ class Assembly:
                 kind = devices.Kind(device.model, round(device.w / device.nf, 4), device.l, 1)
                 if kind not in sources:
                     raise LayoutError(f"{self.cell.name}: no generated layout for {kind.name}")
-                half = nm(kind.w) // 2
-                dy = n_top - half if row == "n" else p_bottom + half
-                shift = db.Trans(nm(slot.x), dy)
-                for name, region in sources[kind].items():
-                    self.top.shapes(self.index[name]).insert(region.transformed(shift))
+                low, high = self.finger_span(row, nm(kind.w))
+                half = (high - low) // 2
+                dy = low + half
+                self.top.shapes(self.index["GatPoly"]).insert(sources[kind].transformed(db.Trans(nm(slot.x), dy)))
 
-                # columns spread from their gate need the diffusion carried out to them
-                left = self.column_x(row, finger.left, slot.x, -1)
-                right = self.column_x(row, finger.right, slot.x, 1)
-                edge = nm(self.rules["Cnt.a"]) // 2 + nm(self.rules["Cnt.c"])
-                self.box("Activ", (nm(left) - edge, dy - half, nm(right) + edge, dy + half))
+                # diffusion out to both columns, stopping Gat.d short of a narrower neighbour's gate
+                left = nm(self.column_x(row, finger.left, slot.x, -1)) - edge
+                right = nm(self.column_x(row, finger.right, slot.x, 1)) + edge
+                for j, side in ((i - 1, -1), (i + 1, 1)):
+                    other = getattr(slots[j], row) if 0 <= j < len(slots) else None
+                    shared = other is not None and (other.right == finger.left if side < 0 else other.left == finger.right)
+                    if shared and other.w < finger.w:
+                        limit = nm(slots[j].x) - side * (nm(other.l) // 2 + poly_space)
+                        if side < 0:
+                            left = max(left, limit)
+                        else:
+                            right = min(right, limit)
+                self.box("Activ", (left, dy - half, right, dy + half))
+
+    def finger_span(self, row, width):
+        # at the channel edge, unless that leaves the band's contact track outside the contact range
+        need = nm(strap_inset(self.rules)) + nm(self.rules["M1.c1"]) + nm(self.rules["Cnt.a"]) // 2
+        if row == "n":
+            top = nm(self.template.n_active[1])
+            track = nm(self.template.track_y(2))
+            if width >= 2 * need:
+                top = min(top, track - need + width)
+            return top - width, top
+        bottom = nm(self.template.p_active[0])
+        track = nm(self.template.track_y(self.template.tracks - 2))
+        if width >= 2 * need:
+            bottom = max(bottom, track + need - width)
+        return bottom, bottom + width
 
     def column_x(self, row, net, x, side):
         found = [c.x for c in self.placement.columns if c.row == row and c.net == net and (c.x - x) * side > 0]
@@ -108,18 +129,25 @@ class Assembly:
     # contact columns
 
     def active_span(self, column):
+        # the longest y range over which the active covers the contact and Cnt.c on both sides
         active = db.Region(self.top.shapes(self.index["Activ"])).merged()
-        size = nm(self.rules["Cnt.a"])
+        reach = nm(self.rules["Cnt.a"]) // 2 + nm(self.rules["Cnt.c"])
         x = nm(column.x)
         if column.row == "n":
             band = (0, nm(self.template.n_active[1]))
         else:
             band = (nm(self.template.p_active[0]), self.height)
-        strip = active & db.Region(db.Box(x - size // 2, band[0], x + size // 2, band[1]))
-        pieces = [poly.bbox() for poly in strip.each() if poly.bbox().width() >= size]
-        if not pieces:
+        window = db.Region(db.Box(x - reach, band[0], x + reach, band[1]))
+        gaps = sorted((poly.bbox().bottom, poly.bbox().top) for poly in (window - active).each())
+        spans, start = [], band[0]
+        for gap_bottom, gap_top in gaps + [(band[1], band[1])]:
+            if gap_bottom > start:
+                spans.append((start, gap_bottom))
+            start = max(start, gap_top)
+        if not spans:
             raise LayoutError(f"{self.cell.name}: no active under the contact column of {column.net} at x = {column.x}")
-        return max(pieces, key=lambda b: b.height())
+        bottom, top = max(spans, key=lambda span: span[1] - span[0])
+        return db.Box(x - reach, bottom, x + reach, top)
 
     def column_terminals(self):
         # one contact and its Metal1 at the column, on the band's middle track where the active allows
@@ -191,8 +219,6 @@ class Assembly:
         poly_enclosure = nm(self.rules["Cnt.d"])
         area = self.rules["M1.d"] * NM * NM
         pad_y = nm(self.template.pad_y)
-        n_end = nm(self.template.n_active[1]) + extension
-        p_end = nm(self.template.p_active[0]) - extension
         head = size // 2 + poly_enclosure
         runs = []
         for slot in self.placement.slots:
@@ -203,8 +229,8 @@ class Assembly:
             x = nm(slot.x)
             contact_x = nm(slot.contact_x)
             pad_x = nm(slot.pad_x)
-            low = n_end if slot.n is not None else pad_y - head
-            high = p_end if slot.p is not None else pad_y + head
+            low = self.finger_span("n", nm(slot.n.w))[1] if slot.n is not None else pad_y - head
+            high = self.finger_span("p", nm(slot.p.w))[0] if slot.p is not None else pad_y + head
             self.box("GatPoly", (x - length // 2, low, x + length // 2, high))
             self.box("GatPoly", (min(x - length // 2, contact_x - head), pad_y - head, max(x + length // 2, contact_x + head), pad_y + head))
             self.box("Cont", centred(contact_x, pad_y, size, size))

@@ -559,6 +559,13 @@ def arrangements(cell, sizes, crossing, seed):
             yield cost[0] - rows, cost[1], slots
 
 
+def gate_runs(slots):
+    # gate nets split over slots that are not neighbours each need a wire along the row
+    nets = [next(f.gate for f in slot if f is not None) for slot in slots]
+    runs = [net for k, net in enumerate(nets) if k == 0 or nets[k - 1] != net]
+    return len(runs) - len(set(runs))
+
+
 def checked(cell, rules, site, grid):
     sizes = Sizes(rules, site, grid)
     for device in cell.devices:
@@ -580,9 +587,10 @@ def candidates(cell, rules, site, grid, held=(), seed=1, count=CANDIDATES):
         geometry = Geometry(sizes, slots, crossing, series, held)
         try:
             packed = geometry.solve()[1]
-            ranked.append(((0, breaks, math.ceil(packed / sizes.site), packed, estimate, index), geometry, None))
+            ranked.append(((0, breaks, math.ceil(packed / sizes.site), gate_runs(slots), packed, estimate, index),
+                           geometry, None))
         except PlaceError as error:
-            ranked.append(((1, breaks, 0, 0, estimate, index), geometry, error))
+            ranked.append(((1, breaks, 0, 0, 0, estimate, index), geometry, error))
     ranked.sort(key=lambda entry: entry[0])
     for rank, geometry, error in ranked[:count]:
         if error is not None:

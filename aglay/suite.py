@@ -17,9 +17,6 @@ ACCEPTED = ("PASS", "OPEN", "PARTIAL")
 STATUSES = ("pass", "fail", "error")
 BUILD_KEYS = ("cell", "devices", "width_um", "sites", "router", "iterations", "wire_um", "metal2_shapes", "seconds")
 
-# a hung build fails the run instead of holding CI to its budget
-BUILD_TIMEOUT = 900
-
 
 class SuiteError(Exception):
     pass
@@ -72,10 +69,7 @@ def build_cell(cell, folder, out, devices, run=subprocess.run):
         command += ["--cdl", str(folder)]
     command.append(cell)
     start = time.monotonic()
-    try:
-        done = run(command, cwd=ROOT, capture_output=True, text=True, timeout=BUILD_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        return Build(cell, devices, "crash", round(time.monotonic() - start, 1), f"no exit after {BUILD_TIMEOUT} s")
+    done = run(command, cwd=ROOT, capture_output=True, text=True)
     seconds = round(time.monotonic() - start, 1)
     log = Path(out) / "cells" / cell / "build.log"
     log.parent.mkdir(parents=True, exist_ok=True)

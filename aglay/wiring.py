@@ -38,6 +38,10 @@ class Wiring:
         self.margin = (nm(rules["M1.b"]) + 1) // 2
         along, across = landing(rules)
         self.landing = (nm(along), nm(across))
+        # a via's Metal1 is M1.d on its own, because the piece it lands on may be nothing more
+        step = 2 * nm(rules.grid)
+        height = -(-round(rules["M1.d"] * NM * NM) // self.landing[0])
+        self.via_height = max(self.landing[1], -(-height // step) * step)
         self.cut = nm(rules["V1.a"])
         self.m2_half = max(nm(rules["Mn.a"]), self.cut + 2 * nm(rules["M2.c"])) // 2
         # a Metal2 piece between two neighbouring tracks must still reach M2.d
@@ -82,10 +86,11 @@ class Wiring:
                 edges.append(Edge(("Metal2", x, a), ("Metal2", x, b), METAL2_COST * (b - a), (("Metal2", box),), "Metal2", b - a))
             for y in self.pin_ys:
                 pad = (x - along // 2, y - across // 2, x + along // 2, y + across // 2)
+                foot = (x - along // 2, y - self.via_height // 2, x + along // 2, y + self.via_height // 2)
                 cut = (x - self.cut // 2, y - self.cut // 2, x + self.cut // 2, y + self.cut // 2)
                 top = (x - self.m2_half, y - self.m2_end, x + self.m2_half, y + self.m2_end)
                 edges.append(Edge(("Metal1", x, y), ("Metal2", x, y), VIA_COST,
-                                  (("Metal1", pad), ("Via1", cut), ("Metal2", top)), "Via1", 0))
+                                  (("Metal1", foot), ("Via1", cut), ("Metal2", top)), "Via1", 0))
                 for pin in pins:
                     edges.append(Edge(("Metal1", x, y), (f"pin {pin}", x, y), 0.0, (("Metal1", pad),), "landing", 0))
         return Graph(edges, self.spacing)

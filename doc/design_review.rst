@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Findings R1 to R14 come from the architecture's design review, held before any design work, and a second reading of the plan added three cases (S1 to S3). S1 to S3 were found by reading, and none of them has been simulated yet, because the cells they concern are not built. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row whose test is not built yet says so.
+Findings R1 to R14, R16 and R19 come from the architecture's design review, held before any design work, and a second reading of the plan added three cases (S1 to S3). S1 to S3 were found by reading, and none of them has been simulated yet, because the cells they concern are not built. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row whose test is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,16 @@ Findings R1 to R14 come from the architecture's design review, held before any d
      - low
      - The template is confirmed by `signoff run --only drc,abutment`, which places tapless cells between taps.
      - The same run, which passed for aglay_inv_1, aglay_tap and both fill cells in both `signoff` runs of `.ci/run` on a clean clone of 8a4f155.
+   * - R16
+     - An input pad between two crossings has 0.26 um of free Metal1 and a Via1 landing needs 0.21 um, so a Metal2 track must lie within 0.025 um of the gate, and about one gate position in ten qualifies. A routing failure also stopped the cell instead of trying the next candidate.
+     - high
+     - For each input net, the first of its gate pads whose range in the constraint system holds a Metal2 track is pinned with its centre on that track, before the gates are centred in the row (aglay.place.Geometry.hold). Pads are 0.30 by 0.30 um, so a pad on a track covers the pin's Via1 landing. A candidate whose pads reach no track, even 2 sites wider, or whose routing fails, is dropped and the next of up to 8 tried (aglay.place.choose).
+     - tests/test_place.py: a held pad with its contact pinned beside and on a track, two held pads of a NAND2, a first candidate whose pad reaches no track followed by one that places, an infeasible first candidate, every candidate infeasible, and a candidate that fails in routing. The pin-access check of every build on aglay_inv_1 and the suite cells in `make suite`. aglay_dand2_1 is not built yet.
+   * - R19
+     - A one-contact column on a series node (n1 of a NAND2) leaves a Metal1 island of 0.26 by 0.16 um (0.042 um2) against M1.d of 0.09 um2. Grown after routing, it blocks tracks that the router never saw.
+     - medium
+     - A shared column whose net is on exactly two single-finger ends of one row, with no gate and no port, gets no contact, and its gates sit Gat.b apart (aglay.place.series_nets). Every other diffusion contact is drawn with its Metal1 before routing and is a blockage to the other nets. Its area comes from the wire that joins it, and M1.d is checked on the drawn shapes, so a candidate that leaves a piece under M1.d with no room to grow is dropped.
+     - tests/test_place.py: the NAND2 series node without a contact, and with one when the node is a port. tests/test_layout.py: the drawn-shape checks just inside and just past M1.b, M1.a and M2.d. drc of the suite's NAND2 and NAND3 in `make suite`. The AND2 stack is not built yet.
    * - S1
      - A domino input that falls after CLK rises leaves Y at 1 until precharge, while Liberty and Verilog say CLK & A & B returns to 0, and no constraint covers the domino inputs.
      - high

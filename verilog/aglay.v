@@ -11,7 +11,7 @@ module aglay_inv_1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.0492837, 0.0457821);
+    (A => Y) = (0.048095, 0.0447652);
   endspecify
 endmodule
 `endcelldefine

@@ -1,6 +1,6 @@
 # aglay
 
-aglay is a cell library for IHP SG13G2 and the Python synthesiser that draws it. Each cell starts as a hand-written CDL netlist of sg13_lv_nmos and sg13_lv_pmos devices at 1.2 V (cells/). Magic 8.3 generates the devices in batch, the placer puts them in one row with shared diffusion, the router wires them on Metal1, and klayout.db writes the GDS. Every rule value comes from the kit's KLayout DRC deck. From the layout and the netlist that `signoff extract` writes, aglay makes the LEF abstract, Liberty at a typical and a slow corner from its own ngspice runs, and a Verilog model with specify delays taken from that Liberty. OpenROAD places and routes a block of the library's row cells, which `signoff` signs off as the routed check.
+aglay is a cell library for IHP SG13G2 and the Python synthesiser that draws it. Each cell starts as a hand-written CDL netlist of sg13_lv_nmos and sg13_lv_pmos devices at 1.2 V (cells/). Magic 8.3 generates the devices in batch, the placer puts them in one row with shared diffusion, the router wires them on Metal1 and Metal2, and klayout.db writes the GDS. Every rule value comes from the kit's KLayout DRC deck. From the layout and the netlist that `signoff extract` writes, aglay makes the LEF abstract, Liberty at a typical and a slow corner from its own ngspice runs, and a Verilog model with specify delays taken from that Liberty. OpenROAD places and routes a block of the library's row cells, which `signoff` signs off as the routed check.
 
 The library serves domino logic and its clocks. The design is described in the architecture and its review; the project's own review table is doc/design_review.rst.
 
@@ -11,8 +11,9 @@ The library serves domino logic and its clocks. The design is described in the a
 | `make` | builds every cell into build/gds, extracts it, writes build/lef/aglay.lef, build/lib/*.lib and build/verilog/aglay.v, and places and routes the core block into build/block/core.odb, .def, .gds and core.routed.v |
 | `make check` | runs the unit tests, the build, `signoff run signoff/aglay.toml -D set=core` and then `signoff run signoff/aglay.toml`, prints signoff/pending and the time of each stage |
 | `make update-views` | copies the built LEF, Liberty and Verilog over the committed ones in lef/, lib/ and verilog/ |
+| `make suite` | builds the netlists of tests/cases/synth, writes their LEF and runs `signoff run signoff/suite.toml --only drc,lvs,abutment`, then prints each cell's result and the number clean (build/suite/suite.md) |
 
-On a fresh machine, `bash .ci/run` makes the virtual environment (.venv, from $PYTHON_EXE with its site packages, plus pytest and liberty-parser) and runs `make check`.
+On a fresh machine, `bash .ci/run` makes the virtual environment (.venv, from $PYTHON_EXE with its site packages, plus pytest, liberty-parser and ortools) and runs `make check` and then `make suite`.
 
 The project needs these tools on PATH: `signoff`, Magic 8.3, ngspice 45, KLayout with its Python module, OpenROAD, OpenSTA (`sta`), Yosys and Icarus Verilog, with the IHP SG13G2 kit under $PDK_ROOT. Every tool that the specification names is installed here, so no substitute is used.
 
@@ -46,6 +47,24 @@ The row is 3.36 um high, eight Metal1 tracks of 0.42 um, on the site aglay_site 
 
 Logic cells are tapless. aglay_tap holds a ptap by VSS and an ntap by VDD, both inside the cell.
 
+## Synthesis
+
+aglay.build makes a layout from a CDL netlist, the template and the rule table alone. A device wider than its band (0.98 um N, 1.09 um P) is first folded into fingers of one width on the grid, so a 1.12 um PMOS becomes two fingers of 0.56 um.
+
+The placer (aglay.place) puts N and P fingers of one gate net into a slot, orders the slots for shared diffusion and solves a system of difference constraints for every gate, diffusion column, gate contact and gate pad. Neighbours that share a net share a contact column, which puts the gates 0.51 um apart. A shared column whose net has no other terminal (the series node of a NAND stack) gets no contact, so its gates sit Gat.b apart. For each input pin, one of its gate pads is held with its centre on a Metal2 track, so that the pad itself covers the pin's Via1 landing. Candidates are ranked by diffusion breaks, sites and gate nets split over distant slots. Up to 8 are tried, each widened by up to 2 sites where its pads reach no track; a candidate that fails in placement or routing is dropped, and a cell stops only when all fail, with the error of the best.
+
+| resource | where | use |
+|---|---|---|
+| GatPoly | the channel | one stripe a slot, a 0.30 um head at the gate contact, and a bar joining neighbouring gates of one net |
+| gate pad | Metal1, 0.30 by 0.30 um, centred on track 4 (y = 1.68 um) | leaves tracks 3 and 5 free above and below |
+| diffusion contact | Metal1 0.16 by 0.26 um on the band's middle track (2 or 6) | one contact a column before routing; more are added wherever the column's routed Metal1 covers the active |
+| Metal1 | tracks 1 to 7 along the row, and up and down at every column, gate, pad and Metal2 track x | wires, rail straps, channel crossings, pins |
+| Via1 and Metal2 | Metal2 tracks (x = 0.24 + 0.48 j) at pin tracks 2 to 6 | vertical hops; the Via1's Metal1 is 0.29 by 0.32 um, M1.d on its own |
+
+All nets of a cell are routed together on one grid graph (aglay.wiring builds it, aglay.route solves it). Negotiated congestion runs up to 40 iterations. If it ends with two nets in conflict, an exact model of the same graph is solved with OR-Tools CP-SAT, with seed 1, one worker and a limit of 2,000 conflicts, and an undecided or infeasible model stops the candidate with the nets it names. Each net keeps M1.b (or Mn.b, V1.b) from the contacts, pads and rails of the other nets, and a pin net ends on one Via1 landing of the template. After routing, M1.a, M1.b, M1.d, Mn.a, Mn.b and M2.d are checked on the drawn shapes, and a small Metal1 piece is grown where there is room. Every Metal2 shape is an obstruction in the LEF, and pins stay on Metal1.
+
+Each build prints the cell's width, the router that finished it, its iterations, the wire length per layer and the Metal2 shapes counted on the written layout, and writes the same in build/cells/CELL/build.json.
+
 ## Core block
 
 block/core.v holds the first-release row cells. Until the latch, the domino AND2 and the clock gate exist, it is a clock port CLK into two aglay_inv_1 that make GCLKB and GCLK, and four aglay_inv_1 from D to QB. block/flow.tcl places and routes it with OpenROAD, and block/stream.py merges the cell layouts into build/block/core.gds with KLayout. The routed check of both `signoff` runs holds this block to the cells as now drawn, with the kit's DRC (main and extra rules) and LVS.
@@ -69,11 +88,11 @@ The tap distance comes from the rule table. OpenROAD's tapcell puts the first ta
 
 | path | holds |
 |---|---|
-| aglay/ | the package: rules, template, table, cdl, devices, place, route, layout, lef, characterise, liberty, verilog, block, build |
+| aglay/ | the package: rules, template, table, cdl, devices, place, wiring, route, layout, lef, characterise, liberty, verilog, block, build, suite |
 | block/ | the core block's netlist and SDC, flow.tcl for OpenROAD and stream.py for KLayout |
 | cells/ | one CDL file a cell, and library.toml with each cell's function, pins, LEF class and kind |
 | template/ | the row template |
 | lef/, lib/, verilog/ | committed views, generated by `make update-views` |
 | signoff/ | the `signoff` configuration, its variants, benches and the pending list |
 | doc/ | the design review table |
-| tests/ | unit tests, with their inputs in tests/cases |
+| tests/ | unit tests, with their inputs in tests/cases, and the synthesis suite in tests/cases/synth |
