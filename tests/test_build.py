@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -139,3 +141,29 @@ def test_device_generation_without_kit(monkeypatch, tmp_path):
     cell = cdl.read(build.ROOT / "cells" / "aglay_inv_1.cdl")
     with pytest.raises(devices.DeviceError, match="PDK_ROOT"):
         devices.generate(cell, tmp_path)
+
+
+def test_lef_makes_every_metal2_shape_an_obstruction(built, tmp_path):
+    out, _, shape, entries = built
+    layout = db.Layout()
+    layout.read(str(out / "gds" / "aglay_inv_1.gds"))
+    top = layout.top_cell()
+    top.shapes(layout.layer(*layers.GDS["Metal2"])).insert(db.Box(620, 1000, 820, 1720))
+    (tmp_path / "gds").mkdir()
+    layout.write(str(tmp_path / "gds" / "aglay_inv_1.gds"))
+    text = lef.write(["aglay_inv_1"], tmp_path / "gds", entries, tmp_path / "aglay.lef", shape).read_text()
+    obstruction = text[text.index("  OBS"):text.index("END aglay_inv_1")]
+    assert "LAYER Metal2 ;\n      RECT 0.62 1 0.82 1.72 ;" in obstruction
+
+
+def test_suite_cell_takes_its_pins_from_pininfo():
+    cell = cdl.read(Path(__file__).parent / "cases" / "synth" / "synth_nand2.cdl")
+    entry = cell_table.from_pininfo(cell)
+    assert entry["kind"] == "static" and entry["lef_class"] == "CORE"
+    assert entry["inputs"] == ["A", "B"] and list(entry["outputs"]) == ["Y"]
+
+
+def test_pininfo_that_misses_a_port_fails():
+    cell = cdl.Cell("probe", ("A", "Y", "VDD", "VSS"), {"A": "I", "VDD": "B", "VSS": "B"}, ())
+    with pytest.raises(cell_table.TableError, match=r"\['Y'\] have no .PININFO"):
+        cell_table.from_pininfo(cell)

@@ -1,72 +1,174 @@
-from types import SimpleNamespace
+import random
 
 import pytest
 
-from aglay.route import RouteError, Router, Shape, distance
+from aglay.route import Edge, Graph, Net, RouteError, distance, exact, negotiate, route
 
 
-XS = [0.24, 0.42, 0.72, 0.93, 1.2]
-YS = [0.42 * k for k in range(9)]
+SPACING = {"Metal1": 180, "Metal2": 210, "Via1": 220}
 
 
-def rails(width):
-    return [Shape("Metal1", (0, -150, width, 150), "VSS", "rail"),
-            Shape("Metal1", (0, 3210, width, 3510), "VDD", "rail")]
+def node(x, y, tag="Metal1"):
+    return (tag, x, y)
 
 
-def test_straps_join_through_the_channel(table, shape):
-    fixed = rails(1440) + [Shape("Metal1", (800, 620, 1060, 1220), "Y"), Shape("Metal1", (800, 2035, 1060, 2975), "Y")]
-    router = Router(1.44, 3.36, fixed, table, shape, XS, YS)
-    result = router.run({"Y": [[fixed[2].box], [fixed[3].box]]}, ["Y"])
-    assert result.shapes and "Y" in result.landings
-    for wire in result.shapes:
-        for other in fixed[:2]:
-            assert distance(wire.box, other.box) >= 180
+def wire(a, b, cost=None, half=80):
+    box = (min(a[0], b[0]) - half, min(a[1], b[1]) - half, max(a[0], b[0]) + half, max(a[1], b[1]) + half)
+    length = abs(a[0] - b[0]) + abs(a[1] - b[1])
+    return Edge(node(*a), node(*b), length if cost is None else cost, (("Metal1", box),), "Metal1", length)
 
 
-def test_wall_makes_net_unroutable(table, shape):
-    wall = Shape("Metal1", (0, 1500, 1440, 1860), "B")
-    fixed = rails(1440) + [wall, Shape("Metal1", (800, 620, 1060, 1220), "Y"), Shape("Metal1", (800, 2035, 1060, 2975), "Y")]
-    router = Router(1.44, 3.36, fixed, table, shape, XS, YS, retries=3)
-    with pytest.raises(RouteError, match="net Y cannot be routed on Metal1 after 3 attempts"):
-        router.run({"Y": [[fixed[3].box], [fixed[4].box]]}, [])
+def path(points, cost=None):
+    return [wire(a, b, cost) for a, b in zip(points, points[1:])]
 
 
-def test_wire_keeps_spacing_to_other_net(table, shape):
-    blocker = Shape("Metal1", (300, 1500, 560, 1860), "A")
-    fixed = rails(1440) + [blocker, Shape("Metal1", (800, 620, 1060, 1220), "Y"), Shape("Metal1", (800, 2035, 1060, 2975), "Y")]
-    router = Router(1.44, 3.36, fixed, table, shape, XS, YS)
-    result = router.run({"Y": [[fixed[3].box], [fixed[4].box]]}, [])
-    assert all(distance(wire.box, blocker.box) >= 180 for wire in result.shapes)
+def brute_conflicts(edges, spacing, number):
+    one, row = edges[number], []
+    for j, other in enumerate(edges):
+        shared = {one.a, one.b} & {other.a, other.b}
+        close = any(la == lb and la in spacing and distance(ba, bb) < spacing[la]
+                    for la, ba in one.shapes for lb, bb in other.shapes)
+        if j != number and (shared or close):
+            row.append(j)
+    return row
 
 
-def test_wire_just_inside_spacing_is_refused(table, shape):
-    router = Router(1.44, 3.36, [], table, shape, XS, YS)
-    other = [Shape("Metal1", (0, 0, 100, 100), "B")]
-    assert not router.clear((100 + 179, 0, 500, 100), "A", other)
-    assert router.clear((100 + 180, 0, 500, 100), "A", other)
+def random_edges(count, seed, shapes=5, columns=60, rows=12):
+    chance = random.Random(seed)
+    layers = ["Metal1", "Metal2", "Via1", "Activ"]
+    edges = []
+    for _ in range(count):
+        x, y = chance.randrange(columns) * 400, chance.randrange(rows) * 400
+        a = node(x, y, chance.choice(["Metal1", "Metal2"]))
+        b = node(x + 400 * chance.choice([0, 1]), y + 400, chance.choice(["Metal1", "Metal2"]))
+        boxes = []
+        for _ in range(shapes):
+            left, bottom = x + chance.randrange(-200, 400), y + chance.randrange(-200, 400)
+            boxes.append((chance.choice(layers), (left, bottom, left + chance.randrange(0, 600), bottom + chance.randrange(0, 600))))
+        edges.append(Edge(a, b, chance.randrange(1, 10), tuple(boxes), "Metal1", 400))
+    return edges
 
 
-def test_side_keep_out(table, shape):
-    router = Router(1.44, 3.36, [], table, shape, XS, YS)
-    assert not router.clear((89, 1000, 300, 1160), "A", [])
-    assert router.clear((90, 1000, 300, 1160), "A", [])
-    assert not router.clear((1000, 1000, 1351, 1160), "A", [])
+def used_points(graph, edges):
+    return {point[1:] for number in edges for point in (graph.edges[number].a, graph.edges[number].b)}
 
 
-def test_terminal_off_grid_is_an_error(table, shape):
-    fixed = rails(1440) + [Shape("Metal1", (600, 600, 650, 650), "Y"), Shape("Metal1", (800, 2035, 1060, 2975), "Y")]
-    router = Router(1.44, 3.36, fixed, table, shape, XS, YS)
-    with pytest.raises(RouteError, match="no grid node"):
-        router.run({"Y": [[fixed[2].box], [fixed[3].box]]}, [])
+# unroutable nets
+
+@pytest.mark.parametrize("case", ["apart", "blocked"])
+def test_net_that_cannot_join_is_named(case):
+    edges = path([(0, 0), (400, 0), (800, 0)]) + path([(0, 800), (400, 800)])
+    graph = Graph(edges, SPACING)
+    if case == "apart":
+        net = Net("Y", [[node(0, 0)], [node(400, 800)]])
+    else:
+        net = Net("Y", [[node(0, 0)], [node(800, 0)]], frozenset({1}))
+    with pytest.raises(RouteError, match=r"^net Y cannot be routed: group 1 \(node \('Metal1', (400|800), (800|0)\)\)"):
+        route(graph, [net])
 
 
-@pytest.mark.parametrize("tracks", [[0.72, 1.2], [1.2, 0.72]])
-def test_landing_takes_the_cheaper_track_in_either_order(table, shape, tracks):
-    # the pin's metal holds no landing, so one is reached by a wire: 0.48 um to x = 0.72, 0.96 um to x = 1.2
-    offered = SimpleNamespace(m2_tracks=lambda width: tracks, pin_ys=lambda: [1.68])
-    pin = Shape("Metal1", (160, 1600, 320, 1760), "A")
-    router = Router(1.44, 3.36, [pin], table, offered, [0.24, 0.72, 1.2], YS)
-    box, wires = router.land("A", [pin])
-    assert (box[0] + box[2]) // 2 == 720
-    assert wires and max(wire.box[2] for wire in wires) < 1200
+# iteration limit
+
+def detour_case():
+    # A's straight wire runs 40 nm from B's only wire, so A must learn to take the 1600 nm detour
+    straight = path([(0, 400), (800, 400)])
+    detour = path([(0, 400), (0, 800), (800, 800), (800, 400)])
+    lone = path([(400, -400), (400, 200)])
+    graph = Graph(straight + detour + lone, SPACING)
+    nets = [Net("A", [[node(0, 400)], [node(800, 400)]]), Net("B", [[node(400, -400)], [node(400, 200)]])]
+    return graph, nets
+
+
+def test_negotiation_finishes_at_its_limit():
+    graph, nets = detour_case()
+    routing, pairs = negotiate(graph, nets, 2)
+    assert routing.router == "negotiated" and routing.iterations == 2 and pairs == []
+    assert routing.edges == {"A": frozenset({1, 2, 3}), "B": frozenset({4})}
+
+
+def test_negotiation_one_short_goes_to_cp_sat():
+    graph, nets = detour_case()
+    assert negotiate(graph, nets, 1) == (None, [("A", "B")])
+    routing = route(graph, nets, iterations=1)
+    assert routing.router == "cp-sat" and routing.iterations == 1
+    assert routing.edges == {"A": frozenset({1, 2, 3}), "B": frozenset({4})}
+
+
+# least cost
+
+@pytest.mark.parametrize("router", ["negotiated", "cp-sat"])
+@pytest.mark.parametrize("upper, lower", [(3, 5), (5, 3)])
+def test_cheaper_side_is_taken(router, upper, lower):
+    edges = path([(0, 0), (0, 400), (800, 400), (800, 0)], upper) + path([(0, 0), (0, -400), (800, -400), (800, 0)], lower)
+    graph = Graph(edges, SPACING)
+    nets = [Net("Y", [[node(0, 0)], [node(800, 0)]])]
+    routing = route(graph, nets) if router == "negotiated" else exact(graph, nets)
+    assert routing.router == router
+    assert routing.edges["Y"] == frozenset({0, 1, 2} if upper < lower else {3, 4, 5})
+
+
+# exact model limits
+
+def test_crossing_on_one_layer_is_infeasible():
+    edges = path([(0, 400), (400, 400), (800, 400)]) + path([(400, 0), (400, 400), (400, 800)])
+    graph = Graph(edges, SPACING)
+    nets = [Net("A", [[node(0, 400)], [node(800, 400)]]), Net("B", [[node(400, 0)], [node(400, 800)]])]
+    with pytest.raises(RouteError, match="^nets A, B cannot be routed together: the exact model is infeasible"):
+        exact(graph, nets)
+
+
+def test_undecided_model_stops_with_its_nets(monkeypatch):
+    # CP-SAT settles these small models in presolve, so the solver's answer is replaced by UNKNOWN
+    from aglay import route as module
+
+    graph = Graph(path([(0, 0), (400, 0), (800, 0)]) + path([(0, 800), (400, 800), (800, 800)]), SPACING)
+    nets = [Net("A", [[node(0, 0)], [node(800, 0)]]), Net("B", [[node(0, 800)], [node(800, 800)]])]
+    assert exact(graph, nets, branches=10).router == "cp-sat"
+    monkeypatch.setattr(module.cp_model.CpSolver, "Solve", lambda self, model: module.cp_model.UNKNOWN)
+    with pytest.raises(RouteError, match="^nets A, B cannot be routed together: the exact model is undecided after 10 branches"):
+        exact(graph, nets, branches=10)
+
+
+# blocking by fixed metal
+
+def test_fixed_metal_blocks_other_nets_below_spacing():
+    # blocked["A"] holds the edges near every fixed net but A, and a net with no fixed metal gets them all
+    graph = Graph([wire((0, 0), (400, 0)), wire((0, 1000), (400, 1000))], SPACING)
+    fixed = [("B", "Metal1", (0, 80 + 179, 400, 500)), ("B", "Metal1", (0, 1080 + 180, 400, 1500)),
+             ("B", "Metal2", (0, 0, 400, 1000))]
+    blocked = graph.blocked(fixed)
+    assert blocked["A"] == frozenset({0})
+    assert blocked["B"] == frozenset()
+    assert blocked["C"] == frozenset({0})
+
+
+# conflicts
+
+def test_edges_sharing_a_node_conflict():
+    graph = Graph(path([(0, 0), (400, 0), (800, 0), (1200, 0)]), SPACING)
+    assert graph.conflicts == [[1], [0, 2], [1]]
+
+
+def test_conflicts_match_brute_force():
+    edges = random_edges(150, seed=7)
+    assert Graph(edges, SPACING).conflicts == [brute_conflicts(edges, SPACING, k) for k in range(len(edges))]
+
+
+def test_large_graph_conflicts_match_brute_force():
+    edges = random_edges(3000, seed=11)
+    graph = Graph(edges, SPACING)
+    for number in (0, 1234, 2999):
+        assert graph.conflicts[number] == brute_conflicts(edges, SPACING, number)
+
+
+# garbled input
+
+def test_negative_spacing_is_refused():
+    with pytest.raises(RouteError, match="spacing for Via1 is negative"):
+        Graph(path([(0, 0), (400, 0)]), {"Metal1": 180, "Via1": -1})
+
+
+def test_group_off_the_graph_is_refused():
+    graph = Graph(path([(0, 0), (400, 0)]), SPACING)
+    with pytest.raises(RouteError, match=r"net Y: node \('Metal2', 0, 0\) of group 1 is not in the graph"):
+        negotiate(graph, [Net("Y", [[node(0, 0)], [node(0, 0, "Metal2")]])], 5)

@@ -48,7 +48,8 @@ def test_column_pair_joins_with_one_pin_landing(wiring):
                            Terminal("Y", [(385, 2390, 545, 2650)], "contact")]
     wired = wiring.run(terminals, ["Y"], [465], {465: {840, 2520}})
     assert list(wired.landings) == ["Y"]
-    assert wired.router == "negotiated" and wired.wire["Metal1"] > 0
+    # by hand: 1.68 um up the column from 0.84 to 2.52, and 0.225 um across to the track at x = 0.24
+    assert wired.router == "negotiated" and wired.wire == {"Metal1": 1.905, "Metal2": 0.0}
     landings = [shape for shape in wired.shapes if shape.kind == "landing"]
     assert len(landings) == 1
 
