@@ -214,7 +214,6 @@ class Assembly:
 
     def gates(self):
         length = nm(self.rules["Gat.a"])
-        extension = nm(self.rules["Gat.c"])
         size = nm(self.rules["Cnt.a"])
         poly_enclosure = nm(self.rules["Cnt.d"])
         area = self.rules["M1.d"] * NM * NM

@@ -42,10 +42,6 @@ def distance(a, b):
     return math.hypot(dx, dy)
 
 
-def contains(box, point):
-    return box[0] <= point[0] <= box[2] and box[1] <= point[1] <= box[3]
-
-
 def centred(x, y, w, h):
     return (x - w // 2, y - h // 2, x + w // 2, y + h // 2)
 
