@@ -421,14 +421,16 @@ def tap(cell, template, rules, out):
     implant_height = max(side + 2 * enclosure, ceil_to(rules["pSD.k"] * NM * NM / implant_width, grid))
     assembly.box("pSD", (implant_margin, bottom - enclosure, assembly.width - implant_margin, bottom - enclosure + implant_height))
 
-    # ntap inside the well; the implant band is left out of this cell
-    top = nm(template.p_active[1])
+    # ntap inside the well, under a full-width pSD strip along the top edge: without the strip, two taps that
+    # meet corner to corner across a row boundary leave their neighbours' pSD touching at one point
+    strip = ceil_to(nm(rules["pSD.a"]), grid)
+    top = min(nm(template.p_active[1]), assembly.height - strip - ceil_to(nm(rules["pSD.d1"]), grid))
     ntap = (centre - side // 2, top - side, centre + side // 2, top)
     assembly.box("Activ", ntap)
     implant = assembly.index["pSD"]
     band = db.Region(assembly.top.shapes(implant))
     assembly.top.shapes(implant).clear()
-    keep = band - db.Region(db.Box(-10**6, nm(template.psd_lower), assembly.width + 10**6, assembly.height + 10**6))
+    keep = band - db.Region(db.Box(-10**6, nm(template.psd_lower), assembly.width + 10**6, assembly.height - strip))
     assembly.top.shapes(implant).insert(keep)
 
     for active, rail_y in ((ptap, half_rail), (ntap, assembly.height - half_rail)):

@@ -574,8 +574,10 @@ def checked(cell, rules, site, grid):
     return sizes
 
 
-def candidates(cell, rules, site, grid, held=(), seed=1, count=CANDIDATES):
-    # placements in rank order; a candidate that cannot be placed comes as its PlaceError
+def candidates(cell, rules, site, grid, held=(), seed=1, count=CANDIDATES, free=True):
+    # placements in rank order; a candidate that cannot be placed comes as its PlaceError.
+    # with free set, each order is offered twice, with its input pads held to Metal2 tracks and with them
+    # where they pack, reached by a routed wire; the narrower comes first, the held one on a tie
     sizes = checked(cell, rules, site, grid)
     if not cell.devices:
         yield Placement(cell.name, (), (), 0.0, 0, 0)
@@ -588,24 +590,29 @@ def candidates(cell, rules, site, grid, held=(), seed=1, count=CANDIDATES):
         try:
             packed = geometry.solve()[1]
             ranked.append(((0, breaks, math.ceil(packed / sizes.site), gate_runs(slots), packed, estimate, index),
-                           geometry, None))
+                           slots, None))
         except PlaceError as error:
-            ranked.append(((1, breaks, 0, 0, 0, estimate, index), geometry, error))
+            ranked.append(((1, breaks, 0, 0, 0, estimate, index), slots, error))
     ranked.sort(key=lambda entry: entry[0])
-    for rank, geometry, error in ranked[:count]:
+    for rank, slots, error in ranked[:count]:
         if error is not None:
             yield PlaceError(f"{cell.name}: {error}")
             continue
-        for extra in range(WIDER + 1):
-            try:
-                x, sites = geometry.finish(extra)
-            except PlaceError as failed:
-                error = failed
-                continue
-            yield finished(cell, sizes, geometry, x, sites, rank[1])
-            break
-        else:
-            yield PlaceError(f"{cell.name}: {error}")
+        variants = []
+        for order, pads in enumerate([held, ()] if free and held else [held]):
+            geometry = Geometry(sizes, slots, crossing, series, pads)
+            for extra in range(WIDER + 1):
+                try:
+                    x, sites = geometry.finish(extra)
+                except PlaceError as failed:
+                    error = failed
+                    continue
+                variants.append(((sites, order), finished(cell, sizes, geometry, x, sites, rank[1])))
+                break
+            else:
+                variants.append(((math.inf, order), PlaceError(f"{cell.name}: {error}")))
+        for _, found in sorted(variants, key=lambda variant: variant[0]):
+            yield found
 
 
 def finished(cell, sizes, geometry, x, sites, breaks):
@@ -618,9 +625,9 @@ def finished(cell, sizes, geometry, x, sites, breaks):
     return Placement(cell.name, slots, columns, um(sites * sizes.site), sites, breaks)
 
 
-def place(cell, rules, site, grid, held=(), seed=1):
+def place(cell, rules, site, grid, held=(), seed=1, free=True):
     first = None
-    for found in candidates(cell, rules, site, grid, held, seed):
+    for found in candidates(cell, rules, site, grid, held, seed, free=free):
         if isinstance(found, Placement):
             return found
         first = first or found

@@ -34,11 +34,13 @@ def test_inverter_is_three_sites(built):
 
 
 def test_tap_keeps_implant_inside(built):
-    out, table, shape, _ = built
+    # the ptap's implant stays pSD.b/2 from the sides; only the strip along the top edge spans the cell
+    out, *_ = built
     layout = db.Layout()
     layout.read(str(out / "gds" / "aglay_tap.gds"))
-    implant = layout.top_cell().bbox_per_layer(layout.find_layer(*layers.GDS["pSD"]))
-    assert implant.left >= 155 and implant.right <= 960 - 155
+    implant = layers.region(layout, layout.top_cell(), "pSD").merged()
+    lower = (implant & db.Region(db.Box(0, 0, 960, 1625))).bbox()
+    assert lower.left >= 155 and lower.right <= 960 - 155
 
 
 def redrawn(out, tmp_path, layer, boxes):
@@ -167,3 +169,20 @@ def test_pininfo_that_misses_a_port_fails():
     cell = cdl.Cell("probe", ("A", "Y", "VDD", "VSS"), {"A": "I", "VDD": "B", "VSS": "B"}, ())
     with pytest.raises(cell_table.TableError, match=r"\['Y'\] have no .PININFO"):
         cell_table.from_pininfo(cell)
+
+
+def test_tap_carries_psd_at_both_top_corners(built):
+    # taps that meet corner to corner across a row boundary must not leave their neighbours' pSD touching
+    out, table, shape, _ = built
+    written = db.Layout()
+    written.read(str(out / "gds" / "aglay_tap.gds"))
+    top = written.top_cell()
+    implant = layers.region(written, top, "pSD").merged()
+    active = layers.region(written, top, "Activ").merged()
+    strip = round(table["pSD.a"] * 1000)
+    for left in (0, 960 - strip):
+        corner = db.Region(db.Box(left, 3360 - strip, left + strip, 3360))
+        assert (corner - implant).is_empty()
+    ntap = active & db.Region(db.Box(0, 1625, 960, 3360))
+    assert not ntap.is_empty()
+    assert (ntap & implant.sized(round(table["pSD.d1"] * 1000) - 1)).is_empty()

@@ -91,8 +91,8 @@ def test_tap_follows_the_deck_grid(tmp_path, table, coarse, shape):
 
     # the ptap implant keeps pSD.b/2 from the side, rounded up to the deck's grid
     implant = layers.GDS["pSD"]
-    assert min(x for x, _ in fine[implant]) == 155
-    assert min(x for x, _ in wide[implant]) == 160
+    assert min(x for x, y in fine[implant] if y < 1625) == 155
+    assert min(x for x, y in wide[implant] if y < 1625) == 160
 
 
 # rules checked on the drawn shapes

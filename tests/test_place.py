@@ -308,7 +308,7 @@ def on_track(x):
 
 
 def test_input_pad_is_held_to_a_track():
-    placement = place.place(cdl.read(CASES / "nand2.cdl"), RULES, SITE, GRID, held=("A", "B"))
+    placement = place.place(cdl.read(CASES / "nand2.cdl"), RULES, SITE, GRID, held=("A", "B"), free=False)
     check_geometry(placement)
     pads = {slot.n.gate: slot for slot in placement.slots if slot.n}
     for net in ("A", "B"):
@@ -352,7 +352,7 @@ def test_candidate_whose_pad_misses_every_track_is_dropped(monkeypatch):
         return original(self, pins, width, near)
 
     monkeypatch.setattr(place.Geometry, "hold", first_fails)
-    found = list(place.candidates(cdl.read(CASES / "nand2.cdl"), RULES, SITE, GRID, held=("A",), count=2))
+    found = list(place.candidates(cdl.read(CASES / "nand2.cdl"), RULES, SITE, GRID, held=("A",), count=2, free=False))
     assert isinstance(found[0], PlaceError) and "input pad of A reaches no Metal2 track" in str(found[0])
     assert isinstance(found[1], place.Placement)
     chosen, tried = place.choose("nand2", iter(found), lambda placement: placement)
@@ -393,3 +393,12 @@ def test_contradiction_names_its_cycle():
     geometry.ge(geometry.gates[0], 1, 1)
     with pytest.raises(PlaceError, match="contradict each other: .*gate 1 \\(A\\)"):
         geometry.solve()
+
+
+def test_free_pads_come_first_only_where_they_save_a_site():
+    found = list(place.candidates(cdl.read(CASES / "nand2.cdl"), RULES, SITE, GRID, held=("A", "B"), count=1))
+    first, second = found
+    held = lambda placement: all(on_track(slot.pad_x) for slot in placement.slots)
+    assert first.sites < second.sites and not held(first) and held(second)
+    found = list(place.candidates(cdl.read(CASES / "inv.cdl"), RULES, SITE, GRID, held=("A",), count=1))
+    assert found[0].sites == found[1].sites and held(found[0])

@@ -45,7 +45,7 @@ The row is 3.36 um high, eight Metal1 tracks of 0.42 um, on the site aglay_site 
 | gate pads | on Metal1 track 4 (y = 1.68 um) |
 | pin access | a Via1 landing on a Metal2 track (x = 0.24 + 0.48 j) and a Metal1 track 2 to 6 |
 
-Logic cells are tapless. aglay_tap holds a ptap by VSS and an ntap by VDD, both inside the cell.
+Logic cells are tapless. aglay_tap holds a ptap by VSS and an ntap by VDD, both inside the cell. Its ntap sits under a pSD strip of pSD.a along the top edge, because a tap without pSD at its top corners leaves its neighbours' pSD touching at one point wherever two taps meet corner to corner across a row boundary (pSD.a and pSD.b, found by the suite's abutment run).
 
 ## Synthesis
 
