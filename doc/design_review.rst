@@ -85,7 +85,7 @@ Findings R1 to R14, R16 and R19 come from the architecture's design review, held
    * - R16
      - An input pad between two crossings has 0.26 um of free Metal1 and a Via1 landing needs 0.21 um, so a Metal2 track must lie within 0.025 um of the gate, and about one gate position in ten qualifies. A routing failure also stopped the cell instead of trying the next candidate.
      - high
-     - For each input net, the first of its gate pads whose range in the constraint system holds a Metal2 track is pinned with its centre on that track, before the gates are centred in the row (aglay.place.Geometry.hold). Pads are 0.30 by 0.30 um, so a pad on a track covers the pin's Via1 landing. A candidate whose pads reach no track, even 2 sites wider, or whose routing fails, is dropped and the next of up to 8 tried (aglay.place.choose).
+     - For each input net, the first of its gate pads whose range in the constraint system holds a Metal2 track is pinned with its centre on that track, before the gates are centred in the row (aglay.place.Geometry.hold). Pads are 0.30 by 0.30 um, so a pad on a track covers the pin's Via1 landing. Each order is also offered with its pads where they pack and the pin reached by a routed Metal1 wire, first where that saves a site. A candidate whose pads reach no track, even 2 sites wider, or whose routing fails, is dropped and the next tried, up to 8 orders in both variants (aglay.place.choose).
      - tests/test_place.py: a held pad with its contact pinned beside and on a track, two held pads of a NAND2, a first candidate whose pad reaches no track followed by one that places, an infeasible first candidate, every candidate infeasible, and a candidate that fails in routing. The pin-access check of every build on aglay_inv_1 and the suite cells in `make suite`. aglay_dand2_1 is not built yet.
    * - R19
      - A one-contact column on a series node (n1 of a NAND2) leaves a Metal1 island of 0.26 by 0.16 um (0.042 um2) against M1.d of 0.09 um2. Grown after routing, it blocks tracks that the router never saw.

@@ -51,7 +51,7 @@ Logic cells are tapless. aglay_tap holds a ptap by VSS and an ntap by VDD, both 
 
 aglay.build makes a layout from a CDL netlist, the template and the rule table alone. A device wider than its band (0.98 um N, 1.09 um P) is first folded into fingers of one width on the grid, so a 1.12 um PMOS becomes two fingers of 0.56 um.
 
-The placer (aglay.place) puts N and P fingers of one gate net into a slot, orders the slots for shared diffusion and solves a system of difference constraints for every gate, diffusion column, gate contact and gate pad. Neighbours that share a net share a contact column, which puts the gates 0.51 um apart. A shared column whose net has no other terminal (the series node of a NAND stack) gets no contact, so its gates sit Gat.b apart. For each input pin, one of its gate pads is held with its centre on a Metal2 track, so that the pad itself covers the pin's Via1 landing. Candidates are ranked by diffusion breaks, sites and gate nets split over distant slots. Up to 8 are tried, each widened by up to 2 sites where its pads reach no track; a candidate that fails in placement or routing is dropped, and a cell stops only when all fail, with the error of the best.
+The placer (aglay.place) puts N and P fingers of one gate net into a slot, orders the slots for shared diffusion and solves a system of difference constraints for every gate, diffusion column, gate contact and gate pad. Neighbours that share a net share a contact column, which puts the gates 0.51 um apart. A shared column whose net has no other terminal (the series node of a NAND stack) gets no contact, so its gates sit Gat.b apart. Each order is offered in two variants. In one, for each input pin, one of its gate pads is held with its centre on a Metal2 track, so that the pad itself covers the pin's Via1 landing, and the row is widened by up to 2 sites where the pads reach no track. In the other the pads stay where they pack, and the router joins the pin to a landing with Metal1. The narrower variant is tried first, the held one on a tie. Orders are ranked by diffusion breaks, sites and gate nets split over distant slots, and the best 8 orders are tried. A candidate that fails in placement or routing is dropped, and a cell stops only when all fail, with the error of the best.
 
 | resource | where | use |
 |---|---|---|
