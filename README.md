@@ -30,7 +30,7 @@ Liberty is read through liberty-parser 0.0.29 (PyPI), for the kit's files and fo
 | aglay_fill_1 | fill | 1 | 1.6128 | sg13g2_fill_1 | |
 | aglay_fill_2 | fill | 2 | 3.2256 | sg13g2_fill_2 | |
 
-Areas are the lvs figures of the full `signoff` run of `.ci/run` on a clean clone of 8a4f155. The other cells of the library stand in signoff/pending.
+Areas are the lvs figures of the full `signoff` run of `.ci/run` on a clean clone of 594385f. The other cells of the library stand in signoff/pending.
 
 ## Template
 
@@ -64,6 +64,24 @@ The placer (aglay.place) puts N and P fingers of one gate net into a slot, order
 All nets of a cell are routed together on one grid graph (aglay.wiring builds it, aglay.route solves it). Negotiated congestion runs up to 40 iterations. If it ends with two nets in conflict, an exact model of the same graph is solved with OR-Tools CP-SAT, with seed 1, one worker and a limit of 2,000 conflicts, and an undecided or infeasible model stops the candidate with the nets it names. Each net keeps M1.b (or Mn.b, V1.b) from the contacts, pads and rails of the other nets, and a pin net ends on one Via1 landing of the template. After routing, M1.a, M1.b, M1.d, Mn.a, Mn.b and M2.d are checked on the drawn shapes, and a small Metal1 piece is grown where there is room. Every Metal2 shape is an obstruction in the LEF, and pins stay on Metal1.
 
 Each build prints the cell's width, the router that finished it, its iterations, the wire length per layer and the Metal2 shapes counted on the written layout, and writes the same in build/cells/CELL/build.json.
+
+The suite (tests/cases/synth) holds eleven static netlists written for this project, sized like the kit's cells with PMOS up to 1.12 um. In the CI run of `.ci/run` on a clean clone of 594385f, ten of them passed drc, lvs and abutment in `make suite`. synth_xor2 stops in routing and stands in signoff/pending with its error.
+
+| netlist | devices | sites | kit cell of the same function | kit sites |
+|---|---|---|---|---|
+| synth_inv_small | 2 | 3 | sg13g2_inv_1 | 3 |
+| synth_inv_fold | 2 | 4 | sg13g2_inv_1 | 3 |
+| synth_inv_ng2 | 2 | 4 | sg13g2_inv_2 | 4 |
+| synth_buf | 4 | 6 | sg13g2_buf_1 | 4 |
+| synth_nand2 | 4 | 4 | sg13g2_nand2_1 | 4 |
+| synth_nand3 | 6 | 5 | sg13g2_nand3_1 | 5 |
+| synth_nor2 | 4 | 4 | sg13g2_nor2_1 | 4 |
+| synth_nor3 | 6 | 5 | sg13g2_nor3_1 | 5 |
+| synth_aoi21 | 6 | 6 | sg13g2_a21oi_1 | 5 |
+| synth_oai21 | 6 | 6 | sg13g2_o21ai_1 | 5 |
+| synth_xor2 | 10 | not built | sg13g2_xor2_1 | 8 |
+
+A kit site is 0.48 um wide like this library's, on rows of 3.78 um against 3.36 um, so the kit holds a 1.12 um PMOS in one finger where this library folds it into two.
 
 ## Core block
 
