@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 from aglay import route
@@ -10,6 +11,10 @@ POWER = ("VDD", "VSS")
 METAL1_COST = 1.0
 METAL2_COST = 3.0
 VIA_COST = 1500.0
+
+
+def round_up(value, step):
+    return -(-value // step) * step
 
 
 @dataclass
@@ -38,18 +43,18 @@ class Wiring:
         self.margin = (nm(rules["M1.b"]) + 1) // 2
         along, across = landing(rules)
         self.landing = (nm(along), nm(across))
+        grid = nm(rules.grid)
+
         # a via's Metal1 is M1.d on its own, because the piece it lands on may be nothing more
-        step = 2 * nm(rules.grid)
-        height = -(-round(rules["M1.d"] * NM * NM) // self.landing[0])
-        self.via_height = max(self.landing[1], -(-height // step) * step)
+        height = math.ceil(rules["M1.d"] * NM * NM / self.landing[0])
+        self.via_height = max(self.landing[1], round_up(height, 2 * grid))
         self.cut = nm(rules["V1.a"])
         self.m2_half = max(nm(rules["Mn.a"]), self.cut + 2 * nm(rules["M2.c"])) // 2
+
         # a Metal2 piece between two neighbouring tracks must still reach M2.d
-        ends = self.cut // 2 + nm(rules["M2.c1"])
-        pitch = nm(template.m1_pitch)
-        area = rules["M2.d"] * NM * NM
-        self.m2_end = max(ends, -(-int(area / (2 * self.m2_half) - pitch) // 2))
-        self.m2_end += self.m2_end % 5
+        length = math.ceil(rules["M2.d"] * NM * NM / (2 * self.m2_half))
+        beyond = round_up(math.ceil((length - nm(template.m1_pitch)) / 2), grid)
+        self.m2_end = max(self.cut // 2 + nm(rules["M2.c1"]), beyond)
         self.tracks = [nm(template.track_y(k)) for k in range(1, template.tracks)]
         self.pin_ys = [nm(y) for y in template.pin_ys()]
         self.m2_xs = [nm(x) for x in template.m2_tracks(width / NM)]
