@@ -210,6 +210,25 @@ class Assembly:
                 for k in range(count):
                     self.box("Cont", centred(x, y0 + k * (size + space), size, size))
 
+    def islands(self):
+        # a contact that no wire will join is drawn at M1.d now, so that the router sees all of it
+        groups = {}
+        for terminal in self.terminal_list:
+            groups.setdefault(terminal.net, []).append(terminal)
+        area = self.rules["M1.d"] * NM * NM
+        for net, found in groups.items():
+            if len(found) != 1 or found[0].kind != "contact" or net in self.ports:
+                continue
+            box = found[0].boxes[0]
+            width = box[2] - box[0]
+            height = max(box[3] - box[1], ceil_to(area / width, 2 * self.grid))
+            middle = (box[1] + box[3]) // 2
+            grown = (box[0], middle - height // 2, box[2], middle + height // 2)
+            self.box("Metal1", grown)
+            found[0].boxes[0] = grown
+            self.metal = [shape for shape in self.metal if shape.box != box or shape.net != net]
+            self.metal.append(Shape("Metal1", grown, net, "contact"))
+
     # gates
 
     def gates(self):
@@ -379,6 +398,7 @@ def assemble(cell, placement, device_gds, template, rules, ports, out):
     assembly.place_devices()
     assembly.column_terminals()
     assembly.gates()
+    assembly.islands()
     assembly.route()
     assembly.grow_small_metal()
     assembly.check_drawn()

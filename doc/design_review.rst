@@ -90,8 +90,8 @@ Findings R1 to R14, R16 and R19 come from the architecture's design review, held
    * - R19
      - A one-contact column on a series node (n1 of a NAND2) leaves a Metal1 island of 0.26 by 0.16 um (0.042 um2) against M1.d of 0.09 um2. Grown after routing, it blocks tracks that the router never saw.
      - medium
-     - A shared column whose net is on exactly two single-finger ends of one row, with no gate and no port, gets no contact, and its gates sit Gat.b apart (aglay.place.series_nets). Every other diffusion contact is drawn with its Metal1 before routing and is a blockage to the other nets. Its area comes from the wire that joins it, and M1.d is checked on the drawn shapes, so a candidate that leaves a piece under M1.d with no room to grow is dropped.
-     - tests/test_place.py: the NAND2 series node without a contact, and with one when the node is a port. tests/test_layout.py: the drawn-shape checks just inside and just past M1.b, M1.a and M2.d. drc of the suite's NAND2 and NAND3 in `make suite`. The AND2 stack is not built yet.
+     - A shared column whose net is on exactly two single-finger ends of one row, with no gate and no port, gets no contact, and its gates sit Gat.b apart (aglay.place.series_nets). Every other diffusion contact is drawn with its Metal1 before routing and is a blockage to the other nets. A contact that no wire will join (its net has no other terminal) is drawn at M1.d before routing (aglay.layout.Assembly.islands); the others get their area from the wire that joins them, and M1.d is checked on the drawn shapes, so a candidate that leaves a piece under M1.d with no room to grow is dropped.
+     - tests/test_place.py: the NAND2 series node without a contact, and with one when the node is a port. tests/test_layout.py: a lone contact grown to M1.d before routing, and the drawn-shape checks just inside and just past M1.b, M1.a and M2.d. drc of the suite's NAND2 and NAND3 in `make suite`. The AND2 stack is not built yet.
    * - S1
      - A domino input that falls after CLK rises leaves Y at 1 until precharge, while Liberty and Verilog say CLK & A & B returns to 0, and no constraint covers the domino inputs.
      - high

@@ -133,3 +133,22 @@ def test_drawn_metal1_under_width_fails(table, shape):
     built.box("Metal1", (300, 1000, 455, 1700))
     with pytest.raises(layout.RouteError, match="M1.a"):
         built.check_drawn()
+
+
+# contacts that no wire joins
+
+def test_lone_contact_is_drawn_at_m1d_before_routing(table, shape):
+    built = assembly(table, shape)
+    built.ports = ["Y", "VDD", "VSS"]
+    lone = (385, 710, 545, 970)
+    built.terminal("n9", [lone], "contact")
+    built.terminal("Y", [(865, 710, 1025, 970)], "contact")
+    built.terminal("Y", [(865, 2390, 1025, 2650)], "contact")
+    built.terminal("A", [(1105, 1530, 1405, 1830)], "gate pad")
+    built.islands()
+    grown = next(t for t in built.terminal_list if t.net == "n9").boxes[0]
+    assert (grown[2] - grown[0]) * (grown[3] - grown[1]) >= table["M1.d"] * 1e6
+    assert (grown[1] + grown[3]) // 2 == (lone[1] + lone[3]) // 2
+    assert [t.boxes[0] for t in built.terminal_list if t.net == "Y"] == [(865, 710, 1025, 970), (865, 2390, 1025, 2650)]
+    assert next(t for t in built.terminal_list if t.net == "A").boxes[0] == (1105, 1530, 1405, 1830)
+    assert sum(shape.net == "n9" for shape in built.metal) == 1

@@ -57,7 +57,7 @@ The placer (aglay.place) puts N and P fingers of one gate net into a slot, order
 |---|---|---|
 | GatPoly | the channel | one stripe a slot, a 0.30 um head at the gate contact, and a bar joining neighbouring gates of one net |
 | gate pad | Metal1, 0.30 by 0.30 um, centred on track 4 (y = 1.68 um) | leaves tracks 3 and 5 free above and below |
-| diffusion contact | Metal1 0.16 by 0.26 um on the band's middle track (2 or 6) | one contact a column before routing; more are added wherever the column's routed Metal1 covers the active |
+| diffusion contact | Metal1 0.16 by 0.26 um on the band's middle track (2 or 6), or at M1.d where no wire will join it | one contact a column before routing; more are added wherever the column's routed Metal1 covers the active |
 | Metal1 | tracks 1 to 7 along the row, and up and down at every column, gate, pad and Metal2 track x | wires, rail straps, channel crossings, pins |
 | Via1 and Metal2 | Metal2 tracks (x = 0.24 + 0.48 j) at pin tracks 2 to 6 | vertical hops; the Via1's Metal1 is 0.29 by 0.32 um, M1.d on its own |
 
