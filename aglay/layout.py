@@ -19,6 +19,17 @@ def snap(value, grid):
     return int(round(value / grid)) * grid
 
 
+def covered(window, region):
+    # the y ranges over which the region covers the whole width of the window
+    gaps = sorted((poly.bbox().bottom, poly.bbox().top) for poly in (db.Region(window) - region).each())
+    spans, start = [], window.bottom
+    for gap_bottom, gap_top in gaps + [(window.top, window.top)]:
+        if gap_bottom > start:
+            spans.append((start, gap_bottom))
+        start = max(start, gap_top)
+    return spans
+
+
 def ceil_to(value, step):
     return step * math.ceil(value / step)
 
@@ -43,7 +54,6 @@ class Assembly:
         self.top = self.layout.create_cell(cell.name)
         self.index = {name: self.layout.layer(*spec) for name, spec in layers.GDS.items()}
         self.metal = []
-        self.terminals = {}
         self.width = nm(placement.width)
         self.height = nm(template.height)
 
@@ -53,7 +63,6 @@ class Assembly:
     def terminal(self, net, boxes, kind):
         for box in boxes:
             self.metal.append(Shape("Metal1", box, net, kind))
-        self.terminals.setdefault(net, []).append(list(boxes))
         self.terminal_list.append(Terminal(net, list(boxes), kind))
 
     # devices
@@ -137,13 +146,7 @@ class Assembly:
             band = (0, nm(self.template.n_active[1]))
         else:
             band = (nm(self.template.p_active[0]), self.height)
-        window = db.Region(db.Box(x - reach, band[0], x + reach, band[1]))
-        gaps = sorted((poly.bbox().bottom, poly.bbox().top) for poly in (window - active).each())
-        spans, start = [], band[0]
-        for gap_bottom, gap_top in gaps + [(band[1], band[1])]:
-            if gap_bottom > start:
-                spans.append((start, gap_bottom))
-            start = max(start, gap_top)
+        spans = covered(db.Box(x - reach, band[0], x + reach, band[1]), active)
         if not spans:
             raise LayoutError(f"{self.cell.name}: no active under the contact column of {column.net} at x = {column.x}")
         bottom, top = max(spans, key=lambda span: span[1] - span[0])
@@ -192,14 +195,7 @@ class Assembly:
             low = span.bottom + inset + size // 2
             high = span.top - inset - size // 2
             bottom, top = low - size // 2 - endcap, high + size // 2 + endcap
-            window = db.Region(db.Box(x - size // 2, bottom, x + size // 2, top))
-            gaps = sorted((poly.bbox().bottom, poly.bbox().top) for poly in (window - nets[column.net]).each())
-            covered, start = [], bottom
-            for gap_bottom, gap_top in gaps + [(top, top)]:
-                if gap_bottom > start:
-                    covered.append((start, gap_bottom))
-                start = max(start, gap_top)
-            for piece_bottom, piece_top in covered:
+            for piece_bottom, piece_top in covered(db.Box(x - size // 2, bottom, x + size // 2, top), nets[column.net]):
                 first = max(low, piece_bottom + endcap + size // 2)
                 last = min(high, piece_top - endcap - size // 2)
                 if last < first:
@@ -279,7 +275,6 @@ class Assembly:
             rail = (0, y - half, self.width, y + half)
             self.box("Metal1", rail)
             self.metal.append(Shape("Metal1", rail, net, "rail"))
-            self.terminals.setdefault(net, []).insert(0, [rail])
             self.terminal_list.append(Terminal(net, [rail], "rail"))
         self.box("prBoundary", (0, 0, self.width, self.height))
 
@@ -287,8 +282,9 @@ class Assembly:
 
     def route(self, iterations=None):
         pins = [net for net in self.ports if net not in POWER]
+        reached = {terminal.net for terminal in self.terminal_list}
         for pin in pins:
-            if pin not in self.terminals:
+            if pin not in reached:
                 raise LayoutError(f"{self.cell.name}: port {pin} reaches no device")
         xs = [nm(column.x) for column in self.placement.columns if column.contact]
         for slot in self.placement.slots:

@@ -152,3 +152,9 @@ def test_lone_contact_is_drawn_at_m1d_before_routing(table, shape):
     assert [t.boxes[0] for t in built.terminal_list if t.net == "Y"] == [(865, 710, 1025, 970), (865, 2390, 1025, 2650)]
     assert next(t for t in built.terminal_list if t.net == "A").boxes[0] == (1105, 1530, 1405, 1830)
     assert sum(shape.net == "n9" for shape in built.metal) == 1
+
+
+def test_covered_spans_skip_partial_cover():
+    # the second box covers only half the window's width, so its range is a gap
+    region = db.Region(db.Box(0, 0, 160, 300)) + db.Region(db.Box(0, 500, 80, 700)) + db.Region(db.Box(0, 800, 160, 1000))
+    assert layout.covered(db.Box(0, 0, 160, 1000), region) == [(0, 300), (800, 1000)]
