@@ -93,6 +93,13 @@ def strap_inset(rules):
     return rules["Cnt.c"]
 
 
+def p_band(template, rules):
+    # lowest foot and highest top of the P active: M1.b from the gate pad to the straps, pSD.i to the cell top
+    _, pad_height = pad_size(rules, rules.grid)
+    pad_top = template.pad_y + pad_height / 2
+    return round(pad_top + rules["M1.b"] - strap_inset(rules), 6), round(template.height - rules["pSD.i"], 6)
+
+
 def gaps(template, rules):
     half_rail = template.rail_width / 2
     height = template.height

@@ -84,6 +84,20 @@ def test_every_gap_has_a_case(shape, table):
     assert {name for name, _, _ in template.gaps(shape, table)} <= set(MOVES)
 
 
+def test_p_band_from_rules(shape, table):
+    assert template.p_band(shape, table) == pytest.approx((1.94, 3.06))
+    assert shape.p_active == pytest.approx(template.p_band(shape, table))
+
+
+@pytest.mark.parametrize("moved, row", [
+    ((1.935, 3.06), "M1.b gate pad to P strap"),
+    ((1.94, 3.065), "pSD.i pSD above PFET gate"),
+])
+def test_p_band_one_step_past(shape, table, moved, row):
+    with pytest.raises(template.TemplateError, match=row):
+        template.check(replace(shape, p_active=moved), table)
+
+
 class Edited:
     def __init__(self, table, **values):
         self.table = table
