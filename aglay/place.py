@@ -14,6 +14,7 @@ RESTARTS = 8
 MOVES = 200
 SHORTLIST = 8
 CLUSTER = 5
+RAILS = ("VSS", "VDD")
 
 
 class PlaceError(Exception):
@@ -121,7 +122,7 @@ def pad_size(rules, grid):
     return round(sizes.pad * grid, 6), round(sizes.pad_height * grid, 6)
 
 
-# devices, fingers and groups
+# devices, fingers and units
 
 def fold(cell, bands, grid):
     # fingers of whole grid steps that add up to the device's width and fit the band; where the steps do not
@@ -147,50 +148,113 @@ def fingers(device, flip):
     return [Finger(device.name, device.gate, nets[k], nets[k + 1], widths[k % device.nf], device.l) for k in range(count)]
 
 
-def options(n_device, p_device):
-    # fingers of the two devices side by side; the longer run keeps its extra fingers alone
-    found = []
-    for n_flip, p_flip in itertools.product([None] if n_device is None else [False, True],
-                                            [None] if p_device is None else [False, True]):
-        n_side = fingers(n_device, n_flip) if n_device else []
-        p_side = fingers(p_device, p_flip) if p_device else []
-        longer, shorter = max(len(n_side), len(p_side)), min(len(n_side), len(p_side))
-        for shift in range(longer - shorter + 1):
-            pad = lambda side: [None] * shift + side + [None] * (longer - shift - len(side)) if len(side) == shorter else side
-            slots = tuple(zip(pad(n_side), pad(p_side)))
-            if slots not in found:
-                found.append(slots)
-    return found
+def orientations(device):
+    # a finger's nets from left to right
+    if device is None:
+        return [None]
+    if device.drain == device.source:
+        return [(device.drain, device.source)]
+    return [(device.drain, device.source), (device.source, device.drain)]
+
+
+def splits(count, capacities):
+    # ways to share up to count fingers among partners, the first partner filled first
+    if not capacities:
+        yield ()
+        return
+    for share in range(min(count, capacities[0]), -1, -1):
+        for rest in splits(count - share, capacities[1:]):
+            yield (share,) + rest
+
+
+def matchings(n_side, p_side):
+    # as many N fingers paired with P fingers as the counts allow, partners of the nearest count first
+    target = min(sum(count for _, count in n_side), sum(count for _, count in p_side))
+
+    def extend(index, free, made):
+        if index == len(n_side):
+            if made == target:
+                yield []
+            return
+        if made + min(sum(count for _, count in n_side[index:]), sum(free)) < target:
+            return
+        device, count = n_side[index]
+        order = sorted(range(len(p_side)), key=lambda j: abs(p_side[j][1] - count))
+        for shares in splits(count, [free[j] for j in order]):
+            left = list(free)
+            units = []
+            for j, share in zip(order, shares):
+                left[j] -= share
+                if share:
+                    units.append((device, p_side[j][0], share))
+            if count > sum(shares):
+                units.append((device, None, count - sum(shares)))
+            for rest in extend(index + 1, tuple(left), made + sum(shares)):
+                yield units + rest
+
+    for choice in extend(0, tuple(count for _, count in p_side), 0):
+        used = {}
+        for _, p_device, share in choice:
+            if p_device is not None:
+                used[p_device.name] = used.get(p_device.name, 0) + share
+        yield choice + [(None, p, count - used.get(p.name, 0)) for p, count in p_side if count > used.get(p.name, 0)]
 
 
 def pairings(devices):
-    n_devices = [d for d in devices if d.row == "n"]
-    p_devices = [d for d in devices if d.row == "p"]
+    # units of one slot each: an N device, a P device or both on one gate net, with how many such slots
+    nets = []
+    for gate in dict.fromkeys(device.gate for device in devices):
+        side = lambda row: [(d, d.nf * d.m) for d in devices if d.gate == gate and d.row == row]
+        nets.append(list(itertools.islice(matchings(side("n"), side("p")), PAIRINGS)))
+    for choice in itertools.islice(itertools.product(*nets), PAIRINGS):
+        yield [unit for found in choice for unit in found]
 
-    def extend(index, used):
-        if index == len(n_devices):
-            yield []
-            return
-        device = n_devices[index]
-        count = device.nf * device.m
-        partners = sorted((p for p in p_devices if p.name not in used and p.gate == device.gate),
-                          key=lambda p: abs(p.nf * p.m - count))
-        for partner in partners or [None]:
-            taken = used | {partner.name} if partner else used
-            for rest in extend(index + 1, taken):
-                yield [(device, partner)] + rest
 
-    for choice in itertools.islice(extend(0, frozenset()), PAIRINGS):
-        paired = {p.name for _, p in choice if p}
-        yield choice + [(None, p) for p in p_devices if p.name not in paired]
+def realise(pairing, units, order):
+    # the fingers of a device take their index, and with it their width, in the order they appear
+    taken = {}
+    slots = []
+    for t, o in order:
+        slot = []
+        for device, nets in zip(pairing[t][:2], units[t][o]):
+            if device is None:
+                slot.append(None)
+                continue
+            k = taken.get(device.name, 0)
+            taken[device.name] = k + 1
+            slot.append(Finger(device.name, device.gate, *nets, device.finger_widths[k % device.nf], device.l))
+        slots.append(tuple(slot))
+    return slots
+
+
+def strap_crossings(slots):
+    # pairs of a rail column and another net that has columns on both sides of it in the same band
+    count = 0
+    for row, rail in enumerate(RAILS):
+        nets = []
+        for b in range(len(slots) + 1):
+            a = slots[b - 1][row] if b > 0 else None
+            z = slots[b][row] if b < len(slots) else None
+            if a is not None and z is not None and a.right == z.left:
+                nets.append(a.right)
+            else:
+                nets += ([a.right] if a else []) + ([z.left] if z else [])
+        for k, net in enumerate(nets):
+            if net == rail:
+                count += len(set(nets[:k]) & set(nets[k + 1:]) - {rail})
+    return count
 
 
 # slot order search
 
 class Search:
-    def __init__(self, sizes, groups, crossing):
+    # units of one type are interchangeable, so an order is a sequence of types and each layout comes once
+
+    def __init__(self, sizes, units, counts, crossing):
         self.sizes = sizes
-        self.groups = groups
+        self.units = units
+        self.counts = tuple(counts)
+        self.total = sum(counts)
         self.crossing = crossing
         self.memo = {}
 
@@ -199,61 +263,62 @@ class Search:
         for row in (0, 1):
             a = left[row] if left else None
             b = right[row] if right else None
-            if b is not None and (a is None or a.right != b.left):
+            if b is not None and (a is None or a[1] != b[0]):
                 runs += 1
-            if a is not None and b is not None and a.right != b.left:
+            if a is not None and b is not None and a[1] != b[0]:
                 broken = True
-            nets |= {net for net in (a and a.right, b and b.left) if net in self.crossing}
+            nets |= {net for net in (a and a[1], b and b[0]) if net in self.crossing}
         return runs, broken, nets
 
     def enter(self, gates, before, choice):
-        # diffusion runs and width one oriented group adds, and the gate pads since the last crossing
+        # diffusion runs and width one oriented unit adds, and the gate pads since the last crossing
         key = (gates, before, choice)
         if key not in self.memo:
             sizes = self.sizes
-            runs = width = 0
-            left = self.groups[before[0]][before[1]][-1] if before else None
-            for slot in self.groups[choice[0]][choice[1]]:
-                count, broken, nets = self.boundary(left, slot)
-                runs += count
-                if left is not None:
-                    width += sizes.pitch
-                    if broken:
-                        width += sizes.diffusion_break
-                    elif len(nets) > 1:
-                        width += (len(nets) - 1) * (sizes.strip + sizes.metal_space)
-                if nets:
-                    width += sizes.cluster(gates) if gates else 0
-                    gates = 0
-                if gates is not None:
-                    gates = min(gates + 1, CLUSTER)
-                left = slot
+            width = 0
+            left = self.units[before[0]][before[1]] if before else None
+            runs, broken, nets = self.boundary(left, self.units[choice[0]][choice[1]])
+            if left is not None:
+                width += sizes.pitch
+                if broken:
+                    width += sizes.diffusion_break
+                elif len(nets) > 1:
+                    width += (len(nets) - 1) * (sizes.strip + sizes.metal_space)
+            if nets:
+                width += sizes.cluster(gates) if gates else 0
+                gates = 0
+            if gates is not None:
+                gates = min(gates + 1, CLUSTER)
             self.memo[key] = ((runs, width), gates)
         return self.memo[key]
 
     def exhaustive(self):
-        count = len(self.groups)
-        layers = [dict() for _ in range(1 << count)]
-        for g, group in enumerate(self.groups):
-            for o in range(len(group)):
-                cost, gates = self.enter(None, None, (g, o))
-                keep(layers[1 << g], (g, o, gates), cost, None)
-        for mask in range(1, 1 << count):
-            for (g, o, gates), (cost, _) in list(layers[mask].items()):
-                for g2, group in enumerate(self.groups):
-                    if mask >> g2 & 1:
-                        continue
-                    for o2 in range(len(group)):
-                        step, after = self.enter(gates, (g, o), (g2, o2))
-                        total = (cost[0] + step[0], cost[1] + step[1])
-                        keep(layers[mask | 1 << g2], (g2, o2, after), total, (mask, g, o, gates))
+        levels = [dict() for _ in range(self.total + 1)]
+        empty = (0,) * len(self.counts)
+        for t, unit in enumerate(self.units):
+            for o in range(len(unit)):
+                cost, gates = self.enter(None, None, (t, o))
+                keep(levels[1].setdefault(bump(empty, t), {}), (t, o, gates), cost, None)
+        for level in range(1, self.total):
+            for placed, layer in levels[level].items():
+                for (t, o, gates), (cost, _) in layer.items():
+                    for t2, unit in enumerate(self.units):
+                        if placed[t2] == self.counts[t2]:
+                            continue
+                        following = levels[level + 1].setdefault(bump(placed, t2), {})
+                        for o2 in range(len(unit)):
+                            step, after = self.enter(gates, (t, o), (t2, o2))
+                            keep(following, (t2, o2, after), (cost[0] + step[0], cost[1] + step[1]),
+                                 (placed, t, o, gates))
         finals = []
-        for key, (cost, back) in layers[-1].items():
+        for key, (cost, back) in levels[self.total][self.counts].items():
             order = [key[:2]]
+            level = self.total
             while back is not None:
-                mask, key = back[0], back[1:]
+                placed, key = back[0], back[1:]
+                level -= 1
                 order.append(key[:2])
-                back = layers[mask][key][1]
+                back = levels[level][placed][key][1]
             finals.append((cost, order[::-1]))
         return finals
 
@@ -266,6 +331,8 @@ class Search:
             for _ in range(MOVES):
                 trial = list(order)
                 trial.insert(rng.randrange(len(trial)), trial.pop(rng.randrange(len(trial))))
+                if trial == order:
+                    continue
                 found = self.orient(trial)
                 if found[0] < best[0]:
                     order, best = trial, found
@@ -273,33 +340,45 @@ class Search:
         return finals
 
     def build(self, rng):
-        choices = [(g, o) for g, group in enumerate(self.groups) for o in range(len(group))]
+        left = list(self.counts)
+        choices = [(t, o) for t, unit in enumerate(self.units) for o in range(len(unit))]
         order = [rng.choice(choices)]
+        left[order[0][0]] -= 1
         gates = self.enter(None, None, order[0])[1]
-        while len(order) < len(self.groups):
-            used = {g for g, _ in order}
+        while len(order) < self.total:
             ranked = []
             for choice in choices:
-                if choice[0] not in used:
+                if left[choice[0]]:
                     step, after = self.enter(gates, order[-1], choice)
                     ranked.append((step, rng.random(), choice, after))
             *_, choice, gates = min(ranked)
+            left[choice[0]] -= 1
             order.append(choice)
-        return [g for g, _ in order]
+        return [t for t, _ in order]
 
     def orient(self, order):
-        states = {(None, None): ((0, 0), [])}
-        for g in order:
+        # paths are kept as (earlier, last) links, because copying them made this the slowest step
+        states = {(None, None): ((0, 0), None)}
+        for t in order:
             following = {}
             for (before, gates), (cost, path) in states.items():
-                for o in range(len(self.groups[g])):
-                    step, after = self.enter(gates, before, (g, o))
+                for o in range(len(self.units[t])):
+                    step, after = self.enter(gates, before, (t, o))
                     total = (cost[0] + step[0], cost[1] + step[1])
-                    key = ((g, o), after)
+                    key = ((t, o), after)
                     if key not in following or total < following[key][0]:
-                        following[key] = (total, path + [(g, o)])
+                        following[key] = (total, (path, (t, o)))
             states = following
-        return min(states.values())
+        cost, path = min(states.values())
+        order = []
+        while path is not None:
+            path, last = path
+            order.append(last)
+        return cost, order[::-1]
+
+
+def bump(placed, t):
+    return placed[:t] + (placed[t] + 1,) + placed[t + 1:]
 
 
 def keep(layer, key, cost, back):
@@ -550,17 +629,23 @@ def series_nets(cell):
 
 
 def arrangements(cell, sizes, crossing, seed):
+    seen = set()
     for pairing in pairings(cell.devices):
-        groups = [options(n, p) for n, p in pairing]
-        search = Search(sizes, groups, crossing)
-        exhaustive = sum(len(group[0]) for group in groups) < EXHAUSTIVE
+        units = [list(itertools.product(orientations(n), orientations(p))) for n, p, _ in pairing]
+        counts = [count for *_, count in pairing]
+        search = Search(sizes, units, counts, crossing)
+        exhaustive = math.prod(count + 1 for count in counts) < 1 << EXHAUSTIVE
         finals = search.exhaustive() if exhaustive else search.greedy(seed)
         fewest = min(cost[0] for cost, _ in finals)
-        finals = sorted((cost, order) for cost, order in finals if cost[0] == fewest)
-        for cost, order in finals[:SHORTLIST]:
-            slots = [slot for g, o in order for slot in groups[g][o]]
+        shortlist = []
+        for cost, order in sorted(finals):
+            slots = tuple(realise(pairing, units, order))
+            if cost[0] == fewest and slots not in seen:
+                seen.add(slots)
+                shortlist.append((cost[0], strap_crossings(slots), cost[1], len(shortlist), slots))
+        for runs, _, width, _, slots in sorted(shortlist)[:SHORTLIST]:
             rows = sum(any(slot[row] for slot in slots) for row in (0, 1))
-            yield cost[0] - rows, cost[1], slots
+            yield runs - rows, width, list(slots)
 
 
 def gate_runs(slots):
@@ -573,6 +658,9 @@ def gate_runs(slots):
 def checked(cell, rules, site, grid):
     sizes = Sizes(rules, site, grid)
     for device in cell.devices:
+        if device.nf < 1 or device.m < 1 or len(device.finger_widths) != device.nf or min(device.finger_widths) <= 0:
+            raise PlaceError(f"{cell.name}: {device.name} has nf = {device.nf} and m = {device.m} "
+                             f"but finger widths {device.widths}")
         if device.l < sizes.min_length:
             raise PlaceError(f"{cell.name}: {device.name} has l = {device.l} um, below Gat.a ({sizes.min_length} um)")
     return sizes
@@ -593,10 +681,10 @@ def candidates(cell, rules, site, grid, held=(), seed=1, count=CANDIDATES, free=
         geometry = Geometry(sizes, slots, crossing, series, held)
         try:
             packed = geometry.solve()[1]
-            ranked.append(((0, breaks, math.ceil(packed / sizes.site), gate_runs(slots), packed, estimate, index),
-                           slots, None))
+            ranked.append(((0, breaks, strap_crossings(slots), math.ceil(packed / sizes.site), gate_runs(slots),
+                            packed, estimate, index), slots, None))
         except PlaceError as error:
-            ranked.append(((1, breaks, 0, 0, 0, estimate, index), slots, error))
+            ranked.append(((1, breaks, strap_crossings(slots), 0, 0, 0, estimate, index), slots, error))
     ranked.sort(key=lambda entry: entry[0])
     for number, (rank, slots, error) in enumerate(ranked[:count], 1):
         if error is not None:

@@ -323,6 +323,154 @@ def test_unequal_fingers_share_a_slot():
     assert all(slot.p is not None for slot in placement.slots)
 
 
+def test_fingers_take_their_widths_in_index_order():
+    cell = cdl.read(CASES / "inv_fold.cdl")
+    wide = replace(cell.devices[1], w=2.24)
+    cell = place.fold(replace(cell, devices=(cell.devices[0], wide)), BANDS, GRID)
+    for candidate in place.candidates(cell, RULES, SITE, GRID):
+        assert [slot.p.w for slot in candidate.slots if slot.p is not None] == [0.75, 0.745, 0.745]
+
+
+@pytest.mark.parametrize("nf, widths", [(2, (0.37,)), (0, ()), (2, (0.37, 0.0))])
+def test_garbled_fingers(nf, widths):
+    cell = cdl.read(CASES / "inv.cdl")
+    device = replace(cell.devices[0], nf=nf, widths=widths)
+    with pytest.raises(PlaceError, match="inv: MN1 has nf = .* but finger widths"):
+        list(place.candidates(replace(cell, devices=(device, cell.devices[1])), RULES, SITE, GRID))
+
+
+# fingers as separate devices
+
+def layout(candidate):
+    return tuple((slot.n, slot.p) for slot in candidate.slots)
+
+
+def test_four_finger_inverter_candidates_are_distinct():
+    found = list(place.candidates(cdl.read(CASES / "inv4.cdl"), RULES, SITE, GRID))
+    assert all(isinstance(candidate, place.Placement) for candidate in found)
+    layouts = [layout(candidate) for candidate in found]
+    assert len(set(layouts)) == len(layouts) == 4
+    assert all(candidate.breaks == 0 for candidate in found)
+    assert {(slots[0][0].left, slots[0][1].left) for slots in layouts} == {
+        ("VSS", "VDD"), ("VSS", "Y"), ("Y", "VDD"), ("Y", "Y")}
+    assert [place.strap_crossings(slots) for slots in layouts] == [2, 3, 3, 4]
+
+
+def test_four_finger_inverter_held_pads_give_two_variants_an_order():
+    found = list(place.candidates(cdl.read(CASES / "inv4.cdl"), RULES, SITE, GRID, held=("A",)))
+    assert len(found) == 8
+    assert len({layout(candidate) for candidate in found}) == 4
+    assert sorted(candidate.order for candidate in found) == [1, 1, 2, 2, 3, 3, 4, 4]
+
+
+def test_fingers_sit_apart_to_save_a_break():
+    placement = placed("split_fingers")
+    check_geometry(placement)
+    assert placement.breaks == 0
+    where = [i for i, slot in enumerate(placement.slots) if slot.n and slot.n.device == "MB"]
+    assert len(where) == 2 and where[1] - where[0] > 1
+
+
+def test_pairings_are_bounded():
+    cell = cdl.read(CASES / "latch20.cdl")
+    found = list(place.pairings(place.fold(cell, BANDS, GRID).devices))
+    assert 1 < len(found) <= place.PAIRINGS
+    for pairing in found:
+        counts = {}
+        for n_device, p_device, count in pairing:
+            for device in (n_device, p_device):
+                if device is not None:
+                    counts[device.name] = counts.get(device.name, 0) + count
+        assert counts == {d.name: d.nf * d.m for d in place.fold(cell, BANDS, GRID).devices}
+
+
+def test_twenty_devices_take_the_greedy_search():
+    cell = place.fold(cdl.read(CASES / "latch20.cdl"), BANDS, GRID)
+    found = [c for c in place.candidates(cell, RULES, SITE, GRID) if isinstance(c, place.Placement)]
+    assert len(found) == place.CANDIDATES
+    assert len({layout(candidate) for candidate in found}) == len(found)
+    check_geometry(found[0])
+
+
+# rail strap crossings
+
+def finger(device, left, right, gate="A"):
+    return place.Finger(device, gate, left, right, 0.74, 0.13)
+
+
+@pytest.mark.parametrize("nets, count", [
+    (["VSS", "Y", "VSS"], 0),
+    (["Y", "VSS", "Y"], 1),
+    (["Y", "VSS", "Y", "VSS", "Y"], 2),
+    (["Y", "VSS", "x", "VSS", "Y"], 2),
+    (["Y", "VSS", "x", "VSS", "Y", "x"], 3),
+    (["VSS", "Y", "x", "Y", "VSS"], 0),
+])
+def test_strap_crossings_in_the_n_band(nets, count):
+    slots = [(finger("MN", a, b), None) for a, b in zip(nets, nets[1:])]
+    assert place.strap_crossings(slots) == count
+
+
+def test_strap_crossings_across_a_break_and_in_the_p_band():
+    # a break leaves both its columns in the band, so Y still passes the VDD column in the second case
+    slots = [(None, finger("MP1", "Y", "VDD")), (None, finger("MP2", "VDD", "x"))]
+    assert place.strap_crossings(slots) == 0
+    slots = [(None, finger("MP1", "Y", "VDD")), (None, finger("MP2", "x", "Y"))]
+    assert place.strap_crossings(slots) == 1
+    slots = [(None, finger("MP1", "Y", "VDD")), (None, finger("MP2", "VDD", "Y"))]
+    assert place.strap_crossings(slots) == 1
+    slots = [(finger("MN", "Y", "VDD"), finger("MP", "Y", "VSS"))]
+    assert place.strap_crossings(slots) == 0
+    assert place.strap_crossings([]) == 0
+
+
+def nor2_orders():
+    cell = cdl.read(ROOT / "tests" / "cases" / "synth" / "synth_nor2.cdl")
+    sizes = place.Sizes(RULES, SITE, GRID)
+    found = list(place.arrangements(cell, sizes, place.crossing_nets(cell.devices), 1))
+    fewer = next(entry for entry in found if place.strap_crossings(entry[2]) == 0)
+    more = next(entry for entry in found if place.strap_crossings(entry[2]) == 1)
+    return cell, fewer, more
+
+
+def ranked(monkeypatch, cell, entries):
+    monkeypatch.setattr(place, "arrangements", lambda *args: iter(entries))
+    return [layout(candidate) for candidate in place.candidates(cell, RULES, SITE, GRID)]
+
+
+def test_strap_crossings_rank_before_sites(monkeypatch):
+    cell, fewer, more = nor2_orders()
+    sites = {}
+    for entry in (fewer, more):
+        (candidate,) = ranked(monkeypatch, cell, [entry])
+        sites[place.strap_crossings(candidate)] = next(
+            c.sites for c in place.candidates(cell, RULES, SITE, GRID) if layout(c) == candidate)
+    assert sites[0] > sites[1]
+    for entries in ([fewer, more], [more, fewer]):
+        first, second = ranked(monkeypatch, cell, entries)
+        assert [place.strap_crossings(first), place.strap_crossings(second)] == [0, 1]
+
+
+def test_breaks_rank_before_strap_crossings(monkeypatch):
+    cell, fewer, more = nor2_orders()
+    # turn the second P finger round: its band breaks, and still no net passes a strap
+    slots = list(fewer[2])
+    n_finger, p_finger = slots[1]
+    slots[1] = (n_finger, replace(p_finger, left=p_finger.right, right=p_finger.left))
+    broken = (1, fewer[1], slots)
+    assert place.strap_crossings(slots) == 0
+    for entries in ([broken, more], [more, broken]):
+        first, second = ranked(monkeypatch, cell, entries)
+        assert (place.strap_crossings(first), place.strap_crossings(second)) == (1, 0)
+        assert layout_breaks(second) == 1
+
+
+def layout_breaks(slots):
+    runs = sum(1 for row in (0, 1) for k, slot in enumerate(slots) if slot[row] is not None
+               and (k == 0 or slots[k - 1][row] is None or slots[k - 1][row].right != slot[row].left))
+    return runs - sum(any(slot[row] for slot in slots) for row in (0, 1))
+
+
 # series nodes
 
 def test_series_node_gets_no_contact():
