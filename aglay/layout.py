@@ -384,6 +384,20 @@ class Assembly:
             if problems:
                 raise RouteError(f"{self.cell.name}: drawn {layer} breaks " + ", ".join(problems))
 
+        # every signal pin keeps its Metal2 column open to the top or the bottom edge
+        pins = [net for net in self.ports if net not in POWER]
+        landings = getattr(self, "landings", {})
+        missing = [pin for pin in pins if pin not in landings]
+        if missing:
+            raise RouteError(f"{self.cell.name}: pin {missing[0]} has no Via1 landing")
+        region = db.Region(self.top.shapes(self.index["Metal2"])).merged()
+        boxes = [(piece.bbox().left, piece.bbox().bottom, piece.bbox().right, piece.bbox().top)
+                 for poly in region.each() for piece in poly.decompose_trapezoids(db.Polygon.TD_htrapezoids)]
+        wiring = Wiring(self.width, self.height, self.template, self.rules)
+        problems = wiring.column_problems({pin: landings[pin] for pin in pins}, boxes)
+        if problems:
+            raise RouteError(f"{self.cell.name}: " + "; ".join(problems))
+
     def close_notches(self):
         # gaps under M1.b inside a net are filled where the fill stays M1.b from every other net
         space = nm(self.rules["M1.b"])

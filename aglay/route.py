@@ -146,7 +146,9 @@ def check_box(box, where):
 # graph
 
 class Graph:
-    def __init__(self, edges, spacing):
+    # a guard (landing, first, second) holds that wherever the landing edge is used, by any net, no net uses
+    # an edge of the first set or none uses an edge of the second
+    def __init__(self, edges, spacing, guards=()):
         self.edges = list(edges)
         self.spacing = dict(spacing)
         for layer, space in self.spacing.items():
@@ -178,6 +180,13 @@ class Graph:
             self.adjacent[self.index[edge.a]].append((number, self.index[edge.b]))
             self.adjacent[self.index[edge.b]].append((number, self.index[edge.a]))
         self.ends = [(self.index[edge.a], self.index[edge.b]) for edge in self.edges]
+
+        self.guards = []
+        for k, (landing, first, second) in enumerate(guards):
+            for number in (landing, *first, *second):
+                if not 0 <= number < len(self.edges):
+                    raise RouteError(f"guard {k}: edge {number} is not in the graph")
+            self.guards.append((landing, frozenset(first), frozenset(second)))
 
         # shapes by layer
         table = np.array(boxes) if boxes else np.empty((0, 4), np.int64)
@@ -370,12 +379,23 @@ def congestion(graph, nets, iterations, closed):
     taken = {net.name: frozenset() for net in nets}
     present = PRESENT
 
+    # uses of each guard's two sides, and the guards that each edge takes part in
+    sides = [[0, 0] for _ in graph.guards]
+    member, lands = {}, {}
+    for k, (landing, first, second) in enumerate(graph.guards):
+        lands.setdefault(landing, []).append(k)
+        for side, group in enumerate((first, second)):
+            for number in group:
+                member.setdefault(number, []).append((k, side))
+
     def place(name, edges, change):
         for number in edges:
             if change > 0:
                 users[number].add(name)
             else:
                 users[number].discard(name)
+            for k, side in member.get(number, ()):
+                sides[k][side] += change
             for other in (number, *graph.conflicts[number]):
                 count = near[other].get(name, 0) + change
                 if count:
@@ -383,13 +403,24 @@ def congestion(graph, nets, iterations, closed):
                 else:
                     near[other].pop(name)
 
+    def closing(number):
+        # guards that this edge would break: its landing is in use and the other side is already taken
+        count = 0
+        for k, side in member.get(number, ()):
+            if users[graph.guards[k][0]] and sides[k][1 - side]:
+                count += 1
+        for k in lands.get(number, ()):
+            if sides[k][0] and sides[k][1]:
+                count += 1
+        return count
+
     pairs, done = [], 0
     for done in range(1, iterations + 1):
         for net in nets:
             place(net.name, taken[net.name], -1)
 
             def price(number):
-                return (costs[number] + history[number]) * (1 + present * len(near[number]))
+                return (costs[number] + history[number]) * (1 + present * (len(near[number]) + closing(number)))
 
             taken[net.name] = grow(graph, net, closed[net.name], price)
             place(net.name, taken[net.name], +1)
@@ -403,6 +434,16 @@ def congestion(graph, nets, iterations, closed):
                         if name != net.name:
                             found.add(tuple(sorted((net.name, name), key=rank.get)))
                             hot.update((number, other))
+        for k, (landing, first, second) in enumerate(graph.guards):
+            if not (users[landing] and sides[k][0] and sides[k][1]):
+                continue
+            blocking = [number for number in first | second if users[number]]
+            for pin in users[landing]:
+                for number in blocking:
+                    for name in users[number]:
+                        found.add(tuple(sorted((pin, name), key=rank.get)))
+            hot.add(landing)
+            hot.update(blocking)
         pairs = sorted(found, key=lambda pair: (rank[pair[0]], rank[pair[1]]))
         if not pairs:
             break
@@ -509,6 +550,22 @@ def solve(graph, nets, allowed, seed, branches, hint):
                     model.Add(chosen + occupied[other] <= 1)
                 elif own is not occupied[other]:
                     model.Add(chosen + occupied[other] - own <= 1)
+
+    # a used landing keeps one of its guard's sides free of every net
+    for landing, first, second in graph.guards:
+        if landing not in occupied:
+            continue
+        clear = []
+        for group in (first, second):
+            taken = [occupied[number] for number in sorted(group) if number in occupied]
+            if not taken:
+                break
+            free = model.NewBoolVar(f"g_{landing}_{len(clear)}")
+            for chosen in taken:
+                model.Add(chosen == 0).OnlyEnforceIf(free)
+            clear.append(free)
+        else:
+            model.AddBoolOr([*clear, occupied[landing].Not()])
 
     for (name, number), chosen in use.items():
         model.AddHint(chosen, number in hint.get(name, ()))

@@ -1,11 +1,16 @@
 import math
 from dataclasses import dataclass, field
 
+import numpy as np
+
 from aglay import route
-from aglay.route import NM, Edge, Graph, Net, RouteError, nm
+from aglay.route import NM, Edge, Graph, Net, RouteError, distance, near_any, nm
 from aglay.template import landing
 
 POWER = ("VDD", "VSS")
+
+# horizontal Metal2 spans, in site pitches
+HOPS = (1, 2)
 
 # base costs per nm of wire, and per via
 METAL1_COST = 1.0
@@ -56,6 +61,17 @@ class Wiring:
         length = math.ceil(rules["M2.d"] * NM * NM / (2 * self.m2_half))
         beyond = round_up(math.ceil((length - nm(template.m1_pitch)) / 2), grid)
         self.m2_end = max(self.cut // 2 + nm(rules["M2.c1"]), beyond)
+
+        # a hop one pitch long must reach M2.d as well; its ends keep Mn.b/2 from the sides so that cells abut
+        pitch = nm(template.m2_pitch)
+        beyond = round_up(math.ceil((length - pitch) / 2), grid)
+        self.hop_end = max(self.cut // 2 + nm(rules["M2.c1"]), beyond)
+        self.hops = HOPS
+        self.m2_space = nm(rules["Mn.b"])
+
+        # a block router's Metal2 into a pin: Mn.a wide, with Via1's line-end enclosure past the landing
+        self.column_half = nm(rules["Mn.a"]) // 2
+        self.column_end = self.cut // 2 + nm(rules["M2.c1"])
         self.tracks = [nm(template.track_y(k)) for k in range(1, template.tracks)]
         self.pin_ys = [nm(y) for y in template.pin_ys()]
         self.m2_xs = [nm(x) for x in template.m2_tracks(width / NM)]
@@ -64,6 +80,27 @@ class Wiring:
 
     def inside(self, x):
         return x - self.half >= self.margin and x + self.half <= self.width - self.margin
+
+    def hop_inside(self, a, b):
+        # at least Mn.b/2 from both sides, compared doubled so that an odd Mn.b is not rounded
+        return 2 * (a - self.hop_end) >= self.m2_space and 2 * (self.width - b - self.hop_end) >= self.m2_space
+
+    def columns(self, x, y):
+        # the Metal2 a block router would draw into a landing at (x, y), up to the top edge and down to the bottom
+        up = (x - self.column_half, y - self.column_end, x + self.column_half, self.height)
+        down = (x - self.column_half, 0, x + self.column_half, y + self.column_end)
+        return up, down
+
+    def column_problems(self, landings, boxes):
+        # pins whose column is closer than Mn.b to some Metal2 both above and below the landing
+        problems = []
+        for net, pad in sorted(landings.items()):
+            x, y = (pad[0] + pad[2]) // 2, (pad[1] + pad[3]) // 2
+            closed = [[box for box in boxes if distance(column, box) < self.m2_space] for column in self.columns(x, y)]
+            if all(closed):
+                problems.append(f"pin {net}: Metal2 at {closed[0][0]} above and at {closed[1][0]} below "
+                                f"comes within Mn.b of its column at x = {x / NM:g} um")
+        return problems
 
     def graph(self, xs, specials, pins=()):
         half = self.half
@@ -99,7 +136,48 @@ class Wiring:
                                   (("Metal1", foot), ("Via1", cut), ("Metal2", top)), "Via1", 0))
                 for pin in pins:
                     edges.append(Edge(("Metal1", x, y), (f"pin {pin}", x, y), 0.0, (("Metal1", pad),), "landing", 0))
-        return Graph(edges, self.spacing)
+
+        # Metal2 across one or two pitches on the pin tracks, from a Via1 at each end; a hop lands on Metal1 at both
+        # ends, so that two hops never join into a longer Metal2 run without a Via1 between them
+        inner = [x for x in self.m2_xs if self.inside(x)]
+        for y in self.pin_ys:
+            for k, a in enumerate(inner):
+                for span in self.hops:
+                    if k + span >= len(inner):
+                        continue
+                    b = inner[k + span]
+                    if not self.hop_inside(a, b):
+                        continue
+                    shapes = []
+                    for x in (a, b):
+                        shapes += [("Metal1", (x - along // 2, y - self.via_height // 2, x + along // 2, y + self.via_height // 2)),
+                                   ("Via1", (x - self.cut // 2, y - self.cut // 2, x + self.cut // 2, y + self.cut // 2))]
+                    shapes.append(("Metal2", (a - self.hop_end, y - self.m2_half, b + self.hop_end, y + self.m2_half)))
+                    edges.append(Edge(("Metal1", a, y), ("Metal1", b, y), 2 * VIA_COST + METAL2_COST * (b - a),
+                                      tuple(shapes), "Metal2", b - a))
+        return Graph(edges, self.spacing, self.guards(edges))
+
+    def guards(self, edges):
+        # each used landing keeps its column clear of every Metal2 shape above it or below it
+        owners, boxes = [], []
+        for number, edge in enumerate(edges):
+            for layer, box in edge.shapes:
+                if layer == "Metal2":
+                    owners.append(number)
+                    boxes.append(box)
+        owners = np.array(owners, np.int64)
+        boxes = np.array(boxes, np.int64).reshape(-1, 4)
+        sides = {}
+        found = []
+        for number, edge in enumerate(edges):
+            if edge.layer != "landing":
+                continue
+            _, x, y = edge.a
+            if (x, y) not in sides:
+                sides[x, y] = tuple(frozenset(owners[near_any(boxes, np.array([column], np.int64), self.m2_space)].tolist())
+                                    for column in self.columns(x, y))
+            found.append((number, *sides[x, y]))
+        return found
 
     def nodes_in(self, graph, box):
         # nodes whose wire end lies wholly inside the box

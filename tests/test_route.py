@@ -174,3 +174,50 @@ def test_group_off_the_graph_is_refused():
     graph = Graph(path([(0, 0), (400, 0)]), SPACING)
     with pytest.raises(RouteError, match=r"net Y: node \('Metal2', 0, 0\) of group 1 is not in the graph"):
         negotiate(graph, [Net("Y", [[node(0, 0)], [node(0, 0, "Metal2")]])], 5)
+
+
+# pin column guards
+
+def guarded_case(upper, lower, spare=True, guarded=True):
+    # B runs s-m-t on u and d unless the guard on Y's landing sends it over w (keeping d free) or v (keeping u free)
+    s, m, t = (0, 0), (1000, 0), (2000, 0)
+    edges = [wire(s, m, 1), wire(m, t, 1)]
+    if spare:
+        edges += [wire(s, m, lower), wire(m, t, upper)]
+    edges.append(Edge(node(0, 10000), node(0, 10000, "pin Y"), 0.0, (("Metal1", (-80, 9920, 80, 10080)),), "landing"))
+    landing = len(edges) - 1
+    guards = [(landing, {0}, {1})] if guarded else []
+    graph = Graph(edges, SPACING, guards)
+    nets = [Net("B", [[node(*s)], [node(*t)]]),
+            Net("Y", [[node(0, 10000)], [node(0, 10000, "pin Y")]], choice=frozenset([1]))]
+    return graph, nets
+
+
+@pytest.mark.parametrize("router", ["negotiated", "cp-sat"])
+@pytest.mark.parametrize("upper, lower, expected", [(3, 5, {0, 3}), (5, 3, {2, 1})])
+def test_guard_keeps_one_side_of_a_used_landing_clear(router, upper, lower, expected):
+    graph, nets = guarded_case(upper, lower)
+    routing = route(graph, nets) if router == "negotiated" else exact(graph, nets)
+    assert routing.router == router
+    assert routing.edges["B"] == frozenset(expected)
+    assert routing.edges["Y"] == frozenset({4})
+
+
+@pytest.mark.parametrize("router", ["negotiated", "cp-sat"])
+def test_unguarded_landing_lets_both_sides_fill(router):
+    graph, nets = guarded_case(3, 5, guarded=False)
+    routing = route(graph, nets) if router == "negotiated" else exact(graph, nets)
+    assert routing.edges["B"] == frozenset({0, 1})
+
+
+def test_guard_that_cannot_hold_stops_both_routers():
+    graph, nets = guarded_case(3, 5, spare=False)
+    assert negotiate(graph, nets, 40)[0] is None
+    with pytest.raises(RouteError, match="^nets B, Y cannot be routed together: the exact model is infeasible"):
+        route(graph, nets)
+
+
+def test_guard_on_a_missing_edge_is_refused():
+    edges = path([(0, 0), (400, 0)])
+    with pytest.raises(RouteError, match="guard 0: edge 3 is not in the graph"):
+        Graph(edges, SPACING, [(0, {3}, set())])

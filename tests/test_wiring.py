@@ -39,7 +39,7 @@ def test_via_and_metal2_pieces_meet_their_areas(wiring, table):
         foot = dict(edge.shapes)["Metal1"]
         assert area(foot) >= table["M1.d"] * NM * NM
     for edge in metal2:
-        assert area(edge.shapes[0][1]) >= table["M2.d"] * NM * NM
+        assert area(dict(edge.shapes)["Metal2"]) >= table["M2.d"] * NM * NM
 
 
 def test_column_pair_joins_with_one_pin_landing(wiring):
@@ -95,3 +95,121 @@ def test_landing_group_is_not_a_short_cut(solver):
     landings = [index for index in routing.edges["Y"] if graph.edges[index].layer == "landing"]
     assert wires == {1000} and len([i for i in routing.edges["Y"] if graph.edges[i].layer == "Metal1"]) == 2
     assert len(landings) == 1
+
+
+# horizontal Metal2 hops
+
+class Changed:
+    # the kit's rule table with some values replaced
+    def __init__(self, table, values):
+        self.table = table
+        self.values = values
+
+    def __getitem__(self, name):
+        return self.values[name] if name in self.values else self.table[name]
+
+    @property
+    def grid(self):
+        return self.table.grid
+
+
+def hops(graph):
+    return [edge for edge in graph.edges if edge.layer == "Metal2" and edge.a[2] == edge.b[2]]
+
+
+def test_hops_span_one_or_two_pitches_on_every_pin_track(table, shape):
+    found = hops(Wiring(2880, HEIGHT, shape, table).graph([600], {}))
+    pitch = round(shape.m2_pitch * NM)
+    assert {edge.length for edge in found} == {pitch, 2 * pitch}
+    assert {edge.a[2] for edge in found} == {round(y * NM) for y in shape.pin_ys()}
+
+    # a hop lands on Metal1 at both ends, so hops never join each other without a Via1
+    assert all(edge.a[0] == edge.b[0] == "Metal1" for edge in found)
+    assert all(sum(layer == "Via1" for layer, _ in edge.shapes) == 2 for edge in found)
+
+
+@pytest.mark.parametrize("endcap, kept", [(0.04, True), (0.045, False)])
+def test_hop_end_keeps_half_mnb_from_the_sides(table, shape, endcap, kept):
+    # M2.c1 of 0.04 um puts the end of a hop from x = 0.24 um exactly Mn.b/2 from the side, 0.045 um one step inside
+    wiring = Wiring(WIDTH, HEIGHT, shape, Changed(table, {"M2.c1": endcap}))
+    limit = table["Mn.b"] / 2 * NM
+    found = hops(wiring.graph([600], {}))
+    ends = {(edge.a[1], edge.b[1]) for edge in found}
+    assert ((240, 720) in ends) == kept and ((240, 1200) in ends) == kept
+    assert ((1200, 1680) in ends) == kept and ((720, 1680) in ends) == kept
+    assert (720, 1200) in ends
+    for edge in found:
+        bar = dict(edge.shapes)["Metal2"]
+        assert bar[0] >= limit and bar[2] <= WIDTH - limit
+    if kept:
+        assert min(dict(edge.shapes)["Metal2"][0] for edge in found) == limit
+
+
+@pytest.mark.parametrize("minimum, end", [(None, 145), (0.16, 160), (0.155, 150)])
+def test_hop_meets_m2d_and_its_line_end(table, shape, minimum, end):
+    # the end is the larger of the Via1 line-end enclosure (0.145 um) and what M2.d asks of a one-pitch hop
+    rules = table if minimum is None else Changed(table, {"M2.d": minimum})
+    wiring = Wiring(WIDTH, HEIGHT, shape, rules)
+    area_needed = rules["M2.d"] * NM * NM
+    assert wiring.hop_end == end
+    for edge in hops(wiring.graph([600], {})):
+        bar = dict(edge.shapes)["Metal2"]
+        assert area(bar) >= area_needed
+        assert bar[0] % 5 == 0 and bar[2] % 5 == 0
+        if minimum is not None and edge.length == 480:
+            # one grid step shorter at each end would fall under M2.d
+            assert area((bar[0] + 5, bar[1], bar[2] - 5, bar[3])) < area_needed
+
+
+def test_only_a_two_pitch_hop_passes_a_strap(table, shape):
+    # straps at the site centre x = 1.2 um run from VSS up past track 4 and from VDD down past track 5, so no Metal1
+    # passes them; a one-pitch hop would need a Via1 on the strap, a two-pitch hop lands 0.48 um either side
+    width = 2400
+    wiring = Wiring(width, HEIGHT, shape, table)
+    terminals = [Terminal("VSS", [(0, -150, width, 150), (1120, 0, 1280, 1760)], "rail"),
+                 Terminal("VDD", [(0, 3210, width, 3510), (1120, 2020, 1280, 3360)], "rail"),
+                 Terminal("A", [(385, 1970, 545, 2230)], "contact"),
+                 Terminal("A", [(1855, 1970, 2015, 2230)], "contact")]
+    specials = {465: {2100}, 1935: {2100}}
+    wired = wiring.run(terminals, [], [465, 1935, 1200], specials)
+    bars = [shape.box for shape in wired.shapes if shape.layer == "Metal2"]
+    assert wired.router == "negotiated" and wired.wire["Metal2"] == 0.96
+    assert bars == [(720 - wiring.hop_end, bars[0][1], 1680 + wiring.hop_end, bars[0][3])]
+
+    wiring.hops = (1,)
+    with pytest.raises(RouteError, match="net A cannot be routed"):
+        wiring.run(terminals, [], [465, 1935, 1200], specials)
+
+
+# pin columns
+
+def test_guards_name_the_metal2_on_each_side_of_a_landing(table, shape):
+    graph = Wiring(2880, HEIGHT, shape, table).graph([600], {}, ["A"])
+    landing = graph.edges.index(next(edge for edge in graph.edges if edge.layer == "landing" and edge.a == ("Metal1", 1200, 840)))
+    _, up, down = next(guard for guard in graph.guards if guard[0] == landing)
+    vertical = graph.edges.index(next(edge for edge in graph.edges
+                                      if edge.a == ("Metal2", 1200, 1680) and edge.b == ("Metal2", 1200, 2100)))
+    hop = graph.edges.index(next(edge for edge in hops(graph) if edge.a == ("Metal1", 720, 2520) and edge.b[1] == 1680))
+    assert vertical in up and vertical not in down
+    assert hop in up and hop not in down
+    assert up & down
+
+
+PAD = (575, 1575, 865, 1785)       # a landing at x = 0.72 um on track 4
+ABOVE = (620, 2300, 820, 3020)
+BELOW = (620, 340, 820, 1060)
+
+
+@pytest.mark.parametrize("boxes, closed", [([ABOVE], False), ([BELOW], False), ([ABOVE, BELOW], True), ([], False)])
+def test_pin_column_open_above_or_below(wiring, boxes, closed):
+    problems = wiring.column_problems({"A": PAD}, boxes)
+    assert bool(problems) == closed
+    if closed:
+        assert problems[0].startswith("pin A:")
+
+
+@pytest.mark.parametrize("left, closed", [(1030, False), (1025, True)])
+def test_pin_column_keeps_mnb_beside_it(wiring, left, closed):
+    # the column is 0.20 um wide about x = 0.72 um; a piece beside it 0.21 um away (Mn.b) leaves it open
+    beside = (left, 2300, left + 200, 3020)
+    assert bool(wiring.column_problems({"A": PAD}, [BELOW, beside])) == closed
