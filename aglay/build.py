@@ -17,11 +17,7 @@ FAILURES = (
 
 
 def ports(cell, entry):
-    signal = list(entry.get("inputs", [])) + list(entry.get("outputs", {}))
-    missing = [pin for pin in signal + ["VDD", "VSS"] if pin not in cell.ports]
-    if missing:
-        raise layout.LayoutError(f"{cell.name}: cells/library.toml names pins {missing} that the CDL lacks")
-    return signal + ["VDD", "VSS"]
+    return cell_table.check_ports(cell.name, entry, cell.ports)
 
 
 def metal2_pieces(gds, name):

@@ -565,7 +565,7 @@ def finish_cell(cell, corner, groups, senses, outcomes):
         outputs.append(pin)
 
     result = liberty.Cell(cell.name, cell.area, "static", leakage=leakage_power(cell, corner, leakage),
-                          pins=outputs + [pins[pin] for pin in cell.inputs])
+                          pins=outputs + [pins[pin] for pin in cell.inputs], ports=tuple(cell.ports))
     return result, lines, failures
 
 

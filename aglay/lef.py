@@ -49,7 +49,7 @@ def macro(gds_path, name, entry, template):
             if shape.is_text():
                 labels[shape.text_string] = shape.text_pos
 
-    signal = list(entry.get("inputs", [])) + list(entry.get("outputs", {}))
+    order = table.ports(name, entry)
     directions = {pin: "INPUT" for pin in entry.get("inputs", [])}
     directions.update({pin: "OUTPUT" for pin in entry.get("outputs", {})})
     lines = [
@@ -62,7 +62,7 @@ def macro(gds_path, name, entry, template):
         f"  SITE {template.site_name} ;",
     ]
     covered = db.Region()
-    for pin in signal + ["VDD", "VSS"]:
+    for pin in order:
         if pin not in labels:
             raise LefError(f"{name}: pin {pin} has no label on Metal1 text")
         point = labels[pin]

@@ -193,6 +193,7 @@ class Cell:
     kind: str = "static"
     leakage: list = field(default_factory=list)
     pins: list = field(default_factory=list)
+    ports: tuple = ()
 
 
 @dataclass
@@ -227,6 +228,17 @@ def mean_leakage(leakage):
     if not leakage:
         raise LibertyError("no leakage states to average")
     return sum(value for _, value in leakage) / len(leakage)
+
+
+def pin_order(cell):
+    # in .SUBCKT order, which also holds the supplies that have no pin group
+    names = [pin.name for pin in cell.pins]
+    stray = [name for name in names if name not in cell.ports]
+    if stray:
+        raise LibertyError(f"{cell.name}: pins {stray} are not among its ports {list(cell.ports)}")
+    if len(set(names)) != len(names):
+        raise LibertyError(f"{cell.name}: a pin is given twice in {names}")
+    return sorted(cell.pins, key=lambda pin: list(cell.ports).index(pin.name))
 
 
 def write_library(path, cells, conditions, slews, loads, command):
@@ -296,7 +308,7 @@ def write_library(path, cells, conditions, slews, loads, command):
             lines.append(f"      when : \"{when}\";")
             lines.append(f"      value : {number(value)};")
             lines.append("    }")
-        for pin in cell.pins:
+        for pin in pin_order(cell):
             lines.append(f"    pin ({pin.name}) {{")
             lines.append(f"      direction : {pin.direction};")
             if pin.direction == "input":

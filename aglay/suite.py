@@ -1,5 +1,6 @@
 import argparse
 import json
+import os
 import re
 import subprocess
 import sys
@@ -7,6 +8,8 @@ import time
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import klayout.db as db
 
 from aglay import cdl, lef, table, template
 
@@ -31,6 +34,61 @@ class Build:
     error: str = ""
     record: dict = field(default_factory=dict)
     candidates: list = field(default_factory=list)
+
+
+@dataclass(frozen=True)
+class Kit:
+    cell: str
+    width: float
+
+
+def kit_widths(path, names):
+    """Widths in um of the named macros of a LEF, from the outline of each macro's SIZE."""
+    path = Path(path)
+    if not path.is_file():
+        raise SuiteError(f"kit LEF not found: {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise SuiteError(f"cannot read the kit LEF {path}: {error}") from None
+    outlines = [index for index in layout.layer_indexes() if layout.get_info(index).name == "OUTLINE"]
+    widths = {}
+    for name in names:
+        cell = layout.cell(name)
+        if cell is None:
+            raise SuiteError(f"the kit LEF {path} has no macro {name}")
+        box = db.Box()
+        for index in outlines:
+            box += cell.bbox(index)
+        if box.empty() or box.width() <= 0:
+            raise SuiteError(f"macro {name} of {path} has no SIZE")
+        widths[name] = round(box.width() * layout.dbu, 3)
+    return widths
+
+
+def read_kit(path, cells):
+    """The kit cell of the same function for every netlist, with its width."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SuiteError(f"cannot read the kit table {path}: {getattr(error, 'strerror', None) or error}") from None
+    lef_path, names = data.get("lef"), data.get("cells")
+    if not isinstance(lef_path, str) or not isinstance(names, dict):
+        raise SuiteError(f"{path} needs lef, the kit's LEF, and a [cells] table")
+    wrong = [cell for cell, name in names.items() if not isinstance(name, str) or not name]
+    if wrong:
+        raise SuiteError(f"{path}: the kit cell of {', '.join(wrong)} is not a name")
+    missing = [cell for cell in cells if cell not in names]
+    if missing:
+        raise SuiteError(f"{path} names no kit cell for {', '.join(missing)}")
+    stray = [cell for cell in names if cell not in cells]
+    if stray:
+        raise SuiteError(f"{path} names {', '.join(stray)}, which has no netlist")
+    lef_path = Path(os.path.expandvars(lef_path))
+    widths = kit_widths(lef_path if lef_path.is_absolute() else ROOT / lef_path, sorted(set(names.values())))
+    return {cell: Kit(names[cell], widths[names[cell]]) for cell in cells}
 
 
 def classify(returncode, stderr):
@@ -201,22 +259,35 @@ def cell_text(value):
     return "-" if value is None or value == "" else str(value).replace("|", "\\|").replace("\n", " ")
 
 
-def table_lines(builds, results):
+def width_total(builds, kit):
+    built = [build for build in builds if build.status == "built"]
+    own = sum(build.record["width_um"] for build in built)
+    theirs = sum(kit[build.cell].width for build in built)
+    ratio = f" ({own / theirs:.0%})" if theirs else ""
+    return (f"width of the {len(built)} built cells {own:.2f} um against {theirs:.2f} um of their kit cells{ratio}, "
+            f"{len(builds) - len(built)} cells not built")
+
+
+def table_lines(builds, results, kit, site_width):
     lines = [
-        "| cell | devices | sites | router | iterations | Metal2 shapes | drc | lvs | abutment | build (s) | build error |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| cell | devices | sites | width (um) | kit cell | kit sites | kit width (um) | router | iterations "
+        "| Metal2 shapes | drc | lvs | abutment | build (s) | build error |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for build in builds:
-        record = build.record
+        record = build.record if build.status == "built" else {}
         checks = results.get(build.cell, {})
+        theirs = kit[build.cell]
+        width = record.get("width_um")
         row = [
-            build.cell, build.devices, record.get("sites"), record.get("router"), record.get("iterations"),
-            record.get("metal2_shapes"), checks.get("drc"), checks.get("lvs"), checks.get("abutment"),
-            f"{build.seconds:.1f}", build.error,
+            build.cell, build.devices, record.get("sites"), None if width is None else f"{width:.2f}",
+            theirs.cell, round(theirs.width / site_width), f"{theirs.width:.2f}", record.get("router"),
+            record.get("iterations"), record.get("metal2_shapes"), checks.get("drc"), checks.get("lvs"),
+            checks.get("abutment"), f"{build.seconds:.1f}", build.error,
         ]
         lines.append("| " + " | ".join(cell_text(value) for value in row) + " |")
     clean = sum(1 for build in builds if all(results.get(build.cell, {}).get(check) == "pass" for check in CHECKS))
-    lines += ["", f"{clean} of {len(builds)} cells clean in drc, lvs and abutment"]
+    lines += ["", width_total(builds, kit), f"{clean} of {len(builds)} cells clean in drc, lvs and abutment"]
     return lines
 
 
@@ -246,11 +317,18 @@ def main(argv=None, run=subprocess.run):
     parser.add_argument("--cdl", default="tests/cases/synth", help="folder of CELL.cdl netlists")
     parser.add_argument("--out", default="build/suite")
     parser.add_argument("--config", default="signoff/suite.toml")
+    parser.add_argument("--kit", help="kit cell of every netlist (default: kit.toml beside the netlists)")
     args = parser.parse_args(argv)
     folder, out = ROOT / args.cdl, ROOT / args.out
     cells = sorted(path.stem for path in folder.glob("*.cdl"))
     if not cells:
         print(f"suite: no netlists in {args.cdl}", file=sys.stderr)
+        return 1
+    try:
+        kit = read_kit(ROOT / args.kit if args.kit else folder / "kit.toml", cells)
+        shape = template.load()
+    except (SuiteError, template.TemplateError) as error:
+        print(f"suite: {error}", file=sys.stderr)
         return 1
     problems = []
 
@@ -278,7 +356,7 @@ def main(argv=None, run=subprocess.run):
     results = {}
     if not problems:
         try:
-            write_lef(builds, folder, out, template.load())
+            write_lef(builds, folder, out, shape)
             report, problem = run_signoff(args.config, out / "signoff.log", run)
             if problem:
                 problems.append(problem)
@@ -289,7 +367,7 @@ def main(argv=None, run=subprocess.run):
         except (SuiteError, lef.LefError, table.TableError, template.TemplateError, cdl.CdlError) as error:
             problems.append(str(error))
 
-    lines = table_lines(builds, results)
+    lines = table_lines(builds, results, kit, shape.site_width)
     out.mkdir(parents=True, exist_ok=True)
     (out / "suite.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

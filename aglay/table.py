@@ -1,7 +1,11 @@
 import tomllib
 from pathlib import Path
 
+from aglay import cdl
+
 DEFAULT = Path(__file__).resolve().parent.parent / "cells" / "library.toml"
+CELLS = DEFAULT.parent
+POWER = ("VDD", "VSS")
 
 
 class TableError(Exception):
@@ -18,15 +22,40 @@ def read(path=DEFAULT):
         raise TableError(f"{path}: {error}") from None
 
 
+def check_ports(name, entry, ports):
+    named = list(entry.get("inputs", [])) + list(entry.get("outputs", {})) + list(POWER)
+    missing = [pin for pin in named if pin not in ports]
+    if missing:
+        raise TableError(f"{name}: the cell table names pins {missing} that its .SUBCKT line lacks")
+    unnamed = [port for port in ports if port not in named]
+    if unnamed:
+        raise TableError(f"{name}: .SUBCKT ports {unnamed} are not pins in the cell table")
+    return list(ports)
+
+
+def ports(name, entry, folder=CELLS):
+    # every view lists the pins in the order of the cell's .SUBCKT line
+    if "ports" in entry:
+        return check_ports(name, entry, entry["ports"])
+    try:
+        cell = cdl.read(Path(folder) / f"{name}.cdl")
+    except cdl.CdlError as error:
+        raise TableError(f"{name}: no port order, {error}") from None
+    if cell.name != name:
+        raise TableError(f"{name}: {folder}/{name}.cdl holds {cell.name}")
+    return check_ports(name, entry, cell.ports)
+
+
 def from_pininfo(cell):
     # a static cell outside the library: pins and directions from its .PININFO
     missing = [port for port in cell.ports if port not in cell.pininfo]
     if missing:
         raise TableError(f"{cell.name}: ports {missing} have no .PININFO direction")
-    signal = [port for port in cell.ports if port not in ("VDD", "VSS")]
+    signal = [port for port in cell.ports if port not in POWER]
     return {
         "kind": "static",
         "lef_class": "CORE",
         "inputs": [port for port in signal if cell.pininfo[port] == "I"],
         "outputs": {port: "" for port in signal if cell.pininfo[port] == "O"},
+        "ports": list(cell.ports),
     }

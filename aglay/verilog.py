@@ -56,10 +56,9 @@ def module(name, entry, library):
     if pins != set(inputs) | set(outputs):
         raise VerilogError(f"{name}: Liberty pins {sorted(pins)} differ from the cell table")
 
-    ports = inputs + list(outputs)
+    ports = [pin for pin in table_file.ports(name, entry) if pin not in table_file.POWER]
     lines.append(f"module {name} ({', '.join(ports)});")
-    lines += [f"  input {pin};" for pin in inputs]
-    lines += [f"  output {pin};" for pin in outputs]
+    lines += [f"  {'input' if pin in inputs else 'output'} {pin};" for pin in ports]
     lines.append("")
     for output, function in outputs.items():
         expression = liberty.parse_function(function)
@@ -125,7 +124,7 @@ def main(argv=None):
     words += arguments.cells
     try:
         write_verilog(arguments.out, table, arguments.liberty, cells, shlex.join(words))
-    except (VerilogError, liberty.LibertyError, OSError) as error:
+    except (VerilogError, liberty.LibertyError, table_file.TableError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"wrote {arguments.out}: {len(cells)} modules")

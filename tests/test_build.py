@@ -194,6 +194,62 @@ def test_suite_cell_takes_its_pins_from_pininfo():
     entry = cell_table.from_pininfo(cell)
     assert entry["kind"] == "static" and entry["lef_class"] == "CORE"
     assert entry["inputs"] == ["A", "B"] and list(entry["outputs"]) == ["Y"]
+    assert entry["ports"] == ["A", "B", "Y", "VDD", "VSS"]
+
+
+OUTPUT_FIRST = """* probe_inv: Y = !A, output first
+.SUBCKT probe_inv Y A VDD VSS
+*.PININFO Y:O A:I VDD:B VSS:B
+MN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ENDS
+"""
+
+
+def lef_pins(text, name):
+    macro = text[text.index(f"MACRO {name}\n"):text.index(f"END {name}\n")]
+    return re.findall(r"^  PIN (\w+)$", macro, re.MULTILINE)
+
+
+def test_output_first_netlist_gives_output_first_lef(tmp_path, capsys):
+    folder = tmp_path / "cdl"
+    folder.mkdir()
+    (folder / "probe_inv.cdl").write_text(OUTPUT_FIRST)
+    cell = cdl.read(folder / "probe_inv.cdl")
+    entry = cell_table.from_pininfo(cell)
+    assert build.ports(cell, entry) == ["Y", "A", "VDD", "VSS"]
+    table, shape = rules.load(), template.load()
+    build.build("probe_inv", tmp_path, table, shape, cell_table.read(), folder)
+    text = lef.write(["probe_inv"], tmp_path / "gds", {"probe_inv": entry}, tmp_path / "probe.lef", shape).read_text()
+    assert lef_pins(text, "probe_inv") == ["Y", "A", "VDD", "VSS"]
+
+
+def test_library_inverter_keeps_its_order(built, tmp_path):
+    out, _, shape, entries = built
+    assert cell_table.ports("aglay_inv_1", entries["aglay_inv_1"]) == ["A", "Y", "VDD", "VSS"]
+    assert build.ports(cdl.read(ROOT / "cells" / "aglay_inv_1.cdl"), entries["aglay_inv_1"]) == ["A", "Y", "VDD", "VSS"]
+    text = lef.write(["aglay_inv_1"], out / "gds", entries, tmp_path / "aglay.lef", shape).read_text()
+    assert lef_pins(text, "aglay_inv_1") == ["A", "Y", "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("ports, message", [
+    (("A", "VDD", "VSS"), r"names pins \['Y'\] that its .SUBCKT line lacks"),
+    (("A", "Y", "EN", "VDD", "VSS"), r".SUBCKT ports \['EN'\] are not pins"),
+])
+def test_port_order_and_cell_table_must_agree(ports, message):
+    entry = {"kind": "static", "inputs": ["A"], "outputs": {"Y": "!A"}}
+    cell = cdl.Cell("probe", ports, {}, ())
+    with pytest.raises(cell_table.TableError, match=message):
+        build.ports(cell, entry)
+
+
+def test_library_cell_without_a_netlist_has_no_port_order(tmp_path):
+    entry = {"kind": "static", "inputs": ["A"], "outputs": {"Y": "!A"}}
+    with pytest.raises(cell_table.TableError, match="aglay_inv_9: no port order, .*cannot read"):
+        cell_table.ports("aglay_inv_9", entry, tmp_path)
+    (tmp_path / "aglay_inv_9.cdl").write_text(OUTPUT_FIRST)
+    with pytest.raises(cell_table.TableError, match="holds probe_inv"):
+        cell_table.ports("aglay_inv_9", entry, tmp_path)
 
 
 def test_pininfo_that_misses_a_port_fails():

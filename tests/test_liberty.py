@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -18,14 +19,15 @@ def grid(offset):
     return liberty.Table([[offset + 0.1 * i + 0.01 * j for j in range(7)] for i in range(7)])
 
 
-def inverter():
+def inverter(ports=("A", "Y", "VDD", "VSS")):
     timing = liberty.Timing("A", "negative_unate", grid(1.0), grid(2.0), grid(3.0), grid(4.0),
                             grid(0.001), grid(-0.0005))
     return liberty.Cell(
         "aglay_inv_1", 4.8384, leakage=[("!A", 36.9), ("A", 77.3)],
         pins=[liberty.Pin("Y", "output", function="!A", timings=[timing]),
               liberty.Pin("A", "input", rise_capacitance=0.0031, fall_capacitance=0.0029,
-                          rise_capacitance_range=(0.003, 0.0032), fall_capacitance_range=(0.0028, 0.003))])
+                          rise_capacitance_range=(0.003, 0.0032), fall_capacitance_range=(0.0028, 0.003))],
+        ports=ports)
 
 
 def library(tmp_path, name="aglay_typ_1p20V_25C"):
@@ -269,3 +271,20 @@ def test_subset_name_must_be_file_stem(tmp_path):
                       str(tmp_path / "core_typ_1p20V_25C.lib"), str(source)])
     assert liberty.main(["subset", "--cells", "aglay_tap", "--out", str(tmp_path / "core_typ_1p20V_25C.lib"),
                          str(source)]) == 0
+
+
+@pytest.mark.parametrize("ports, order", [
+    (("A", "Y", "VDD", "VSS"), ["A", "Y"]),
+    (("Y", "A", "VDD", "VSS"), ["Y", "A"]),
+])
+def test_pin_groups_follow_the_subckt_line(tmp_path, ports, order):
+    for cell in (inverter(ports), replace(inverter(ports), pins=inverter().pins[::-1])):
+        path = liberty.write_library(tmp_path / "order.lib", [cell], CONDITIONS, SLEWS, LOADS, "x")
+        pins = liberty.read(path).one("cell", "aglay_inv_1").find("pin")
+        assert [pin.arguments[0] for pin in pins] == order
+
+
+@pytest.mark.parametrize("ports", [(), ("A", "VDD", "VSS")])
+def test_pin_outside_the_port_order_fails(tmp_path, ports):
+    with pytest.raises(liberty.LibertyError, match=r"pins \['Y'"):
+        liberty.write_library(tmp_path / "x.lib", [inverter(ports)], CONDITIONS, SLEWS, LOADS, "x")

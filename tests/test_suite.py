@@ -1,4 +1,5 @@
 import json
+import re
 import subprocess
 
 import pytest
@@ -11,6 +12,30 @@ NETLIST = """* {name}: Y = !A
 MN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP1 Y A VDD VDD sg13_lv_pmos w=1.09u l=0.13u ng=1 m=1
 .ENDS
+"""
+
+KIT_LEF = """VERSION 5.7 ;
+MACRO kit_inv_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.44 BY 3.78 ;
+END kit_inv_1
+MACRO kit_nand2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.92 BY 3.78 ;
+END kit_nand2_1
+MACRO kit_bare
+  CLASS CORE ;
+END kit_bare
+END LIBRARY
+"""
+
+KIT_TABLE = """lef = "{lef}"
+
+[cells]
+synth_good = "kit_nand2_1"
+synth_bad = "kit_inv_1"
 """
 
 CLEAN = [
@@ -60,7 +85,7 @@ class Fake:
             (self.out / "gds").mkdir(parents=True, exist_ok=True)
             (self.out / "gds" / f"{cell}.gds").write_bytes(b"")
             record = {key: None for key in suite.BUILD_KEYS}
-            record.update(cell=cell, devices=2, sites=3, metal2_shapes=0, wire_um={}, seconds=0.5)
+            record.update(cell=cell, devices=2, sites=3, width_um=1.44, metal2_shapes=0, wire_um={}, seconds=0.5)
             (self.out / "cells" / cell).mkdir(parents=True, exist_ok=True)
             (self.out / "cells" / cell / "build.json").write_text(json.dumps(record))
         return subprocess.CompletedProcess(command, code, f"{cell}: candidate 1 (order 1, 3 sites): built\n", stderr)
@@ -72,6 +97,8 @@ def netlists(tmp_path):
     folder.mkdir()
     for name in ("synth_good", "synth_bad"):
         (folder / f"{name}.cdl").write_text(NETLIST.format(name=name))
+    (tmp_path / "kit.lef").write_text(KIT_LEF)
+    (folder / "kit.toml").write_text(KIT_TABLE.format(lef=tmp_path / "kit.lef"))
     return folder
 
 
@@ -87,8 +114,9 @@ def test_passing_and_failing_cells_are_listed(tmp_path, netlists, monkeypatch, c
     fake = Fake(tmp_path, {}, content)
     assert run_suite(tmp_path, netlists, monkeypatch, fake) == 0
     printed = capsys.readouterr().out
-    assert "| synth_good | 2 | 3 | - | - | 0 | pass | pass | pass |" in printed
-    assert "| synth_bad | 2 | 3 | - | - | 0 | fail: M1.b: KLayout: 1 of 'Min. Metal1 space" in printed
+    assert "| synth_good | 2 | 3 | 1.44 | kit_nand2_1 | 4 | 1.92 | - | - | 0 | pass | pass | pass |" in printed
+    assert "| synth_bad | 2 | 3 | 1.44 | kit_inv_1 | 3 | 1.44 | - | - | 0 | fail: M1.b: KLayout: 1 of 'Min. Metal1" in printed
+    assert "width of the 2 built cells 2.88 um against 3.36 um of their kit cells (86%), 0 cells not built" in printed
     assert "1 of 2 cells clean in drc, lvs and abutment" in printed
     assert "synth_bad: candidate 1 (order 1, 3 sites): built\nsynth_bad: built" in printed
     assert (fake.out / "suite.md").read_text().splitlines()[-1] == "1 of 2 cells clean in drc, lvs and abutment"
@@ -167,7 +195,8 @@ def test_build_error_is_a_miss_with_its_first_line(tmp_path, netlists, monkeypat
     fake = Fake(tmp_path, {"synth_bad": (1, stderr)}, content)
     assert run_suite(tmp_path, netlists, monkeypatch, fake) == 0
     printed = capsys.readouterr().out
-    assert "| synth_bad | 2 | - | - | - | - | - | - | - |" in printed
+    assert "| synth_bad | 2 | - | - | kit_inv_1 | 3 | 1.44 | - | - | - | - | - | - |" in printed
+    assert "width of the 1 built cells 1.44 um against 1.92 um of their kit cells (75%), 1 cells not built" in printed
     assert "net Y cannot be routed on Metal1 after 6 attempts |" in printed
     assert "second line" not in printed
     assert "1 of 2 cells clean" in printed
@@ -188,3 +217,54 @@ def test_build_outcomes(code, stderr, status):
 def test_verdict_without_open_or_pass_fails(output):
     with pytest.raises(suite.SuiteError):
         suite.verdict(output)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace('synth_bad = "kit_inv_1"\n', ""), "names no kit cell for synth_bad"),
+    (lambda text: text + 'synth_gone = "kit_inv_1"\n', "names synth_gone, which has no netlist"),
+    (lambda text: text.replace("kit_inv_1", "kit_nor2_1"), "has no macro kit_nor2_1"),
+    (lambda text: text.replace("kit_inv_1", "kit_bare"), "macro kit_bare of .* has no SIZE"),
+    (lambda text: text.replace("kit.lef", "none.lef"), "kit LEF not found: .*none.lef"),
+    (lambda text: text.replace('"kit_inv_1"', "kit_inv_1"), "cannot read the kit table"),
+    (lambda text: text.replace('synth_bad = "kit_inv_1"', "synth_bad = 1"), "the kit cell of synth_bad is not a name"),
+    (lambda text: text.replace("[cells]", "[kit]"), "needs lef, the kit's LEF, and a \\[cells\\] table"),
+])
+def test_kit_table_faults_stop_the_suite_before_any_build(tmp_path, netlists, monkeypatch, capsys, change, message):
+    table = netlists / "kit.toml"
+    table.write_text(change(table.read_text()))
+    fake = Fake(tmp_path, {}, report("synth_good", "synth_bad"))
+    assert run_suite(tmp_path, netlists, monkeypatch, fake) == 1
+    printed = capsys.readouterr()
+    assert re.search(message, printed.err), printed.err
+    assert "candidate" not in printed.out
+
+
+def test_missing_kit_table_fails(tmp_path, netlists, monkeypatch, capsys):
+    (netlists / "kit.toml").unlink()
+    fake = Fake(tmp_path, {}, report("synth_good", "synth_bad"))
+    assert run_suite(tmp_path, netlists, monkeypatch, fake) == 1
+    assert "cannot read the kit table" in capsys.readouterr().err
+
+
+def test_garbled_kit_lef_fails(tmp_path, netlists):
+    (tmp_path / "kit.lef").write_text("MACRO kit_inv_1\n  SIZE 1.44 BY ;\nEND kit_inv_1\n")
+    with pytest.raises(suite.SuiteError, match="cannot read the kit LEF"):
+        suite.read_kit(netlists / "kit.toml", ["synth_bad", "synth_good"])
+
+
+def test_width_total_takes_built_cells_only():
+    kit = {"synth_a": suite.Kit("kit_a", 1.92), "synth_b": suite.Kit("kit_b", 1.44), "synth_c": suite.Kit("kit_c", 3.84)}
+    built = lambda cell, width: suite.Build(cell, 2, "built", 1.0, record={"width_um": width})
+    for builds in ([built("synth_a", 2.88), built("synth_b", 1.44)], [built("synth_b", 1.44), built("synth_a", 2.88)]):
+        builds.append(suite.Build("synth_c", 10, "miss", 1.0, "build: no route", record={"width_um": 9.6}))
+        assert suite.width_total(builds, kit) == (
+            "width of the 2 built cells 4.32 um against 3.36 um of their kit cells (129%), 1 cells not built")
+
+
+def test_committed_kit_table_names_every_suite_netlist():
+    folder = suite.ROOT / "tests" / "cases" / "synth"
+    cells = sorted(path.stem for path in folder.glob("*.cdl"))
+    kit = suite.read_kit(folder / "kit.toml", cells)
+    assert kit["synth_nand2_kitsize"] == suite.Kit("sg13g2_nand2_1", 1.92)
+    assert kit["synth_xor2"] == suite.Kit("sg13g2_xor2_1", 3.84)
+    assert kit["synth_inv_small"].cell == "sg13g2_inv_1"

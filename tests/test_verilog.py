@@ -4,16 +4,17 @@ import subprocess
 
 import pytest
 
-from aglay import liberty, verilog
+from aglay import liberty, table, verilog
 
 SLEWS = (0.01, 0.03, 0.07, 0.15, 0.35, 0.75, 1.5)
 LOADS = (0.0005, 0.0015, 0.004, 0.01, 0.022, 0.047, 0.1)
 
 TABLE = {
-    "aglay_inv_1": {"kind": "static", "inputs": ["A"], "outputs": {"Y": "!A"}},
-    "aglay_nand2_1": {"kind": "static", "inputs": ["A", "B"], "outputs": {"Y": "!(A&B)"}},
-    "aglay_tap": {"kind": "tap", "inputs": [], "outputs": {}},
-    "aglay_fill_1": {"kind": "fill", "inputs": [], "outputs": {}},
+    "aglay_inv_1": {"kind": "static", "inputs": ["A"], "outputs": {"Y": "!A"}, "ports": ["A", "Y", "VDD", "VSS"]},
+    "aglay_nand2_1": {"kind": "static", "inputs": ["A", "B"], "outputs": {"Y": "!(A&B)"},
+                      "ports": ["Y", "A", "B", "VDD", "VSS"]},
+    "aglay_tap": {"kind": "tap", "inputs": [], "outputs": {}, "ports": ["VDD", "VSS"]},
+    "aglay_fill_1": {"kind": "fill", "inputs": [], "outputs": {}, "ports": ["VDD", "VSS"]},
 }
 
 
@@ -32,10 +33,12 @@ def write_library(path, drop_pin=False):
     nand_inputs = inputs(["A"] if drop_pin else ["A", "B"])
     cells = [
         liberty.Cell("aglay_inv_1", 4.8, leakage=[("!A", 1.0), ("A", 2.0)],
-                     pins=[liberty.Pin("Y", "output", "!A", timings=[timing("A", 1.0)])] + inputs(["A"])),
+                     pins=[liberty.Pin("Y", "output", "!A", timings=[timing("A", 1.0)])] + inputs(["A"]),
+                     ports=tuple(TABLE["aglay_inv_1"]["ports"])),
         liberty.Cell("aglay_nand2_1", 6.4, leakage=[("!A&!B", 1.0)],
                      pins=[liberty.Pin("Y", "output", "!(A&B)",
-                                       timings=[timing("A", 2.0), timing("B", 3.0)])] + nand_inputs),
+                                       timings=[timing("A", 2.0), timing("B", 3.0)])] + nand_inputs,
+                     ports=tuple(TABLE["aglay_nand2_1"]["ports"])),
         liberty.Cell("aglay_tap", 3.2, "tap"),
         liberty.Cell("aglay_fill_1", 1.6, "fill"),
     ]
@@ -127,3 +130,25 @@ def test_pins_that_differ_from_liberty_fail(tmp_path):
     lib = write_library(tmp_path / "short.lib", drop_pin=True)
     with pytest.raises(verilog.VerilogError, match="pins"):
         verilog.write_verilog(tmp_path / "x.v", TABLE, lib, ["aglay_nand2_1"], "x")
+
+
+def test_module_ports_follow_the_subckt_line(model):
+    _, out = model
+    text = out.read_text()
+    assert "module aglay_nand2_1 (Y, A, B);\n  output Y;\n  input A;\n  input B;\n" in text
+    assert "module aglay_inv_1 (A, Y);\n  input A;\n  output Y;\n" in text
+
+
+def test_library_inverter_takes_its_order_from_its_cdl(model):
+    lib, _ = model
+    entry = table.read()["aglay_inv_1"]
+    assert "ports" not in entry
+    lines, _ = verilog.module("aglay_inv_1", entry, liberty.read(lib))
+    assert "module aglay_inv_1 (A, Y);" in lines
+
+
+def test_port_order_that_lacks_a_pin_fails(model):
+    lib, _ = model
+    entry = dict(TABLE["aglay_nand2_1"], ports=["Y", "A", "VDD", "VSS"])
+    with pytest.raises(table.TableError, match=r"names pins \['B'\]"):
+        verilog.module("aglay_nand2_1", entry, liberty.read(lib))

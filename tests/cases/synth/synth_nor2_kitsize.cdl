@@ -1,0 +1,8 @@
+* synth_nor2_kitsize: Y = !(A+B), at the kit's sizes, output first
+.SUBCKT synth_nor2_kitsize Y A B VDD VSS
+*.PININFO Y:O A:I B:I VDD:B VSS:B
+MN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN2 Y B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP1 p1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP2 Y B p1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ENDS
