@@ -50,6 +50,9 @@ class Assembly:
         self.terminal_list = []
         self.specials = {}
         self.contact_spans = []
+        self.shared = []
+        self.spans = {}
+        self.unequal = {}
         self.layout = db.Layout()
         self.layout.dbu = 1.0 / NM
         self.top = self.layout.create_cell(cell.name)
@@ -84,9 +87,12 @@ class Assembly:
             if found["Activ"].is_empty():
                 raise LayoutError(f"{self.cell.name}: the generated layout of {kind.name} has no active")
             sources[kind] = (found["GatPoly"], found["Activ"].bbox())
-        edge = nm(self.rules["Cnt.a"]) // 2 + nm(self.rules["Cnt.c"])
-        poly_space = nm(self.rules["Gat.d"])
+        self.shared = self.shared_columns()
+        self.spans = self.finger_spans()
         slots = self.placement.slots
+        for left, row, column in self.shared:
+            if len({self.spans[slots[k].x, row] for k in (left, left + 1)}) > 1:
+                self.unequal[row, column.x] = self.meeting(left, row, self.spans)
         for i, slot in enumerate(slots):
             for finger, row in ((slot.n, "n"), (slot.p, "p")):
                 if finger is None:
@@ -95,45 +101,109 @@ class Assembly:
                 kind = devices.Kind(device.model, finger.w, device.l, 1)
                 if kind not in sources:
                     raise LayoutError(f"{self.cell.name}: no generated layout for {kind.name}")
-                low, high = self.finger_span(row, nm(kind.w))
+                low, high = self.spans[slot.x, row]
 
                 # Magic draws a width of odd grid steps one step wider about its origin, so its active is
                 # matched at the band's outer edge and the extra step of its poly lies in the channel
                 poly, generated = sources[kind]
                 dy = low - generated.bottom if row == "n" else high - generated.top
                 self.top.shapes(self.index["GatPoly"]).insert(poly.transformed(db.Trans(nm(slot.x), dy)))
+                for box in self.finger_active(i, row, finger, low, high):
+                    self.box("Activ", box)
 
-                # diffusion out to both columns. Where the span reaches past a neighbour's on a shared column, the
-                # active stops Gat.d short of the neighbour's gate, and spans that do not nest stop on both sides.
-                left = nm(self.column_x(row, finger.left, slot.x, -1)) - edge
-                right = nm(self.column_x(row, finger.right, slot.x, 1)) + edge
-                for j, side in ((i - 1, -1), (i + 1, 1)):
-                    other = getattr(slots[j], row) if 0 <= j < len(slots) else None
-                    shared = other is not None and (other.right == finger.left if side < 0 else other.left == finger.right)
-                    if not shared:
-                        continue
-                    other_low, other_high = self.finger_span(row, nm(other.w))
-                    if other_low > low or high > other_high:
-                        stripe = max(nm(gate.l) for gate in (slots[j].n, slots[j].p) if gate is not None)
-                        limit = nm(slots[j].x) - side * ((stripe + 1) // 2 + poly_space)
-                        if side < 0:
-                            left = max(left, limit)
-                        else:
-                            right = min(right, limit)
-                self.box("Activ", (left, low, right, high))
+    def finger_active(self, i, row, finger, low, high):
+        # diffusion out to both columns. On a column shared with a finger of another span, the full column is
+        # reached only where both spans meet, and elsewhere the active stops Gat.d short of the other gate.
+        edge = nm(self.rules["Cnt.a"]) // 2 + nm(self.rules["Cnt.c"])
+        poly_space = nm(self.rules["Gat.d"])
+        slots = self.placement.slots
+        x = nm(slots[i].x)
+        reach = {side: nm(self.column_x(row, net, slots[i].x, side)) + side * edge
+                 for net, side in ((finger.left, -1), (finger.right, 1))}
+        core = dict(reach)
+        pieces = []
+        for left, shared_row, column in self.shared:
+            if shared_row != row or i not in (left, left + 1) or (row, column.x) not in self.unequal:
+                continue
+            j, side = (left + 1, 1) if i == left else (left, -1)
+            bottom, top = self.unequal[row, column.x]
+            stripe = max(nm(gate.l) for gate in (slots[j].n, slots[j].p) if gate is not None)
+            limit = nm(slots[j].x) - side * ((stripe + 1) // 2 + poly_space)
+            core[side] = min(reach[side], limit) if side > 0 else max(reach[side], limit)
+            pieces.append((min(x, reach[side]), bottom, max(x, reach[side]), top))
+        return [(core[-1], low, core[1], high)] + pieces
 
-    def finger_span(self, row, width):
-        # at the channel edge, unless that leaves the band's contact track outside the contact range
+    def shared_columns(self):
+        # the left slot, row and column of every pair of neighbouring fingers that share a column
+        slots = self.placement.slots
+        found = []
+        for i in range(len(slots) - 1):
+            for row in ("n", "p"):
+                first, second = getattr(slots[i], row), getattr(slots[i + 1], row)
+                if first is None or second is None or first.right != second.left:
+                    continue
+                x = self.column_x(row, first.right, slots[i].x, 1)
+                column = next(c for c in self.placement.columns if c.row == row and c.x == x and c.net == first.right)
+                found.append((i, row, column))
+        return found
+
+    def column_need(self, column):
+        # a bare column needs only Act.a of active between the spans, a contact column one contact with Cnt.c
+        if column.contact:
+            return nm(self.rules["Cnt.a"]) + 2 * nm(self.rules["Cnt.c"]), "one contact with Cnt.c"
+        return nm(self.rules["Act.a"]), "Act.a"
+
+    def meeting(self, left, row, spans):
+        # the y range over which the fingers of slots left and left + 1 both reach their shared column
+        pair = [spans[self.placement.slots[k].x, row] for k in (left, left + 1)]
+        return max(low for low, _ in pair), min(high for _, high in pair)
+
+    def finger_spans(self):
+        # every finger at its own span first. Two fingers that would meet over too little of their shared column
+        # both move to the channel edge, where spans nest, and the move is repeated along the row.
+        slots = self.placement.slots
+        spans = {}
+        for slot in slots:
+            for finger, row in ((slot.n, "n"), (slot.p, "p")):
+                if finger is not None:
+                    spans[slot.x, row] = self.finger_span(row, nm(finger.w))
+        moved = True
+        while moved:
+            moved = False
+            for left, row, column in self.shared:
+                bottom, top = self.meeting(left, row, spans)
+                if top - bottom >= self.column_need(column)[0]:
+                    continue
+                for k in (left, left + 1):
+                    edge = self.finger_span(row, nm(getattr(slots[k], row).w), channel=True)
+                    moved = moved or spans[slots[k].x, row] != edge
+                    spans[slots[k].x, row] = edge
+
+        # a finger too narrow for the column even there stops the build
+        for left, row, column in self.shared:
+            bottom, top = self.meeting(left, row, spans)
+            need, what = self.column_need(column)
+            if top - bottom < need:
+                meet = f"meet over {(top - bottom) / NM:g} um" if top > bottom else "do not meet"
+                pair = (getattr(slots[k], row) for k in (left, left + 1))
+                names = " and ".join(f"{finger.device} ({finger.w:g} um)" for finger in pair)
+                raise LayoutError(f"{self.cell.name}: {names} share the {column.net} column at x = {column.x} but their "
+                                  f"actives {meet}, less than the {need / NM:g} um of {what}")
+        return spans
+
+    def finger_span(self, row, width, channel=False):
+        # at the channel edge, unless that leaves the band's contact track outside the contact range and the
+        # channel edge is not asked for
         need = nm(strap_inset(self.rules)) + nm(self.rules["M1.c1"]) + nm(self.rules["Cnt.a"]) // 2
         if row == "n":
             top = nm(self.template.n_active[1])
             track = nm(self.template.track_y(2))
-            if width >= 2 * need:
+            if width >= 2 * need and not channel:
                 top = min(top, track - need + width)
             return top - width, top
         bottom = nm(self.template.p_active[0])
         track = nm(self.template.track_y(self.template.tracks - 2))
-        if width >= 2 * need:
+        if width >= 2 * need and not channel:
             bottom = max(bottom, track + need - width)
         return bottom, bottom + width
 
@@ -160,6 +230,9 @@ class Assembly:
             band = (0, nm(self.template.n_active[1]))
         else:
             band = (nm(self.template.p_active[0]), self.height)
+
+        # a column shared by fingers of unequal span takes its contacts only where both spans reach
+        band = self.unequal.get((column.row, column.x), band)
         spans = covered(db.Box(x - reach, band[0], x + reach, band[1]), active)
         if not spans:
             raise LayoutError(f"{self.cell.name}: no active under the contact column of {column.net} at x = {column.x}")
@@ -243,7 +316,7 @@ class Assembly:
             for finger, row in ((slot.n, "n"), (slot.p, "p")):
                 if finger is None:
                     continue
-                low, high = self.finger_span(row, nm(finger.w))
+                low, high = self.spans[slot.x, row]
                 middle = (low + high) // 2
                 reach = (nm(finger.l) + 1) // 2 + self.grid
                 for net, side in ((finger.left, -1), (finger.right, 1)):
@@ -303,7 +376,7 @@ class Assembly:
                     continue
                 own = nm(finger.l)
                 length = max(length, own)
-                low, high = self.finger_span(row, nm(finger.w))
+                low, high = self.spans[slot.x, row]
                 bottom, top = (high, pad_y) if row == "n" else (pad_y, low)
                 self.box("GatPoly", (x - own // 2, bottom, x + own // 2, top))
             self.box("GatPoly", (min(x - length // 2, contact_x - head), pad_y - head, max(x + length // 2, contact_x + head), pad_y + head))

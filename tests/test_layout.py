@@ -231,15 +231,18 @@ def test_active_span_is_the_longest_covered_range(table, shape, lower, upper):
 
 # fingers of unequal width on a shared column
 
-def fake_devices(folder, widths):
-    # Magic's gate poly and active, centred as the generator draws them
+MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
+
+
+def fake_devices(folder, row, widths):
+    # Magic's gate poly and active about the origin, a width of odd grid steps one step wider
     found = {}
     for width in widths:
-        kind = devices.Kind("sg13_lv_pmos", width, 0.13, 1)
+        kind = devices.Kind(MODELS[row], width, 0.13, 1)
         written = db.Layout()
         written.dbu = 0.001
         top = written.create_cell(kind.name)
-        half = round(width * 500)
+        half = (round(width * 200) + 1) // 2 * 5
         top.shapes(written.layer(*layers.GDS["GatPoly"])).insert(db.Box(-65, -half - 180, 65, half + 180))
         top.shapes(written.layer(*layers.GDS["Activ"])).insert(db.Box(-405, -half, 405, half))
         path = folder / f"{kind.name}.gds"
@@ -248,70 +251,216 @@ def fake_devices(folder, widths):
     return found
 
 
-def pmos_pair(tmp_path, table, shape, first, second, pitch):
-    # first on A between Y and VDD, second on B between VDD and Y, the VDD column midway between the gates
-    left = 0.945
-    right = round(left + pitch, 3)
-    parts = (("MA", "A", "Y", "VDD", first, left), ("MB", "B", "VDD", "Y", second, right))
+def fingers_in_a_row(tmp_path, table, shape, row, widths, pitch=0.51, bare=False):
+    # MA, MB and on, gates A, B and on, alternately between Y and the middle net; the middle column is the
+    # rail's, or a bare series node of a pair with the gates Gat.b apart
+    middle = "n1" if bare else {"n": "VSS", "p": "VDD"}[row]
+    pitch = 0.31 if bare else pitch
+    xs = [round(0.945 + k * pitch, 3) for k in range(len(widths))]
+    nets = ["Y", middle] * len(widths)
+    names = [f"M{letter}" for letter in "ABCD"[:len(widths)]]
     cell = SimpleNamespace(name="probe", devices=[
-        SimpleNamespace(name=name, model="sg13_lv_pmos", w=width, l=0.13, nf=1) for name, _, _, _, width, _ in parts])
-    slots = [Slot(x, None, Finger(name, gate, source, drain, width, 0.13), x, x)
-             for name, gate, source, drain, width, x in parts]
-    columns = [Column("p", round(left - 0.255, 3), "Y", False), Column("p", round((left + right) / 2, 3), "VDD", False),
-               Column("p", round(right + 0.255, 3), "Y", False)]
+        SimpleNamespace(name=name, model=MODELS[row], w=width, l=0.13, nf=1) for name, width in zip(names, widths)])
+    slots = []
+    for k, (name, width, x) in enumerate(zip(names, widths, xs)):
+        finger = Finger(name, name[1], nets[k], nets[k + 1], width, 0.13)
+        slots.append(Slot(x, finger if row == "n" else None, finger if row == "p" else None, x, x, 0.3))
+    between = [round((a + b) / 2, 3) for a, b in zip(xs, xs[1:])]
+    edges = [round(xs[0] - 0.255, 3)] + between + [round(xs[-1] + 0.255, 3)]
+    columns = [Column(row, x, nets[k], False, nets[k] == "Y" or not bare) for k, x in enumerate(edges)]
     placement = SimpleNamespace(width=2.88, slots=slots, columns=columns)
-    built = layout.Assembly(cell, placement, fake_devices(tmp_path, (first, second)), shape, table, ["Y", "VDD", "VSS"])
+    built = layout.Assembly(cell, placement, fake_devices(tmp_path, row, set(widths)), shape, table,
+                            ["A", "B", "C", "Y", "VDD", "VSS"])
     built.place_devices()
     return built
 
 
-def active_between(built, bottom, top):
-    return (db.Region(built.top.shapes(built.index["Activ"])) & db.Region(db.Box(0, bottom, 2880, top))).bbox()
+def pair(tmp_path, table, shape, row, first, second, pitch=0.51, bare=False):
+    return fingers_in_a_row(tmp_path, table, shape, row, (first, second), pitch, bare)
 
 
-def test_unnested_spans_both_stop_short_of_the_other_gate(tmp_path, table, shape):
-    # the keeper beside the precharge PMOS of the domino AND2: neither span holds the other
-    built = pmos_pair(tmp_path, table, shape, 0.50, 0.30, 0.51)
-    wide = built.finger_span("p", 500)
-    narrow = built.finger_span("p", 300)
-    assert narrow[0] < wide[0] and narrow[1] < wide[1]
-    keep = 65 + nm(table["Gat.d"])
-    assert active_between(built, narrow[0], wide[0]).left >= 945 + keep
-    assert active_between(built, narrow[1], wide[1]).right <= 1455 - keep
+def contacted(built):
+    built.column_terminals()
+    built.gates()
+    built.routed = []
+    built.diffusion_contacts()
+
+
+def drawn(built, name):
+    return db.Region(built.top.shapes(built.index[name])).merged()
+
+
+def faults(built, table):
+    # the gate contacts sit on poly in the channel, away from the active
+    active, poly = drawn(built, "Activ"), drawn(built, "GatPoly")
+    contacts = drawn(built, "Cont").overlapping(active)
+    found = []
+    if not poly.separation_check(active, nm(table["Gat.d"])).is_empty():
+        found.append("Gat.d")
+    if not (contacts - active).is_empty() or not contacts.enclosed_check(active, nm(table["Cnt.c"])).is_empty():
+        found.append("Cnt.c")
+    if not active.width_check(nm(table["Act.a"])).is_empty():
+        found.append("Act.a")
+    if not active.space_check(nm(table["Act.b"])).is_empty():
+        found.append("Act.b")
+    return found
+
+
+def spans(built, row):
+    return [built.spans[slot.x, row] for slot in built.placement.slots]
+
+
+def check_shared_column(built, table, row, full=True):
+    # the full column is active exactly where both spans reach, and its contacts keep Cnt.c inside that range
+    (first_low, first_high), (second_low, second_high) = spans(built, row)
+    bottom, top = max(first_low, second_low), min(first_high, second_high)
+    middle = nm(built.placement.columns[1].x)
+    edge = nm(table["Cnt.a"]) // 2 + nm(table["Cnt.c"])
+    band = (0, 1625) if row == "n" else (1625, 3360)
+    if full:
+        assert layout.covered(db.Box(middle - edge, band[0], middle + edge, band[1]), drawn(built, "Activ")) == [(bottom, top)]
+    if not built.placement.columns[1].contact:
+        return
+    column = drawn(built, "Cont").interacting(db.Region(db.Box(middle - 1, band[0], middle + 1, band[1])))
+    inset = nm(table["Cnt.c"])
+    assert not column.is_empty()
+    assert column.bbox().bottom >= bottom + inset and column.bbox().top <= top - inset
+
+
+def orders(cases):
+    return [(row, *widths) for row, narrow, wide in cases for widths in ((narrow, wide), (wide, narrow))]
+
+
+def channel_edge(built, row, width):
+    return built.finger_span(row, nm(width), channel=True)
+
+
+# 0.30 um beside the widest finger of the band, one grid step apart, and spans that meet over exactly one contact
+UNEQUAL = orders([("p", 0.30, 1.12), ("p", 0.56, 0.565), ("p", 0.35, 0.73),
+                  ("n", 0.30, 0.98), ("n", 0.56, 0.565), ("n", 0.35, 0.60)])
+
+
+@pytest.mark.parametrize("row, first, second", UNEQUAL)
+def test_unequal_fingers_meet_at_the_column_only_where_both_spans_reach(tmp_path, table, shape, row, first, second):
+    built = pair(tmp_path, table, shape, row, first, second)
+    assert spans(built, row) == [built.finger_span(row, nm(width)) for width in (first, second)]
+    contacted(built)
+    assert faults(built, table) == []
+    check_shared_column(built, table, row)
+
+
+# one grid step short of a contact with Cnt.c, a sliver and no overlap at the spans of their own widths
+SHORT = orders([("p", 0.35, 0.725), ("n", 0.35, 0.595), ("p", 0.30, 0.50), ("p", 0.30, 0.40)])
+
+
+@pytest.mark.parametrize("row, first, second", SHORT)
+def test_spans_short_of_one_contact_move_to_the_channel_edge(tmp_path, table, shape, row, first, second):
+    built = pair(tmp_path, table, shape, row, first, second)
+    assert spans(built, row) == [channel_edge(built, row, width) for width in (first, second)]
+    contacted(built)
+    assert faults(built, table) == []
+    check_shared_column(built, table, row)
+
+
+def test_moved_spans_carry_along_the_row(tmp_path, table, shape):
+    # 0.60 and 0.30 um meet over 0.12 um, and the 0.60 um finger at the channel edge then meets the 0.45 um one
+    # over 0.27 um, so all three move
+    widths = (0.45, 0.60, 0.30)
+    built = fingers_in_a_row(tmp_path, table, shape, "p", widths)
+    assert spans(built, "p") == [channel_edge(built, "p", width) for width in widths]
+    contacted(built)
+    assert faults(built, table) == []
+
+
+def test_full_column_past_the_narrow_span_is_caught(tmp_path, table, shape):
+    # the wide active drawn out to the column over its whole span, and a contact outside the narrow span
+    built = pair(tmp_path, table, shape, "p", 0.30, 1.12)
+    contacted(built)
+    assert faults(built, table) == []
+    middle = nm(built.placement.columns[1].x)
+    built.box("Activ", (middle - 150, 2240, 1455, 3060))
+    assert faults(built, table) == ["Gat.d"]
+    built = pair(tmp_path, table, shape, "p", 0.30, 1.12)
+    contacted(built)
+    built.box("Cont", (middle - 80, 2500, middle + 80, 2660))
+    assert faults(built, table) == ["Cnt.c"]
+
+
+@pytest.mark.parametrize("narrow_left", [True, False])
+@pytest.mark.parametrize("bare, narrow, fails", [(False, 0.30, False), (False, 0.295, True),
+                                                 (True, 0.15, False), (True, 0.145, True)])
+def test_finger_too_narrow_for_its_shared_column_stops_the_build(tmp_path, table, shape, bare, narrow, fails, narrow_left):
+    first, second = (narrow, 0.50) if narrow_left else (0.50, narrow)
+    if not fails:
+        # a 0.15 um finger holds no contact on its outer column, so only the active and poly are drawn
+        built = pair(tmp_path, table, shape, "p", first, second, bare=bare)
+        if bare:
+            built.gates()
+        else:
+            contacted(built)
+        assert faults(built, table) == []
+        check_shared_column(built, table, "p")
+        return
+    net, x, need = ("n1", 1.1, "0.15 um of Act.a") if bare else ("VDD", 1.2, "0.3 um of one contact with Cnt.c")
+    with pytest.raises(layout.LayoutError, match=rf"MA \({first:g} um\) and MB \({second:g} um\) share the {net} column "
+                                                  rf"at x = {x} but their actives meet over {narrow:g} um, less than the {need}"):
+        pair(tmp_path, table, shape, "p", first, second, bare=bare)
+
+
+@pytest.mark.parametrize("row, first, second, moved", [
+    ("p", 0.30, 0.63, False), ("p", 0.30, 0.625, True), ("n", 0.30, 0.50, False), ("n", 0.30, 0.495, True)])
+@pytest.mark.parametrize("flip", [False, True])
+def test_bare_column_needs_act_a_between_the_spans(tmp_path, table, shape, row, first, second, moved, flip):
+    first, second = (second, first) if flip else (first, second)
+    built = pair(tmp_path, table, shape, row, first, second, bare=True)
+    place = (lambda width: channel_edge(built, row, width)) if moved else (lambda width: built.finger_span(row, nm(width)))
+    assert spans(built, row) == [place(first), place(second)]
+    contacted(built)
+    assert faults(built, table) == []
+    check_shared_column(built, table, row)
 
 
 def test_nested_span_keeps_the_shared_column(tmp_path, table, shape):
     # one grid step apart: only the wider finger reaches past the other, so only it stops short
-    built = pmos_pair(tmp_path, table, shape, 0.50, 0.495, 0.51)
+    built = pair(tmp_path, table, shape, "p", 0.50, 0.495)
     active = db.Region(built.top.shapes(built.index["Activ"]))
     assert layout.covered(db.Box(1050, 2225, 1350, 2715), active) == [(2225, 2715)]
-    assert active_between(built, 2220, 2225).right <= 1455 - 65 - nm(table["Gat.d"])
+    assert (active & db.Region(db.Box(0, 2220, 2880, 2225))).bbox().right <= 1455 - 65 - nm(table["Gat.d"])
     built.column_terminals()
 
 
-def test_unnested_spans_at_the_contact_pitch_fail_the_candidate(tmp_path, table, shape):
-    built = pmos_pair(tmp_path, table, shape, 0.50, 0.30, 0.51)
-    with pytest.raises(layout.LayoutError, match="VDD column at x = 1.2 covers no contact"):
-        built.column_terminals()
+def test_wide_pitch_keeps_the_active_inside_the_column(tmp_path, table, shape):
+    # gates 0.71 um apart: Gat.d from the other gate lies beyond the column edge, so the edge holds, and the
+    # contacts still stay inside the narrow span
+    built = pair(tmp_path, table, shape, "p", 0.30, 1.12, pitch=0.71)
+    active = drawn(built, "Activ")
+    assert active.bbox() == db.Box(690 - 150, 1940, 1910 + 150, 3060)
+    assert (active & db.Region(db.Box(0, 2240, 2880, 3060))).bbox().left == 1300 - 150
+    contacted(built)
+    assert faults(built, table) == []
+    check_shared_column(built, table, "p", full=False)
 
 
 def test_narrow_contact_reached_along_its_track_is_drawn(tmp_path, table, shape):
-    # the right Y column holds the 0.30 um device alone and is joined only by a wire along track 5
-    built = pmos_pair(tmp_path, table, shape, 0.50, 0.30, 0.58)
+    # the right Y column holds the 0.35 um device alone and is joined only by a wire along track 5
+    built = pair(tmp_path, table, shape, "p", 0.73, 0.35, pitch=0.58)
     built.column_terminals()
-    built.routed = [Shape("Metal1", (610, 2020, 1940, 2180), "Y", "wire")]
+    built.routed = [Shape("Metal1", (1400, 2020, 1940, 2180), "Y", "wire")]
     built.diffusion_contacts()
     contacts = db.Region(built.top.shapes(built.index["Cont"]))
     assert not contacts.interacting(db.Region(db.Box(1779, 1960, 1781, 2260))).is_empty()
 
 
 def test_terminal_without_a_contact_fails_the_candidate(tmp_path, table, shape):
-    # spans 1.96 to 2.26 and 2.32 to 2.72 um: the VDD contact lies in the wider one, the narrow source is cut off
-    built = pmos_pair(tmp_path, table, shape, 0.40, 0.30, 0.58)
+    # contacts on the Y columns only: the VDD side of both fingers is cut off
+    built = pair(tmp_path, table, shape, "p", 0.73, 0.35, pitch=0.58)
     built.column_terminals()
-    built.routed = [Shape("Metal1", (610, 2020, 1940, 2180), "Y", "wire")]
-    with pytest.raises(layout.LayoutError, match="the VDD side of MB at x = 1.525 reaches no contact of VDD"):
-        built.diffusion_contacts()
+    built.routed = []
+    for column, _, y in built.contact_spans:
+        if column.net == "Y":
+            built.box("Cont", (nm(column.x) - 80, y - 80, nm(column.x) + 80, y + 80))
+    with pytest.raises(layout.LayoutError, match="the VDD side of MA at x = 0.945 reaches no contact of VDD"):
+        built.check_terminals(built.net_metal())
 
 
 def test_unequal_nand2_contacts_every_terminal(tmp_path, table, shape):
