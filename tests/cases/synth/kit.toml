@@ -5,9 +5,11 @@ lef = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 synth_aoi21 = "sg13g2_a21oi_1"
 synth_aoi21_kitsize = "sg13g2_a21oi_1"
 synth_buf = "sg13g2_buf_1"
+synth_buf_keeper = "sg13g2_buf_1"
 synth_nand2 = "sg13g2_nand2_1"
 synth_nand2_kitsize = "sg13g2_nand2_1"
 synth_nand2_mixed = "sg13g2_nand2_1"
+synth_nand2_steps = "sg13g2_nand2_2"
 synth_nand2_unequal = "sg13g2_nand2_1"
 synth_nand3 = "sg13g2_nand3_1"
 synth_nor2 = "sg13g2_nor2_1"
