@@ -6,7 +6,7 @@ from pathlib import Path
 
 from aglay import cdl, devices, layers, layout, place, rules, template
 from aglay import table as cell_table
-from aglay.route import RouteError
+from aglay.route import RouteError, Unsettled
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -36,17 +36,40 @@ def synthesise(cell, pins, entry, out, table, shape, gds):
     cell = place.fold(cell, bands, table.grid)
     generated = devices.generate(cell, Path(out) / "cells" / cell.name / "devices")
     held = list(entry.get("inputs", []))
-    found = place.candidates(cell, table, shape.site_width, table.grid, held)
-    attempt = lambda placement: layout.assemble(cell, placement, generated, shape, table, pins, gds)
+    found = list(place.candidates(cell, table, shape.site_width, table.grid, held))
+    failures = (place.PlaceError, RouteError, layout.LayoutError)
+
+    # negotiation on every candidate first, because the exact model takes minutes where it proves a dense
+    # candidate infeasible; the candidates left in conflict then go to the exact model in rank order
+    deferred = []
+
+    def negotiated(placement):
+        try:
+            return layout.assemble(cell, placement, generated, shape, table, pins, gds, exact_model=False)
+        except Unsettled:
+            deferred.append(placement)
+            raise
+
     report = lambda *outcome: print(candidate_line(cell.name, *outcome), flush=True)
-    result, tried = place.choose(cell.name, found, attempt, (place.PlaceError, RouteError, layout.LayoutError), report)
+    try:
+        result, tried = place.choose(cell.name, found, negotiated, failures, report)
+    except place.PlaceError:
+        if not deferred:
+            raise
+        number = {id(placement): k for k, placement in enumerate(found, 1)}
+        exact = lambda placement: layout.assemble(cell, placement, generated, shape, table, pins, gds)
+        again = lambda tried, candidate, outcome, seconds: print(
+            candidate_line(cell.name, number[id(candidate)], candidate, outcome, seconds, "exact model"), flush=True)
+        result, more = place.choose(cell.name, deferred, exact, failures, again)
+        tried = len(found) + more
     result.candidates = tried
     return result
 
 
-def candidate_line(name, number, candidate, outcome, seconds):
+def candidate_line(name, number, candidate, outcome, seconds, stage=""):
     # one line a candidate: order, pad variant, outcome, seconds, router effort
     where = f"order {candidate.order}" + (f", {candidate.variant} pads" if candidate.variant else "")
+    where += f", {stage}" if stage else ""
     if isinstance(candidate, place.PlaceError):
         return f"{name}: candidate {number} ({where}): not placed, {outcome}"
     where += f", {candidate.sites} sites"

@@ -413,7 +413,7 @@ class Assembly:
 
     # routing
 
-    def route(self, iterations=None):
+    def route(self, iterations=None, exact_model=True):
         pins = [net for net in self.ports if net not in POWER]
         reached = {terminal.net for terminal in self.terminal_list}
         for pin in pins:
@@ -424,7 +424,7 @@ class Assembly:
             xs += [nm(slot.x), nm(slot.pad_x), nm(slot.contact_x)]
         wiring = Wiring(self.width, self.height, self.template, self.rules)
         options = {} if iterations is None else {"iterations": iterations}
-        wired = wiring.run(self.terminal_list, pins, xs, self.specials, **options)
+        wired = wiring.run(self.terminal_list, pins, xs, self.specials, exact_model=exact_model, **options)
         self.routed = [shape for shape in wired.shapes if shape.layer == "Metal1"]
         for shape in wired.shapes:
             self.box(shape.layer, shape.box)
@@ -537,7 +537,7 @@ class Assembly:
         return path
 
 
-def assemble(cell, placement, device_gds, template, rules, ports, out):
+def assemble(cell, placement, device_gds, template, rules, ports, out, exact_model=True):
     assembly = Assembly(cell, placement, device_gds, template, rules, ports)
     assembly.background()
     assembly.place_devices()
@@ -545,7 +545,7 @@ def assemble(cell, placement, device_gds, template, rules, ports, out):
     assembly.gates()
     assembly.islands()
     try:
-        assembly.route()
+        assembly.route(exact_model=exact_model)
         assembly.grow_small_metal()
         assembly.check_drawn()
     except (LayoutError, RouteError) as error:

@@ -669,7 +669,8 @@ def checked(cell, rules, site, grid):
 def candidates(cell, rules, site, grid, held=(), seed=1, count=CANDIDATES, free=True):
     # placements in rank order; a candidate that cannot be placed comes as its PlaceError.
     # with free set, each order is offered twice, with its input pads held to Metal2 tracks and with them
-    # where they pack, reached by a routed wire; the narrower comes first, the held one on a tie
+    # where they pack, reached by a routed wire. Variants rank by breaks, strap crossings and their own sites,
+    # then by order, the held one first on a tie
     sizes = checked(cell, rules, site, grid)
     if not cell.devices:
         yield Placement(cell.name, (), (), 0.0, 0, 0)
@@ -686,11 +687,13 @@ def candidates(cell, rules, site, grid, held=(), seed=1, count=CANDIDATES, free=
         except PlaceError as error:
             ranked.append(((1, breaks, strap_crossings(slots), 0, 0, 0, estimate, index), slots, error))
     ranked.sort(key=lambda entry: entry[0])
+
+    # every variant of the shortlisted orders, ranked again with the sites it really takes
+    offered = []
     for number, (rank, slots, error) in enumerate(ranked[:count], 1):
         if error is not None:
-            yield failure(f"{cell.name}: {error}", number, "")
+            offered.append(((1, rank[1], rank[2], 0, number, 0), failure(f"{cell.name}: {error}", number, "")))
             continue
-        variants = []
         for order, pads in enumerate([held, ()] if free and held else [held]):
             variant = ("held" if pads else "free") if held else ""
             geometry = Geometry(sizes, slots, crossing, series, pads)
@@ -701,12 +704,12 @@ def candidates(cell, rules, site, grid, held=(), seed=1, count=CANDIDATES, free=
                     error = failed
                     continue
                 placement = finished(cell, sizes, geometry, x, sites, rank[1])
-                variants.append(((sites, order), replace(placement, order=number, variant=variant)))
+                offered.append(((0, rank[1], rank[2], sites, number, order), replace(placement, order=number, variant=variant)))
                 break
             else:
-                variants.append(((math.inf, order), failure(f"{cell.name}: {error}", number, variant)))
-        for _, found in sorted(variants, key=lambda variant: variant[0]):
-            yield found
+                offered.append(((0, rank[1], rank[2], math.inf, number, order), failure(f"{cell.name}: {error}", number, variant)))
+    for _, found in sorted(offered, key=lambda entry: entry[0]):
+        yield found
 
 
 def failure(message, order, variant):

@@ -30,6 +30,11 @@ class RouteError(Exception):
         self.effort = effort
 
 
+class Unsettled(RouteError):
+    # negotiation ended in conflict and the exact model was not asked
+    pass
+
+
 @dataclass
 class Shape:
     layer: str
@@ -315,7 +320,7 @@ def reachable(graph, net, closed):
                 f"stays apart from group 0 on the edges it may use")
 
 
-def grow(graph, net, closed, price):
+def grow(graph, net, closed, price, added=None):
     groups = terminals(graph, net)
     tree = set(groups[0])
     used = set()
@@ -352,6 +357,8 @@ def grow(graph, net, closed, price):
             steps.append(number)
         for number in steps:
             used.add(number)
+            if added is not None:
+                added(number)
             tree.update(graph.ends[number])
         joined = waiting[reached]
         tree.update([reached] if joined in net.choice else groups[joined])
@@ -372,7 +379,8 @@ def negotiate(graph, nets, iterations):
 def congestion(graph, nets, iterations, closed):
     costs = [edge.cost for edge in graph.edges]
     spent = [cost for cost in costs if cost > 0]
-    step = HISTORY * (sum(spent) / len(spent) if spent else 1.0)
+    mean = sum(spent) / len(spent) if spent else 1.0
+    step = HISTORY * mean
     history = [0.0] * len(graph.edges)
     near = [{} for _ in graph.edges]
     users = [set() for _ in graph.edges]
@@ -381,9 +389,10 @@ def congestion(graph, nets, iterations, closed):
 
     # uses of each guard's two sides, and the guards that each edge takes part in
     sides = [[0, 0] for _ in graph.guards]
-    member, lands = {}, {}
+    member, lands, moves = {}, {}, {}
     for k, (landing, first, second) in enumerate(graph.guards):
         lands.setdefault(landing, []).append(k)
+        moves.setdefault(graph.edges[landing].b[0], []).append(landing)
         for side, group in enumerate((first, second)):
             for number in group:
                 member.setdefault(number, []).append((k, side))
@@ -404,26 +413,60 @@ def congestion(graph, nets, iterations, closed):
                     near[other].pop(name)
 
     def closing(number):
-        # guards that this edge would break: its landing is in use and the other side is already taken
+        # guards that this edge would break, counting the growing net's own tree as well as the placed nets
         count = 0
         for k, side in member.get(number, ()):
-            if users[graph.guards[k][0]] and sides[k][1 - side]:
+            landing = graph.guards[k][0]
+            if (users[landing] or landing in own_lands) and (sides[k][1 - side] or own[k][1 - side]):
                 count += 1
         for k in lands.get(number, ()):
-            if sides[k][0] and sides[k][1]:
+            if (sides[k][0] or own[k][0]) and (sides[k][1] or own[k][1]):
                 count += 1
         return count
+
+    own, own_lands = [], set()
+
+    def added(number):
+        for k, side in member.get(number, ()):
+            own[k][side] += 1
+        if number in lands:
+            own_lands.add(number)
 
     pairs, done = [], 0
     for done in range(1, iterations + 1):
         for net in nets:
             place(net.name, taken[net.name], -1)
 
-            def price(number):
-                return (costs[number] + history[number]) * (1 + present * (len(near[number]) + closing(number)))
+            own[:] = [[0, 0] for _ in graph.guards]
+            own_lands.clear()
 
-            taken[net.name] = grow(graph, net, closed[net.name], price)
+            # a broken guard is priced on top, because a landing edge costs nothing of its own
+            def price(number):
+                shut = closing(number)
+                return (costs[number] + history[number]) * (1 + present * (len(near[number]) + shut)) + present * mean * shut
+
+            taken[net.name] = grow(graph, net, closed[net.name], price, added)
             place(net.name, taken[net.name], +1)
+
+        # a landing whose column is closed on both sides moves to another landing on the same tree, where one side
+        # is open and no other net comes near, because a net's own Metal2 can close its column as well
+        for net in nets:
+            for number in sorted(taken[net.name]):
+                for k in lands.get(number, ()):
+                    if not (sides[k][0] and sides[k][1]):
+                        continue
+                    pin = graph.edges[number].b[0]
+                    tree = {node for used in taken[net.name] if used != number for node in graph.ends[used]}
+                    for other in sorted(moves.get(pin, ())):
+                        k2 = lands[other][0]
+                        if graph.ends[other][0] not in tree or (sides[k2][0] and sides[k2][1]):
+                            continue
+                        if set(near[other]) - {net.name}:
+                            continue
+                        place(net.name, {number}, -1)
+                        taken[net.name] = taken[net.name] - {number} | {other}
+                        place(net.name, {other}, +1)
+                        break
 
         found, hot = set(), set()
         rank = {net.name: k for k, net in enumerate(nets)}
@@ -612,10 +655,14 @@ def exact(graph, nets, seed=SEED, branches=BRANCHES, hint=None):
     raise RouteError(f"{naming(nets)} cannot be routed together: the exact model is invalid", effort)
 
 
-def route(graph, nets, iterations=ITERATIONS, seed=SEED, branches=BRANCHES):
-    routing, _ = negotiate(graph, nets, iterations)
+def route(graph, nets, iterations=ITERATIONS, seed=SEED, branches=BRANCHES, exact_model=True):
+    routing, pairs = negotiate(graph, nets, iterations)
     if routing is not None:
         return routing
+    if not exact_model:
+        names = sorted({name for pair in pairs for name in pair})
+        raise Unsettled(f"{'nets' if len(names) > 1 else 'net'} {', '.join(names)} still in conflict after negotiation",
+                        f"{iterations} iterations")
     # every net goes to the exact model, because a conflict is often cleared by moving a net that had none
     try:
         solved = exact(graph, nets, seed, branches)

@@ -131,14 +131,14 @@ class Wiring:
                 pad = (x - along // 2, y - across // 2, x + along // 2, y + across // 2)
                 foot = (x - along // 2, y - self.via_height // 2, x + along // 2, y + self.via_height // 2)
                 cut = (x - self.cut // 2, y - self.cut // 2, x + self.cut // 2, y + self.cut // 2)
-                top = (x - self.m2_half, y - self.m2_end, x + self.m2_half, y + self.m2_end)
+                top = (x - self.m2_half, y - self.m2_half, x + self.m2_half, y + self.m2_half)
                 edges.append(Edge(("Metal1", x, y), ("Metal2", x, y), VIA_COST,
                                   (("Metal1", foot), ("Via1", cut), ("Metal2", top)), "Via1", 0))
                 for pin in pins:
                     edges.append(Edge(("Metal1", x, y), (f"pin {pin}", x, y), 0.0, (("Metal1", pad),), "landing", 0))
 
-        # Metal2 across one or two pitches on the pin tracks, from a Via1 at each end; a hop lands on Metal1 at both
-        # ends, so that two hops never join into a longer Metal2 run without a Via1 between them
+        # Metal2 across one or two pitches on the pin tracks; hops meet the vertical Metal2 and each other at the
+        # site centres, where a Via1 may come down
         inner = [x for x in self.m2_xs if self.inside(x)]
         for y in self.pin_ys:
             for k, a in enumerate(inner):
@@ -148,13 +148,9 @@ class Wiring:
                     b = inner[k + span]
                     if not self.hop_inside(a, b):
                         continue
-                    shapes = []
-                    for x in (a, b):
-                        shapes += [("Metal1", (x - along // 2, y - self.via_height // 2, x + along // 2, y + self.via_height // 2)),
-                                   ("Via1", (x - self.cut // 2, y - self.cut // 2, x + self.cut // 2, y + self.cut // 2))]
-                    shapes.append(("Metal2", (a - self.hop_end, y - self.m2_half, b + self.hop_end, y + self.m2_half)))
-                    edges.append(Edge(("Metal1", a, y), ("Metal1", b, y), 2 * VIA_COST + METAL2_COST * (b - a),
-                                      tuple(shapes), "Metal2", b - a))
+                    box = (a - self.hop_end, y - self.m2_half, b + self.hop_end, y + self.m2_half)
+                    edges.append(Edge(("Metal2", a, y), ("Metal2", b, y), METAL2_COST * (b - a), (("Metal2", box),),
+                                      "Metal2", b - a))
         return Graph(edges, self.spacing, self.guards(edges))
 
     def guards(self, edges):
@@ -191,7 +187,7 @@ class Wiring:
 
     # routing
 
-    def run(self, terminals, pins, xs, specials, iterations=route.ITERATIONS):
+    def run(self, terminals, pins, xs, specials, iterations=route.ITERATIONS, exact_model=True):
         graph = self.graph(xs, specials, pins)
         fixed = [(t.net, "Metal1", box) for t in terminals for box in t.boxes]
         groups = {}
@@ -209,7 +205,7 @@ class Wiring:
         blocked = graph.blocked(fixed)
         nets = [Net(net, found, blocked[net], frozenset([len(found) - 1]) if net in pins else frozenset())
                 for net, found in groups.items() if len(found) > 1]
-        routing = route.route(graph, nets, iterations=iterations)
+        routing = route.route(graph, nets, iterations=iterations, exact_model=exact_model)
 
         wired = Wired(router=routing.router, iterations=routing.iterations, conflicts=routing.conflicts)
         lengths = {"Metal1": 0, "Metal2": 0}

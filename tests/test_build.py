@@ -8,7 +8,7 @@ import pytest
 
 from aglay import build, cdl, devices, layers, layout, lef, place, rules, template
 from aglay import table as cell_table
-from aglay.route import RouteError
+from aglay.route import RouteError, Unsettled
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -333,4 +333,50 @@ def test_choose_reports_every_candidate_in_turn():
 def test_candidates_carry_their_order_and_variant():
     nand2 = cdl.read(ROOT / "tests" / "cases" / "place" / "nand2.cdl")
     found = list(place.candidates(nand2, rules.load(), 0.48, rules.load().grid, held=("A", "B"), count=2))
-    assert [(candidate.order, candidate.variant) for candidate in found] == [(1, "free"), (1, "held"), (2, "free"), (2, "held")]
+    ranked = [(candidate.breaks, candidate.sites) for candidate in found]
+    assert sorted({(candidate.order, candidate.variant) for candidate in found}) == [(1, "free"), (1, "held"), (2, "free"), (2, "held")]
+    assert ranked == sorted(ranked)
+
+
+def test_exact_model_only_after_negotiation_fails_everywhere(monkeypatch, capsys):
+    # two candidates stay in conflict under negotiation; the second pass gives the first of them to the exact model
+    first, second = (SimpleNamespace(order=k, variant="", sites=3) for k in (1, 2))
+    calls = []
+
+    def assemble(cell, placement, generated, shape, table, pins, gds, exact_model=True):
+        calls.append((placement.order, exact_model))
+        if not exact_model:
+            raise Unsettled("nets A, Y still in conflict after negotiation", "40 iterations")
+        if placement is first:
+            raise RouteError("nets A, Y cannot be routed together: the exact model is infeasible", "40 iterations")
+        return SimpleNamespace(effort=lambda: "cp-sat after 40 iterations and 12 solver conflicts")
+
+    monkeypatch.setattr(devices, "generate", lambda cell, folder: {})
+    monkeypatch.setattr(place, "candidates", lambda *args, **kwargs: iter([first, second]))
+    monkeypatch.setattr(layout, "assemble", assemble)
+    cell = cdl.read(ROOT / "tests" / "cases" / "place" / "nand2.cdl")
+    shape, table = template.load(), rules.load()
+    result = build.synthesise(cell, list(cell.ports), {"inputs": ["A", "B"]}, "build/unused", table, shape, "unused.gds")
+    assert calls == [(1, False), (2, False), (1, True), (2, True)]
+    assert result.candidates == 4
+    lines = capsys.readouterr().out.splitlines()
+    assert "candidate 1 (order 1, exact model, 3 sites): failed" in lines[2]
+    assert "candidate 2 (order 2, exact model, 3 sites): built" in lines[3]
+
+
+def test_negotiation_success_skips_the_exact_model(monkeypatch):
+    first, second = (SimpleNamespace(order=k, variant="", sites=3) for k in (1, 2))
+    calls = []
+
+    def assemble(cell, placement, generated, shape, table, pins, gds, exact_model=True):
+        calls.append((placement.order, exact_model))
+        if placement is first:
+            raise Unsettled("nets A, Y still in conflict after negotiation", "40 iterations")
+        return SimpleNamespace(effort=lambda: "negotiated after 3 iterations")
+
+    monkeypatch.setattr(devices, "generate", lambda cell, folder: {})
+    monkeypatch.setattr(place, "candidates", lambda *args, **kwargs: iter([first, second]))
+    monkeypatch.setattr(layout, "assemble", assemble)
+    cell = cdl.read(ROOT / "tests" / "cases" / "place" / "nand2.cdl")
+    build.synthesise(cell, list(cell.ports), {"inputs": ["A", "B"]}, "build/unused", rules.load(), template.load(), "unused.gds")
+    assert calls == [(1, False), (2, False)]

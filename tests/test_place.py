@@ -540,10 +540,23 @@ def test_candidate_whose_pad_misses_every_track_is_dropped(monkeypatch):
 
     monkeypatch.setattr(place.Geometry, "hold", first_fails)
     found = list(place.candidates(cdl.read(CASES / "nand2.cdl"), RULES, SITE, GRID, held=("A",), count=2, free=False))
-    assert isinstance(found[0], PlaceError) and "input pad of A reaches no Metal2 track" in str(found[0])
-    assert isinstance(found[1], place.Placement)
-    chosen, tried = place.choose("nand2", iter(found), lambda placement: placement)
-    assert chosen is found[1] and tried == 2
+    assert isinstance(found[0], place.Placement) and found[0].order == 2
+    assert isinstance(found[1], PlaceError) and "input pad of A reaches no Metal2 track" in str(found[1])
+    chosen, tried = place.choose("nand2", iter(found[::-1]), lambda placement: placement)
+    assert chosen is found[0] and tried == 2
+
+
+def test_variants_rank_by_their_own_sites(monkeypatch):
+    # a held variant one site wider than the next order's ranks behind it
+    original = place.Geometry.finish
+
+    def wider_when_held(self, extra_sites=0):
+        return original(self, extra_sites + (1 if self.held and self.slots[0][0].gate == "A" else 0))
+
+    monkeypatch.setattr(place.Geometry, "finish", wider_when_held)
+    found = list(place.candidates(cdl.read(CASES / "nand2.cdl"), RULES, SITE, GRID, held=("A", "B"), count=2))
+    sites = [candidate.sites for candidate in found]
+    assert sites == sorted(sites)
 
 
 # candidate choice

@@ -2,7 +2,7 @@ import random
 
 import pytest
 
-from aglay.route import Edge, Graph, Net, RouteError, distance, exact, negotiate, route
+from aglay.route import Edge, Graph, Net, RouteError, Unsettled, distance, exact, negotiate, route
 
 
 SPACING = {"Metal1": 180, "Metal2": 210, "Via1": 220}
@@ -221,3 +221,23 @@ def test_guard_on_a_missing_edge_is_refused():
     edges = path([(0, 0), (400, 0)])
     with pytest.raises(RouteError, match="guard 0: edge 3 is not in the graph"):
         Graph(edges, SPACING, [(0, {3}, set())])
+
+
+def test_landing_closed_by_its_own_net_moves_along_the_tree():
+    # Y's only wire s-m-t closes the column of its landing at s on both sides; the landing at t stays open
+    s, m, t = (0, 0), (1000, 0), (2000, 0)
+    edges = [wire(s, m, 1), wire(m, t, 1),
+             Edge(node(*s), node(*s, "pin Y"), 0.0, (("Metal1", (-80, -80, 80, 80)),), "landing"),
+             Edge(node(*t), node(*t, "pin Y"), 0.0, (("Metal1", (1920, -80, 2080, 80)),), "landing")]
+    graph = Graph(edges, SPACING, [(2, {0}, {1}), (3, set(), set())])
+    nets = [Net("Y", [[node(*s)], [node(*t)], [node(*s, "pin Y"), node(*t, "pin Y")]], choice=frozenset([2]))]
+    routing = route(graph, nets)
+    assert routing.router == "negotiated"
+    assert routing.edges["Y"] == frozenset({0, 1, 3})
+
+
+def test_negotiation_alone_names_the_nets_left_in_conflict():
+    graph, nets = guarded_case(3, 5, spare=False)
+    with pytest.raises(Unsettled, match="^nets B, Y still in conflict after negotiation$") as raised:
+        route(graph, nets, exact_model=False)
+    assert raised.value.effort == "40 iterations"

@@ -1,3 +1,4 @@
+import klayout.db as db
 import pytest
 
 from aglay.route import NM, RouteError
@@ -123,9 +124,9 @@ def test_hops_span_one_or_two_pitches_on_every_pin_track(table, shape):
     assert {edge.length for edge in found} == {pitch, 2 * pitch}
     assert {edge.a[2] for edge in found} == {round(y * NM) for y in shape.pin_ys()}
 
-    # a hop lands on Metal1 at both ends, so hops never join each other without a Via1
-    assert all(edge.a[0] == edge.b[0] == "Metal1" for edge in found)
-    assert all(sum(layer == "Via1" for layer, _ in edge.shapes) == 2 for edge in found)
+    # hops join Metal2 nodes, where a Via1 or the vertical Metal2 may meet them
+    assert all(edge.a[0] == edge.b[0] == "Metal2" for edge in found)
+    assert all([layer for layer, _ in edge.shapes] == ["Metal2"] for edge in found)
 
 
 @pytest.mark.parametrize("endcap, kept", [(0.04, True), (0.045, False)])
@@ -161,24 +162,29 @@ def test_hop_meets_m2d_and_its_line_end(table, shape, minimum, end):
             assert area((bar[0] + 5, bar[1], bar[2] - 5, bar[3])) < area_needed
 
 
-def test_only_a_two_pitch_hop_passes_a_strap(table, shape):
+@pytest.mark.parametrize("spans, passes", [((1, 2), True), ((2,), True), ((1,), True), ((), False)])
+def test_only_metal2_across_two_pitches_passes_a_strap(table, shape, spans, passes):
     # straps at the site centre x = 1.2 um run from VSS up past track 4 and from VDD down past track 5, so no Metal1
-    # passes them; a one-pitch hop would need a Via1 on the strap, a two-pitch hop lands 0.48 um either side
+    # passes them and no Via1 fits on the strap; Metal2 must run from 0.72 to 1.68 um, as one two-pitch hop or as
+    # two one-pitch hops that meet above the strap without a Via1
     width = 2400
     wiring = Wiring(width, HEIGHT, shape, table)
+    wiring.hops = spans
     terminals = [Terminal("VSS", [(0, -150, width, 150), (1120, 0, 1280, 1760)], "rail"),
                  Terminal("VDD", [(0, 3210, width, 3510), (1120, 2020, 1280, 3360)], "rail"),
                  Terminal("A", [(385, 1970, 545, 2230)], "contact"),
                  Terminal("A", [(1855, 1970, 2015, 2230)], "contact")]
     specials = {465: {2100}, 1935: {2100}}
+    if not passes:
+        with pytest.raises(RouteError, match="net A cannot be routed"):
+            wiring.run(terminals, [], [465, 1935, 1200], specials)
+        return
     wired = wiring.run(terminals, [], [465, 1935, 1200], specials)
-    bars = [shape.box for shape in wired.shapes if shape.layer == "Metal2"]
+    metal2 = db.Region([db.Box(*shape.box) for shape in wired.shapes if shape.layer == "Metal2"]).merged()
+    cuts = sorted((shape.box[0] + shape.box[2]) // 2 for shape in wired.shapes if shape.layer == "Via1")
     assert wired.router == "negotiated" and wired.wire["Metal2"] == 0.96
-    assert bars == [(720 - wiring.hop_end, bars[0][1], 1680 + wiring.hop_end, bars[0][3])]
-
-    wiring.hops = (1,)
-    with pytest.raises(RouteError, match="net A cannot be routed"):
-        wiring.run(terminals, [], [465, 1935, 1200], specials)
+    assert cuts == [720, 1680]
+    assert metal2.bbox().left == 720 - wiring.hop_end and metal2.bbox().right == 1680 + wiring.hop_end
 
 
 # pin columns
@@ -189,7 +195,7 @@ def test_guards_name_the_metal2_on_each_side_of_a_landing(table, shape):
     _, up, down = next(guard for guard in graph.guards if guard[0] == landing)
     vertical = graph.edges.index(next(edge for edge in graph.edges
                                       if edge.a == ("Metal2", 1200, 1680) and edge.b == ("Metal2", 1200, 2100)))
-    hop = graph.edges.index(next(edge for edge in hops(graph) if edge.a == ("Metal1", 720, 2520) and edge.b[1] == 1680))
+    hop = graph.edges.index(next(edge for edge in hops(graph) if edge.a == ("Metal2", 720, 2520) and edge.b[1] == 1680))
     assert vertical in up and vertical not in down
     assert hop in up and hop not in down
     assert up & down
