@@ -265,7 +265,7 @@ def width_total(builds, kit):
     theirs = sum(kit[build.cell].width for build in built)
     ratio = f" ({own / theirs:.0%})" if theirs else ""
     return (f"width of the {len(built)} built cells {own:.2f} um against {theirs:.2f} um of their kit cells{ratio}, "
-            f"{len(builds) - len(built)} cells not built")
+            f"{len(builds) - len(built)} not built")
 
 
 def table_lines(builds, results, kit, site_width):

@@ -116,7 +116,7 @@ def test_passing_and_failing_cells_are_listed(tmp_path, netlists, monkeypatch, c
     printed = capsys.readouterr().out
     assert "| synth_good | 2 | 3 | 1.44 | kit_nand2_1 | 4 | 1.92 | - | - | 0 | pass | pass | pass |" in printed
     assert "| synth_bad | 2 | 3 | 1.44 | kit_inv_1 | 3 | 1.44 | - | - | 0 | fail: M1.b: KLayout: 1 of 'Min. Metal1" in printed
-    assert "width of the 2 built cells 2.88 um against 3.36 um of their kit cells (86%), 0 cells not built" in printed
+    assert "width of the 2 built cells 2.88 um against 3.36 um of their kit cells (86%), 0 not built" in printed
     assert "1 of 2 cells clean in drc, lvs and abutment" in printed
     assert "synth_bad: candidate 1 (order 1, 3 sites): built\nsynth_bad: built" in printed
     assert (fake.out / "suite.md").read_text().splitlines()[-1] == "1 of 2 cells clean in drc, lvs and abutment"
@@ -196,7 +196,7 @@ def test_build_error_is_a_miss_with_its_first_line(tmp_path, netlists, monkeypat
     assert run_suite(tmp_path, netlists, monkeypatch, fake) == 0
     printed = capsys.readouterr().out
     assert "| synth_bad | 2 | - | - | kit_inv_1 | 3 | 1.44 | - | - | - | - | - | - |" in printed
-    assert "width of the 1 built cells 1.44 um against 1.92 um of their kit cells (75%), 1 cells not built" in printed
+    assert "width of the 1 built cells 1.44 um against 1.92 um of their kit cells (75%), 1 not built" in printed
     assert "net Y cannot be routed on Metal1 after 6 attempts |" in printed
     assert "second line" not in printed
     assert "1 of 2 cells clean" in printed
@@ -258,7 +258,7 @@ def test_width_total_takes_built_cells_only():
     for builds in ([built("synth_a", 2.88), built("synth_b", 1.44)], [built("synth_b", 1.44), built("synth_a", 2.88)]):
         builds.append(suite.Build("synth_c", 10, "miss", 1.0, "build: no route", record={"width_um": 9.6}))
         assert suite.width_total(builds, kit) == (
-            "width of the 2 built cells 4.32 um against 3.36 um of their kit cells (129%), 1 cells not built")
+            "width of the 2 built cells 4.32 um against 3.36 um of their kit cells (129%), 1 not built")
 
 
 def test_committed_kit_table_names_every_suite_netlist():
