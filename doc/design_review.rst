@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Findings R1 to R14, R16 and R19 come from the architecture's design review, held before any design work, and a second reading of the plan added three cases (S1 to S3). S1 to S3 were found by reading, and none of them has been simulated yet, because the cells they concern are not built. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row whose test is not built yet says so.
+Findings R1 to R14, R16 and R19 to R24 come from the architecture's design review, held before any design work, and a second reading of the plan added three cases (S1 to S3). S1 to S3 were found by reading, and none of them has been simulated yet, because the cells they concern are not built. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row whose test is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ Findings R1 to R14, R16 and R19 come from the architecture's design review, held
    * - R2
      - NW.e was cited where NW.d applies, and N active up to 1.31 um left 0.29 um to the NWell edge. Drain straps came within 0.17 um of the rails.
      - high
-     - N active 0.31 to 1.29 um, P active 1.96 to 3.05 um, NWell and pSD edges at 1.625 um. aglay.template computes each gap from the rule table. The assembler ends each source and drain strap Cnt.c inside the active, which leaves 0.23 um to the rails.
+     - N active 0.31 to 1.29 um, P active 1.96 to 3.05 um (1.94 to 3.06 um since R21), NWell and pSD edges at 1.625 um. aglay.template computes each gap from the rule table. The assembler ends each source and drain strap Cnt.c inside the active, which leaves 0.23 um to the rails.
      - tests/test_template.py moves each gap one grid step of the rule table short, which must fail, and to exactly its limit, which must pass; `signoff run --only drc,abutment` on the first cells.
    * - R3
      - The core sign-off run used all 13 cells, six of which have no layout on a clean clone.
@@ -92,6 +92,31 @@ Findings R1 to R14, R16 and R19 come from the architecture's design review, held
      - medium
      - A shared column whose net is on exactly two single-finger ends of one row, with no gate and no port, gets no contact, and its gates sit Gat.b apart (aglay.place.series_nets). Every other diffusion contact is drawn with its Metal1 before routing and is a blockage to the other nets. A contact that no wire will join (its net has no other terminal) is drawn at M1.d before routing (aglay.layout.Assembly.islands); the others get their area from the wire that joins them, and M1.d is checked on the drawn shapes, so a candidate that leaves a piece under M1.d with no room to grow is dropped.
      - tests/test_place.py: the NAND2 series node without a contact, and with one when the node is a port. tests/test_layout.py: a lone contact grown to M1.d before routing, and the drawn-shape checks just inside and just past M1.b, M1.a and M2.d. drc of the suite's NAND2 and NAND3 in `make suite`. The AND2 stack is not built yet.
+   * - R20
+     - A hop from one site centre to the next cannot cross a column whose rail strap reaches tracks 5 and 6. A Via1 landing needs 0.365 um from the strap's centre on each side and the centres are 0.48 um apart, and no Via1 fits on track 7.
+     - high
+     - The wiring graph offers Metal2 on pin tracks 2 to 6 from a site centre to the next one and the one after, and the router chooses. Hops meet each other and the vertical Metal2 at site centres without a Via1, so Metal2 can pass above a strap with a Via1 only at its ends. Each hop ends at least Mn.b/2 inside the cell sides and meets M2.d. A pin's Metal2 column stays clear of the cell's Metal2 from its landing to the top or the bottom edge, which both routers hold as a guard; a landing that its own net closes is moved along the net's tree. Negotiation is run on every candidate before the exact model is asked, in rank order, for those left in conflict.
+     - tests/test_wiring.py: Metal2 from 0.72 to 1.68 um past a strap at 1.2 um as one two-pitch hop or two one-pitch hops, and no route without hops; a hop end one grid step inside Mn.b/2 left out and one exactly at it kept; hop ends sized by the Via1 line end or by M2.d in both orders; the pin column open above, below, on neither side, and 0.205 against 0.21 um beside it. tests/test_route.py: the guard in both routers in both orders, a guard that cannot hold, and a landing closed by its own net. tests/test_hops.py: every Metal2 shape of a routed cell is an obstruction in its LEF. tests/test_build.py: the exact model only after negotiation fails on every candidate. The suite's synth_xor2 and synth_xor2_kitsize (9 sites, 2 Metal2 shapes) and synth_oai21_long and synth_oai21_kitsize pass drc, lvs and abutment in `make suite`.
+   * - R21
+     - A P active top at 3.09 um leaves poly along the band's top edge 0.16 um from the flipped row's end cap and 0.14 um from its strap, against Gat.b of 0.18 um. A lone cell and the template check pass, and only the flipped abutment fails.
+     - high
+     - P active 1.94 to 3.06 um. aglay.template.p_band computes both bounds from the rule table (pSD.i from the PFET gates to the top edge, and M1.b from the track 4 gate pad to the straps, which end Cnt.c inside the active). A 1.12 um PMOS stays one finger.
+     - tests/test_template.py: both bounds from the rule table, the foot at 1.935 um and the top at 3.065 um each fail their row, and every row one grid step short and exactly met. The abutment check of `make suite`, which flips every suite cell against itself and the others.
+   * - R22
+     - Where spans nest, the wider finger's active ended 0.04 um from the narrower gate's end cap (Gat.d 0.07 um), and trimmed back, its contacts outside the narrow span kept only 0.04 um of Cnt.c.
+     - medium
+     - On a shared column each active reaches the column only over the y range that both spans share, and elsewhere stops Gat.d short of the other gate. The column's contacts lie inside both spans with Cnt.c. Two fingers whose spans share less than one contact both move to the channel edge of the band, where they nest, and a finger too narrow even there stops the candidate.
+     - tests/test_layout.py: P 0.30 beside 1.12 um, N 0.30 beside 0.98 um, fingers of 0.56 and 0.565 um, in both orders, with Gat.d and Cnt.c measured on the drawing; spans one grid step short of one contact, a finger 0.295 against 0.30 um and a contact pitch of 0.71 um. drc of the suite's synth_buf_keeper (a 0.30 um keeper beside a 1.12 um PMOS on one column) and synth_nand2_steps (devices of 1.125 and 1.13 um folded into fingers of 0.56 and 0.565 um that meet) in `make suite`.
+   * - R23
+     - Fingers placed as separate devices give k! equal orders, so aglay_inv_4 would have 576 copies of one layout, which can use up the candidate count before the other source and drain orientation is tried.
+     - medium
+     - Fingers of one device are interchangeable units of the order search and take their widths in index order, so each layout is tried once. Orders rank by breaks, then by the nets that must run along a band past a rail strap, then by sites.
+     - tests/test_place.py: the four candidates of a four-finger inverter are distinct and hold all four orientations, the fingers of one device sit apart where that saves a break, a 20-device netlist gives 8 distinct candidates, and the ranking in both orders.
+   * - R24
+     - The plan listed the suite as a step of `make check` and also had .ci/run call `make suite`, so the suite would run twice, and the venv install with no pip cache was not in the budget.
+     - medium
+     - .ci/run calls `make check` only, which makes the venv as its first stage.
+     - tests/test_makefile.py, and the stage times that `make check` prints in the run of `.ci/run` on two cores.
    * - S1
      - A domino input that falls after CLK rises leaves Y at 1 until precharge, while Liberty and Verilog say CLK & A & B returns to 0, and no constraint covers the domino inputs.
      - high

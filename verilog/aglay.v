@@ -11,7 +11,7 @@ module aglay_inv_1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.048095, 0.0447652);
+    (A => Y) = (0.0480928, 0.0447634);
   endspecify
 endmodule
 `endcelldefine

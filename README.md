@@ -11,7 +11,7 @@ The library serves domino logic and its clocks. The design is described in the a
 | `make` | builds every cell into build/gds, extracts it, writes build/lef/aglay.lef, build/lib/*.lib and build/verilog/aglay.v, and places and routes the core block into build/block/core.odb, .def, .gds and core.routed.v |
 | `make check` | runs the unit tests, the build, `signoff run signoff/aglay.toml -D set=core`, the synthesis suite (`make suite`) and then `signoff run signoff/aglay.toml`, prints signoff/pending and the time of each stage |
 | `make update-views` | copies the built LEF, Liberty and Verilog over the committed ones in lef/, lib/ and verilog/ |
-| `make suite` | builds the netlists of tests/cases/synth, writes their LEF and runs `signoff run signoff/suite.toml --only drc,lvs,abutment`, then prints each cell's result and the number clean (build/suite/suite.md) |
+| `make suite` | builds the netlists of tests/cases/synth, writes their LEF and runs `signoff run signoff/suite.toml --only drc,lvs,abutment`, then prints each cell's result and width against the kit cell of the same function, and the number clean (build/suite/suite.md) |
 
 Before its first Python step the Makefile makes .venv from $PYTHON_EXE with its site packages (for KLayout's Python module) and installs the versions pinned in pyproject.toml, pytest included, so both commands work on a fresh clone. `bash .ci/run` installs the Debian packages the build calls, checks that the tools are on PATH and runs `make check`.
 
@@ -32,6 +32,17 @@ Liberty is read through liberty-parser 0.0.29 (PyPI), for the kit's files and fo
 
 Areas are the lvs figures of the full `signoff` run of `.ci/run` on a clean clone of 594385f. The other cells of the library stand in signoff/pending.
 
+With the P band at 1.94 to 3.06 um, aglay_inv_1 keeps its 3 sites and its 1.09 um PMOS, whose active now runs from 1.94 to 3.03 um. Its Liberty changed by less than 0.1 %. The table compares the views committed before this change with those that `make update-views` wrote after it, at an input slew of 0.07 ns and a load of 4 fF.
+
+| figure | typical before | typical after | slow before | slow after |
+|---|---|---|---|---|
+| A capacitance (fF) | 2.9498 | 2.9471 | 2.8325 | 2.8298 |
+| A to Y rise (ps) | 48.095 | 48.093 | 62.309 | 62.306 |
+| A to Y fall (ps) | 44.765 | 44.763 | 58.494 | 58.492 |
+| leakage (pW) | 57.138 | 57.138 | 297.18 | 297.18 |
+
+Liberty also lists pin A before Y now, in the order of the cell's .SUBCKT line.
+
 ## Template
 
 The row is 3.36 um high, eight Metal1 tracks of 0.42 um, on the site aglay_site of 0.48 by 3.36 um. template/aglay.toml states every value with its reason, and aglay.template checks each vertical gap against the rule table at every build. The drawing grid (GRID of the kit's deck, 5 nm) and the strap inset (Cnt.c) are read from the rule table, not written in the template.
@@ -40,7 +51,7 @@ The row is 3.36 um high, eight Metal1 tracks of 0.42 um, on the site aglay_site 
 |---|---|
 | rails | Metal1, 0.30 um wide, centred on y = 0 (VSS) and y = 3.36 um (VDD) |
 | N active | y from 0.31 to 1.29 um |
-| P active | y from 1.96 to 3.05 um |
+| P active | y from 1.94 to 3.06 um, so a 1.12 um PMOS stays one finger |
 | NWell and pSD | lower edge at y = 1.625 um, full width |
 | gate pads | on Metal1 track 4 (y = 1.68 um) |
 | pin access | a Via1 landing on a Metal2 track (x = 0.24 + 0.48 j) and a Metal1 track 2 to 6 |
@@ -49,9 +60,11 @@ Logic cells are tapless. aglay_tap holds a ptap by VSS and an ntap by VDD, both 
 
 ## Synthesis
 
-aglay.build makes a layout from a CDL netlist, the template and the rule table alone. A device wider than its band (0.98 um N, 1.09 um P) is first folded into fingers of whole grid steps that add up to its width, the first fingers one step wider where the steps do not divide evenly, so a 1.12 um PMOS becomes two fingers of 0.56 um and a 2.24 um PMOS fingers of 0.75, 0.745 and 0.745 um. Magic draws a width of an odd number of grid steps one step wider about its origin, so the assembler draws the active itself at the finger's width and aligns Magic's poly to its outer edge. A gate that Magic draws at another length than the netlist's (0.135 um becomes 0.14 um) stops the build before placement.
+aglay.build makes a layout from a CDL netlist, the template and the rule table alone. A device wider than its band (0.98 um N, 1.12 um P) is first folded into fingers of whole grid steps that add up to its width, the first fingers one step wider where the steps do not divide evenly, so a 1.12 um PMOS stays one finger, a 2.24 um PMOS becomes two fingers of 1.12 um and a 1.125 um PMOS fingers of 0.565 and 0.56 um. aglay.template computes the P band's bounds from the rule table: its top keeps pSD.i from the PFET gates to the pSD edge at the cell top, and its foot keeps M1.b from the gate pad on track 4 to the straps, which end Cnt.c inside the active. Magic draws a width of an odd number of grid steps one step wider about its origin, so the assembler draws the active itself at the finger's width and aligns Magic's poly to its outer edge. A gate that Magic draws at another length than the netlist's (0.135 um becomes 0.14 um) stops the build before placement.
 
-The placer (aglay.place) puts N and P fingers of one gate net into a slot, orders the slots for shared diffusion and solves a system of difference constraints for every gate, diffusion column, gate contact and gate pad. Neighbours that share a net share a contact column, which puts the gates 0.51 um apart. A shared column whose net has no other terminal (the series node of a NAND stack) gets no contact, so its gates sit Gat.b apart. Each order is offered in two variants. In one, for each input pin, one of its gate pads is held with its centre on a Metal2 track, so that the pad itself covers the pin's Via1 landing, and the row is widened by up to 2 sites where the pads reach no track. In the other the pads stay where they pack, and the router joins the pin to a landing with Metal1. The narrower variant is tried first, the held one on a tie. Orders are ranked by diffusion breaks, sites and gate nets split over distant slots, and the best 8 orders are tried. A candidate that fails in placement or routing is dropped, and a cell stops only when all fail, with the error of the best.
+The placer (aglay.place) treats every finger as a unit of its own. A slot holds an N and a P finger of one gate net where possible, or one finger with the other band empty, and each finger may face either way, so the fingers of one device can sit apart where that saves a diffusion break. Fingers of one device are interchangeable and take their widths in index order, so each layout is offered once. The slot order is searched exhaustively for small cells and greedily with a fixed seed for large ones, and a system of difference constraints then sets every gate, diffusion column, gate contact and gate pad. Neighbours that share a net share a contact column, which puts the gates 0.51 um apart. A shared column whose net has no other terminal (the series node of a NAND stack) gets no contact, so its gates sit Gat.b apart. Each order is offered in two variants. In one, for each input pin, one of its gate pads is held with its centre on a Metal2 track, so that the pad itself covers the pin's Via1 landing, and the row is widened by up to 2 sites where the pads reach no track. In the other the pads stay where they pack, and the router joins the pin to a landing with Metal1. Candidates are ranked by diffusion breaks, then by the nets that must run along a band past a rail strap (a column of VSS in the N band or of VDD in the P band with columns of another net on both sides), then by their own sites. The best 8 orders are offered in both variants. A candidate that fails in placement or routing is dropped, and a cell stops only when all fail, with the error of the best.
+
+Where two fingers of different width share a contact column, each active reaches the column only over the y range that both spans share, and elsewhere stops Gat.d short of the other gate, so the column's contacts lie inside both spans with Cnt.c. Two fingers whose spans share less than one contact both move to the channel edge of the band, where their spans nest.
 
 | resource | where | use |
 |---|---|---|
@@ -59,11 +72,13 @@ The placer (aglay.place) puts N and P fingers of one gate net into a slot, order
 | gate pad | Metal1, 0.30 by 0.30 um, centred on track 4 (y = 1.68 um) | leaves tracks 3 and 5 free above and below |
 | diffusion contact | Metal1 0.16 by 0.26 um on the band's middle track (2 or 6), or at M1.d where no wire will join it | one contact a column before routing; more are added wherever the column's routed Metal1 covers the active |
 | Metal1 | tracks 1 to 7 along the row, and up and down at every column, gate, pad and Metal2 track x | wires, rail straps, channel crossings, pins |
-| Via1 and Metal2 | Metal2 tracks (x = 0.24 + 0.48 j) at pin tracks 2 to 6 | vertical hops; the Via1's Metal1 is 0.29 by 0.32 um, M1.d on its own |
+| Via1 and Metal2 | Metal2 tracks (x = 0.24 + 0.48 j) between pin tracks 2 to 6, and along pin tracks 2 to 6 from a site centre to the next or the one after | vertical and horizontal hops that meet at site centres, ending at least Mn.b/2 inside the cell sides; the Via1's Metal1 is 0.29 by 0.32 um, M1.d on its own |
 
-All nets of a cell are routed together on one grid graph (aglay.wiring builds it, aglay.route solves it). Negotiated congestion runs up to 40 iterations. If it ends with two nets in conflict, an exact model of the same graph is solved with OR-Tools CP-SAT, with seed 1, one worker and a limit of 2,000 conflicts, and an undecided or infeasible model stops the candidate with the nets it names. Each net keeps M1.b (or Mn.b, V1.b) from the contacts, pads and rails of the other nets, and a pin net ends on one Via1 landing of the template. After routing, M1.a, M1.b, M1.d, Mn.a, Mn.b and M2.d are checked on the drawn shapes, and a small Metal1 piece is grown where there is room. Every Metal2 shape is an obstruction in the LEF, and pins stay on Metal1.
+All nets of a cell are routed together on one grid graph (aglay.wiring builds it, aglay.route solves it). Negotiated congestion runs up to 40 iterations on every candidate in rank order, and the first candidate that it routes is taken. Only when it leaves every candidate in conflict are those candidates given, again in rank order, to an exact model of the same graph solved with OR-Tools CP-SAT, with seed 1, one worker and a limit of 2,000 conflicts. An undecided or infeasible model drops the candidate with the nets it names. The exact model can take minutes to prove a dense candidate infeasible, which negotiation settles in under a second, so a cell whose later candidate negotiates is not held up by an earlier one. Each net keeps M1.b (or Mn.b, V1.b) from the contacts, pads and rails of the other nets, and a pin net ends on one Via1 landing of the template. The Metal2 column through a pin's landing, as a block router would draw it, stays Mn.b clear of every Metal2 shape of the cell above the landing or below it. Both routers hold this as a guard, and negotiation moves a landing that its own net's Metal2 closes to another point of the net's tree. After routing, M1.a, M1.b, M1.d, Mn.a, Mn.b, M2.d and the pin columns are checked on the drawn shapes, and a small Metal1 piece is grown where there is room. Every Metal2 shape is an obstruction in the LEF, and pins stay on Metal1.
 
-Each candidate prints a line with its order, pad variant, sites, outcome, seconds and the router's iterations or solver conflicts, so a long build shows where its time goes. Each build then prints the cell's width, the router that finished it, its iterations, the wire length per layer and the Metal2 shapes counted on the written layout, and writes the same in build/cells/CELL/build.json.
+A cell's port order is the order of its .SUBCKT line, and the LEF, Liberty and Verilog views and the assembler follow it. For a library cell it is read from cells/NAME.cdl.
+
+Each candidate prints a line with its order, pad variant, sites, outcome, seconds and the router's iterations or solver conflicts, so a long build shows where its time goes, and a candidate given to the exact model prints a second line marked so. Each build then prints the cell's width, the router that finished it, its iterations, the wire length per layer and the Metal2 shapes counted on the written layout, and writes the same in build/cells/CELL/build.json.
 
 The suite (tests/cases/synth) holds seventeen static netlists written for this project, sized like the kit's cells with PMOS up to 1.12 um, and with cases that earlier builds drew wrong: gates of 0.15 um, N and P gates of different lengths in one slot, PMOS of 0.50 and 0.30 um sharing a contact column, widths of an odd number of grid steps and a 2.24 um PMOS folded in three. In the CI run of `.ci/run` on a clean clone of 0594c56, fifteen of them passed drc, lvs and abutment in the suite stage of `make check`. synth_xor2 stops in routing, synth_inv_l135 before placement, and both stand in signoff/pending with their errors.
 
