@@ -80,29 +80,36 @@ A cell's port order is the order of its .SUBCKT line, and the LEF, Liberty and V
 
 Each candidate prints a line with its order, pad variant, sites, outcome, seconds and the router's iterations or solver conflicts, so a long build shows where its time goes, and a candidate given to the exact model prints a second line marked so. Each build then prints the cell's width, the router that finished it, its iterations, the wire length per layer and the Metal2 shapes counted on the written layout, and writes the same in build/cells/CELL/build.json.
 
-The suite (tests/cases/synth) holds seventeen static netlists written for this project, sized like the kit's cells with PMOS up to 1.12 um, and with cases that earlier builds drew wrong: gates of 0.15 um, N and P gates of different lengths in one slot, PMOS of 0.50 and 0.30 um sharing a contact column, widths of an odd number of grid steps and a 2.24 um PMOS folded in three. In the CI run of `.ci/run` on a clean clone of 0594c56, fifteen of them passed drc, lvs and abutment in the suite stage of `make check`. synth_xor2 stops in routing, synth_inv_l135 before placement, and both stand in signoff/pending with their errors.
+The suite (tests/cases/synth) holds twenty-four static netlists written for this project. Five of them (the *_kitsize netlists) are sized as the kit's cells of the same function, with 1.12 um PMOS and 0.74 um NMOS and 0.15 um gates in the OAI21, and synth_nand2_kitsize and synth_nor2_kitsize are written output first, as the kit writes its own. The others hold cases that earlier builds drew wrong: gates of 0.15 um, N and P gates of different lengths in one slot, PMOS of 0.50 and 0.30 um sharing a contact column, a 0.30 um keeper beside a 1.12 um PMOS, fingers of 0.56 and 0.565 um on one column, widths of an odd number of grid steps and a 2.24 um PMOS. tests/cases/synth/kit.toml names the kit cell of the same function for each, and the suite reads its width from the kit's LEF. In the CI run of `.ci/run` on a clean clone of f0609b2, 23 of the 24 passed drc, lvs and abutment in the suite stage of `make check`, and their 121 sites (58.08 um) stand against 106 sites (50.88 um) of their kit cells. synth_inv_l135 stops before placement and stands in signoff/pending with its error.
 
 | netlist | devices | sites | kit cell of the same function | kit sites |
 |---|---|---|---|---|
-| synth_inv_small | 2 | 3 | sg13g2_inv_1 | 3 |
-| synth_inv_fold | 2 | 4 | sg13g2_inv_1 | 3 |
-| synth_inv_odd | 2 | 4 | sg13g2_inv_1 | 3 |
+| synth_aoi21 | 6 | 6 | sg13g2_a21oi_1 | 5 |
+| synth_aoi21_kitsize | 6 | 6 | sg13g2_a21oi_1 | 5 |
+| synth_buf | 4 | 5 | sg13g2_buf_1 | 4 |
+| synth_buf_keeper | 5 | 6 | sg13g2_buf_1 | 4 |
+| synth_inv_fold | 2 | 3 | sg13g2_inv_1 | 3 |
+| synth_inv_fold3 | 2 | 4 | sg13g2_inv_2 | 4 |
 | synth_inv_l135 | 2 | not built | sg13g2_inv_1 | 3 |
 | synth_inv_ng2 | 2 | 4 | sg13g2_inv_2 | 4 |
-| synth_inv_fold3 | 2 | 5 | sg13g2_inv_2 | 4 |
-| synth_buf | 4 | 6 | sg13g2_buf_1 | 4 |
+| synth_inv_odd | 2 | 4 | sg13g2_inv_1 | 3 |
+| synth_inv_small | 2 | 3 | sg13g2_inv_1 | 3 |
 | synth_nand2 | 4 | 4 | sg13g2_nand2_1 | 4 |
-| synth_nand2_mixed | 4 | 4 | sg13g2_nand2_1 | 4 |
-| synth_nand2_unequal | 4 | 5 | sg13g2_nand2_1 | 4 |
+| synth_nand2_kitsize | 4 | 4 | sg13g2_nand2_1 | 4 |
+| synth_nand2_mixed | 4 | 5 | sg13g2_nand2_1 | 4 |
+| synth_nand2_steps | 4 | 7 | sg13g2_nand2_2 | 6 |
+| synth_nand2_unequal | 4 | 4 | sg13g2_nand2_1 | 4 |
 | synth_nand3 | 6 | 5 | sg13g2_nand3_1 | 5 |
-| synth_nor2 | 4 | 4 | sg13g2_nor2_1 | 4 |
+| synth_nor2 | 4 | 5 | sg13g2_nor2_1 | 4 |
+| synth_nor2_kitsize | 4 | 5 | sg13g2_nor2_1 | 4 |
 | synth_nor3 | 6 | 5 | sg13g2_nor3_1 | 5 |
-| synth_aoi21 | 6 | 6 | sg13g2_a21oi_1 | 5 |
 | synth_oai21 | 6 | 6 | sg13g2_o21ai_1 | 5 |
+| synth_oai21_kitsize | 6 | 6 | sg13g2_o21ai_1 | 5 |
 | synth_oai21_long | 6 | 6 | sg13g2_o21ai_1 | 5 |
-| synth_xor2 | 10 | not built | sg13g2_xor2_1 | 8 |
+| synth_xor2 | 10 | 9 | sg13g2_xor2_1 | 8 |
+| synth_xor2_kitsize | 10 | 9 | sg13g2_xor2_1 | 8 |
 
-A kit site is 0.48 um wide like this library's, on rows of 3.78 um against 3.36 um, so the kit holds a 1.12 um PMOS in one finger where this library folds it into two.
+A kit site is 0.48 um wide like this library's, on rows of 3.78 um against 3.36 um, so the kit's cells have one more Metal1 track. synth_xor2 and synth_xor2_kitsize are the only suite cells that use Metal2 (two shapes each). Ranking strap crossings ahead of sites costs synth_nor2, synth_nor2_kitsize and synth_nand2_mixed one site each: with sites ranked first they built at 4 sites in a scratch build, which was not run through `signoff`.
 
 ## Core block
 
