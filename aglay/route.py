@@ -320,7 +320,7 @@ def reachable(graph, net, closed):
                 f"stays apart from group 0 on the edges it may use")
 
 
-def grow(graph, net, closed, price, added=None):
+def grow(graph, net, closed, price):
     groups = terminals(graph, net)
     tree = set(groups[0])
     used = set()
@@ -357,8 +357,6 @@ def grow(graph, net, closed, price, added=None):
             steps.append(number)
         for number in steps:
             used.add(number)
-            if added is not None:
-                added(number)
             tree.update(graph.ends[number])
         joined = waiting[reached]
         tree.update([reached] if joined in net.choice else groups[joined])
@@ -379,8 +377,7 @@ def negotiate(graph, nets, iterations):
 def congestion(graph, nets, iterations, closed):
     costs = [edge.cost for edge in graph.edges]
     spent = [cost for cost in costs if cost > 0]
-    mean = sum(spent) / len(spent) if spent else 1.0
-    step = HISTORY * mean
+    step = HISTORY * (sum(spent) / len(spent) if spent else 1.0)
     history = [0.0] * len(graph.edges)
     near = [{} for _ in graph.edges]
     users = [set() for _ in graph.edges]
@@ -413,39 +410,25 @@ def congestion(graph, nets, iterations, closed):
                     near[other].pop(name)
 
     def closing(number):
-        # guards that this edge would break, counting the growing net's own tree as well as the placed nets
+        # guards that this edge would break: its landing is in use and the other side is already taken
         count = 0
         for k, side in member.get(number, ()):
-            landing = graph.guards[k][0]
-            if (users[landing] or landing in own_lands) and (sides[k][1 - side] or own[k][1 - side]):
+            if users[graph.guards[k][0]] and sides[k][1 - side]:
                 count += 1
         for k in lands.get(number, ()):
-            if (sides[k][0] or own[k][0]) and (sides[k][1] or own[k][1]):
+            if sides[k][0] and sides[k][1]:
                 count += 1
         return count
-
-    own, own_lands = [], set()
-
-    def added(number):
-        for k, side in member.get(number, ()):
-            own[k][side] += 1
-        if number in lands:
-            own_lands.add(number)
 
     pairs, done = [], 0
     for done in range(1, iterations + 1):
         for net in nets:
             place(net.name, taken[net.name], -1)
 
-            own[:] = [[0, 0] for _ in graph.guards]
-            own_lands.clear()
-
-            # a broken guard is priced on top, because a landing edge costs nothing of its own
             def price(number):
-                shut = closing(number)
-                return (costs[number] + history[number]) * (1 + present * (len(near[number]) + shut)) + present * mean * shut
+                return (costs[number] + history[number]) * (1 + present * (len(near[number]) + closing(number)))
 
-            taken[net.name] = grow(graph, net, closed[net.name], price, added)
+            taken[net.name] = grow(graph, net, closed[net.name], price)
             place(net.name, taken[net.name], +1)
 
         # a landing whose column is closed on both sides moves to another landing on the same tree, where one side

@@ -338,25 +338,34 @@ def test_candidates_carry_their_order_and_variant():
     assert ranked == sorted(ranked)
 
 
-def test_exact_model_only_after_negotiation_fails_everywhere(monkeypatch, capsys):
-    # two candidates stay in conflict under negotiation; the second pass gives the first of them to the exact model
+def synthesise_two(monkeypatch, outcome):
+    # two candidates of a NAND2 through build.synthesise, with the assembler replaced by outcome
     first, second = (SimpleNamespace(order=k, variant="", sites=3) for k in (1, 2))
     calls = []
 
     def assemble(cell, placement, generated, shape, table, pins, gds, exact_model=True):
         calls.append((placement.order, exact_model))
-        if not exact_model:
-            raise Unsettled("nets A, Y still in conflict after negotiation", "40 iterations")
-        if placement is first:
-            raise RouteError("nets A, Y cannot be routed together: the exact model is infeasible", "40 iterations")
-        return SimpleNamespace(effort=lambda: "cp-sat after 40 iterations and 12 solver conflicts")
+        return outcome(placement.order, exact_model)
 
     monkeypatch.setattr(devices, "generate", lambda cell, folder: {})
     monkeypatch.setattr(place, "candidates", lambda *args, **kwargs: iter([first, second]))
     monkeypatch.setattr(layout, "assemble", assemble)
     cell = cdl.read(ROOT / "tests" / "cases" / "place" / "nand2.cdl")
-    shape, table = template.load(), rules.load()
-    result = build.synthesise(cell, list(cell.ports), {"inputs": ["A", "B"]}, "build/unused", table, shape, "unused.gds")
+    result = build.synthesise(cell, list(cell.ports), {"inputs": ["A", "B"]}, "build/unused", rules.load(),
+                              template.load(), "unused.gds")
+    return result, calls
+
+
+def test_exact_model_only_after_negotiation_fails_everywhere(monkeypatch, capsys):
+    # both candidates stay in conflict under negotiation; the second pass gives them to the exact model in turn
+    def outcome(order, exact_model):
+        if not exact_model:
+            raise Unsettled("nets A, Y still in conflict after negotiation", "40 iterations")
+        if order == 1:
+            raise RouteError("nets A, Y cannot be routed together: the exact model is infeasible", "40 iterations")
+        return SimpleNamespace(effort=lambda: "cp-sat after 40 iterations and 12 solver conflicts")
+
+    result, calls = synthesise_two(monkeypatch, outcome)
     assert calls == [(1, False), (2, False), (1, True), (2, True)]
     assert result.candidates == 4
     lines = capsys.readouterr().out.splitlines()
@@ -365,18 +374,10 @@ def test_exact_model_only_after_negotiation_fails_everywhere(monkeypatch, capsys
 
 
 def test_negotiation_success_skips_the_exact_model(monkeypatch):
-    first, second = (SimpleNamespace(order=k, variant="", sites=3) for k in (1, 2))
-    calls = []
-
-    def assemble(cell, placement, generated, shape, table, pins, gds, exact_model=True):
-        calls.append((placement.order, exact_model))
-        if placement is first:
+    def outcome(order, exact_model):
+        if order == 1:
             raise Unsettled("nets A, Y still in conflict after negotiation", "40 iterations")
         return SimpleNamespace(effort=lambda: "negotiated after 3 iterations")
 
-    monkeypatch.setattr(devices, "generate", lambda cell, folder: {})
-    monkeypatch.setattr(place, "candidates", lambda *args, **kwargs: iter([first, second]))
-    monkeypatch.setattr(layout, "assemble", assemble)
-    cell = cdl.read(ROOT / "tests" / "cases" / "place" / "nand2.cdl")
-    build.synthesise(cell, list(cell.ports), {"inputs": ["A", "B"]}, "build/unused", rules.load(), template.load(), "unused.gds")
+    _, calls = synthesise_two(monkeypatch, outcome)
     assert calls == [(1, False), (2, False)]
