@@ -140,14 +140,6 @@ def fold(cell, bands, grid):
     return replace(cell, devices=tuple(devices))
 
 
-def fingers(device, flip):
-    count = device.nf * device.m
-    first, second = (device.source, device.drain) if flip else (device.drain, device.source)
-    nets = [first if k % 2 == 0 else second for k in range(count + 1)]
-    widths = device.finger_widths
-    return [Finger(device.name, device.gate, nets[k], nets[k + 1], widths[k % device.nf], device.l) for k in range(count)]
-
-
 def orientations(device):
     # a finger's nets from left to right
     if device is None:

@@ -281,7 +281,7 @@ def steps(value):
 @pytest.mark.parametrize("width, count", [(1.09, 1), (1.095, 2), (2.18, 2), (2.185, 3)])
 def test_fold_at_the_band_edge(width, count):
     device = resized("p", width)
-    widths = [finger.w for finger in place.fingers(device, False)]
+    widths = list(device.finger_widths)
     assert device.nf == len(widths) == count
     assert max(widths) <= BANDS["p"] + EPS
     assert sum(steps(w) for w in widths) == steps(width)
@@ -297,7 +297,7 @@ def test_fold_at_the_band_edge(width, count):
 def test_folded_fingers_add_up_to_the_netlist_width(row, width, nf, expected):
     # fingers one grid step apart where the steps do not divide evenly
     device = resized(row, width, nf)
-    widths = tuple(finger.w for finger in place.fingers(device, False))
+    widths = tuple(device.finger_widths)
     assert widths == expected
     assert all(w == pytest.approx(steps(w) * GRID, abs=1e-9) for w in widths)
     assert sum(steps(w) for w in widths) == steps(width)
