@@ -355,19 +355,20 @@ class Assembly:
 
     def gates(self):
         size = nm(self.rules["Cnt.a"])
-        poly_enclosure = nm(self.rules["Cnt.d"])
-        area = self.rules["M1.d"] * NM * NM
+        head = size // 2 + nm(self.rules["Cnt.d"])
         pad_y = nm(self.template.pad_y)
-        head = size // 2 + poly_enclosure
         runs = []
         for slot in self.placement.slots:
-            nets = {finger.gate for finger in (slot.n, slot.p) if finger is not None}
-            if len(nets) != 1:
-                raise LayoutError(f"{self.cell.name}: slot at x = {slot.x} has gates on {sorted(nets)}; split gates are not supported")
-            net = nets.pop()
+            if slot.split:
+                self.split_gate(slot)
+                for found in slot.gate_heads():
+                    pad = self.head(found, slot)
+                    runs.append((None, [(None, pad)]))
+                    self.terminal(found.net, [pad], "gate pad")
+                continue
+            net = slot.gate_heads()[0].net
             x = nm(slot.x)
             contact_x = nm(slot.contact_x)
-            pad_x = nm(slot.pad_x)
 
             # each half of the stripe as long as its own gate, so that it meets the device's poly without a step
             length = 0
@@ -380,12 +381,7 @@ class Assembly:
                 bottom, top = (high, pad_y) if row == "n" else (pad_y, low)
                 self.box("GatPoly", (x - own // 2, bottom, x + own // 2, top))
             self.box("GatPoly", (min(x - length // 2, contact_x - head), pad_y - head, max(x + length // 2, contact_x + head), pad_y + head))
-            self.box("Cont", centred(contact_x, pad_y, size, size))
-
-            width = nm(slot.pad_width)
-            height = ceil_to(area / width, 2 * self.grid)
-            pad = (pad_x - width // 2, pad_y - height // 2, pad_x + width // 2, pad_y + height // 2)
-            self.box("Metal1", pad)
+            pad = self.head(slot.gate_heads()[0], slot)
 
             # neighbouring gates of one net share their poly in the channel
             if runs and runs[-1][0] == net:
@@ -395,7 +391,62 @@ class Assembly:
             else:
                 runs.append((net, [(contact_x, pad)]))
         for net, members in runs:
-            self.terminal(net, [pad for _, pad in members], "gate pad")
+            if net is not None:
+                self.terminal(net, [pad for _, pad in members], "gate pad")
+
+    def head(self, found, slot):
+        # gate contact and its Metal1 pad on the pad track
+        size = nm(self.rules["Cnt.a"])
+        pad_y = nm(self.template.pad_y)
+        self.box("Cont", centred(nm(found.contact_x), pad_y, size, size))
+        width = nm(found.pad_width)
+        if width <= 0:
+            raise LayoutError(f"{self.cell.name}: the gate pad of {found.net} at x = {slot.x} has no width")
+        height = ceil_to(self.rules["M1.d"] * NM * NM / width, 2 * self.grid)
+        pad_x = nm(found.pad_x)
+        pad = (pad_x - width // 2, pad_y - height // 2, pad_x + width // 2, pad_y + height // 2)
+        self.box("Metal1", pad)
+        return pad
+
+    def split_heights(self, length):
+        # top of the N stub and bottom of the P stub of a split slot. The N bridge must reach under the heads on the
+        # pad track, the P bridge stay Gat.d below the P active, and the stubs keep Gat.b apart.
+        grid = self.grid
+        head = nm(self.rules["Cnt.a"]) // 2 + nm(self.rules["Cnt.d"])
+        pad_y = nm(self.template.pad_y)
+        bridge = max(nm(self.rules["Gat.a"]), length)
+        n_top, p_bottom = nm(self.template.n_active[1]), nm(self.template.p_active[0])
+        lowest = max(pad_y - head + grid, n_top + nm(self.rules["Gat.c"]), n_top + nm(self.rules["Gat.d"]) + bridge)
+        highest = min(pad_y + head - grid, p_bottom - nm(self.rules["Gat.c"]), p_bottom - nm(self.rules["Gat.d"]) - bridge)
+        slack = highest - lowest - nm(self.rules["Gat.b"])
+        if slack < 0:
+            raise LayoutError(f"{self.cell.name}: the channel leaves no room for a split gate "
+                              f"({slack / NM:g} um short of Gat.b between the stubs)")
+        step = slack // 3 // grid * grid
+        top = lowest + step
+        return top, top + nm(self.rules["Gat.b"]) + step, bridge
+
+    def split_gate(self, slot):
+        # the N stub rises to its bridge, which runs under the N head on the left; the P stub falls to its bridge,
+        # which runs to the P head on the right
+        size = nm(self.rules["Cnt.a"])
+        head = size // 2 + nm(self.rules["Cnt.d"])
+        pad_y = nm(self.template.pad_y)
+        x = nm(slot.x)
+        heads = {found.row: found for found in slot.gate_heads()}
+        length = max(nm(slot.n.l), nm(slot.p.l))
+        n_top, p_bottom, bridge = self.split_heights(length)
+        for finger, row in ((slot.n, "n"), (slot.p, "p")):
+            own = nm(finger.l)
+            low, high = self.spans[slot.x, row]
+            contact_x = nm(heads[row].contact_x)
+            if row == "n":
+                self.box("GatPoly", (x - own // 2, high, x + own // 2, n_top))
+                self.box("GatPoly", (contact_x - head, n_top - bridge, x + own // 2, n_top))
+            else:
+                self.box("GatPoly", (x - own // 2, p_bottom, x + own // 2, low))
+                self.box("GatPoly", (x - own // 2, p_bottom, contact_x + head, p_bottom + bridge))
+            self.box("GatPoly", (contact_x - head, pad_y - head, contact_x + head, pad_y + head))
 
     # wells, implants, rails
 
@@ -421,7 +472,7 @@ class Assembly:
                 raise LayoutError(f"{self.cell.name}: port {pin} reaches no device")
         xs = [nm(column.x) for column in self.placement.columns if column.contact]
         for slot in self.placement.slots:
-            xs += [nm(slot.x), nm(slot.pad_x), nm(slot.contact_x)]
+            xs += [nm(slot.x)] + [nm(value) for found in slot.gate_heads() for value in (found.pad_x, found.contact_x)]
         wiring = Wiring(self.width, self.height, self.template, self.rules)
         options = {} if iterations is None else {"iterations": iterations}
         wired = wiring.run(self.terminal_list, pins, xs, self.specials, exact_model=exact_model, **options)

@@ -33,6 +33,15 @@ class Finger:
 
 
 @dataclass(frozen=True)
+class Head:
+    net: str
+    row: str | None
+    pad_x: float
+    contact_x: float
+    pad_width: float
+
+
+@dataclass(frozen=True)
 class Slot:
     x: float
     n: Finger | None
@@ -40,6 +49,18 @@ class Slot:
     pad_x: float
     contact_x: float
     pad_width: float = 0.0
+    heads: tuple = ()
+
+    @property
+    def split(self):
+        return is_split((self.n, self.p))
+
+    def gate_heads(self):
+        # one head a gate net, from left to right; the pad fields hold the first
+        if self.heads:
+            return self.heads
+        net = next(f.gate for f in (self.n, self.p) if f is not None)
+        return (Head(net, None, self.pad_x, self.contact_x, self.pad_width),)
 
 
 @dataclass(frozen=True)
@@ -100,6 +121,9 @@ class Sizes:
         self.poly_keep = half(unit("Gat.b"))
         self.metal_keep = half(unit("M1.b"))
         self.pitch = 2 * self.reach(round(self.min_length / grid))
+        # a split slot's heads each sit Gat.b beside the other gate's stub, and so a slot further from its neighbours
+        self.head_offset = half(round(self.min_length / grid)) + self.poly_space + self.landing_half
+        self.split = 2 * max(0, 2 * self.head_offset - self.pitch)
 
     def reach(self, length):
         return half(length) + self.gate_to_contact + self.contact_half
@@ -115,6 +139,11 @@ class Sizes:
 
 def half(units):
     return (units + 1) // 2
+
+
+def is_split(slot):
+    n, p = slot
+    return n is not None and p is not None and n.gate != p.gate
 
 
 def pad_size(rules, grid):
@@ -389,15 +418,26 @@ class Geometry:
         self.count = 2
         self.names = ["left edge", "right edge"]
         self.edges = []
-        self.gates = [self.node(f"gate {i + 1} ({self.gate_net(i)})") for i in range(len(slots))]
-        self.pads = [self.node(f"pad {i + 1} ({self.gate_net(i)})") for i in range(len(slots))]
-        self.contacts = [self.node(f"gate contact {i + 1} ({self.gate_net(i)})") for i in range(len(slots))]
+        self.gates = [self.node(f"gate {i + 1} ({'|'.join(self.gate_nets(i))})") for i in range(len(slots))]
+
+        # a head is a gate's pad and contact; a split slot has its N head on the left and its P head on the right
+        self.heads = []
+        for i in range(len(slots)):
+            rows = ("n", "p") if is_split(slots[i]) else (None,)
+            self.heads.append([dict(net=net, row=row, slot=i, pad=self.node(f"pad {i + 1} ({net})"),
+                                    contact=self.node(f"gate contact {i + 1} ({net})"))
+                               for net, row in zip(self.gate_nets(i), rows)])
+        self.pads = [heads[0]["pad"] for heads in self.heads]
+        self.contacts = [heads[0]["contact"] for heads in self.heads]
 
         # one pad of each input net holds a Via1 landing on a Metal2 track; any of its pads may be the one
-        self.held = {net: [i for i in range(len(slots)) if self.gate_net(i) == net] for net in held}
+        every = [head for heads in self.heads for head in heads]
+        self.held = {net: [head for head in every if head["net"] == net] for net in held}
         self.held = {net: found for net, found in self.held.items() if found}
-        holding = {i for found in self.held.values() for i in found}
-        self.pad_widths = [sizes.input_pad if i in holding else sizes.pad for i in range(len(slots))]
+        holding = {head["pad"] for found in self.held.values() for head in found}
+        for head in every:
+            head["width"] = sizes.input_pad if head["pad"] in holding else sizes.pad
+        self.pad_widths = [heads[0]["width"] for heads in self.heads]
 
         self.columns = []
         self.crossing = crossing
@@ -425,8 +465,8 @@ class Geometry:
             keep = sizes.active_keep[column["row"]]
             self.keep_out(column["node"], max(sizes.active_edge + keep, half(sizes.strip) + sizes.metal_keep))
 
-    def gate_net(self, i):
-        return next(f.gate for f in self.slots[i] if f is not None)
+    def gate_nets(self, i):
+        return list(dict.fromkeys(f.gate for f in self.slots[i] if f is not None))
 
     def node(self, name):
         self.names.append(name)
@@ -493,31 +533,42 @@ class Geometry:
 
     def add_gate(self, i):
         sizes = self.sizes
-        gate, pad, contact = self.gates[i], self.pads[i], self.contacts[i]
-        width = self.pad_widths[i]
+        gate = self.gates[i]
+        heads = self.heads[i]
         stripe = half(self.length(i))
 
-        # the pad keeps M1.b from the crossings on both sides; the contact may sit anywhere inside it
-        for column in self.columns:
-            if column["crosses"] and column["boundary"] == i:
-                self.ge(pad, column["node"], half(sizes.strip) + sizes.metal_space)
-            if column["crosses"] and column["boundary"] == i + 1:
-                self.ge(column["node"], pad, width + half(sizes.strip) + sizes.metal_space)
-        self.ge(contact, pad, sizes.slide)
-        self.ge(pad, contact, sizes.slide - width)
+        # each pad keeps M1.b from the crossings on both sides; its contact may sit anywhere inside it
+        for head in heads:
+            pad, contact, width = head["pad"], head["contact"], head["width"]
+            for column in self.columns:
+                if column["crosses"] and column["boundary"] == i:
+                    self.ge(pad, column["node"], half(sizes.strip) + sizes.metal_space)
+                if column["crosses"] and column["boundary"] == i + 1:
+                    self.ge(column["node"], pad, width + half(sizes.strip) + sizes.metal_space)
+            self.ge(contact, pad, sizes.slide)
+            self.ge(pad, contact, sizes.slide - width)
+            self.keep_out(contact, sizes.landing_half + sizes.poly_keep)
+            self.keep_out(pad, sizes.metal_keep, width + sizes.metal_keep)
         self.keep_out(gate, stripe + sizes.poly_keep)
-        self.keep_out(contact, sizes.landing_half + sizes.poly_keep)
-        self.keep_out(pad, sizes.metal_keep, width + sizes.metal_keep)
+
+        # split poly: each head Gat.b beside the other gate's stub, the pads M1.b apart
+        if len(heads) == 2:
+            offset = stripe + sizes.poly_space + sizes.landing_half
+            self.ge(gate, heads[0]["contact"], offset)
+            self.ge(heads[1]["contact"], gate, offset)
+            self.ge(heads[1]["pad"], heads[0]["pad"], heads[0]["width"] + sizes.metal_space)
         if i == 0:
             return
 
-        # poly: stripe and landing of this gate against those of the previous one
-        before = half(self.length(i - 1))
-        self.ge(pad, self.pads[i - 1], self.pad_widths[i - 1] + sizes.metal_space)
-        self.ge(gate, self.gates[i - 1], before + stripe + sizes.poly_space)
-        self.ge(gate, self.contacts[i - 1], sizes.landing_half + stripe + sizes.poly_space)
-        self.ge(contact, self.gates[i - 1], before + sizes.landing_half + sizes.poly_space)
-        self.ge(contact, self.contacts[i - 1], 2 * sizes.landing_half + sizes.poly_space)
+        # poly: stripe and heads of this slot against those of the previous one, and the pads in order
+        before = [(self.gates[i - 1], half(self.length(i - 1)))]
+        before += [(head["contact"], sizes.landing_half) for head in self.heads[i - 1]]
+        here = [(gate, stripe)] + [(head["contact"], sizes.landing_half) for head in heads]
+        for v, extent in here:
+            for u, reach in before:
+                self.ge(v, u, reach + extent + sizes.poly_space)
+        last = self.heads[i - 1][-1]
+        self.ge(heads[0]["pad"], last["pad"], last["width"] + sizes.metal_space)
 
     def solve(self, pins=(), reverse=False):
         edges = list(self.edges)
@@ -555,11 +606,11 @@ class Geometry:
         sizes = self.sizes
         tracks = [sizes.site // 2 + j * sizes.site for j in range(width // sizes.site)]
         for net, found in self.held.items():
-            for i in found:
-                pad, pad_width = self.pads[i], self.pad_widths[i]
+            for head in found:
+                pad, pad_width = head["pad"], head["width"]
                 low = self.solve(pins)[pad] + pad_width // 2
                 high = width - self.solve(pins, reverse=True)[pad] + pad_width // 2
-                target = near[i] if near else dict(pins).get(self.gates[i], (low + high) // 2)
+                target = near[pad] if near else dict(pins).get(self.gates[head["slot"]], (low + high) // 2)
                 reach = sorted((t for t in tracks if low <= t <= high), key=lambda t: (abs(t - target), t))
                 if reach:
                     pins = pins + [(pad, reach[0] - pad_width // 2)]
@@ -583,18 +634,21 @@ class Geometry:
         sites = math.ceil(packed[1] / sizes.site) + extra_sites
         width = sites * sizes.site
         shift = (width - packed[1]) // 2
-        near = {i: packed[self.pads[i]] + shift + self.pad_widths[i] // 2
-                for found in self.held.values() for i in found}
+        near = {head["pad"]: packed[head["pad"]] + shift + head["width"] // 2
+                for found in self.held.values() for head in found}
         pins, missed = self.hold([(1, width)], width, near)
         if pins is None:
             raise PlaceError(f"the input pad of {missed} reaches no Metal2 track")
         fixed = sorted(self.gates + [c["node"] for c in self.columns], key=lambda v: (packed[v], v))
         pins = self.settle(pins, fixed, lambda v: packed[v] + shift, width)
         pinned = dict(pins)
+
+        # heads as near their gate as the pins allow, which for a split head is its least offset
         for i, gate in enumerate(self.gates):
-            if self.pads[i] not in pinned:
-                pins = self.settle(pins, [self.pads[i]], lambda v: pinned[gate] - self.pad_widths[i] // 2, width)
-            pins = self.settle(pins, [self.contacts[i]], lambda v: pinned[gate], width)
+            for head in self.heads[i]:
+                if head["pad"] not in pinned:
+                    pins = self.settle(pins, [head["pad"]], lambda v: pinned[gate] - head["width"] // 2, width)
+                pins = self.settle(pins, [head["contact"]], lambda v: pinned[gate], width)
         return dict(pins), sites
 
 
@@ -712,9 +766,13 @@ def failure(message, order, variant):
 
 def finished(cell, sizes, geometry, x, sites, breaks):
     um = lambda units: round(units * sizes.grid, 6)
-    slots = tuple(Slot(um(x[geometry.gates[i]]), n, p, um(x[geometry.pads[i]] + geometry.pad_widths[i] // 2),
-                       um(x[geometry.contacts[i]]), um(geometry.pad_widths[i]))
-                  for i, (n, p) in enumerate(geometry.slots))
+    slots = []
+    for i, (n, p) in enumerate(geometry.slots):
+        heads = tuple(Head(head["net"], head["row"], um(x[head["pad"]] + head["width"] // 2), um(x[head["contact"]]),
+                           um(head["width"])) for head in geometry.heads[i])
+        first = heads[0]
+        slots.append(Slot(um(x[geometry.gates[i]]), n, p, first.pad_x, first.contact_x, first.pad_width, heads))
+    slots = tuple(slots)
     columns = tuple(sorted((Column("np"[c["row"]], um(x[c["node"]]), c["net"], c["crosses"], c["contact"])
                             for c in geometry.columns), key=lambda c: (c.x, c.row)))
     return Placement(cell.name, slots, columns, um(sites * sizes.site), sites, breaks)

@@ -63,7 +63,7 @@ def check_geometry(placement):
     slots, columns = placement.slots, placement.columns
     assert placement.sites == math.ceil(placement.sites)
     assert placement.width == pytest.approx(placement.sites * SITE)
-    assert all(on_grid(x) for slot in slots for x in (slot.x, slot.pad_x, slot.contact_x))
+    assert all(on_grid(x) for slot in slots for head in slot.gate_heads() for x in (slot.x, head.pad_x, head.contact_x))
     assert all(on_grid(column.x) for column in columns)
 
     # contacts on active clear every gate of their row
@@ -81,25 +81,34 @@ def check_geometry(placement):
 
     # gate pads against channel crossings, other pads and their own contact
     crossings = [c.x for c in columns if c.crosses]
-    for slot in slots:
+    heads = [head for slot in slots for head in slot.gate_heads()]
+    for head in heads:
         for x in crossings:
-            assert abs(slot.pad_x - x) >= slot.pad_width / 2 + STRIP / 2 + RULES["M1.b"] - EPS
-        assert abs(slot.contact_x - slot.pad_x) <= (slot.pad_width - RULES["Cnt.a"]) / 2 - RULES["M1.c"] + EPS
-    for a, b in zip(slots, slots[1:]):
+            assert abs(head.pad_x - x) >= head.pad_width / 2 + STRIP / 2 + RULES["M1.b"] - EPS
+        assert abs(head.contact_x - head.pad_x) <= (head.pad_width - RULES["Cnt.a"]) / 2 - RULES["M1.c"] + EPS
+    for a, b in zip(heads, heads[1:]):
         assert b.pad_x - a.pad_x >= (a.pad_width + b.pad_width) / 2 + RULES["M1.b"] - EPS
 
-    # poly stripes and contact landings
+    # poly stripes and contact landings; a split slot's heads clear the other gate's stub
     def poly(slot):
         length = max(f.l for f in (slot.n, slot.p) if f)
-        return min(slot.x - length / 2, slot.contact_x - LANDING), max(slot.x + length / 2, slot.contact_x + LANDING)
+        contacts = [head.contact_x for head in slot.gate_heads()]
+        return min([slot.x - length / 2] + [x - LANDING for x in contacts]), \
+            max([slot.x + length / 2] + [x + LANDING for x in contacts])
     for a, b in zip(slots, slots[1:]):
         assert poly(b)[0] - poly(a)[1] >= RULES["Gat.b"] - EPS
+    for slot in (s for s in slots if s.split):
+        length = max(slot.n.l, slot.p.l)
+        n_head, p_head = slot.gate_heads()
+        assert (n_head.row, p_head.row) == ("n", "p")
+        assert slot.x - length / 2 - (n_head.contact_x + LANDING) >= RULES["Gat.b"] - EPS
+        assert p_head.contact_x - LANDING - (slot.x + length / 2) >= RULES["Gat.b"] - EPS
 
     # side keep-out
     edges = [(c.x - RULES["Cnt.a"] / 2 - RULES["Cnt.c"], c.x + RULES["Cnt.a"] / 2 + RULES["Cnt.c"],
               RULES["Act.b"] if c.row == "n" else max(RULES["Act.b"], 2 * RULES["pSD.c"])) for c in columns]
     edges += [(*poly(s), RULES["Gat.b"]) for s in slots]
-    edges += [(s.pad_x - s.pad_width / 2, s.pad_x + s.pad_width / 2, RULES["M1.b"]) for s in slots]
+    edges += [(h.pad_x - h.pad_width / 2, h.pad_x + h.pad_width / 2, RULES["M1.b"]) for h in heads]
     for low, high, space in edges:
         assert low >= space / 2 - EPS
         assert placement.width - high >= space / 2 - EPS
@@ -614,6 +623,6 @@ def test_held_pad_takes_the_nearest_track_and_the_lower_on_a_tie():
     cases = [(lower + 1, lower), (middle - 1, middle), (middle + 1, middle), (upper - 1, upper),
              ((lower + middle) // 2, lower), ((middle + upper) // 2, middle)]
     for target, track in cases:
-        pins, missed = geometry.hold([(1, width)], width, near={0: target})
+        pins, missed = geometry.hold([(1, width)], width, near={geometry.pads[0]: target})
         assert missed is None
         assert (target, dict(pins)[geometry.pads[0]] + geometry.pad_widths[0] // 2) == (target, track)
