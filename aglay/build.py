@@ -9,6 +9,7 @@ from aglay import table as cell_table
 from aglay.route import RouteError, Unsettled
 
 ROOT = Path(__file__).resolve().parent.parent
+EXACT = 2
 
 FAILURES = (
     rules.RuleError, template.TemplateError, cdl.CdlError, place.PlaceError,
@@ -60,7 +61,12 @@ def synthesise(cell, pins, entry, out, table, shape, gds):
         exact = lambda placement: layout.assemble(cell, placement, generated, shape, table, pins, gds)
         again = lambda tried, candidate, outcome, seconds: print(
             candidate_line(cell.name, number[id(candidate)], candidate, outcome, seconds, "exact model"), flush=True)
-        result, more = place.choose(cell.name, deferred, exact, failures, again)
+
+        # an undecided model of a large cell takes minutes, so only the best few conflicting candidates get one
+        for placement in deferred[EXACT:]:
+            print(f"{cell.name}: candidate {number[id(placement)]} (order {placement.order}): no exact model, "
+                  f"only the first {EXACT} candidates in conflict get one", flush=True)
+        result, more = place.choose(cell.name, deferred[:EXACT], exact, failures, again)
         tried = len(found) + more
     result.candidates = tried
     return result

@@ -195,5 +195,9 @@ class RuleTable:
             rules[key] = {"value": value, "how": how}
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps({"deck": str(self.deck), "rules": rules}, indent=2) + "\n", encoding="utf-8")
+
+        # builds that share an output folder write it side by side, so each replaces it whole
+        part = path.with_name(f"{path.name}.{os.getpid()}")
+        part.write_text(json.dumps({"deck": str(self.deck), "rules": rules}, indent=2) + "\n", encoding="utf-8")
+        os.replace(part, path)
         return path

@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import json
 import os
 import re
@@ -318,7 +319,12 @@ def main(argv=None, run=subprocess.run):
     parser.add_argument("--out", default="build/suite")
     parser.add_argument("--config", default="signoff/suite.toml")
     parser.add_argument("--kit", help="kit cell of every netlist (default: kit.toml beside the netlists)")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="cells built at once (default: the cpus this process may run on)")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        print(f"suite: --jobs must be at least 1, not {args.jobs}", file=sys.stderr)
+        return 1
     folder, out = ROOT / args.cdl, ROOT / args.out
     cells = sorted(path.stem for path in folder.glob("*.cdl"))
     if not cells:
@@ -334,20 +340,24 @@ def main(argv=None, run=subprocess.run):
 
     # builds
     clear(out, cells + [TAP])
-    builds = []
+    counts = {}
     for cell in cells:
         try:
-            devices = len(cdl.read(folder / f"{cell}.cdl").devices)
+            counts[cell] = len(cdl.read(folder / f"{cell}.cdl").devices)
         except cdl.CdlError as error:
             print(f"suite: {error}", file=sys.stderr)
             return 1
-        build = build_cell(cell, folder, out, devices, run)
+
+    # one build folder a cell, so that builds may run side by side; their lines come in cell order
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        builds = list(pool.map(lambda cell: build_cell(cell, folder, out, counts[cell], run), cells))
+    for build in builds:
+        cell = build.cell
         for line in build.candidates:
             print(line)
         print(f"{cell}: {build.status}" + (f", {build.error}" if build.error else ""), flush=True)
         if build.status == "crash":
             problems.append(f"build of {cell} crashed: {build.error}")
-        builds.append(build)
     tap = build_cell(TAP, None, out, 0, run)
     if tap.status != "built":
         problems.append(f"build of {TAP} failed: {tap.error}")

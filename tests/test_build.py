@@ -381,3 +381,19 @@ def test_negotiation_success_skips_the_exact_model(monkeypatch):
 
     _, calls = synthesise_two(monkeypatch, outcome)
     assert calls == [(1, False), (2, False)]
+
+
+@pytest.mark.parametrize("limit, exact", [(2, [1, 2]), (1, [1])])
+def test_exact_model_goes_to_a_fixed_count_of_candidates(monkeypatch, capsys, limit, exact):
+    # both candidates stay in conflict and the exact model fails on each; past the count a candidate gets none
+    def outcome(order, exact_model):
+        if not exact_model:
+            raise Unsettled("nets A, Y still in conflict after negotiation", "40 iterations")
+        raise RouteError("nets A, Y cannot be routed together: the exact model is undecided after 2000 branches")
+
+    monkeypatch.setattr(build, "EXACT", limit)
+    with pytest.raises(place.PlaceError, match="undecided"):
+        synthesise_two(monkeypatch, outcome)
+    printed = capsys.readouterr().out
+    assert ("candidate 2 (order 2): no exact model, only the first 1 candidates in conflict get one" in printed) == (limit == 1)
+    assert printed.count("exact model, 3 sites): failed") == len(exact)

@@ -1,6 +1,7 @@
 import json
 import re
 import subprocess
+import time
 
 import pytest
 
@@ -268,3 +269,30 @@ def test_committed_kit_table_names_every_suite_netlist():
     assert kit["synth_nand2_kitsize"] == suite.Kit("sg13g2_nand2_1", 1.92)
     assert kit["synth_xor2"] == suite.Kit("sg13g2_xor2_1", 3.84)
     assert kit["synth_inv_small"].cell == "sg13g2_inv_1"
+
+
+def test_parallel_builds_print_in_cell_order(tmp_path, netlists, monkeypatch, capsys):
+    # synth_bad sorts first and finishes last
+    class Slow(Fake):
+        def __call__(self, command, **options):
+            if command[-1] == "synth_bad":
+                time.sleep(0.3)
+            return super().__call__(command, **options)
+
+    fake = Slow(tmp_path, {}, report("synth_good", "synth_bad"))
+    monkeypatch.setattr(suite, "write_lef", lambda *args: None)
+    monkeypatch.setattr(suite, "report_path", lambda config: fake.report)
+    arguments = ["--cdl", str(netlists), "--out", str(fake.out), "--config", "signoff/suite.toml", "--jobs", "2"]
+    assert suite.main(arguments, run=fake) == 0
+    printed = capsys.readouterr().out
+    assert printed.index("synth_bad: built") < printed.index("synth_good: built")
+
+
+@pytest.mark.parametrize("jobs, code", [("0", 1), ("1", 0)])
+def test_jobs_must_be_at_least_one(tmp_path, netlists, monkeypatch, capsys, jobs, code):
+    fake = Fake(tmp_path, {}, report("synth_good", "synth_bad"))
+    monkeypatch.setattr(suite, "write_lef", lambda *args: None)
+    monkeypatch.setattr(suite, "report_path", lambda config: fake.report)
+    arguments = ["--cdl", str(netlists), "--out", str(fake.out), "--config", "signoff/suite.toml", "--jobs", jobs]
+    assert suite.main(arguments, run=fake) == code
+    assert ("--jobs must be at least 1" in capsys.readouterr().err) == (code == 1)
