@@ -14,6 +14,15 @@ RESTARTS = 8
 MOVES = 200
 SHORTLIST = 8
 CLUSTER = 5
+ORDERS = 4
+ALIGNED = 4
+# prices of an alignment. A split slot costs more than one empty place and less than two, so it is taken
+# only to fill a pair of them or to save a break. Two splits cost more than one crossing net that jogs
+# and less than two, so a mux takes them to straighten both inputs while an XOR2 keeps its jog
+BREAK_COST = 8
+GAP_COST = 2
+SPLIT_COST = 3
+JOG_COST = 4
 RAILS = ("VSS", "VDD")
 
 
@@ -202,6 +211,159 @@ def pairings(devices):
         yield [unit for found in choice for unit in found]
 
 
+def aligned(devices, sizes, crossing, seed):
+    # pairings with two gates in a slot, found by aligning the best orders of each band alone
+    rows = []
+    for row in (0, 1):
+        own = [d for d in devices if d.row == "np"[row]]
+        if not own:
+            return
+        pairing = [(d, None, d.nf * d.m) if row == 0 else (None, d, d.nf * d.m) for d in own]
+        units = [list(itertools.product(orientations(n), orientations(p))) for n, p, _ in pairing]
+        counts = [count for *_, count in pairing]
+        search = Search(sizes, units, counts, crossing)
+        exhaustive = math.prod(count + 1 for count in counts) < 1 << EXHAUSTIVE
+        finals = search.exhaustive() if exhaustive else search.greedy(seed)
+        fewest = min(cost[0] for cost, _ in finals)
+        orders = []
+        for cost, order in sorted(finals):
+            band = [Finger(own[t].name, own[t].gate, *units[t][o][row], 0.0, own[t].l) for t, o in order]
+            if cost[0] == fewest and band not in orders:
+                orders.append(band)
+        rows.append(orders[:ORDERS])
+
+    # alignments of every pair of orders, the P order both ways round
+    bar, found = math.inf, []
+    for n_row in rows[0]:
+        for p_row in rows[1]:
+            turned = [replace(f, left=f.right, right=f.left) for f in reversed(p_row)]
+            for p_order in (p_row, turned):
+                bar = min(bar, price(align(n_row, p_order, crossing, False), crossing))
+                slots = align(n_row, p_order, crossing, True)
+                found.append((price(slots, crossing), len(found), slots))
+
+    # runs of neighbouring split slots from the alignments that beat every one by gate alone
+    runs = {}
+    for value, index, slots in sorted(found):
+        if value >= bar:
+            break
+        run = []
+        for n, p in slots + [(None, None)]:
+            if n and p and n.gate != p.gate:
+                run.append((n.device, p.device))
+            elif run:
+                runs.setdefault(tuple(sorted(run)), []).append((value, index))
+                run = []
+
+    # a run that the netlist forces, such as a clocked stack, recurs in most alignments, while one that an
+    # arbitrary order of parallel fingers made does not. Runs that recur at least half as often as the most
+    # frequent one are offered, alone and, where they share no device, together
+    ranked = sorted(runs, key=lambda key: (-len(runs[key]), runs[key][0]))
+    ranked = [key for key in ranked if 2 * len(runs[key]) >= len(runs[ranked[0]])]
+    together, taken = [], set()
+    for key in ranked:
+        names = {name for pair in key for name in pair}
+        if not names & taken:
+            together.append(key)
+            taken |= names
+    if len(together) > 1:
+        ranked.insert(0, tuple(sorted(pair for key in together for pair in key)))
+
+    # the other fingers pair by gate; a run that leaves more of them without a partner is dropped
+    named = {device.name: device for device in devices}
+    empty = lambda pairing: sum(count for n, p, count in pairing if n is None or p is None)
+    fewest = empty(next(pairings(devices)))
+    offered = 0
+    for key in ranked:
+        left = {device.name: device.nf * device.m for device in devices}
+        split = {}
+        for n, p in key:
+            left[n] -= 1
+            left[p] -= 1
+            split[(n, p)] = split.get((n, p), 0) + 1
+        pairing = []
+        for gate in dict.fromkeys(device.gate for device in devices):
+            side = lambda row: [(d, left[d.name]) for d in devices if d.gate == gate and d.row == row and left[d.name]]
+            pairing += next(matchings(side("n"), side("p")))
+        if empty(pairing) > fewest:
+            continue
+        yield pairing + [(named[n], named[p], count) for (n, p), count in split.items()]
+        offered += 1
+        if offered == ALIGNED:
+            return
+
+
+def align(n_row, p_row, crossing, allowed):
+    # slots of an N finger, a P finger or both, in band order; a step's price depends on the slot before it,
+    # which the step taken to reach it fixes
+    def fingers(i, j, step):
+        if step is None:
+            return None, None
+        return n_row[i - 1] if step in (0, 1) else None, p_row[j - 1] if step in (0, 2) else None
+
+    best = {(0, 0, None): (0, None)}
+    for i in range(len(n_row) + 1):
+        for j in range(len(p_row) + 1):
+            for last in (None, 0, 1, 2):
+                if (i, j, last) not in best:
+                    continue
+                cost, before = best[(i, j, last)][0], fingers(i, j, last)
+                for step, di, dj in ((0, 1, 1), (1, 1, 0), (2, 0, 1)):
+                    key = (i + di, j + dj, step)
+                    if key[0] > len(n_row) or key[1] > len(p_row):
+                        continue
+                    slot = fingers(*key)
+                    if slot[0] and slot[1] and slot[0].gate != slot[1].gate and not allowed:
+                        continue
+                    total = cost + added(before, slot, crossing)
+                    if key not in best or total < best[key][0]:
+                        best[key] = (total, (i, j, last))
+
+    ends = [(best[key][0] + added(fingers(*key), (None, None), crossing), key)
+            for key in ((len(n_row), len(p_row), step) for step in (0, 1, 2)) if key in best]
+    key = min(ends)[1]
+    slots = []
+    while key[2] is not None:
+        slots.append(fingers(*key))
+        key = best[key][1]
+    return slots[::-1]
+
+
+def added(before, slot, crossing):
+    # price of a slot after the one before it, with a straight column at their boundary taken off
+    value = 0
+    for row in (0, 1):
+        if slot[row] and (before[row] is None or before[row].right != slot[row].left):
+            value += BREAK_COST
+    n, p = slot
+    if n is None or p is None:
+        value += GAP_COST
+    elif n.gate != p.gate:
+        value += SPLIT_COST
+    return value - JOG_COST * len(straight(before, slot, crossing))
+
+
+def straight(left, right, crossing):
+    # crossing nets with a column in both bands at the boundary between two slots
+    nets = [{f.right for f in (left[row],) if f} | {f.left for f in (right[row],) if f} for row in (0, 1)]
+    return nets[0] & nets[1] & crossing
+
+
+def price(slots, crossing):
+    # breaks, empty places, split slots and crossing nets with no straight column in the row
+    value = 0
+    for row in (0, 1):
+        starts = [k for k, slot in enumerate(slots) if slot[row]
+                  and (k == 0 or slots[k - 1][row] is None or slots[k - 1][row].right != slot[row].left)]
+        value += BREAK_COST * max(len(starts) - 1, 0)
+    for n, p in slots:
+        value += GAP_COST if n is None or p is None else SPLIT_COST if n.gate != p.gate else 0
+    ends = [(None, None)] + list(slots) + [(None, None)]
+    straights = set().union(*(straight(a, b, crossing) for a, b in zip(ends, ends[1:])))
+    nets = [{net for slot in slots if slot[row] for net in (slot[row].left, slot[row].right)} for row in (0, 1)]
+    return value + JOG_COST * len(nets[0] & nets[1] & crossing - straights)
+
+
 def realise(pairing, units, order):
     # the fingers of a device take their index, and with it their width, in the order they appear
     taken = {}
@@ -242,9 +404,10 @@ def strap_crossings(slots):
 class Search:
     # units of one type are interchangeable, so an order is a sequence of types and each layout comes once
 
-    def __init__(self, sizes, units, counts, crossing):
+    def __init__(self, sizes, units, counts, crossing, split=frozenset()):
         self.sizes = sizes
         self.units = units
+        self.split = split
         self.counts = tuple(counts)
         self.total = sum(counts)
         self.crossing = crossing
@@ -263,11 +426,16 @@ class Search:
         return runs, broken, nets
 
     def enter(self, gates, before, choice):
-        # diffusion runs and width one oriented unit adds, and the gate pads since the last crossing
+        # diffusion runs and width one oriented unit adds, and the gate pads since the last crossing.
+        # a split slot has two pads, and Sizes.split stands for its extra width where the sizes give one
         key = (gates, before, choice)
         if key not in self.memo:
             sizes = self.sizes
             width = 0
+            pads = 1
+            if choice[0] in self.split:
+                pads = 2
+                width += getattr(sizes, "split", 2 * (sizes.poly_space + sizes.landing_half))
             left = self.units[before[0]][before[1]] if before else None
             runs, broken, nets = self.boundary(left, self.units[choice[0]][choice[1]])
             if left is not None:
@@ -280,7 +448,7 @@ class Search:
                 width += sizes.cluster(gates) if gates else 0
                 gates = 0
             if gates is not None:
-                gates = min(gates + 1, CLUSTER)
+                gates = min(gates + pads, CLUSTER)
             self.memo[key] = ((runs, width), gates)
         return self.memo[key]
 
@@ -622,10 +790,12 @@ def series_nets(cell):
 
 def arrangements(cell, sizes, crossing, seed):
     seen = set()
-    for pairing in pairings(cell.devices):
+
+    def shortlisted(pairing):
         units = [list(itertools.product(orientations(n), orientations(p))) for n, p, _ in pairing]
         counts = [count for *_, count in pairing]
-        search = Search(sizes, units, counts, crossing)
+        split = frozenset(t for t, (n, p, _) in enumerate(pairing) if n and p and n.gate != p.gate)
+        search = Search(sizes, units, counts, crossing, split)
         exhaustive = math.prod(count + 1 for count in counts) < 1 << EXHAUSTIVE
         finals = search.exhaustive() if exhaustive else search.greedy(seed)
         fewest = min(cost[0] for cost, _ in finals)
@@ -638,6 +808,17 @@ def arrangements(cell, sizes, crossing, seed):
         for runs, _, width, _, slots in sorted(shortlist)[:SHORTLIST]:
             rows = sum(any(slot[row] for slot in slots) for row in (0, 1))
             yield runs - rows, width, list(slots)
+
+    # a pairing with split slots is offered only where one of its orders prices below every order by gate
+    bar = math.inf
+    for pairing in pairings(cell.devices):
+        for found in shortlisted(pairing):
+            bar = min(bar, price(found[2], crossing))
+            yield found
+    for pairing in aligned(cell.devices, sizes, crossing, seed):
+        found = list(shortlisted(pairing))
+        if min((price(slots, crossing) for *_, slots in found), default=math.inf) < bar:
+            yield from found
 
 
 def gate_runs(slots):

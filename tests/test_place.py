@@ -146,7 +146,8 @@ def test_and2_pad_between_crossings():
     placement = placed("dand2")
     check_geometry(placement)
     _, slot = slot_of(placement, "MA")
-    (left,), (right,) = neighbours(placement, slot)
+    (left, *_), (right, *_) = neighbours(placement, slot)
+    assert left.row == right.row == "n"
     assert {left.net, right.net} == {"dyn", "stack"}
     assert left.crosses and right.crosses
     assert slot.pad_x - PAD / 2 - (left.x + STRIP / 2) >= RULES["M1.b"] - EPS
@@ -157,8 +158,11 @@ def test_and2_pad_between_crossings():
 
 
 def test_and2_shares_diffusion():
+    # the stack shares its slots with the precharger and the keeper, which saves the break by gate pairing
     placement = placed("dand2")
-    assert placement.breaks == 1
+    assert placement.breaks == 0
+    assert {(slot.n.device, slot.p.device) for slot in placement.slots if slot.n.gate != slot.p.gate} == {
+        ("MA", "MPS"), ("MB", "MK")}
     inverter, _ = slot_of(placement, "MNI")
     foot, _ = slot_of(placement, "MF")
     assert abs(inverter - foot) == 1
@@ -617,3 +621,141 @@ def test_held_pad_takes_the_nearest_track_and_the_lower_on_a_tie():
         pins, missed = geometry.hold([(1, width)], width, near={0: target})
         assert missed is None
         assert (target, dict(pins)[geometry.pads[0]] + geometry.pad_widths[0] // 2) == (target, track)
+
+
+# split-gate slots
+
+SYNTH = ROOT / "tests" / "cases" / "synth"
+
+
+def folded(path):
+    return place.fold(cdl.read(path), BANDS, GRID)
+
+
+def arranged(cell):
+    sizes = place.Sizes(RULES, SITE, GRID)
+    return list(place.arrangements(cell, sizes, place.crossing_nets(cell.devices), 1))
+
+
+def offered(cell):
+    sizes = place.Sizes(RULES, SITE, GRID)
+    return list(place.aligned(cell.devices, sizes, place.crossing_nets(cell.devices), 1))
+
+
+def split(slots):
+    return [(n.gate, p.gate) for n, p in slots if n is not None and p is not None and n.gate != p.gate]
+
+
+def gates(slots):
+    return [(n.gate if n else None, p.gate if p else None) for n, p in slots]
+
+
+def window(slots, found):
+    # the slots whose gate pairs read found, in either direction
+    pairs = gates(slots)
+    for k in range(len(slots) - len(found) + 1):
+        if pairs[k:k + len(found)] in (found, found[::-1]):
+            return slots[k:k + len(found)]
+    return None
+
+
+def chain(slots, row):
+    # the nets along one band of neighbouring slots, or None where the diffusion breaks
+    fingers = [slot[row] for slot in slots]
+    if None in fingers or any(a.right != b.left for a, b in zip(fingers, fingers[1:])):
+        return None
+    return [fingers[0].left] + [finger.right for finger in fingers]
+
+
+@pytest.mark.parametrize("name, output", [("latch10", "Q"), ("latch20", "q")])
+def test_clocked_inverter_takes_split_slots_and_fewer_breaks(name, output):
+    found = arranged(folded(CASES / f"{name}.cdl"))
+    by_gate = min(breaks for breaks, _, slots in found if not split(slots))
+    breaks, _, slots = min(found, key=lambda entry: entry[:2])
+    assert breaks < by_gate
+    clocked = window(slots, [("D", "D"), ("CK", "ckb"), ("ckb", "CK"), (output, output)])
+    assert clocked is not None
+    assert chain(clocked, 0) in (["VSS", "a1", "n1", "a2", "VSS"], ["VSS", "a2", "n1", "a1", "VSS"])
+    assert chain(clocked, 1) in (["VDD", "b1", "n1", "b2", "VDD"], ["VDD", "b2", "n1", "b1", "VDD"])
+
+
+def test_transmission_gate_mux_pairs_each_gate_with_its_complement():
+    cell = folded(CASES / "tgmux2.cdl")
+    pairs = [{(n and n.name, p and p.name) for n, p, _ in pairing} for pairing in offered(cell)]
+    assert any({("MN0", "MP0"), ("MN1", "MP1")} <= found for found in pairs)
+
+    # both pass gates side by side, with A0, Y and A1 straight across the channel
+    columns = []
+    for *_, slots in arranged(cell):
+        gate = window(slots, [("S_b", "S"), ("S", "S_b")])
+        if gate is not None and chain(gate, 0) is not None:
+            columns.append((chain(gate, 0), chain(gate, 1)))
+    straight = [(nets, nets) for nets in (["A0", "Y", "A1"], ["A1", "Y", "A0"])]
+    assert any(found in columns for found in straight)
+
+
+@pytest.mark.parametrize("path", sorted(SYNTH.glob("*.cdl")), ids=lambda path: path.stem)
+def test_static_cells_keep_their_gates_in_every_slot(path):
+    found = arranged(folded(path))
+    assert found and not any(split(slots) for *_, slots in found)
+
+
+def names(pairing):
+    return tuple(sorted((n.name if n else "", p.name if p else "", count) for n, p, count in pairing))
+
+
+def test_split_pairings_are_bounded(monkeypatch):
+    cell = folded(CASES / "latch10.cdl")
+    fingers = {device.name: device.nf * device.m for device in cell.devices}
+    found = offered(cell)
+    assert 1 < len(found) <= place.ALIGNED
+    for pairing in found:
+        counts = {}
+        for n_device, p_device, count in pairing:
+            for device in (n_device, p_device):
+                if device is not None:
+                    counts[device.name] = counts.get(device.name, 0) + count
+        assert counts == fingers
+        assert any(n and p and n.gate != p.gate for n, p, _ in pairing)
+    assert len({names(pairing) for pairing in found}) == len(found)
+    for limit in (len(found) - 1, len(found)):
+        monkeypatch.setattr(place, "ALIGNED", limit)
+        assert offered(cell) == found[:limit]
+
+
+def test_split_pairings_repeat():
+    latch = folded(CASES / "latch20.cdl")
+    assert offered(latch) == offered(latch)
+    latch = folded(CASES / "latch10.cdl")
+    assert arranged(latch) == arranged(latch)
+
+
+def test_one_band_only_offers_no_split():
+    cell = cdl.read(CASES / "dor3.cdl")
+    cell = replace(cell, devices=tuple(device for device in cell.devices if device.row == "n"))
+    assert offered(cell) == []
+    assert arranged(cell)
+
+
+def two_slots(sizes, crossing):
+    # a shared slot, then one that is split or shared
+    units = [[(("x", "y"), ("x", "y"))], [(("y", "z"), ("y", "z"))]]
+    return (place.Search(sizes, units, [1, 1], crossing, frozenset({1})).enter,
+            place.Search(sizes, units, [1, 1], crossing).enter)
+
+
+def test_split_slot_adds_its_width_and_a_second_pad():
+    sizes = place.Sizes(RULES, SITE, GRID)
+    split_enter, shared_enter = two_slots(sizes, {"y"})
+    (runs, width), pads = split_enter(3, (0, 0), (1, 0))
+    (shared_runs, shared_width), shared_pads = shared_enter(3, (0, 0), (1, 0))
+    assert runs == shared_runs
+    assert width - shared_width == 2 * (sizes.poly_space + sizes.landing_half)
+    assert (pads, shared_pads) == (2, 1)
+
+    sizes.split = 150
+    split_enter, shared_enter = two_slots(sizes, set())
+    assert split_enter(0, (0, 0), (1, 0))[0][1] - shared_enter(0, (0, 0), (1, 0))[0][1] == 150
+    cluster = place.CLUSTER
+    assert [split_enter(cluster - k, (0, 0), (1, 0))[1] for k in (3, 2, 1)] == [cluster - 1, cluster, cluster]
+    assert [shared_enter(cluster - k, (0, 0), (1, 0))[1] for k in (2, 1)] == [cluster - 1, cluster]
