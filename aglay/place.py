@@ -456,7 +456,7 @@ class Search:
 
     def enter(self, gates, before, choice):
         # diffusion runs and width one oriented unit adds, and the gate pads since the last crossing.
-        # a split slot has two pads, and Sizes.split stands for its extra width where the sizes give one
+        # a split slot has two pads and adds Sizes.split to the width
         key = (gates, before, choice)
         if key not in self.memo:
             sizes = self.sizes
@@ -464,7 +464,7 @@ class Search:
             pads = 1
             if choice[0] in self.split:
                 pads = 2
-                width += getattr(sizes, "split", 2 * (sizes.poly_space + sizes.landing_half))
+                width += sizes.split
             left = self.units[before[0]][before[1]] if before else None
             runs, broken, nets = self.boundary(left, self.units[choice[0]][choice[1]])
             if left is not None:

@@ -759,8 +759,12 @@ def test_split_slot_adds_its_width_and_a_second_pad():
     (runs, width), pads = split_enter(3, (0, 0), (1, 0))
     (shared_runs, shared_width), shared_pads = shared_enter(3, (0, 0), (1, 0))
     assert runs == shared_runs
-    assert width - shared_width == 2 * (sizes.poly_space + sizes.landing_half)
+    assert width - shared_width == sizes.split
     assert (pads, shared_pads) == (2, 1)
+
+    # 2 (Gat.a/2 + Gat.b + Cnt.a/2 + Cnt.d) less the gate pitch, on each side: 0.56 um
+    assert sizes.split * GRID == pytest.approx(2 * (2 * (RULES["Gat.a"] / 2 + RULES["Gat.b"] + LANDING) - PITCH))
+    assert sizes.split * GRID == pytest.approx(0.56)
 
     sizes.split = 150
     split_enter, shared_enter = two_slots(sizes, set())
