@@ -6,6 +6,10 @@ synth_aoi21 = "sg13g2_a21oi_1"
 synth_aoi21_kitsize = "sg13g2_a21oi_1"
 synth_buf = "sg13g2_buf_1"
 synth_buf_keeper = "sg13g2_buf_1"
+synth_dand2 = "sg13g2_and2_1"
+synth_dlat = "sg13g2_dlhq_1"
+synth_dor3 = "sg13g2_or3_1"
+synth_mux2_tg = "sg13g2_mux2_1"
 synth_nand2 = "sg13g2_nand2_1"
 synth_nand2_kitsize = "sg13g2_nand2_1"
 synth_nand2_mixed = "sg13g2_nand2_1"
@@ -29,3 +33,8 @@ synth_inv_odd = "sg13g2_inv_1"
 synth_inv_small = "sg13g2_inv_1"
 synth_inv_fold3 = "sg13g2_inv_2"
 synth_inv_ng2 = "sg13g2_inv_2"
+
+# the kit has no single-drive tristate inverter and no flip-flop without reset, so the clocked inverter goes to
+# the smallest tristate inverter and the flip-flop to the reset flip-flop with both outputs
+synth_clkinv = "sg13g2_einvn_2"
+synth_dff = "sg13g2_dfrbp_1"
