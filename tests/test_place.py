@@ -173,6 +173,32 @@ def test_and2_repeats():
     assert placed("dand2") == placed("dand2")
 
 
+@pytest.mark.parametrize("path", [CASES / "dand2.cdl", ROOT / "tests" / "cases" / "synth" / "synth_dand2.cdl"])
+@pytest.mark.parametrize("held, free", [(("CLK", "A", "B"), True), (("CLK", "A", "B"), False), (("A",), True)])
+def test_and2_first_candidate_puts_a_between_dyn_and_stack(shape, path, held, free):
+    found = place.candidates(cdl.read(path), RULES, SITE, GRID, held=held, free=free)
+    placement = next(candidate for candidate in found if isinstance(candidate, place.Placement))
+    check_geometry(placement)
+    index, slot = next((i, s) for i, s in enumerate(placement.slots) if s.n and s.n.gate == "A")
+    assert slot.p is None
+    (left,), (right,) = neighbours(placement, slot)
+    assert {left.net, right.net} == {"dyn", "stack"}
+    assert left.crosses and right.crosses
+
+    # the pad keeps M1.b from every crossing strip on either side of the gate
+    before, after = crossings_beside(placement, index)
+    assert left in before and right in after
+    half = slot.pad_width / 2
+    assert all(slot.pad_x - half - (c.x + STRIP / 2) >= RULES["M1.b"] - EPS for c in before)
+    assert all((c.x - STRIP / 2) - (slot.pad_x + half) >= RULES["M1.b"] - EPS for c in after)
+
+    # a held pad covers a Via1 landing centred on a Metal2 track
+    if placement.variant == "held":
+        landing = RULES["V1.a"] + 2 * RULES["V1.c1"]
+        slack = (slot.pad_width - landing) / 2
+        assert any(abs(slot.pad_x - track) <= slack + EPS for track in shape.m2_tracks(placement.width))
+
+
 # domino OR3 stack
 
 def test_or3():
