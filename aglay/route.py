@@ -432,7 +432,8 @@ def congestion(graph, nets, iterations, closed):
             place(net.name, taken[net.name], +1)
 
         # a landing whose column is closed on both sides moves to another landing on the same tree, where one side
-        # is open and no other net comes near, because a net's own Metal2 can close its column as well
+        # is open, no other net comes near and no fixed metal bars the net, because a net's own Metal2 can close its
+        # column as well
         for net in nets:
             for number in sorted(taken[net.name]):
                 for k in lands.get(number, ()):
@@ -441,6 +442,8 @@ def congestion(graph, nets, iterations, closed):
                     pin = graph.edges[number].b[0]
                     tree = {node for used in taken[net.name] if used != number for node in graph.ends[used]}
                     for other in sorted(moves.get(pin, ())):
+                        if other in closed[net.name]:
+                            continue
                         k2 = lands[other][0]
                         if graph.ends[other][0] not in tree or (sides[k2][0] and sides[k2][1]):
                             continue

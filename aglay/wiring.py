@@ -56,6 +56,7 @@ class Wiring:
         self.via_height = max(self.landing[1], round_up(height, 2 * grid))
         self.cut = nm(rules["V1.a"])
         self.m2_half = max(nm(rules["Mn.a"]), self.cut + 2 * nm(rules["M2.c"])) // 2
+        self.area = round(rules["M1.d"] * NM * NM)
 
         # a Metal2 piece between two neighbouring tracks must still reach M2.d
         length = math.ceil(rules["M2.d"] * NM * NM / (2 * self.m2_half))
@@ -102,7 +103,20 @@ class Wiring:
                                 f"comes within Mn.b of its column at x = {x / NM:g} um")
         return problems
 
-    def graph(self, xs, specials, pins=()):
+    def foot(self, x, y, covers):
+        # a Via1 inside a terminal of M1.d or more takes only its enclosure, with the V1.c1 endcaps along either
+        # axis, because the terminal already meets M1.d; the full foot would reach past a gate pad towards its
+        # neighbours and leave the pad no way out
+        along, across = self.landing
+        for box in ((x - along // 2, y - across // 2, x + along // 2, y + across // 2),
+                    (x - across // 2, y - along // 2, x + across // 2, y + along // 2)):
+            for cover in covers:
+                if (cover[0] <= box[0] and box[2] <= cover[2] and cover[1] <= box[1] and box[3] <= cover[3]
+                        and (cover[2] - cover[0]) * (cover[3] - cover[1]) >= self.area):
+                    return box
+        return (x - along // 2, y - self.via_height // 2, x + along // 2, y + self.via_height // 2)
+
+    def graph(self, xs, specials, pins=(), covers=()):
         half = self.half
         xs = sorted({x for x in xs if self.inside(x)} | {x for x in self.m2_xs if self.inside(x)})
         self.xs = xs
@@ -129,7 +143,7 @@ class Wiring:
                 edges.append(Edge(("Metal2", x, a), ("Metal2", x, b), METAL2_COST * (b - a), (("Metal2", box),), "Metal2", b - a))
             for y in self.pin_ys:
                 pad = (x - along // 2, y - across // 2, x + along // 2, y + across // 2)
-                foot = (x - along // 2, y - self.via_height // 2, x + along // 2, y + self.via_height // 2)
+                foot = self.foot(x, y, covers)
                 cut = (x - self.cut // 2, y - self.cut // 2, x + self.cut // 2, y + self.cut // 2)
                 top = (x - self.m2_half, y - self.m2_half, x + self.m2_half, y + self.m2_half)
                 edges.append(Edge(("Metal1", x, y), ("Metal2", x, y), VIA_COST,
@@ -188,8 +202,8 @@ class Wiring:
     # routing
 
     def run(self, terminals, pins, xs, specials, iterations=route.ITERATIONS, exact_model=True):
-        graph = self.graph(xs, specials, pins)
         fixed = [(t.net, "Metal1", box) for t in terminals for box in t.boxes]
+        graph = self.graph(xs, specials, pins, [box for _, _, box in fixed])
         groups = {}
         for terminal in terminals:
             nodes = []

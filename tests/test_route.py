@@ -236,6 +236,22 @@ def test_landing_closed_by_its_own_net_moves_along_the_tree():
     assert routing.edges["Y"] == frozenset({0, 1, 3})
 
 
+def test_landing_barred_by_fixed_metal_is_not_a_move():
+    # as above, but fixed metal of another net bars the landing at t, so the one at s stays and nothing settles
+    s, m, t = (0, 0), (1000, 0), (2000, 0)
+    edges = [wire(s, m, 1), wire(m, t, 1),
+             Edge(node(*s), node(*s, "pin Y"), 0.0, (("Metal1", (-80, -80, 80, 80)),), "landing"),
+             Edge(node(*t), node(*t, "pin Y"), 0.0, (("Metal1", (1920, -80, 2080, 200)),), "landing")]
+    graph = Graph(edges, SPACING, [(2, {0}, {1}), (3, set(), set())])
+    barred = graph.blocked([("A", "Metal1", (1920, 300, 2080, 400))])["Y"]
+    assert barred == frozenset({3})
+    nets = [Net("Y", [[node(*s)], [node(*t)], [node(*s, "pin Y"), node(*t, "pin Y")]], barred, frozenset([2]))]
+    routing, pairs = negotiate(graph, nets, 5)
+    assert routing is None and pairs == [("Y", "Y")]
+    with pytest.raises(RouteError, match="^net Y cannot be routed together: the exact model is infeasible"):
+        route(graph, nets)
+
+
 def test_negotiation_alone_names_the_nets_left_in_conflict():
     graph, nets = guarded_case(3, 5, spare=False)
     with pytest.raises(Unsettled, match="^nets B, Y still in conflict after negotiation$") as raised:

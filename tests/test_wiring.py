@@ -219,3 +219,38 @@ def test_pin_column_keeps_mnb_beside_it(wiring, left, closed):
     # the column is 0.20 um wide about x = 0.72 um; a piece beside it 0.21 um away (Mn.b) leaves it open
     beside = (left, 2300, left + 200, 3020)
     assert bool(wiring.column_problems({"A": PAD}, [BELOW, beside])) == closed
+
+
+# Via1 inside a gate pad
+
+# a 0.30 um pad about x = 0.71 um: the site centre at 0.72 um holds a Via1 with its endcaps along y, not along x
+GATE = (560, 1530, 860, 1830)
+
+
+@pytest.mark.parametrize("cover, expected", [
+    (GATE, (615, 1535, 825, 1825)),
+    ((560, 1530, 865, 1830), (575, 1575, 865, 1785)),
+    ((560, 1530, 860, 1825), None),
+    ((565, 1535, 860, 1830), None),
+    ((615, 1535, 915, 1835), (615, 1535, 825, 1825)),
+    ((620, 1535, 920, 1835), None),
+])
+def test_via_inside_a_terminal_takes_only_its_enclosure(wiring, cover, expected):
+    # 0.30 by 0.30 um is exactly M1.d; a pad one grid step smaller, or one step off the enclosure, leaves the full foot
+    full = (575, 1520, 865, 1840)
+    assert wiring.foot(720, 1680, [cover]) == (expected or full)
+    assert wiring.foot(720, 1680, []) == full
+
+
+def test_walled_pad_leaves_through_its_own_via(table, shape):
+    # pads of B and C M1.b to either side and contacts of D and E above and below leave A's pad only the Via1 at
+    # x = 0.72 um
+    width = 2880
+    terminals = [Terminal("VSS", [(0, -150, width, 150)], "rail"), Terminal("VDD", [(0, 3210, width, 3510)], "rail"),
+                 Terminal("A", [GATE], "gate pad"), Terminal("A", [(2080, 2390, 2240, 2650)], "contact"),
+                 Terminal("B", [(1040, 1530, 1340, 1830)], "gate pad"), Terminal("C", [(80, 1530, 380, 1830)], "gate pad"),
+                 Terminal("D", [(560, 1060, 860, 1220)], "contact"), Terminal("E", [(560, 2140, 860, 2300)], "contact")]
+    wiring = Wiring(width, HEIGHT, shape, table)
+    wired = wiring.run(terminals, [], [710, 2160], {710: {1140, 2220}, 2160: {2520}})
+    drawn = {(piece.layer, piece.box) for piece in wired.shapes}
+    assert ("Via1", (625, 1585, 815, 1775)) in drawn and ("Metal1", (615, 1535, 825, 1825)) in drawn
