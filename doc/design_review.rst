@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Findings R1 to R14, R16 and R19 to R24 come from the architecture's design review, held before any design work, and a second reading of the plan added three cases (S1 to S3). S1 to S3 were found by reading, and none of them has been simulated yet, because the cells they concern are not built. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row whose test is not built yet says so.
+Findings R1 to R16 and R19 to R24 come from the architecture's design review, held before any design work, and a second reading of the plan added three cases (S1 to S3). S1 to S3 were found by reading, and none of them has been simulated yet, because the cells they concern are not built. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row whose test is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,11 @@ Findings R1 to R14, R16 and R19 to R24 come from the architecture's design revie
      - low
      - The template is confirmed by `signoff run --only drc,abutment`, which places tapless cells between taps.
      - The same run, which passed for aglay_inv_1, aglay_tap and both fill cells in both `signoff` runs of `.ci/run` on a clean clone of 8a4f155.
+   * - R15
+     - A slot with two different gates (GATE on the N device and GATE_B on the P device of a transmission gate) cannot hold both pads over itself. The N pad's contact must start Cnt.e above the N active and the P gate's stub must reach Gat.c below the P active, which leaves 0.12 um against Gat.b of 0.18 um. Each pad must sit beside the other gate's stub, which with crossings on both sides needs about 1.47 um between the columns.
+     - high
+     - A split slot has two heads in the placement system (aglay.place.Geometry), the N head on the left and the P head on the right, each with its contact Gat.a/2 + Gat.b + Cnt.a/2 + Cnt.d (0.395 um) from the gate and its pad on track 4. Both heads take part in the Gat.b and M1.b constraints of their neighbours and crossings, so a transmission gate between two crossings comes out 1.47 um between its columns. The assembler splits the poly in the channel (aglay.layout.Assembly.split_gate): the N stub rises to a bridge under its head, the P stub falls to a bridge Gat.d below the P active, and the stubs keep Gat.b apart. The placer offers split slots where an alignment of the two bands' own orders saves a break or two empty places.
+     - tests/test_split.py: a transmission gate between crossings at 1.47 um against 0.82 um for a shared gate, a clocked inverter with a crossing on one side and with none, a held head on a Metal2 track, the split poly measured for Gat.b, Gat.a, Gat.d, Cnt.e and Cnt.d, the stubs by hand, and the channel exactly wide enough and one grid step too narrow. tests/test_place.py: the split pairings of a clocked-inverter latch and a transmission-gate mux, and none in any static suite netlist. drc and lvs of the suite's synth_clkinv, synth_mux2_tg and synth_dand2 in `make suite`.
    * - R16
      - An input pad between two crossings has 0.26 um of free Metal1 and a Via1 landing needs 0.21 um, so a Metal2 track must lie within 0.025 um of the gate, and about one gate position in ten qualifies. A routing failure also stopped the cell instead of trying the next candidate.
      - high
