@@ -193,23 +193,23 @@ def test_and2_first_candidate_puts_a_between_dyn_and_stack(shape, path, held, fr
     placement = next(candidate for candidate in found if isinstance(candidate, place.Placement))
     check_geometry(placement)
     index, slot = next((i, s) for i, s in enumerate(placement.slots) if s.n and s.n.gate == "A")
-    assert slot.p is None
-    (left,), (right,) = neighbours(placement, slot)
+    (pad,) = [head for head in slot.gate_heads() if head.net == "A"]
+    (left,), (right,) = neighbours(placement, replace(slot, p=None))
     assert {left.net, right.net} == {"dyn", "stack"}
     assert left.crosses and right.crosses
 
     # the pad keeps M1.b from every crossing strip on either side of the gate
     before, after = crossings_beside(placement, index)
     assert left in before and right in after
-    half = slot.pad_width / 2
-    assert all(slot.pad_x - half - (c.x + STRIP / 2) >= RULES["M1.b"] - EPS for c in before)
-    assert all((c.x - STRIP / 2) - (slot.pad_x + half) >= RULES["M1.b"] - EPS for c in after)
+    half = pad.pad_width / 2
+    assert all(pad.pad_x - half - (c.x + STRIP / 2) >= RULES["M1.b"] - EPS for c in before)
+    assert all((c.x - STRIP / 2) - (pad.pad_x + half) >= RULES["M1.b"] - EPS for c in after)
 
     # a held pad covers a Via1 landing centred on a Metal2 track
     if placement.variant == "held":
         landing = RULES["V1.a"] + 2 * RULES["V1.c1"]
-        slack = (slot.pad_width - landing) / 2
-        assert any(abs(slot.pad_x - track) <= slack + EPS for track in shape.m2_tracks(placement.width))
+        slack = (pad.pad_width - landing) / 2
+        assert any(abs(pad.pad_x - track) <= slack + EPS for track in shape.m2_tracks(placement.width))
 
 
 # domino OR3 stack
@@ -729,10 +729,20 @@ def test_transmission_gate_mux_pairs_each_gate_with_its_complement():
     assert any(found in columns for found in straight)
 
 
-@pytest.mark.parametrize("path", sorted(SYNTH.glob("*.cdl")), ids=lambda path: path.stem)
+CLOCKED = ("synth_clkinv", "synth_dand2", "synth_dff", "synth_dlat", "synth_mux2_tg")
+
+
+@pytest.mark.parametrize("path", [path for path in sorted(SYNTH.glob("*.cdl")) if path.stem not in CLOCKED],
+                         ids=lambda path: path.stem)
 def test_static_cells_keep_their_gates_in_every_slot(path):
     found = arranged(folded(path))
     assert found and not any(split(slots) for *_, slots in found)
+
+
+@pytest.mark.parametrize("name", CLOCKED)
+def test_clocked_suite_cells_take_split_slots(name):
+    found = arranged(folded(SYNTH / f"{name}.cdl"))
+    assert any(split(slots) for *_, slots in found)
 
 
 def names(pairing):
