@@ -123,6 +123,7 @@ def read(path):
         raise CdlError(path, 0, f"cannot read the netlist: {error.strerror if isinstance(error, OSError) else error}") from None
     name = None
     ports = ()
+    spelt = {}
     pininfo = {}
     devices = []
     ended = False
@@ -140,8 +141,9 @@ def read(path):
             if len(fields) < 2:
                 raise CdlError(path, number, ".SUBCKT has no name")
             name, ports = fields[1], tuple(fields[2:])
-            if len(set(ports)) != len(ports):
-                raise CdlError(path, number, f"{name} lists a port twice")
+            if len({port.lower() for port in ports}) != len(ports):
+                raise CdlError(path, number, f"{name} lists a port twice (SPICE names ignore case)")
+            spelt = {port.lower(): port for port in ports}
             continue
         if name is None:
             raise CdlError(path, number, f"{fields[0]} before any .SUBCKT")
@@ -159,8 +161,15 @@ def read(path):
             ended = True
         elif head.startswith("M"):
             found = device(path, number, fields)
-            if any(other.name == found.name for other in devices):
-                raise CdlError(path, number, f"device {found.name} appears twice")
+            if any(other.name.lower() == found.name.lower() for other in devices):
+                raise CdlError(path, number, f"device {found.name} appears twice (SPICE names ignore case)")
+
+            # nets that differ only in case are one net to SPICE and to lvs, but two to the placer
+            for net in (found.drain, found.gate, found.source, found.bulk):
+                first = spelt.setdefault(net.lower(), net)
+                if first != net:
+                    raise CdlError(path, number, f"device {found.name}: nets {first} and {net} differ only in case, "
+                                                 "and SPICE reads them as one net")
             devices.append(found)
         else:
             raise CdlError(path, number, f"card {fields[0]} is not understood (.SUBCKT, M device, .ENDS)")

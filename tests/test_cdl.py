@@ -57,6 +57,10 @@ def test_units_and_continuation():
     ("twice_device", 3, "device MN1 appears twice"),
     ("twice_port", 1, "twice_port lists a port twice"),
     ("wrong_ends", 3, ".ENDS does not close wrong_ends"),
+    ("case_port", 1, "case_port lists a port twice (SPICE names ignore case)"),
+    ("case_device", 3, "device mn1 appears twice"),
+    ("case_net", 2, "device MN1: nets Y and y differ only in case"),
+    ("case_internal", 4, "device MN2: nets q and Q differ only in case"),
 ])
 def test_rejected(name, line, words):
     path = CASES / f"{name}.cdl"

@@ -702,7 +702,7 @@ def chain(slots, row):
     return [fingers[0].left] + [finger.right for finger in fingers]
 
 
-@pytest.mark.parametrize("name, output", [("latch10", "Q"), ("latch20", "q")])
+@pytest.mark.parametrize("name, output", [("latch10", "Q"), ("latch20", "qi")])
 def test_clocked_inverter_takes_split_slots_and_fewer_breaks(name, output):
     found = arranged(folded(CASES / f"{name}.cdl"))
     by_gate = min(breaks for breaks, _, slots in found if not split(slots))

@@ -1,0 +1,3 @@
+.SUBCKT case_port A a Y VDD VSS
+MN1 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ENDS
