@@ -739,7 +739,7 @@ def test_static_cells_keep_their_gates_in_every_slot(path):
     assert found and not any(split(slots) for *_, slots in found)
 
 
-# synth_dff takes 9 s to arrange; its split slots show in the suite's build lines
+# synth_dff takes 9 s to arrange, so only the suite's build places it
 @pytest.mark.parametrize("name", [name for name in CLOCKED if name != "synth_dff"])
 def test_clocked_suite_cells_take_split_slots(name):
     found = arranged(folded(SYNTH / f"{name}.cdl"))
