@@ -192,18 +192,23 @@ class Assembly:
         return spans
 
     def finger_span(self, row, width, channel=False):
-        # at the channel edge, unless that leaves the band's contact track outside the contact range and the
-        # channel edge is not asked for
-        need = nm(strap_inset(self.rules)) + nm(self.rules["M1.c1"]) + nm(self.rules["Cnt.a"]) // 2
+        # over the band's contact track where the finger holds a contact there, else at the channel edge. A finger
+        # too short for the contact's end caps along the column has them to the sides (column_terminals), so it
+        # needs only Cnt.c around the contact. Left at the channel edge, its contact would block track 3 or 5.
+        inset = nm(strap_inset(self.rules)) + nm(self.rules["Cnt.a"]) // 2
+        need = inset + nm(self.rules["M1.c1"])
+        if width < 2 * need:
+            need = inset
+        on_track = width >= 2 * need and not channel
         if row == "n":
             top = nm(self.template.n_active[1])
             track = nm(self.template.track_y(2))
-            if width >= 2 * need and not channel:
+            if on_track:
                 top = min(top, track - need + width)
             return top - width, top
         bottom = nm(self.template.p_active[0])
         track = nm(self.template.track_y(self.template.tracks - 2))
-        if width >= 2 * need and not channel:
+        if on_track:
             bottom = max(bottom, track + need - width)
         return bottom, bottom + width
 

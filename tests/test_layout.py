@@ -251,13 +251,17 @@ def fake_devices(folder, row, widths):
     return found
 
 
-def fingers_in_a_row(tmp_path, table, shape, row, widths, pitch=0.51, bare=False):
+def fingers_in_a_row(tmp_path, table, shape, row, widths, pitch=0.51, bare=False, nets=None):
     # MA, MB and on, gates A, B and on, alternately between Y and the middle net; the middle column is the
-    # rail's, or a bare series node of a pair with the gates Gat.b apart
-    middle = "n1" if bare else {"n": "VSS", "p": "VDD"}[row]
-    pitch = 0.31 if bare else pitch
-    xs = [round(0.945 + k * pitch, 3) for k in range(len(widths))]
-    nets = ["Y", middle] * len(widths)
+    # rail's, or a bare series node of a pair. The column nets may also be given, and a series node (n0, n1
+    # and on) is bare, with the gates beside it Gat.b apart.
+    if nets is None:
+        middle = "n1" if bare else {"n": "VSS", "p": "VDD"}[row]
+        nets = (["Y", middle] * len(widths))[:len(widths) + 1]
+    contact = [not net.startswith("n") for net in nets]
+    xs = [0.945]
+    for has_contact in contact[1:-1]:
+        xs.append(round(xs[-1] + (pitch if has_contact else 0.31), 3))
     names = [f"M{letter}" for letter in "ABCD"[:len(widths)]]
     cell = SimpleNamespace(name="probe", devices=[
         SimpleNamespace(name=name, model=MODELS[row], w=width, l=0.13, nf=1) for name, width in zip(names, widths)])
@@ -267,7 +271,7 @@ def fingers_in_a_row(tmp_path, table, shape, row, widths, pitch=0.51, bare=False
         slots.append(Slot(x, finger if row == "n" else None, finger if row == "p" else None, x, x, 0.3))
     between = [round((a + b) / 2, 3) for a, b in zip(xs, xs[1:])]
     edges = [round(xs[0] - 0.255, 3)] + between + [round(xs[-1] + 0.255, 3)]
-    columns = [Column(row, x, nets[k], False, nets[k] == "Y" or not bare) for k, x in enumerate(edges)]
+    columns = [Column(row, x, nets[k], False, contact[k]) for k, x in enumerate(edges)]
     placement = SimpleNamespace(width=2.88, slots=slots, columns=columns)
     built = layout.Assembly(cell, placement, fake_devices(tmp_path, row, set(widths)), shape, table,
                             ["A", "B", "C", "Y", "VDD", "VSS"])
@@ -275,8 +279,8 @@ def fingers_in_a_row(tmp_path, table, shape, row, widths, pitch=0.51, bare=False
     return built
 
 
-def pair(tmp_path, table, shape, row, first, second, pitch=0.51, bare=False):
-    return fingers_in_a_row(tmp_path, table, shape, row, (first, second), pitch, bare)
+def pair(tmp_path, table, shape, row, first, second, pitch=0.51, bare=False, nets=None):
+    return fingers_in_a_row(tmp_path, table, shape, row, (first, second), pitch, bare, nets)
 
 
 def contacted(built):
@@ -335,7 +339,28 @@ def channel_edge(built, row, width):
     return built.finger_span(row, nm(width), channel=True)
 
 
-# 0.30 um beside the widest finger of the band, one grid step apart, and spans that meet over exactly one contact
+def contact_track(shape, row):
+    return nm(shape.track_y(2 if row == "n" else shape.tracks - 2))
+
+
+def column_contacts(built, index):
+    # centres of the contacts drawn on a diffusion column
+    column = built.placement.columns[index]
+    x = nm(column.x)
+    band = (0, 1625) if column.row == "n" else (1625, 3360)
+    found = drawn(built, "Cont").interacting(db.Region(db.Box(x - 1, band[0], x + 1, band[1])))
+    return sorted(box.center().y for box in (poly.bbox() for poly in found.each()))
+
+
+def holds_track_contact(span, shape, table, row):
+    # one contact centred on the track, Cnt.c inside the span
+    reach = nm(table["Cnt.a"]) // 2 + nm(table["Cnt.c"])
+    track = contact_track(shape, row)
+    return span[0] <= track - reach and span[1] >= track + reach
+
+
+# 0.30 um beside the widest finger of the band, meeting over exactly one contact, one grid step apart, and a
+# narrow finger inside a wider one
 UNEQUAL = orders([("p", 0.30, 1.12), ("p", 0.56, 0.565), ("p", 0.35, 0.73),
                   ("n", 0.30, 0.98), ("n", 0.56, 0.565), ("n", 0.35, 0.60)])
 
@@ -349,40 +374,76 @@ def test_unequal_fingers_meet_at_the_column_only_where_both_spans_reach(tmp_path
     check_shared_column(built, table, row)
 
 
-# one grid step short of a contact with Cnt.c, a sliver and no overlap at the spans of their own widths
+# with the narrow finger at the channel edge these met one grid step short of a contact with Cnt.c, over a
+# sliver and not at all
 SHORT = orders([("p", 0.35, 0.725), ("n", 0.35, 0.595), ("p", 0.30, 0.50), ("p", 0.30, 0.40)])
 
 
 @pytest.mark.parametrize("row, first, second", SHORT)
-def test_spans_short_of_one_contact_move_to_the_channel_edge(tmp_path, table, shape, row, first, second):
+def test_narrow_finger_shares_its_contact_on_the_track(tmp_path, table, shape, row, first, second):
     built = pair(tmp_path, table, shape, row, first, second)
-    assert spans(built, row) == [channel_edge(built, row, width) for width in (first, second)]
+    assert spans(built, row) == [built.finger_span(row, nm(width)) for width in (first, second)]
+    for width, span in zip((first, second), spans(built, row)):
+        assert span != channel_edge(built, row, width)
+        assert holds_track_contact(span, shape, table, row)
     contacted(built)
     assert faults(built, table) == []
     check_shared_column(built, table, row)
+    assert column_contacts(built, 1) == [contact_track(shape, row)]
 
 
-def test_moved_spans_carry_along_the_row(tmp_path, table, shape):
-    # 0.60 and 0.30 um meet over 0.12 um, and the 0.60 um finger at the channel edge then meets the 0.45 um one
-    # over 0.27 um, so all three move
+def test_fingers_once_carried_along_the_row_keep_the_track(tmp_path, table, shape):
+    # 0.60 and 0.30 um met over 0.12 um with the narrow finger at the channel edge, and all three moved
     widths = (0.45, 0.60, 0.30)
     built = fingers_in_a_row(tmp_path, table, shape, "p", widths)
-    assert spans(built, "p") == [channel_edge(built, "p", width) for width in widths]
+    assert spans(built, "p") == [built.finger_span("p", nm(width)) for width in widths]
+    assert all(holds_track_contact(span, shape, table, "p") for span in spans(built, "p"))
     contacted(built)
     assert faults(built, table) == []
+    assert [column_contacts(built, k) for k in range(4)] == [[contact_track(shape, "p")]] * 4
+
+
+# a 0.15 um finger between two series nodes sits at the channel edge and pulls both neighbours there. The 0.30 um
+# finger then meets its neighbour over one contact at 0.73 um and one grid step short of it at 0.725 um.
+CARRIED = [(0.73, False), (0.725, True)]
+
+
+@pytest.mark.parametrize("flip", [False, True])
+@pytest.mark.parametrize("third, moved", CARRIED)
+def test_moved_spans_carry_along_the_row(tmp_path, table, shape, third, moved, flip):
+    widths = [0.50, 0.15, third, 0.30]
+    nets = ["Y", "n0", "n1", "VDD", "Y"]
+    if flip:
+        widths.reverse()
+        nets.reverse()
+    built = fingers_in_a_row(tmp_path, table, shape, "p", widths, nets=nets)
+    edge = [channel_edge(built, "p", width) for width in widths]
+    own = [built.finger_span("p", nm(width)) for width in widths]
+    narrow = widths.index(0.30)
+    expected = [own[k] if k == narrow and not moved else edge[k] for k in range(4)]
+    assert spans(built, "p") == expected
+    contacted(built)
+    assert faults(built, table) == []
+
+    # the 0.30 um finger's contacts on the track, or Cnt.c inside the channel edge
+    inset = nm(table["Cnt.a"]) // 2 + nm(table["Cnt.c"])
+    y = nm(shape.p_active[0]) + inset if moved else contact_track(shape, "p")
+    for k in (narrow, narrow + 1):
+        assert column_contacts(built, k) == [y]
 
 
 def test_full_column_past_the_narrow_span_is_caught(tmp_path, table, shape):
-    # the wide active drawn out to the column over its whole span, and a contact outside the narrow span
+    # the wide active drawn out to the column over its whole span, and a contact just above the narrow span
     built = pair(tmp_path, table, shape, "p", 0.30, 1.12)
     contacted(built)
     assert faults(built, table) == []
+    (_, narrow_top), (wide_bottom, wide_top) = spans(built, "p")
     middle = nm(built.placement.columns[1].x)
-    built.box("Activ", (middle - 150, 2240, 1455, 3060))
+    built.box("Activ", (middle - 150, wide_bottom, 1455, wide_top))
     assert faults(built, table) == ["Gat.d"]
     built = pair(tmp_path, table, shape, "p", 0.30, 1.12)
     contacted(built)
-    built.box("Cont", (middle - 80, 2500, middle + 80, 2660))
+    built.box("Cont", (middle - 80, narrow_top, middle + 80, narrow_top + 160))
     assert faults(built, table) == ["Cnt.c"]
 
 
@@ -407,17 +468,31 @@ def test_finger_too_narrow_for_its_shared_column_stops_the_build(tmp_path, table
         pair(tmp_path, table, shape, "p", first, second, bare=bare)
 
 
-@pytest.mark.parametrize("row, first, second, moved", [
-    ("p", 0.30, 0.63, False), ("p", 0.30, 0.625, True), ("n", 0.30, 0.50, False), ("n", 0.30, 0.495, True)])
+# 0.30 um met the wider finger over Act.a exactly and one grid step less at the channel edge, and now lies inside
+# it on the track. A 0.15 um finger holds no contact, so it stays at the channel edge with its outer column bare.
+BARE = [("p", 0.30, 0.63, False), ("p", 0.30, 0.625, False), ("n", 0.30, 0.50, False), ("n", 0.30, 0.495, False),
+        ("p", 0.15, 0.78, False), ("p", 0.15, 0.775, True), ("n", 0.15, 0.65, False), ("n", 0.15, 0.645, True)]
+
+
+@pytest.mark.parametrize("row, narrow, wide, moved", BARE)
 @pytest.mark.parametrize("flip", [False, True])
-def test_bare_column_needs_act_a_between_the_spans(tmp_path, table, shape, row, first, second, moved, flip):
-    first, second = (second, first) if flip else (first, second)
-    built = pair(tmp_path, table, shape, row, first, second, bare=True)
+def test_bare_column_needs_act_a_between_the_spans(tmp_path, table, shape, row, narrow, wide, moved, flip):
+    holds = narrow >= 0.30
+    outer = "Y" if holds else "n0"
+    first, second, nets = (wide, narrow, ["Y", "n1", outer]) if flip else (narrow, wide, [outer, "n1", "Y"])
+    built = pair(tmp_path, table, shape, row, first, second, nets=nets)
     place = (lambda width: channel_edge(built, row, width)) if moved else (lambda width: built.finger_span(row, nm(width)))
     assert spans(built, row) == [place(first), place(second)]
+    narrow_span = spans(built, row)[1 if flip else 0]
+    if holds:
+        assert all(holds_track_contact(span, shape, table, row) for span in spans(built, row))
+    else:
+        assert narrow_span == channel_edge(built, row, narrow)
     contacted(built)
     assert faults(built, table) == []
     check_shared_column(built, table, row)
+    if holds:
+        assert column_contacts(built, 2 if flip else 0) == [contact_track(shape, row)]
 
 
 def test_nested_span_keeps_the_shared_column(tmp_path, table, shape):
@@ -433,22 +508,24 @@ def test_wide_pitch_keeps_the_active_inside_the_column(tmp_path, table, shape):
     # gates 0.71 um apart: Gat.d from the other gate lies beyond the column edge, so the edge holds, and the
     # contacts still stay inside the narrow span
     built = pair(tmp_path, table, shape, "p", 0.30, 1.12, pitch=0.71)
+    (narrow_bottom, narrow_top), _ = spans(built, "p")
+    assert (narrow_bottom, narrow_top) == (2370, 2670)
     active = drawn(built, "Activ")
     assert active.bbox() == db.Box(690 - 150, 1940, 1910 + 150, 3060)
-    assert (active & db.Region(db.Box(0, 2240, 2880, 3060))).bbox().left == 1300 - 150
+    for bottom, top in ((1940, narrow_bottom), (narrow_top, 3060)):
+        assert (active & db.Region(db.Box(0, bottom, 2880, top))).bbox().left == 1300 - 150
     contacted(built)
     assert faults(built, table) == []
     check_shared_column(built, table, "p", full=False)
 
 
 def test_narrow_contact_reached_along_its_track_is_drawn(tmp_path, table, shape):
-    # the right Y column holds the 0.35 um device alone and is joined only by a wire along track 5
+    # the right Y column holds the 0.35 um device alone and is joined only by a wire along track 6
     built = pair(tmp_path, table, shape, "p", 0.73, 0.35, pitch=0.58)
     built.column_terminals()
-    built.routed = [Shape("Metal1", (1400, 2020, 1940, 2180), "Y", "wire")]
+    built.routed = [Shape("Metal1", (1400, 2440, 1940, 2600), "Y", "wire")]
     built.diffusion_contacts()
-    contacts = db.Region(built.top.shapes(built.index["Cont"]))
-    assert not contacts.interacting(db.Region(db.Box(1779, 1960, 1781, 2260))).is_empty()
+    assert column_contacts(built, 2) == [contact_track(shape, "p")]
 
 
 def test_terminal_without_a_contact_fails_the_candidate(tmp_path, table, shape):

@@ -66,3 +66,34 @@ def test_device_one_grid_step_narrower_stops_the_build(tmp_path, table, shape, r
     with pytest.raises(place.PlaceError, match=pattern):
         inverter(tmp_path, table, shape, row, width / 1000)
     assert not (tmp_path / "gds" / f"narrow_{row}.gds").exists()
+
+
+def beside_pad_track(shape, row):
+    return shape.track_y(3 if row == "n" else shape.tracks - 3)
+
+
+@pytest.mark.parametrize("width, along", [(0.30, False), (0.395, False), (0.40, True)])
+@pytest.mark.parametrize("row", ["n", "p"])
+def test_narrow_contact_keeps_the_contact_track(tmp_path, table, shape, row, width, along):
+    # end caps along the column from 0.40 um, to the sides below
+    result, _ = inverter(tmp_path, table, shape, row, width)
+    size, endcap, wire, space = (nm(table[rule]) for rule in ("Cnt.a", "M1.c1", "M1.a", "M1.b"))
+    track = nm(shape.track_y(2 if row == "n" else shape.tracks - 2))
+    beside = nm(beside_pad_track(shape, row))
+    narrow = [column for column, _, _ in result.contact_spans if column.row == row]
+    assert len(narrow) == 2
+    for column in narrow:
+        x = nm(column.x)
+        (box,) = [t.boxes[0] for t in result.terminal_list
+                  if t.kind == "contact" and t.net == column.net and t.boxes[0][0] < x < t.boxes[0][2]
+                  and (t.boxes[0][1] < nm(shape.pad_y)) == (row == "n")]
+        if along:
+            assert box == (x - size // 2, track - size // 2 - endcap, x + size // 2, track + size // 2 + endcap)
+        else:
+            assert box == (x - size // 2 - endcap, track - size // 2, x + size // 2 + endcap, track + size // 2)
+
+        # a minimum wire on the track beside the pad track keeps M1.b from the contact
+        if row == "n":
+            assert box[3] + space <= beside - wire // 2
+        else:
+            assert box[1] - space >= beside + wire // 2
