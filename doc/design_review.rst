@@ -86,7 +86,7 @@ Findings R1 to R16 and R19 to R24 come from the architecture's design review, he
      - A slot with two different gates (GATE on the N device and GATE_B on the P device of a transmission gate) cannot hold both pads over itself. The N pad's contact must start Cnt.e above the N active and the P gate's stub must reach Gat.c below the P active, which leaves 0.12 um against Gat.b of 0.18 um. Each pad must sit beside the other gate's stub, which with crossings on both sides needs about 1.47 um between the columns.
      - high
      - A split slot has two heads in the placement system (aglay.place.Geometry), the N head on the left and the P head on the right, each with its contact Gat.a/2 + Gat.b + Cnt.a/2 + Cnt.d (0.395 um) from the gate and its pad on track 4. Both heads take part in the Gat.b and M1.b constraints of their neighbours and crossings, so a transmission gate between two crossings comes out 1.47 um between its columns. The assembler splits the poly in the channel (aglay.layout.Assembly.split_gate): the N stub rises to a bridge under its head, the P stub falls to a bridge Gat.d below the P active, and the stubs keep Gat.b apart. The placer offers split slots where an alignment of the two bands' own orders saves a break or two empty places.
-     - tests/test_split.py: a transmission gate between crossings at 1.47 um against 0.82 um for a shared gate, a clocked inverter with a crossing on one side and with none, a held head on a Metal2 track, the split poly measured for Gat.b, Gat.a, Gat.d, Cnt.e and Cnt.d, the stubs by hand, and the channel exactly wide enough and one grid step too narrow. tests/test_place.py: the split pairings of a clocked-inverter latch and a transmission-gate mux, and none in any static suite netlist. drc and lvs of the suite's synth_clkinv, synth_mux2_tg and synth_dand2 in `make suite`.
+     - tests/test_split.py: a transmission gate between crossings at 1.47 um against 0.82 um for a shared gate, a clocked inverter with a crossing on one side and with none, a held head on a Metal2 track, the split poly measured for Gat.b, Gat.a, Gat.d, Cnt.e and Cnt.d, the stubs by hand, and the channel exactly wide enough and one grid step too narrow. tests/test_place.py: the split pairings of a clocked-inverter latch and a transmission-gate mux, and none in any static suite netlist. drc, lvs and abutment of the suite's synth_clkinv, synth_mux2_tg, synth_dlat and synth_dand2 in `make suite`.
    * - R16
      - An input pad between two crossings has 0.26 um of free Metal1 and a Via1 landing needs 0.21 um, so a Metal2 track must lie within 0.025 um of the gate, and about one gate position in ten qualifies. A routing failure also stopped the cell instead of trying the next candidate.
      - high
@@ -110,7 +110,7 @@ Findings R1 to R16 and R19 to R24 come from the architecture's design review, he
    * - R22
      - Where spans nest, the wider finger's active ended 0.04 um from the narrower gate's end cap (Gat.d 0.07 um), and trimmed back, its contacts outside the narrow span kept only 0.04 um of Cnt.c.
      - medium
-     - On a shared column each active reaches the column only over the y range that both spans share, and elsewhere stops Gat.d short of the other gate. The column's contacts lie inside both spans with Cnt.c. Two fingers whose spans share less than one contact both move to the channel edge of the band, where they nest, and a finger too narrow even there stops the candidate.
+     - On a shared column each active reaches the column only over the y range that both spans share, and elsewhere stops Gat.d short of the other gate. The column's contacts lie inside both spans with Cnt.c. Two fingers whose spans share less than one contact both move to the channel edge of the band, where they nest, and a finger too narrow even there stops the candidate. A finger of 0.30 um or more sits on its band's contact track, because below 0.40 um its contact has its Metal1 end caps to the sides and needs only Cnt.c above and below, so a 0.30 um keeper leaves tracks 3 and 5 free.
      - tests/test_layout.py: P 0.30 beside 1.12 um, N 0.30 beside 0.98 um, fingers of 0.56 and 0.565 um, in both orders, with Gat.d and Cnt.c measured on the drawing; spans one grid step short of one contact, a finger 0.295 against 0.30 um and a contact pitch of 0.71 um. drc of the suite's synth_buf_keeper (a 0.30 um keeper beside a 1.12 um PMOS on one column) and synth_nand2_steps (devices of 1.125 and 1.13 um folded into fingers of 0.56 and 0.565 um that meet) in `make suite`.
    * - R23
      - Fingers placed as separate devices give k! equal orders, so aglay_inv_4 would have 576 copies of one layout, which can use up the candidate count before the other source and drain orientation is tried.
