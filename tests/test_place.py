@@ -410,17 +410,21 @@ def test_fingers_sit_apart_to_save_a_break():
     assert len(where) == 2 and where[1] - where[0] > 1
 
 
+def finger_counts(pairing):
+    counts = {}
+    for n_device, p_device, count in pairing:
+        for device in (n_device, p_device):
+            if device is not None:
+                counts[device.name] = counts.get(device.name, 0) + count
+    return counts
+
+
 def test_pairings_are_bounded():
     cell = cdl.read(CASES / "latch20.cdl")
     found = list(place.pairings(place.fold(cell, BANDS, GRID).devices))
     assert 1 < len(found) <= place.PAIRINGS
     for pairing in found:
-        counts = {}
-        for n_device, p_device, count in pairing:
-            for device in (n_device, p_device):
-                if device is not None:
-                    counts[device.name] = counts.get(device.name, 0) + count
-        assert counts == {d.name: d.nf * d.m for d in place.fold(cell, BANDS, GRID).devices}
+        assert finger_counts(pairing) == {d.name: d.nf * d.m for d in place.fold(cell, BANDS, GRID).devices}
 
 
 def test_twenty_devices_take_the_greedy_search():
@@ -756,12 +760,7 @@ def test_split_pairings_are_bounded(monkeypatch):
     found = offered(cell)
     assert 1 < len(found) <= place.ALIGNED
     for pairing in found:
-        counts = {}
-        for n_device, p_device, count in pairing:
-            for device in (n_device, p_device):
-                if device is not None:
-                    counts[device.name] = counts.get(device.name, 0) + count
-        assert counts == fingers
+        assert finger_counts(pairing) == fingers
         assert any(n and p and n.gate != p.gate for n, p, _ in pairing)
     assert len({names(pairing) for pairing in found}) == len(found)
     for limit in (len(found) - 1, len(found)):
