@@ -8,6 +8,7 @@ RULES = ("Gat.a", "Gat.b", "Cnt.a", "Cnt.c", "Cnt.d", "Cnt.f", "Act.b", "M1.a", 
          "V1.a", "V1.c1")
 EXHAUSTIVE = 10
 CANDIDATES = 8
+RESERVE = 16
 WIDER = 2
 PAIRINGS = 8
 RESTARTS = 8
@@ -875,6 +876,20 @@ def arrangements(cell, sizes, crossing, seed):
             yield from found
 
 
+def demand(slots):
+    # routing demand: the length along the row of every signal net, from its first terminal to its last, in half
+    # slots, a gate counting at its slot and a source or drain at the boundary where its column stands
+    places = {}
+    for k, slot in enumerate(slots):
+        for finger in slot:
+            if finger is None:
+                continue
+            places.setdefault(finger.gate, []).append(2 * k + 1)
+            places.setdefault(finger.left, []).append(2 * k)
+            places.setdefault(finger.right, []).append(2 * k + 2)
+    return sum(max(found) - min(found) for net, found in places.items() if net not in RAILS)
+
+
 def gate_runs(slots):
     # gate nets split over slots that are not neighbours each need a wire along the row
     nets = [next(f.gate for f in slot if f is not None) for slot in slots]
@@ -893,11 +908,12 @@ def checked(cell, rules, site, grid):
     return sizes
 
 
-def candidates(cell, rules, site, grid, held=(), seed=1, count=CANDIDATES, free=True):
+def candidates(cell, rules, site, grid, held=(), seed=1, count=CANDIDATES, free=True, reserve=RESERVE):
     # placements in rank order; a candidate that cannot be placed comes as its PlaceError.
     # with free set, each order is offered twice, with its input pads held to Metal2 tracks and with them
     # where they pack, reached by a routed wire. Variants rank by breaks, strap crossings and their own sites,
-    # then by order, the held one first on a tie
+    # then by order, the held one first on a tie. The next orders, up to reserve of them, follow in order of their
+    # routing demand, for a cell whose best orders all fail
     sizes = checked(cell, rules, site, grid)
     if not cell.devices:
         yield Placement(cell.name, (), (), 0.0, 0, 0)
@@ -921,22 +937,38 @@ def candidates(cell, rules, site, grid, held=(), seed=1, count=CANDIDATES, free=
         if error is not None:
             offered.append(((1, rank[1], rank[2], 0, number, 0), failure(f"{cell.name}: {error}", number, "")))
             continue
-        for order, pads in enumerate([held, ()] if free and held else [held]):
-            variant = ("held" if pads else "free") if held else ""
-            geometry = Geometry(sizes, slots, crossing, series, pads)
-            for extra in range(WIDER + 1):
-                try:
-                    x, sites = geometry.finish(extra)
-                except PlaceError as failed:
-                    error = failed
-                    continue
-                placement = finished(cell, sizes, geometry, x, sites, rank[1])
-                offered.append(((0, rank[1], rank[2], sites, number, order), replace(placement, order=number, variant=variant)))
-                break
-            else:
-                offered.append(((0, rank[1], rank[2], math.inf, number, order), failure(f"{cell.name}: {error}", number, variant)))
+        offered += variants(cell, sizes, slots, crossing, series, held, free, rank, number)
     for _, found in sorted(offered, key=lambda entry: entry[0]):
         yield found
+
+    # the orders left over, the least routing demand first; one that cannot be placed is left out
+    spare = [(demand(slots), rank, slots) for rank, slots, error in ranked[count:] if error is None]
+    offered = []
+    for number, (_, rank, slots) in enumerate(sorted(spare, key=lambda entry: entry[:2])[:reserve], count + 1):
+        offered += [((number,) + key[3:], found) for key, found in
+                    variants(cell, sizes, slots, crossing, series, held, free, rank, number)]
+    for _, found in sorted(offered, key=lambda entry: entry[0]):
+        yield found
+
+
+def variants(cell, sizes, slots, crossing, series, held, free, rank, number):
+    # the order with its input pads held and with them free, each in the fewest sites that it takes
+    offered = []
+    for order, pads in enumerate([held, ()] if free and held else [held]):
+        variant = ("held" if pads else "free") if held else ""
+        geometry = Geometry(sizes, slots, crossing, series, pads)
+        for extra in range(WIDER + 1):
+            try:
+                x, sites = geometry.finish(extra)
+            except PlaceError as failed:
+                error = failed
+                continue
+            placement = finished(cell, sizes, geometry, x, sites, rank[1])
+            offered.append(((0, rank[1], rank[2], sites, number, order), replace(placement, order=number, variant=variant)))
+            break
+        else:
+            offered.append(((0, rank[1], rank[2], math.inf, number, order), failure(f"{cell.name}: {error}", number, variant)))
+    return offered
 
 
 def failure(message, order, variant):

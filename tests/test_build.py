@@ -332,7 +332,7 @@ def test_choose_reports_every_candidate_in_turn():
 
 def test_candidates_carry_their_order_and_variant():
     nand2 = cdl.read(ROOT / "tests" / "cases" / "place" / "nand2.cdl")
-    found = list(place.candidates(nand2, rules.load(), 0.48, rules.load().grid, held=("A", "B"), count=2))
+    found = list(place.candidates(nand2, rules.load(), 0.48, rules.load().grid, held=("A", "B"), count=2, reserve=0))
     ranked = [(candidate.breaks, candidate.sites) for candidate in found]
     assert sorted({(candidate.order, candidate.variant) for candidate in found}) == [(1, "free"), (1, "held"), (2, "free"), (2, "held")]
     assert ranked == sorted(ranked)

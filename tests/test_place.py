@@ -425,7 +425,7 @@ def test_pairings_are_bounded():
 
 def test_twenty_devices_take_the_greedy_search():
     cell = place.fold(cdl.read(CASES / "latch20.cdl"), BANDS, GRID)
-    found = [c for c in place.candidates(cell, RULES, SITE, GRID) if isinstance(c, place.Placement)]
+    found = [c for c in place.candidates(cell, RULES, SITE, GRID, reserve=0) if isinstance(c, place.Placement)]
     assert len(found) == place.CANDIDATES
     assert len({layout(candidate) for candidate in found}) == len(found)
     check_geometry(found[0])
@@ -504,6 +504,59 @@ def test_breaks_rank_before_strap_crossings(monkeypatch):
         assert layout_breaks(second) == 1
 
 
+def test_demand_spans_each_signal_net_from_its_first_terminal_to_its_last():
+    # in half slots: Y from the first column (2) to the third gate (5), Z over the last slot (4 to 6)
+    slots = [(finger("MN1", "VSS", "Y", "A"), None), (finger("MN2", "Y", "Z", "B"), None),
+             (finger("MN3", "VSS", "Z", "Y"), None)]
+    assert place.demand(slots) == 5
+    assert place.demand([(replace(f, left=f.right, right=f.left), p) for f, p in slots[::-1]]) == 5
+    renamed = [(replace(f, left="n0" if f.left == "VSS" else f.left), p) for f, p in slots]
+    assert place.demand(renamed) == 5 + 4
+    assert place.demand([(None, finger("MP1", "VDD", "Y")), (None, finger("MP2", "VDD", "Y"))]) == 2 + 2
+    assert place.demand([]) == 0
+    with pytest.raises(AttributeError):
+        place.demand([("MN1", None)])
+
+
+def xor2_orders():
+    # two orders whose ranks and demands disagree: one break fewer but more demand, and the other way round
+    cell = cdl.read(ROOT / "tests" / "cases" / "synth" / "synth_xor2.cdl")
+    sizes = place.Sizes(RULES, SITE, GRID)
+    found = list(place.arrangements(cell, sizes, place.crossing_nets(cell.devices), 1))
+    best = min(found, key=lambda entry: (entry[0], place.strap_crossings(entry[2])))
+    fewer_breaks = max((e for e in found if e[0] == best[0]), key=lambda entry: place.demand(entry[2]))
+    less_demand = min((e for e in found if e[0] > best[0]), key=lambda entry: place.demand(entry[2]))
+    assert place.demand(less_demand[2]) < place.demand(fewer_breaks[2])
+    return cell, best, fewer_breaks, less_demand
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_reserve_orders_follow_the_ranked_ones_by_demand(monkeypatch, swap):
+    cell, best, fewer_breaks, less_demand = xor2_orders()
+    spare = [less_demand, fewer_breaks] if swap else [fewer_breaks, less_demand]
+    monkeypatch.setattr(place, "arrangements", lambda *args: iter([best] + spare))
+    orders = lambda **options: list(dict.fromkeys(
+        tuple(layout(c)) for c in place.candidates(cell, RULES, SITE, GRID, count=1, **options)))
+    first = tuple(best[2])
+    assert orders(reserve=0) == [first]
+    assert orders(reserve=1) == [first, tuple(less_demand[2])]
+    assert orders(reserve=2) == [first, tuple(less_demand[2]), tuple(fewer_breaks[2])]
+    assert orders() == orders(reserve=2)
+
+
+def test_reserve_orders_are_numbered_after_the_ranked_ones():
+    cell = place.fold(cdl.read(CASES / "latch20.cdl"), BANDS, GRID)
+    found = [c for c in place.candidates(cell, RULES, SITE, GRID, count=2, reserve=3)]
+    assert all(isinstance(c, place.Placement) for c in found)
+    assert sorted({c.order for c in found}) == [1, 2, 3, 4, 5]
+    assert [c.order for c in found] == sorted(c.order for c in found)
+    assert len({layout(c) for c in found}) == 5
+    demands = [place.demand(layout(c)) for c in found if c.order > 2]
+    assert demands == sorted(demands)
+    main = [c for c in place.candidates(cell, RULES, SITE, GRID, count=2, reserve=0)]
+    assert [layout(c) for c in main] == [layout(c) for c in found[:len(main)]]
+
+
 def layout_breaks(slots):
     runs = sum(1 for row in (0, 1) for k, slot in enumerate(slots) if slot[row] is not None
                and (k == 0 or slots[k - 1][row] is None or slots[k - 1][row].right != slot[row].left))
@@ -578,7 +631,7 @@ def test_candidate_whose_pad_misses_every_track_is_dropped(monkeypatch):
         return original(self, pins, width, near)
 
     monkeypatch.setattr(place.Geometry, "hold", first_fails)
-    found = list(place.candidates(cdl.read(CASES / "nand2.cdl"), RULES, SITE, GRID, held=("A",), count=2, free=False))
+    found = list(place.candidates(cdl.read(CASES / "nand2.cdl"), RULES, SITE, GRID, held=("A",), count=2, free=False, reserve=0))
     assert isinstance(found[0], place.Placement) and found[0].order == 2
     assert isinstance(found[1], PlaceError) and "input pad of A reaches no Metal2 track" in str(found[1])
     chosen, tried = place.choose("nand2", iter(found[::-1]), lambda placement: placement)
@@ -593,7 +646,7 @@ def test_variants_rank_by_their_own_sites(monkeypatch):
         return original(self, extra_sites + (1 if self.held and self.slots[0][0].gate == "A" else 0))
 
     monkeypatch.setattr(place.Geometry, "finish", wider_when_held)
-    found = list(place.candidates(cdl.read(CASES / "nand2.cdl"), RULES, SITE, GRID, held=("A", "B"), count=2))
+    found = list(place.candidates(cdl.read(CASES / "nand2.cdl"), RULES, SITE, GRID, held=("A", "B"), count=2, reserve=0))
     sites = [candidate.sites for candidate in found]
     assert sites == sorted(sites)
 
@@ -635,11 +688,11 @@ def test_contradiction_names_its_cycle():
 
 
 def test_free_pads_come_first_only_where_they_save_a_site():
-    found = list(place.candidates(cdl.read(CASES / "nand2.cdl"), RULES, SITE, GRID, held=("A", "B"), count=1))
+    found = list(place.candidates(cdl.read(CASES / "nand2.cdl"), RULES, SITE, GRID, held=("A", "B"), count=1, reserve=0))
     first, second = found
     held = lambda placement: all(on_track(slot.pad_x) for slot in placement.slots)
     assert first.sites < second.sites and not held(first) and held(second)
-    found = list(place.candidates(cdl.read(CASES / "inv.cdl"), RULES, SITE, GRID, held=("A",), count=1))
+    found = list(place.candidates(cdl.read(CASES / "inv.cdl"), RULES, SITE, GRID, held=("A",), count=1, reserve=0))
     assert found[0].sites == found[1].sites and held(found[0])
 
 
