@@ -76,7 +76,7 @@ A finger sits on its band's contact track (track 2 for N, 6 for P) with its cont
 | Metal1 | tracks 1 to 7 along the row, and up and down at every column, gate, pad and Metal2 track x | wires, rail straps, channel crossings, pins |
 | Via1 and Metal2 | Metal2 tracks (x = 0.24 + 0.48 j) between pin tracks 2 to 6, and along pin tracks 2 to 6 from a site centre to the next or the one after | vertical and horizontal hops that meet at site centres, ending at least Mn.b/2 inside the cell sides; the Via1's Metal1 is 0.29 by 0.32 um, M1.d on its own, except inside a gate pad, where it is only the enclosure (0.29 by 0.21 um, endcaps along either axis) |
 
-All nets of a cell are routed together on one grid graph (aglay.wiring builds it, aglay.route solves it). Negotiated congestion runs up to 40 iterations on every candidate in rank order, and the first candidate that it routes is taken. Only when it leaves every candidate in conflict are the first two of those candidates given, again in rank order, to an exact model of the same graph solved with OR-Tools CP-SAT, with seed 1, one worker and a limit of 2,000 conflicts. The others get none, because an undecided model of a 26-device cell takes minutes (527 s on the first candidate of synth_dff, in a suite run before the reserve orders below let it negotiate). An undecided or infeasible model drops the candidate with the nets it names. The exact model can take minutes to prove a dense candidate infeasible, which negotiation settles in under a second, so a cell whose later candidate negotiates is not held up by an earlier one. Each net keeps M1.b (or Mn.b, V1.b) from the contacts, pads and rails of the other nets, and a pin net ends on one Via1 landing of the template. The Metal2 column through a pin's landing, as a block router would draw it, stays Mn.b clear of every Metal2 shape of the cell above the landing or below it. Both routers hold this as a guard, and negotiation moves a landing that its own net's Metal2 closes to another point of the net's tree, never to a landing that the fixed metal of another net bars. After routing, M1.a, M1.b, M1.d, Mn.a, Mn.b, M2.d and the pin columns are checked on the drawn shapes, and a small Metal1 piece is grown where there is room. Every Metal2 shape is an obstruction in the LEF, and pins stay on Metal1.
+All nets of a cell are routed together on one grid graph (aglay.wiring builds it, aglay.route solves it). Negotiated congestion runs up to 40 iterations on every candidate in rank order, and the first candidate that it routes is taken. Only when it leaves every candidate in conflict are the first two of those candidates given, again in rank order, to an exact model of the same graph solved with OR-Tools CP-SAT, with seed 1, one worker and a limit of 2,000 conflicts. The others get none, because an undecided model of a 26-device cell takes minutes (527 s on the first candidate of synth_dff, in a suite run before the reserve orders let it negotiate). An undecided or infeasible model drops the candidate with the nets it names. The exact model can take minutes to prove a dense candidate infeasible, which negotiation settles in under a second, so a cell whose later candidate negotiates is not held up by an earlier one. Each net keeps M1.b (or Mn.b, V1.b) from the contacts, pads and rails of the other nets, and a pin net ends on one Via1 landing of the template. The Metal2 column through a pin's landing, as a block router would draw it, stays Mn.b clear of every Metal2 shape of the cell above the landing or below it. Both routers hold this as a guard, and negotiation moves a landing that its own net's Metal2 closes to another point of the net's tree, never to a landing that the fixed metal of another net bars. After routing, M1.a, M1.b, M1.d, Mn.a, Mn.b, M2.d and the pin columns are checked on the drawn shapes, and a small Metal1 piece is grown where there is room. Every Metal2 shape is an obstruction in the LEF, and pins stay on Metal1.
 
 A cell's port order is the order of its .SUBCKT line, and the LEF, Liberty and Verilog views and the assembler follow it. For a library cell it is read from cells/NAME.cdl.
 
