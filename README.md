@@ -82,7 +82,7 @@ A cell's port order is the order of its .SUBCKT line, and the LEF, Liberty and V
 
 Each candidate prints a line with its order, pad variant, sites, outcome, seconds and the router's iterations or solver conflicts, so a long build shows where its time goes, and a candidate given to the exact model prints a second line marked so. Each build then prints the cell's width, the router that finished it, its iterations, the wire length per layer and the Metal2 shapes counted on the written layout, and writes the same in build/cells/CELL/build.json.
 
-The suite (tests/cases/synth) holds twenty-four static netlists written for this project. Five of them (the *_kitsize netlists) are sized as the kit's cells of the same function, with 1.12 um PMOS and 0.74 um NMOS and 0.15 um gates in the OAI21, and synth_nand2_kitsize and synth_nor2_kitsize are written output first, as the kit writes its own. The others hold cases that earlier builds drew wrong: gates of 0.15 um, N and P gates of different lengths in one slot, PMOS of 0.50 and 0.30 um sharing a contact column, a 0.30 um keeper beside a 1.12 um PMOS, fingers of 0.56 and 0.565 um on one column, widths of an odd number of grid steps and a 2.24 um PMOS. tests/cases/synth/kit.toml names the kit cell of the same function for each, and the suite reads its width from the kit's LEF. In the CI run of `.ci/run` on a clean clone of f0609b2, 23 of the 24 passed drc, lvs and abutment in the suite stage of `make check`, and their 121 sites (58.08 um) stand against 106 sites (50.88 um) of their kit cells. synth_inv_l135 stops before placement and stands in signoff/pending with its error.
+The suite (tests/cases/synth) holds thirty netlists written for this project. Twenty-four are static. Five of them (the *_kitsize netlists) are sized as the kit's cells of the same function, with 1.12 um PMOS and 0.74 um NMOS and 0.15 um gates in the OAI21, and synth_nand2_kitsize and synth_nor2_kitsize are written output first, as the kit writes its own. The others hold cases that earlier builds drew wrong: gates of 0.15 um, N and P gates of different lengths in one slot, PMOS of 0.50 and 0.30 um sharing a contact column, a 0.30 um keeper beside a 1.12 um PMOS, fingers of 0.56 and 0.565 um on one column, widths of an odd number of grid steps and a 2.24 um PMOS. Six hold clocked and domino structures: a clocked inverter with its enable inverter (synth_clkinv), a transmission-gate mux with inverted inputs (synth_mux2_tg), a positive-level latch with a transmission-gate input and a clocked-inverter feedback of 0.30 um devices (synth_dlat), a master-slave flip-flop without reset with both outputs (synth_dff), and the footed domino AND2 stack with a 0.30 um keeper and internal precharger and the OR3 stack without keeper (synth_dand2, synth_dor3). Each of the six was simulated once with ngspice at the typical corner when it was written, in scratch benches that are not committed: every input combination of the mux, the latch transparent and holding, the flip-flop changing only after a rising edge, and the domino stacks precharging low and evaluating every input combination. tests/cases/synth/kit.toml names the kit cell of the same function for each, and the suite reads its width from the kit's LEF. The kit has no single-drive tristate inverter and no flip-flop without reset, so synth_clkinv stands against sg13g2_einvn_2 and synth_dff against sg13g2_dfrbp_1. In the CI run of `.ci/run` on a clean clone of 8ab4937, 29 of the 30 passed drc, lvs and abutment in the suite stage of `make check`, and their 201 sites (96.48 um) stand against 183 sites (87.84 um) of their kit cells. synth_inv_l135 stops before placement and stands in signoff/pending with its error.
 
 | netlist | devices | sites | kit cell of the same function | kit sites |
 |---|---|---|---|---|
@@ -90,12 +90,18 @@ The suite (tests/cases/synth) holds twenty-four static netlists written for this
 | synth_aoi21_kitsize | 6 | 6 | sg13g2_a21oi_1 | 5 |
 | synth_buf | 4 | 5 | sg13g2_buf_1 | 4 |
 | synth_buf_keeper | 5 | 6 | sg13g2_buf_1 | 4 |
+| synth_clkinv | 6 | 7 | sg13g2_einvn_2 | 9 |
+| synth_dand2 | 8 | 11 | sg13g2_and2_1 | 5 |
+| synth_dff | 26 | 25 | sg13g2_dfrbp_1 | 29 |
+| synth_dlat | 16 | 16 | sg13g2_dlhq_1 | 17 |
+| synth_dor3 | 7 | 8 | sg13g2_or3_1 | 7 |
 | synth_inv_fold | 2 | 3 | sg13g2_inv_1 | 3 |
 | synth_inv_fold3 | 2 | 4 | sg13g2_inv_2 | 4 |
 | synth_inv_l135 | 2 | not built | sg13g2_inv_1 | 3 |
 | synth_inv_ng2 | 2 | 4 | sg13g2_inv_2 | 4 |
 | synth_inv_odd | 2 | 4 | sg13g2_inv_1 | 3 |
 | synth_inv_small | 2 | 3 | sg13g2_inv_1 | 3 |
+| synth_mux2_tg | 12 | 13 | sg13g2_mux2_1 | 10 |
 | synth_nand2 | 4 | 4 | sg13g2_nand2_1 | 4 |
 | synth_nand2_kitsize | 4 | 4 | sg13g2_nand2_1 | 4 |
 | synth_nand2_mixed | 4 | 5 | sg13g2_nand2_1 | 4 |
@@ -111,7 +117,7 @@ The suite (tests/cases/synth) holds twenty-four static netlists written for this
 | synth_xor2 | 10 | 9 | sg13g2_xor2_1 | 8 |
 | synth_xor2_kitsize | 10 | 9 | sg13g2_xor2_1 | 8 |
 
-A kit site is 0.48 um wide like this library's, on rows of 3.78 um against 3.36 um, so the kit's cells have one more Metal1 track. synth_xor2 and synth_xor2_kitsize are the only suite cells that use Metal2 (two shapes each). Ranking strap crossings ahead of sites costs synth_nor2, synth_nor2_kitsize and synth_nand2_mixed one site each: with sites ranked first they built at 4 sites in a scratch build, which was not run through `signoff`.
+A kit site is 0.48 um wide like this library's, on rows of 3.78 um against 3.36 um, so the kit's cells have one more Metal1 track. Nine of the built cells use Metal2, synth_dff the most (5 shapes). The latch is one site narrower than sg13g2_dlhq_1 (16 against 17) and the flip-flop without reset four narrower than sg13g2_dfrbp_1 with reset (25 against 29), while the transmission-gate mux is three wider than sg13g2_mux2_1 (13 against 10), whose clocked inverters need no input inverters. synth_dand2 takes 11 sites where its pairing by gate alone placed at 10 in a scratch build, because its two split slots (A with the stack precharger, B with the keeper) save a diffusion break and breaks rank first. Ranking strap crossings ahead of sites costs synth_nor2, synth_nor2_kitsize and synth_nand2_mixed one site each: with sites ranked first they built at 4 sites in a scratch build, which was not run through `signoff`.
 
 ## Core block
 
