@@ -66,7 +66,7 @@ def synthesise(cell, pins, entry, out, table, shape, gds):
         for placement in deferred[EXACT:]:
             print(f"{cell.name}: candidate {number[id(placement)]} (order {placement.order}): no exact model, "
                   f"only the first {EXACT} candidates in conflict get one", flush=True)
-        result, more = place.choose(cell.name, deferred[:EXACT], exact, failures, again)
+        result, more = place.choose(cell.name, deferred[:EXACT], exact, failures, again, total=len(found))
         tried = len(found) + more
     result.candidates = tried
     return result

@@ -1000,9 +1000,10 @@ def place(cell, rules, site, grid, held=(), seed=1, free=True):
     raise first
 
 
-def choose(name, found, attempt, failures=(PlaceError,), report=None):
+def choose(name, found, attempt, failures=(PlaceError,), report=None, total=None):
     # the first candidate that places and passes attempt; the error of the best one when none does.
-    # report sees each candidate with its outcome (a result or an error) and its seconds
+    # report sees each candidate with its outcome (a result or an error) and its seconds; total, where given,
+    # is the count of candidates the error names, for a pass over some of them again
     first, tried = None, 0
     report = report or (lambda *outcome: None)
     for candidate in found:
@@ -1022,4 +1023,4 @@ def choose(name, found, attempt, failures=(PlaceError,), report=None):
         return result, tried
     if first is None:
         raise PlaceError(f"{name}: no candidate placement")
-    raise PlaceError(f"{first} (the best of {tried} candidates; every one failed)")
+    raise PlaceError(f"{first} (the best of {tried if total is None else total} candidates; every one failed)")

@@ -392,7 +392,7 @@ def test_exact_model_goes_to_a_fixed_count_of_candidates(monkeypatch, capsys, li
         raise RouteError("nets A, Y cannot be routed together: the exact model is undecided after 2000 branches")
 
     monkeypatch.setattr(build, "EXACT", limit)
-    with pytest.raises(place.PlaceError, match="undecided"):
+    with pytest.raises(place.PlaceError, match=r"undecided after 2000 branches \(the best of 2 candidates; every one failed\)"):
         synthesise_two(monkeypatch, outcome)
     printed = capsys.readouterr().out
     assert ("candidate 2 (order 2): no exact model, only the first 1 candidates in conflict get one" in printed) == (limit == 1)
