@@ -2,7 +2,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from aglay.place import pad_size
+from aglay.geometry import pad_size
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "template" / "aglay.toml"

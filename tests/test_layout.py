@@ -7,7 +7,8 @@ import klayout.db as db
 import pytest
 
 from aglay import build, cdl, devices, layers, layout, rules
-from aglay.place import Column, Finger, Slot
+from aglay.order import Finger
+from aglay.place import Column, Slot
 from aglay.route import Shape, nm
 
 KIT_DECK = rules.default_deck()

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from aglay import cdl, place
+from aglay import cdl, geometry, order, place
 from aglay.place import PlaceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,7 +17,7 @@ RULES = {
     "Act.b": 0.21, "M1.a": 0.16, "M1.b": 0.18, "M1.c": 0.0, "M1.c1": 0.05, "M1.d": 0.09, "pSD.c": 0.18,
     "V1.a": 0.19, "V1.c1": 0.05,
 }
-PAD, PAD_HEIGHT = place.pad_size(RULES, GRID)
+PAD, PAD_HEIGHT = geometry.pad_size(RULES, GRID)
 STRIP = RULES["Cnt.a"] + 2 * RULES["M1.c"]
 LANDING = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
 REACH = RULES["Gat.a"] / 2 + RULES["Cnt.f"] + RULES["Cnt.a"] / 2
@@ -237,7 +237,7 @@ def test_or3():
 def test_chain_greedy():
     placement = placed("chain10")
     check_geometry(placement)
-    assert len(placement.slots) == 10 >= place.EXHAUSTIVE
+    assert len(placement.slots) == 10 >= order.EXHAUSTIVE
     assert placement.breaks == 8
     assert placement == placed("chain10")
 
@@ -289,7 +289,7 @@ def test_coarser_grid_moves_the_placement():
     assert all(on_coarse(x) for x in (slot.x, slot.pad_x, slot.contact_x))
     assert all(on_coarse(column.x) for column in placement.columns)
     assert slot.pad_x != fine.slots[0].pad_x
-    assert place.Sizes(RULES, SITE, coarse).active_keep[0] * coarse > RULES["Act.b"] / 2
+    assert geometry.Sizes(RULES, SITE, coarse).active_keep[0] * coarse > RULES["Act.b"] / 2
 
 
 # folding
@@ -392,7 +392,7 @@ def test_four_finger_inverter_candidates_are_distinct():
     assert all(candidate.breaks == 0 for candidate in found)
     assert {(slots[0][0].left, slots[0][1].left) for slots in layouts} == {
         ("VSS", "VDD"), ("VSS", "Y"), ("Y", "VDD"), ("Y", "Y")}
-    assert [place.strap_crossings(slots) for slots in layouts] == [2, 3, 3, 4]
+    assert [order.strap_crossings(slots) for slots in layouts] == [2, 3, 3, 4]
 
 
 def test_four_finger_inverter_held_pads_give_two_variants_an_order():
@@ -421,8 +421,8 @@ def finger_counts(pairing):
 
 def test_pairings_are_bounded():
     cell = cdl.read(CASES / "latch20.cdl")
-    found = list(place.pairings(place.fold(cell, BANDS, GRID).devices))
-    assert 1 < len(found) <= place.PAIRINGS
+    found = list(order.pairings(place.fold(cell, BANDS, GRID).devices))
+    assert 1 < len(found) <= order.PAIRINGS
     for pairing in found:
         assert finger_counts(pairing) == {d.name: d.nf * d.m for d in place.fold(cell, BANDS, GRID).devices}
 
@@ -438,7 +438,7 @@ def test_twenty_devices_take_the_greedy_search():
 # rail strap crossings
 
 def finger(device, left, right, gate="A"):
-    return place.Finger(device, gate, left, right, 0.74, 0.13)
+    return order.Finger(device, gate, left, right, 0.74, 0.13)
 
 
 @pytest.mark.parametrize("nets, count", [
@@ -451,28 +451,28 @@ def finger(device, left, right, gate="A"):
 ])
 def test_strap_crossings_in_the_n_band(nets, count):
     slots = [(finger("MN", a, b), None) for a, b in zip(nets, nets[1:])]
-    assert place.strap_crossings(slots) == count
+    assert order.strap_crossings(slots) == count
 
 
 def test_strap_crossings_across_a_break_and_in_the_p_band():
     # a break leaves both its columns in the band, so Y still passes the VDD column in the second case
     slots = [(None, finger("MP1", "Y", "VDD")), (None, finger("MP2", "VDD", "x"))]
-    assert place.strap_crossings(slots) == 0
+    assert order.strap_crossings(slots) == 0
     slots = [(None, finger("MP1", "Y", "VDD")), (None, finger("MP2", "x", "Y"))]
-    assert place.strap_crossings(slots) == 1
+    assert order.strap_crossings(slots) == 1
     slots = [(None, finger("MP1", "Y", "VDD")), (None, finger("MP2", "VDD", "Y"))]
-    assert place.strap_crossings(slots) == 1
+    assert order.strap_crossings(slots) == 1
     slots = [(finger("MN", "Y", "VDD"), finger("MP", "Y", "VSS"))]
-    assert place.strap_crossings(slots) == 0
-    assert place.strap_crossings([]) == 0
+    assert order.strap_crossings(slots) == 0
+    assert order.strap_crossings([]) == 0
 
 
 def nor2_orders():
     cell = cdl.read(ROOT / "tests" / "cases" / "synth" / "synth_nor2.cdl")
-    sizes = place.Sizes(RULES, SITE, GRID)
+    sizes = geometry.Sizes(RULES, SITE, GRID)
     found = list(place.arrangements(cell, sizes, place.crossing_nets(cell.devices), 1))
-    fewer = next(entry for entry in found if place.strap_crossings(entry[2]) == 0)
-    more = next(entry for entry in found if place.strap_crossings(entry[2]) == 1)
+    fewer = next(entry for entry in found if order.strap_crossings(entry[2]) == 0)
+    more = next(entry for entry in found if order.strap_crossings(entry[2]) == 1)
     return cell, fewer, more
 
 
@@ -486,12 +486,12 @@ def test_strap_crossings_rank_before_sites(monkeypatch):
     sites = {}
     for entry in (fewer, more):
         (candidate,) = ranked(monkeypatch, cell, [entry])
-        sites[place.strap_crossings(candidate)] = next(
+        sites[order.strap_crossings(candidate)] = next(
             c.sites for c in place.candidates(cell, RULES, SITE, GRID) if layout(c) == candidate)
     assert sites[0] > sites[1]
     for entries in ([fewer, more], [more, fewer]):
         first, second = ranked(monkeypatch, cell, entries)
-        assert [place.strap_crossings(first), place.strap_crossings(second)] == [0, 1]
+        assert [order.strap_crossings(first), order.strap_crossings(second)] == [0, 1]
 
 
 def test_breaks_rank_before_strap_crossings(monkeypatch):
@@ -501,10 +501,10 @@ def test_breaks_rank_before_strap_crossings(monkeypatch):
     n_finger, p_finger = slots[1]
     slots[1] = (n_finger, replace(p_finger, left=p_finger.right, right=p_finger.left))
     broken = (1, fewer[1], slots)
-    assert place.strap_crossings(slots) == 0
+    assert order.strap_crossings(slots) == 0
     for entries in ([broken, more], [more, broken]):
         first, second = ranked(monkeypatch, cell, entries)
-        assert (place.strap_crossings(first), place.strap_crossings(second)) == (1, 0)
+        assert (order.strap_crossings(first), order.strap_crossings(second)) == (1, 0)
         assert layout_breaks(second) == 1
 
 
@@ -525,9 +525,9 @@ def test_demand_spans_each_signal_net_from_its_first_terminal_to_its_last():
 def xor2_orders():
     # two orders whose ranks and demands disagree: one break fewer but more demand, and the other way round
     cell = cdl.read(ROOT / "tests" / "cases" / "synth" / "synth_xor2.cdl")
-    sizes = place.Sizes(RULES, SITE, GRID)
+    sizes = geometry.Sizes(RULES, SITE, GRID)
     found = list(place.arrangements(cell, sizes, place.crossing_nets(cell.devices), 1))
-    best = min(found, key=lambda entry: (entry[0], place.strap_crossings(entry[2])))
+    best = min(found, key=lambda entry: (entry[0], order.strap_crossings(entry[2])))
     fewer_breaks = max((e for e in found if e[0] == best[0]), key=lambda entry: place.demand(entry[2]))
     less_demand = min((e for e in found if e[0] > best[0]), key=lambda entry: place.demand(entry[2]))
     assert place.demand(less_demand[2]) < place.demand(fewer_breaks[2])
@@ -601,32 +601,32 @@ def test_input_pad_is_held_to_a_track():
 
 def inverter_geometry():
     cell = cdl.read(CASES / "inv.cdl")
-    sizes = place.Sizes(RULES, SITE, GRID)
+    sizes = geometry.Sizes(RULES, SITE, GRID)
     crossing = place.crossing_nets(cell.devices)
     _, _, slots = next(place.arrangements(cell, sizes, crossing, 1))
-    return sizes, place.Geometry(sizes, slots, crossing, held=("A",))
+    return sizes, geometry.Geometry(sizes, slots, crossing, held=("A",))
 
 
 @pytest.mark.parametrize("contact, track", [(0.96, None), (1.15, 1.2), (1.2, 1.2)])
 def test_held_pad_reaches_a_track_only_within_its_slide(contact, track):
     # the contact holds the 0.30 um pad to within 0.07 um of it, and the crossing keeps it above 0.89 um
-    sizes, geometry = inverter_geometry()
+    sizes, system = inverter_geometry()
     width = round(3 * SITE / GRID)
-    packed = geometry.solve()
+    packed = system.solve()
     shift = (width - packed[1]) // 2
-    pins = [(1, width)] + [(v, packed[v] + shift) for v in geometry.gates + [c["node"] for c in geometry.columns]]
-    pins.append((geometry.contacts[0], round(contact / GRID)))
-    held, missed = geometry.hold(pins, width)
+    pins = [(1, width)] + [(v, packed[v] + shift) for v in system.gates + [c["node"] for c in system.columns]]
+    pins.append((system.contacts[0], round(contact / GRID)))
+    held, missed = system.hold(pins, width)
     if track is None:
         assert (held, missed) == (None, "A")
     else:
-        centre = dict(held)[geometry.pads[0]] + geometry.pad_widths[0] // 2
+        centre = dict(held)[system.pads[0]] + system.pad_widths[0] // 2
         assert centre * GRID == pytest.approx(track)
 
 
 def test_candidate_whose_pad_misses_every_track_is_dropped(monkeypatch):
     calls = []
-    original = place.Geometry.hold
+    original = geometry.Geometry.hold
 
     def first_fails(self, pins, width, near=None):
         calls.append(self)
@@ -634,7 +634,7 @@ def test_candidate_whose_pad_misses_every_track_is_dropped(monkeypatch):
             return None, "A"
         return original(self, pins, width, near)
 
-    monkeypatch.setattr(place.Geometry, "hold", first_fails)
+    monkeypatch.setattr(geometry.Geometry, "hold", first_fails)
     found = list(place.candidates(cdl.read(CASES / "nand2.cdl"), RULES, SITE, GRID, held=("A",), count=2, free=False, reserve=0))
     assert isinstance(found[0], place.Placement) and found[0].order == 2
     assert isinstance(found[1], PlaceError) and "input pad of A reaches no Metal2 track" in str(found[1])
@@ -644,12 +644,12 @@ def test_candidate_whose_pad_misses_every_track_is_dropped(monkeypatch):
 
 def test_variants_rank_by_their_own_sites(monkeypatch):
     # a held variant one site wider than the next order's ranks behind it
-    original = place.Geometry.finish
+    original = geometry.Geometry.finish
 
     def wider_when_held(self, extra_sites=0):
         return original(self, extra_sites + (1 if self.held and self.slots[0][0].gate == "A" else 0))
 
-    monkeypatch.setattr(place.Geometry, "finish", wider_when_held)
+    monkeypatch.setattr(geometry.Geometry, "finish", wider_when_held)
     found = list(place.candidates(cdl.read(CASES / "nand2.cdl"), RULES, SITE, GRID, held=("A", "B"), count=2, reserve=0))
     sites = [candidate.sites for candidate in found]
     assert sites == sorted(sites)
@@ -685,10 +685,10 @@ def test_no_candidate_at_all_fails():
 
 
 def test_contradiction_names_its_cycle():
-    sizes, geometry = inverter_geometry()
-    geometry.ge(geometry.gates[0], 1, 1)
+    sizes, system = inverter_geometry()
+    system.ge(system.gates[0], 1, 1)
     with pytest.raises(PlaceError, match="contradict each other: .*gate 1 \\(A\\)"):
-        geometry.solve()
+        system.solve()
 
 
 def test_free_pads_come_first_only_where_they_save_a_site():
@@ -704,15 +704,15 @@ def test_free_pads_come_first_only_where_they_save_a_site():
 
 def test_held_pad_takes_the_nearest_track_and_the_lower_on_a_tie():
     # in a five-site inverter row the pad reaches the Metal2 tracks of sites 3, 4 and 5
-    sizes, geometry = inverter_geometry()
+    sizes, system = inverter_geometry()
     width = 5 * sizes.site
     lower, middle, upper = (sizes.site // 2 + j * sizes.site for j in (2, 3, 4))
     cases = [(lower + 1, lower), (middle - 1, middle), (middle + 1, middle), (upper - 1, upper),
              ((lower + middle) // 2, lower), ((middle + upper) // 2, middle)]
     for target, track in cases:
-        pins, missed = geometry.hold([(1, width)], width, near={geometry.pads[0]: target})
+        pins, missed = system.hold([(1, width)], width, near={system.pads[0]: target})
         assert missed is None
-        assert (target, dict(pins)[geometry.pads[0]] + geometry.pad_widths[0] // 2) == (target, track)
+        assert (target, dict(pins)[system.pads[0]] + system.pad_widths[0] // 2) == (target, track)
 
 
 # split-gate slots
@@ -725,13 +725,13 @@ def folded(path):
 
 
 def arranged(cell):
-    sizes = place.Sizes(RULES, SITE, GRID)
+    sizes = geometry.Sizes(RULES, SITE, GRID)
     return list(place.arrangements(cell, sizes, place.crossing_nets(cell.devices), 1))
 
 
 def offered(cell):
-    sizes = place.Sizes(RULES, SITE, GRID)
-    return list(place.aligned(cell.devices, sizes, place.crossing_nets(cell.devices), 1))
+    sizes = geometry.Sizes(RULES, SITE, GRID)
+    return list(order.aligned(cell.devices, sizes, place.crossing_nets(cell.devices), 1))
 
 
 def split(slots):
@@ -811,13 +811,13 @@ def test_split_pairings_are_bounded(monkeypatch):
     cell = folded(CASES / "latch10.cdl")
     fingers = {device.name: device.nf * device.m for device in cell.devices}
     found = offered(cell)
-    assert 1 < len(found) <= place.ALIGNED
+    assert 1 < len(found) <= order.ALIGNED
     for pairing in found:
         assert finger_counts(pairing) == fingers
         assert any(n and p and n.gate != p.gate for n, p, _ in pairing)
     assert len({names(pairing) for pairing in found}) == len(found)
     for limit in (len(found) - 1, len(found)):
-        monkeypatch.setattr(place, "ALIGNED", limit)
+        monkeypatch.setattr(order, "ALIGNED", limit)
         assert offered(cell) == found[:limit]
 
 
@@ -838,12 +838,12 @@ def test_one_band_only_offers_no_split():
 def two_slots(sizes, crossing):
     # a shared slot, then one that is split or shared
     units = [[(("x", "y"), ("x", "y"))], [(("y", "z"), ("y", "z"))]]
-    return (place.Search(sizes, units, [1, 1], crossing, frozenset({1})).enter,
-            place.Search(sizes, units, [1, 1], crossing).enter)
+    return (order.Search(sizes, units, [1, 1], crossing, frozenset({1})).enter,
+            order.Search(sizes, units, [1, 1], crossing).enter)
 
 
 def test_split_slot_adds_its_width_and_a_second_pad():
-    sizes = place.Sizes(RULES, SITE, GRID)
+    sizes = geometry.Sizes(RULES, SITE, GRID)
     split_enter, shared_enter = two_slots(sizes, {"y"})
     (runs, width), pads = split_enter(3, (0, 0), (1, 0))
     (shared_runs, shared_width), shared_pads = shared_enter(3, (0, 0), (1, 0))
@@ -858,6 +858,6 @@ def test_split_slot_adds_its_width_and_a_second_pad():
     sizes.split = 150
     split_enter, shared_enter = two_slots(sizes, set())
     assert split_enter(0, (0, 0), (1, 0))[0][1] - shared_enter(0, (0, 0), (1, 0))[0][1] == 150
-    cluster = place.CLUSTER
+    cluster = order.CLUSTER
     assert [split_enter(cluster - k, (0, 0), (1, 0))[1] for k in (3, 2, 1)] == [cluster - 1, cluster, cluster]
     assert [shared_enter(cluster - k, (0, 0), (1, 0))[1] for k in (2, 1)] == [cluster - 1, cluster]

@@ -4,8 +4,8 @@ from types import SimpleNamespace
 import klayout.db as db
 import pytest
 
-from aglay import layout, place
-from aglay.place import Finger
+from aglay import geometry, layout, order, place
+from aglay.order import Finger
 from aglay.route import nm
 from test_layout import fake_devices
 from test_place import EPS, GRID, LANDING, PAD, PITCH, REACH, RULES, SITE, STRIP, check_geometry
@@ -21,16 +21,16 @@ def finger(name, left, gate, right, w=0.64):
 
 
 def row(slots, crossing=frozenset(), series=frozenset(), held=()):
-    sizes = place.Sizes(RULES, SITE, GRID)
-    geometry = place.Geometry(sizes, slots, set(crossing), set(series), held)
+    sizes = geometry.Sizes(RULES, SITE, GRID)
+    system = geometry.Geometry(sizes, slots, set(crossing), set(series), held)
     for extra in range(place.WIDER + 1):
         try:
-            x, sites = geometry.finish(extra)
+            x, sites = system.finish(extra)
             break
         except place.PlaceError:
             if extra == place.WIDER:
                 raise
-    placement = place.finished(SimpleNamespace(name="probe"), sizes, geometry, x, sites, 0)
+    placement = place.finished(SimpleNamespace(name="probe"), sizes, system, x, sites, 0)
     check_geometry(placement)
     return placement
 

@@ -62,7 +62,7 @@ Logic cells are tapless. aglay_tap holds a ptap by VSS and an ntap by VDD, both 
 
 aglay.build makes a layout from a CDL netlist, the template and the rule table alone. A device wider than its band (0.98 um N, 1.12 um P) is first folded into fingers of whole grid steps that add up to its width, the first fingers one step wider where the steps do not divide evenly, so a 1.12 um PMOS stays one finger, a 2.24 um PMOS becomes two fingers of 1.12 um and a 1.125 um PMOS fingers of 0.565 and 0.56 um. aglay.template computes the P band's bounds from the rule table: its top keeps pSD.i from the PFET gates to the pSD edge at the cell top, and its foot keeps M1.b from the gate pad on track 4 to the straps, which end Cnt.c inside the active. Magic draws a width of an odd number of grid steps one step wider about its origin, so the assembler draws the active itself at the finger's width and aligns Magic's poly to its outer edge. A gate that Magic draws at another length than the netlist's (0.135 um becomes 0.14 um) stops the build before placement.
 
-The placer (aglay.place) treats every finger as a unit of its own. A slot holds an N and a P finger of one gate net where possible, or one finger with the other band empty, or an N and a P finger on different gates (a split slot, the clocked pair of a transmission gate or a clocked inverter), and each finger may face either way, so the fingers of one device can sit apart where that saves a diffusion break. Fingers of one device are interchangeable and take their widths in index order, so each layout is offered once. The slot order is searched exhaustively for small cells and greedily with a fixed seed for large ones, and a system of difference constraints then sets every gate, diffusion column, gate contact and gate pad. Neighbours that share a net share a contact column, which puts the gates 0.51 um apart. A shared column whose net has no other terminal (the series node of a NAND stack) gets no contact, so its gates sit Gat.b apart. Each order is offered in two variants. In one, for each input pin, one of its gate pads is held with its centre on a Metal2 track, so that the pad itself covers the pin's Via1 landing, and the row is widened by up to 2 sites where the pads reach no track. In the other the pads stay where they pack, and the router joins the pin to a landing with Metal1. Candidates are ranked by diffusion breaks, then by the nets that must run along a band past a rail strap (a column of VSS in the N band or of VDD in the P band with columns of another net on both sides), then by their own sites. The best 8 orders are offered in both variants.Up to 16 further orders follow them, ranked by routing demand alone: the length along the row of every signal net from its first terminal to its last, counted in half slots, with the rails left out. Ranking by breaks favours long rows of shared diffusion, which in a flip-flop stretch the clock and latch nets over the whole row, so an order with more breaks but shorter nets can be the first that routes. A candidate that fails in placement or routing is dropped, and a cell stops only when all fail, with the error of the best.
+The placer (aglay.place) treats every finger as a unit of its own. A slot holds an N and a P finger of one gate net where possible, or one finger with the other band empty, or an N and a P finger on different gates (a split slot, the clocked pair of a transmission gate or a clocked inverter), and each finger may face either way, so the fingers of one device can sit apart where that saves a diffusion break. Fingers of one device are interchangeable and take their widths in index order, so each layout is offered once. The slot order is searched exhaustively for small cells and greedily with a fixed seed for large ones (aglay.order), and a system of difference constraints then sets every gate, diffusion column, gate contact and gate pad (aglay.geometry). Neighbours that share a net share a contact column, which puts the gates 0.51 um apart. A shared column whose net has no other terminal (the series node of a NAND stack) gets no contact, so its gates sit Gat.b apart. Each order is offered in two variants. In one, for each input pin, one of its gate pads is held with its centre on a Metal2 track, so that the pad itself covers the pin's Via1 landing, and the row is widened by up to 2 sites where the pads reach no track. In the other the pads stay where they pack, and the router joins the pin to a landing with Metal1. Candidates are ranked by diffusion breaks, then by the nets that must run along a band past a rail strap (a column of VSS in the N band or of VDD in the P band with columns of another net on both sides), then by their own sites. The best 8 orders are offered in both variants.Up to 16 further orders follow them, ranked by routing demand alone: the length along the row of every signal net from its first terminal to its last, counted in half slots, with the rails left out. Ranking by breaks favours long rows of shared diffusion, which in a flip-flop stretch the clock and latch nets over the whole row, so an order with more breaks but shorter nets can be the first that routes. A candidate that fails in placement or routing is dropped, and a cell stops only when all fail, with the error of the best.
 
 Split pairings are found by ordering each band's fingers on its own and aligning the two orders (a split costs more than one empty place and less than two, a break more than two splits). Runs of split slots that recur across the alignments, and that price below every pairing by gate, are offered with a pairing by gate of the other fingers, up to 4 such pairings. A split slot has a head for each gate: the N head on the left and the P head on the right, each with its contact Gat.a/2 + Gat.b + Cnt.a/2 + Cnt.d (0.395 um) from the gate, so that it clears the other gate's stub by Gat.b. Between two crossings its columns are 1.47 um apart, against 0.82 um for a shared gate. In the channel the N stub rises to a bridge that runs under the N head, and the P stub falls to a bridge that runs Gat.d below the P active to the P head, the stubs Gat.b apart.
 
@@ -146,7 +146,7 @@ The tap distance comes from the rule table. OpenROAD's tapcell puts the first ta
 
 | path | holds |
 |---|---|
-| aglay/ | the package: rules, template, table, cdl, devices, place, wiring, route, layout, lef, characterise, liberty, verilog, block, build, suite |
+| aglay/ | the package: rules, template, table, cdl, devices, order, geometry, place, wiring, route, layout, lef, characterise, liberty, verilog, block, build, suite |
 | block/ | the core block's netlist and SDC, flow.tcl and tracks.tcl for OpenROAD and stream.py for KLayout |
 | cells/ | one CDL file a cell, and library.toml with each cell's function, pins, LEF class and kind |
 | template/ | the row template |
