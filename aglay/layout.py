@@ -358,18 +358,21 @@ class Assembly:
 
     # gates
 
+    def head_half(self):
+        # half the poly head around a gate contact
+        return nm(self.rules["Cnt.a"]) // 2 + nm(self.rules["Cnt.d"])
+
     def gates(self):
-        size = nm(self.rules["Cnt.a"])
-        head = size // 2 + nm(self.rules["Cnt.d"])
+        head = self.head_half()
         pad_y = nm(self.template.pad_y)
         runs = []
         for slot in self.placement.slots:
+            # a split slot's heads are terminals of their own, and no poly run passes the slot
             if slot.split:
                 self.split_gate(slot)
                 for found in slot.gate_heads():
-                    pad = self.head(found, slot)
-                    runs.append((None, [(None, pad)]))
-                    self.terminal(found.net, [pad], "gate pad")
+                    self.terminal(found.net, [self.head(found, slot)], "gate pad")
+                runs.append((None, []))
                 continue
             net = slot.gate_heads()[0].net
             x = nm(slot.x)
@@ -417,7 +420,7 @@ class Assembly:
         # top of the N stub and bottom of the P stub of a split slot. The N bridge must reach under the heads on the
         # pad track, the P bridge stay Gat.d below the P active, and the stubs keep Gat.b apart.
         grid = self.grid
-        head = nm(self.rules["Cnt.a"]) // 2 + nm(self.rules["Cnt.d"])
+        head = self.head_half()
         pad_y = nm(self.template.pad_y)
         bridge = max(nm(self.rules["Gat.a"]), length)
         n_top, p_bottom = nm(self.template.n_active[1]), nm(self.template.p_active[0])
@@ -434,8 +437,7 @@ class Assembly:
     def split_gate(self, slot):
         # the N stub rises to its bridge, which runs under the N head on the left; the P stub falls to its bridge,
         # which runs to the P head on the right
-        size = nm(self.rules["Cnt.a"])
-        head = size // 2 + nm(self.rules["Cnt.d"])
+        head = self.head_half()
         pad_y = nm(self.template.pad_y)
         x = nm(slot.x)
         heads = {found.row: found for found in slot.gate_heads()}

@@ -139,7 +139,7 @@ def aligned(devices, sizes, crossing, seed):
             break
         run = []
         for n, p in slots + [(None, None)]:
-            if n and p and n.gate != p.gate:
+            if is_split((n, p)):
                 run.append((n.device, p.device))
             elif run:
                 runs.setdefault(tuple(sorted(run)), []).append((value, index))
@@ -203,7 +203,7 @@ def align(n_row, p_row, crossing, allowed):
                     if key[0] > len(n_row) or key[1] > len(p_row):
                         continue
                     slot = fingers(*key)
-                    if slot[0] and slot[1] and slot[0].gate != slot[1].gate and not allowed:
+                    if is_split(slot) and not allowed:
                         continue
                     total = cost + added(before, slot, crossing)
                     if key not in best or total < best[key][0]:

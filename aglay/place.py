@@ -115,7 +115,7 @@ def arrangements(cell, sizes, crossing, seed):
     def shortlisted(pairing):
         units = [list(itertools.product(orientations(n), orientations(p))) for n, p, _ in pairing]
         counts = [count for *_, count in pairing]
-        split = frozenset(t for t, (n, p, _) in enumerate(pairing) if n and p and n.gate != p.gate)
+        split = frozenset(t for t, (n, p, _) in enumerate(pairing) if is_split((n, p)))
         search = Search(sizes, units, counts, crossing, split)
         exhaustive = math.prod(count + 1 for count in counts) < 1 << EXHAUSTIVE
         finals = search.exhaustive() if exhaustive else search.greedy(seed)
