@@ -51,7 +51,14 @@ def synthesise(cell, pins, entry, out, table, shape, gds):
             deferred.append(placement)
             raise
 
-    report = lambda *outcome: print(candidate_line(cell.name, *outcome), flush=True)
+    # the error that last dropped each candidate, by its number in rank order
+    dropped = {}
+
+    def report(number, candidate, outcome, seconds, stage=""):
+        if isinstance(outcome, Exception):
+            dropped[number] = outcome
+        print(candidate_line(cell.name, number, candidate, outcome, seconds, stage), flush=True)
+
     try:
         result, tried = place.choose(cell.name, found, negotiated, failures, report)
     except place.PlaceError:
@@ -59,14 +66,18 @@ def synthesise(cell, pins, entry, out, table, shape, gds):
             raise
         number = {id(placement): k for k, placement in enumerate(found, 1)}
         exact = lambda placement: layout.assemble(cell, placement, generated, shape, table, pins, gds)
-        again = lambda tried, candidate, outcome, seconds: print(
-            candidate_line(cell.name, number[id(candidate)], candidate, outcome, seconds, "exact model"), flush=True)
+        again = lambda tried, candidate, outcome, seconds: report(
+            number[id(candidate)], candidate, outcome, seconds, "exact model")
 
         # an undecided model of a large cell takes minutes, so only the best few conflicting candidates get one
         for placement in deferred[EXACT:]:
             print(f"{cell.name}: candidate {number[id(placement)]} (order {placement.order}): no exact model, "
                   f"only the first {EXACT} candidates in conflict get one", flush=True)
-        result, more = place.choose(cell.name, deferred[:EXACT], exact, failures, again, total=len(found))
+        try:
+            result, more = place.choose(cell.name, deferred[:EXACT], exact, failures, again)
+        except place.PlaceError:
+            # the second pass sees only the candidates in conflict, and the best may have failed before it
+            raise place.exhausted(dropped[min(dropped)], len(found))
         tried = len(found) + more
     result.candidates = tried
     return result

@@ -266,10 +266,9 @@ def place(cell, rules, site, grid, held=(), seed=1, free=True):
     raise first
 
 
-def choose(name, found, attempt, failures=(PlaceError,), report=None, total=None):
+def choose(name, found, attempt, failures=(PlaceError,), report=None):
     # the first candidate that places and passes attempt; the error of the best one when none does.
-    # report sees each candidate with its outcome (a result or an error) and its seconds; total, where given,
-    # is the count of candidates the error names, for a pass over some of them again
+    # report sees each candidate with its number, its outcome (a result or an error) and its seconds
     first, tried = None, 0
     report = report or (lambda *outcome: None)
     for candidate in found:
@@ -289,4 +288,8 @@ def choose(name, found, attempt, failures=(PlaceError,), report=None, total=None
         return result, tried
     if first is None:
         raise PlaceError(f"{name}: no candidate placement")
-    raise PlaceError(f"{first} (the best of {tried if total is None else total} candidates; every one failed)")
+    raise exhausted(first, tried)
+
+
+def exhausted(error, count):
+    return PlaceError(f"{error} (the best of {count} candidates; every one failed)")

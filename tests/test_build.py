@@ -340,7 +340,10 @@ def test_candidates_carry_their_order_and_variant():
 
 def synthesise_two(monkeypatch, outcome):
     # two candidates of a NAND2 through build.synthesise, with the assembler replaced by outcome
-    first, second = (SimpleNamespace(order=k, variant="", sites=3) for k in (1, 2))
+    return synthesise_these(monkeypatch, [SimpleNamespace(order=k, variant="", sites=3) for k in (1, 2)], outcome)
+
+
+def synthesise_these(monkeypatch, found, outcome):
     calls = []
 
     def assemble(cell, placement, generated, shape, table, pins, gds, exact_model=True):
@@ -348,7 +351,7 @@ def synthesise_two(monkeypatch, outcome):
         return outcome(placement.order, exact_model)
 
     monkeypatch.setattr(devices, "generate", lambda cell, folder: {})
-    monkeypatch.setattr(place, "candidates", lambda *args, **kwargs: iter([first, second]))
+    monkeypatch.setattr(place, "candidates", lambda *args, **kwargs: iter(found))
     monkeypatch.setattr(layout, "assemble", assemble)
     cell = cdl.read(ROOT / "tests" / "cases" / "place" / "nand2.cdl")
     result = build.synthesise(cell, list(cell.ports), {"inputs": ["A", "B"]}, "build/unused", rules.load(),
@@ -397,3 +400,78 @@ def test_exact_model_goes_to_a_fixed_count_of_candidates(monkeypatch, capsys, li
     printed = capsys.readouterr().out
     assert ("candidate 2 (order 2): no exact model, only the first 1 candidates in conflict get one" in printed) == (limit == 1)
     assert printed.count("exact model, 3 sites): failed") == len(exact)
+
+
+# the error of a cell where every candidate fails
+
+def stand_in(stages):
+    # a candidate a stage, each failing in that stage: not placed, in the assembler, or in conflict under
+    # negotiation and then in the exact model where it gets one
+    found = [place.failure(f"nand2: order {k}: the input pad of A reaches no Metal2 track", k, "")
+             if stage == "placement" else SimpleNamespace(order=k, variant="", sites=3)
+             for k, stage in enumerate(stages, 1)]
+
+    def outcome(order, exact_model):
+        if stages[order - 1] == "assembler":
+            raise layout.LayoutError(f"nand2: order {order}: the active under the VDD column covers no contact")
+        if not exact_model:
+            raise Unsettled(f"order {order}: nets A, Y still in conflict after negotiation", "40 iterations")
+        raise RouteError(f"order {order}: nets A, Y cannot be routed together: the exact model is infeasible")
+
+    return found, outcome
+
+
+STAGE_ERRORS = {
+    "placement": "input pad of A reaches no Metal2 track",
+    "assembler": "the active under the VDD column covers no contact",
+    "exact model": "the exact model is infeasible",
+    "negotiation": "still in conflict after negotiation",
+}
+
+
+MIXES = [
+    (("assembler", "conflict"), 2, "assembler"),
+    (("conflict", "assembler"), 2, "exact model"),
+    (("placement", "conflict"), 2, "placement"),
+    (("conflict", "placement"), 2, "exact model"),
+    (("assembler", "conflict", "conflict"), 1, "assembler"),
+    (("placement", "assembler", "conflict"), 2, "placement"),
+    (("conflict",), 2, "exact model"),
+    (("assembler",), 2, "assembler"),
+    (("placement",), 2, "placement"),
+    (("conflict",), 0, "negotiation"),
+    (("assembler",) * 3, 2, "assembler"),
+    (("placement",) * 3, 2, "placement"),
+    (("conflict",) * 3, 2, "exact model"),
+    (("conflict",) * 3, 0, "negotiation"),
+]
+
+
+@pytest.mark.parametrize("stages, limit, stage", MIXES,
+                         ids=[f"{'-'.join(stages)}-exact{limit}" for stages, limit, _ in MIXES])
+def test_failed_cell_names_its_best_candidate(monkeypatch, capsys, stages, limit, stage):
+    # the first candidate in rank order, with the error of the stage that dropped it last
+    found, outcome = stand_in(stages)
+    monkeypatch.setattr(build, "EXACT", limit)
+    with pytest.raises(place.PlaceError) as failed:
+        synthesise_these(monkeypatch, found, outcome)
+    message = str(failed.value)
+    assert message.startswith(("nand2: order 1: ", "order 1: ")), message
+    assert STAGE_ERRORS[stage] in message
+    assert message.endswith(f" (the best of {len(stages)} candidates; every one failed)")
+    assert "order 2" not in message
+
+
+def test_candidate_lines_of_a_mixed_failure(monkeypatch, capsys):
+    # the first pass prints every candidate, the second each one given the exact model, past the count a note
+    found, outcome = stand_in(("assembler", "conflict", "placement", "conflict"))
+    monkeypatch.setattr(build, "EXACT", 1)
+    with pytest.raises(place.PlaceError, match=r"^nand2: order 1: the active under the VDD column covers no contact "
+                                               r"\(the best of 4 candidates; every one failed\)$"):
+        synthesise_these(monkeypatch, found, outcome)
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(": ", 2)[1] for line in lines] == [
+        "candidate 1 (order 1, 3 sites)", "candidate 2 (order 2, 3 sites)", "candidate 3 (order 3)",
+        "candidate 4 (order 4, 3 sites)", "candidate 4 (order 4)", "candidate 2 (order 2, exact model, 3 sites)"]
+    assert "no exact model, only the first 1 candidates in conflict get one" in lines[4]
+    assert "the exact model is infeasible" in lines[5]
