@@ -6,6 +6,7 @@ from aglay.geometry import pad_size
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "template" / "aglay.toml"
+# far below the 1 nm database unit and far above the rounding error of a sum of rule values
 EPS = 1e-6
 
 
@@ -142,9 +143,11 @@ def gaps(template, rules):
 
 
 def check(template, rules):
-    for name, have, need in gaps(template, rules):
-        if have + EPS < need:
-            raise TemplateError(f"template constraint broken: {name}: {have:.3f} um, needs {need:.3f} um")
+    # every short row, one a line; the comparison is written so that a gap of nan (a garbled value) is short too
+    short = [f"{name}: {have} um, needs {need} um" for name, have, need in gaps(template, rules)
+             if not have + EPS >= need]
+    if short:
+        raise TemplateError("template constraints broken:\n" + "\n".join(short))
 
 
 # built layouts

@@ -4,12 +4,12 @@ from types import SimpleNamespace
 import klayout.db as db
 import pytest
 
-from aglay import layers, layout, template
+from aglay import build, layers, layout, template
 from aglay.route import nm
 
 
 def broken(shape, table):
-    return {name for name, have, need in template.gaps(shape, table) if have + template.EPS < need}
+    return {name for name, have, need in template.gaps(shape, table) if round(have - need, 6) < 0}
 
 
 def test_template_meets_rules(shape, table):
@@ -24,16 +24,20 @@ def margin(shape, table, name):
     raise AssertionError(name)
 
 
-def reported(shape, table):
+def rows(message):
+    heading, *lines = message.splitlines()
+    assert heading == "template constraints broken:"
+    found = [line.split(": ")[0] for line in lines]
+    assert len(found) == len(set(found))
+    return found
+
+
+def named(shape, table):
     try:
         template.check(shape, table)
     except template.TemplateError as error:
-        return str(error).split(": ")[1]
-    return None
-
-
-def first_broken(shape, table):
-    return next((name for name, have, need in template.gaps(shape, table) if have + template.EPS < need), None)
+        return rows(str(error))
+    return []
 
 
 MOVES = {
@@ -62,22 +66,48 @@ MOVES = {
 }
 
 
-# one move can also break a row with less margin, and check names the first broken row of the table
+# one move can also break rows with less margin, and check names every one of them
 
 @pytest.mark.parametrize("name", sorted(MOVES))
 def test_gap_one_grid_step_short_fails(shape, table, name):
     moved = MOVES[name](shape, margin(shape, table, name) + table.grid)
     assert margin(moved, table, name) == pytest.approx(-table.grid)
-    assert name in broken(moved, table)
-    assert reported(moved, table) == first_broken(moved, table)
+    assert name in named(moved, table)
+    assert set(named(moved, table)) == broken(moved, table)
 
 
 @pytest.mark.parametrize("name", sorted(MOVES))
 def test_gap_exactly_met_passes(shape, table, name):
     moved = MOVES[name](shape, margin(shape, table, name))
     assert margin(moved, table, name) == pytest.approx(0)
-    assert name not in broken(moved, table)
-    assert reported(moved, table) == first_broken(moved, table)
+    assert name not in named(moved, table)
+    assert set(named(moved, table)) == broken(moved, table)
+
+
+@pytest.mark.parametrize("short, fails", [(1e-9, False), (0.001, True)])
+@pytest.mark.parametrize("name", sorted(MOVES))
+def test_float_error_passes_and_one_database_unit_fails(shape, table, name, short, fails):
+    moved = MOVES[name](shape, margin(shape, table, name) + short)
+    assert (name in named(moved, table)) == fails
+
+
+def test_garbled_template_value_fails_the_check(tmp_path, table):
+    # tomllib reads nan as a float, and every comparison with it is false
+    path = tmp_path / "nan.toml"
+    path.write_text(template.DEFAULT.read_text().replace("lower = 1.625          # NW.d", "lower = nan          # NW.d"))
+    shape = template.load(path)
+    assert shape.nwell_lower != shape.nwell_lower
+    assert named(shape, table) == ["NW.d N active to NWell", "NW.c NWell around P active"]
+
+
+def test_build_names_every_broken_row(monkeypatch, capsys, tmp_path, shape, table):
+    moved = replace(shape, n_active=(shape.n_active[0], shape.n_active[1] + 0.1))
+    assert len(broken(moved, table)) > 1
+    monkeypatch.setattr(template, "load", lambda *args: moved)
+    assert build.main(["--out", str(tmp_path), "aglay_inv_1"]) == 1
+    message = capsys.readouterr().err.removeprefix("build: ")
+    assert set(rows(message)) == broken(moved, table)
+    assert not (tmp_path / "gds").exists()
 
 
 def test_every_gap_has_a_case(shape, table):
