@@ -37,10 +37,15 @@ def gates(drawn, shape):
     return found
 
 
-def test_kinds_cover_every_finger_width(table, shape):
-    cell = place.fold(cdl.read(CASES / "synth_inv_fold3.cdl"), {"n": 0.98, "p": 1.09}, table.grid)
+@pytest.mark.parametrize("name, expected", [
+    ("synth_inv_fold3", [1.12]),
+    ("synth_inv_odd", [0.575, 0.58]),
+    ("synth_nand2_steps", [0.56, 0.565]),
+])
+def test_kinds_cover_every_finger_width(table, bands, name, expected):
+    cell = place.fold(cdl.read(CASES / f"{name}.cdl"), bands, table.grid)
     widths = sorted(kind.w for kind in devices.kinds(cell) if kind.model == "sg13_lv_pmos")
-    assert widths == [0.745, 0.75]
+    assert widths == expected
 
 
 @pytest.mark.parametrize("name", CELLS)

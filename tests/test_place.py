@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from aglay import cdl, geometry, order, place
+from aglay import build, cdl, geometry, order, place
 from aglay.place import PlaceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -294,22 +294,32 @@ def test_coarser_grid_moves_the_placement():
 
 # folding
 
-BANDS = {"n": 0.98, "p": 1.09}
+def test_build_folds_with_the_template_bands(monkeypatch, bands, table, shape):
+    seen = []
+
+    def stop(cell, found, grid):
+        seen.append((found, grid))
+        raise PlaceError("stopped at the fold")
+
+    monkeypatch.setattr(place, "fold", stop)
+    with pytest.raises(PlaceError, match="stopped at the fold"):
+        build.synthesise(cdl.read(CASES / "inv_fold.cdl"), None, None, None, table, shape, None)
+    assert seen == [(bands, table.grid)]
 
 
-def test_wide_pmos_folds_into_two_fingers():
-    cell = place.fold(cdl.read(CASES / "inv_fold.cdl"), BANDS, GRID)
+def test_kit_sized_pmos_stays_one_finger(bands):
+    cell = place.fold(cdl.read(CASES / "inv_fold.cdl"), bands, GRID)
     devices = {device.name: device for device in cell.devices}
-    assert (devices["MP1"].nf, devices["MP1"].w) == (2, 1.12)
+    assert (devices["MP1"].nf, devices["MP1"].w) == (1, 1.12)
     assert (devices["MN1"].nf, devices["MN1"].w) == (1, 0.74)
 
 
-def resized(row, width, nf=1):
+def resized(row, width, bands, nf=1):
     cell = cdl.read(CASES / "inv_fold.cdl")
     index = 0 if row == "n" else 1
     devices = list(cell.devices)
     devices[index] = replace(devices[index], w=width, nf=nf)
-    folded = place.fold(replace(cell, devices=tuple(devices)), BANDS, GRID)
+    folded = place.fold(replace(cell, devices=tuple(devices)), bands, GRID)
     return folded.devices[index]
 
 
@@ -317,25 +327,34 @@ def steps(value):
     return round(value / GRID)
 
 
-@pytest.mark.parametrize("width, count", [(1.09, 1), (1.095, 2), (2.18, 2), (2.185, 3)])
-def test_fold_at_the_band_edge(width, count):
-    device = resized("p", width)
+@pytest.mark.parametrize("width, widths", [(1.12, (1.12,)), (2.24, (1.12, 1.12)), (1.125, (0.565, 0.56))])
+def test_stated_folds_on_the_p_band(bands, width, widths):
+    assert bands["p"] == pytest.approx(1.12)
+    device = resized("p", width, bands)
+    assert (device.nf, device.finger_widths) == (len(widths), widths)
+
+
+@pytest.mark.parametrize("row", ["n", "p"])
+@pytest.mark.parametrize("multiple, past, count", [(1, 0, 1), (1, 1, 2), (2, 0, 2), (2, 1, 3)])
+def test_fold_at_the_band_edge(bands, row, multiple, past, count):
+    width = round(multiple * bands[row] + past * GRID, 6)
+    device = resized(row, width, bands)
     widths = list(device.finger_widths)
     assert device.nf == len(widths) == count
-    assert max(widths) <= BANDS["p"] + EPS
+    assert max(widths) <= bands[row] + EPS
     assert sum(steps(w) for w in widths) == steps(width)
 
 
 @pytest.mark.parametrize("row, width, nf, expected", [
-    ("p", 2.24, 1, (0.75, 0.745, 0.745)),
+    ("p", 2.245, 1, (0.75, 0.75, 0.745)),
     ("p", 1.155, 1, (0.58, 0.575)),
     ("n", 1.155, 1, (0.58, 0.575)),
     ("n", 1.155, 2, (0.58, 0.575)),
     ("n", 0.745, 1, (0.745,)),
 ])
-def test_folded_fingers_add_up_to_the_netlist_width(row, width, nf, expected):
+def test_folded_fingers_add_up_to_the_netlist_width(bands, row, width, nf, expected):
     # fingers one grid step apart where the steps do not divide evenly
-    device = resized(row, width, nf)
+    device = resized(row, width, bands, nf)
     widths = tuple(device.finger_widths)
     assert widths == expected
     assert all(w == pytest.approx(steps(w) * GRID, abs=1e-9) for w in widths)
@@ -343,18 +362,20 @@ def test_folded_fingers_add_up_to_the_netlist_width(row, width, nf, expected):
     assert device.w == pytest.approx(width, abs=1e-9)
 
 
-def test_unequal_fingers_keep_their_widths_in_the_placement():
+def test_unequal_fingers_keep_their_widths_in_the_placement(bands):
     cell = cdl.read(CASES / "inv_fold.cdl")
-    wide = replace(cell.devices[1], w=2.24)
-    cell = place.fold(replace(cell, devices=(cell.devices[0], wide)), BANDS, GRID)
+    wide = replace(cell.devices[1], w=2.245)
+    cell = place.fold(replace(cell, devices=(cell.devices[0], wide)), bands, GRID)
     placement = place.place(cell, RULES, SITE, GRID)
     check_geometry(placement)
     widths = sorted(slot.p.w for slot in placement.slots if slot.p is not None)
-    assert widths == [0.745, 0.745, 0.75]
+    assert widths == [0.745, 0.75, 0.75]
 
 
-def test_unequal_fingers_share_a_slot():
-    cell = place.fold(cdl.read(CASES / "inv_fold.cdl"), BANDS, GRID)
+def test_unequal_fingers_share_a_slot(bands):
+    cell = cdl.read(CASES / "inv_fold.cdl")
+    wide = replace(cell.devices[1], w=2.24)
+    cell = place.fold(replace(cell, devices=(cell.devices[0], wide)), bands, GRID)
     placement = place.place(cell, RULES, SITE, GRID)
     check_geometry(placement)
     assert len(placement.slots) == 2
@@ -362,12 +383,12 @@ def test_unequal_fingers_share_a_slot():
     assert all(slot.p is not None for slot in placement.slots)
 
 
-def test_fingers_take_their_widths_in_index_order():
+def test_fingers_take_their_widths_in_index_order(bands):
     cell = cdl.read(CASES / "inv_fold.cdl")
-    wide = replace(cell.devices[1], w=2.24)
-    cell = place.fold(replace(cell, devices=(cell.devices[0], wide)), BANDS, GRID)
+    wide = replace(cell.devices[1], w=2.245)
+    cell = place.fold(replace(cell, devices=(cell.devices[0], wide)), bands, GRID)
     for candidate in place.candidates(cell, RULES, SITE, GRID):
-        assert [slot.p.w for slot in candidate.slots if slot.p is not None] == [0.75, 0.745, 0.745]
+        assert [slot.p.w for slot in candidate.slots if slot.p is not None] == [0.75, 0.75, 0.745]
 
 
 @pytest.mark.parametrize("nf, widths", [(2, (0.37,)), (0, ()), (2, (0.37, 0.0))])
@@ -419,16 +440,16 @@ def finger_counts(pairing):
     return counts
 
 
-def test_pairings_are_bounded():
+def test_pairings_are_bounded(bands):
     cell = cdl.read(CASES / "latch20.cdl")
-    found = list(order.pairings(place.fold(cell, BANDS, GRID).devices))
+    found = list(order.pairings(place.fold(cell, bands, GRID).devices))
     assert 1 < len(found) <= order.PAIRINGS
     for pairing in found:
-        assert finger_counts(pairing) == {d.name: d.nf * d.m for d in place.fold(cell, BANDS, GRID).devices}
+        assert finger_counts(pairing) == {d.name: d.nf * d.m for d in place.fold(cell, bands, GRID).devices}
 
 
-def test_twenty_devices_take_the_greedy_search():
-    cell = place.fold(cdl.read(CASES / "latch20.cdl"), BANDS, GRID)
+def test_twenty_devices_take_the_greedy_search(bands):
+    cell = place.fold(cdl.read(CASES / "latch20.cdl"), bands, GRID)
     found = [c for c in place.candidates(cell, RULES, SITE, GRID, reserve=0) if isinstance(c, place.Placement)]
     assert len(found) == place.CANDIDATES
     assert len({layout(candidate) for candidate in found}) == len(found)
@@ -548,8 +569,8 @@ def test_reserve_orders_follow_the_ranked_ones_by_demand(monkeypatch, swap):
     assert orders() == orders(reserve=2)
 
 
-def test_reserve_orders_are_numbered_after_the_ranked_ones():
-    cell = place.fold(cdl.read(CASES / "latch20.cdl"), BANDS, GRID)
+def test_reserve_orders_are_numbered_after_the_ranked_ones(bands):
+    cell = place.fold(cdl.read(CASES / "latch20.cdl"), bands, GRID)
     found = [c for c in place.candidates(cell, RULES, SITE, GRID, count=2, reserve=3)]
     assert all(isinstance(c, place.Placement) for c in found)
     assert sorted({c.order for c in found}) == [1, 2, 3, 4, 5]
@@ -720,8 +741,8 @@ def test_held_pad_takes_the_nearest_track_and_the_lower_on_a_tie():
 SYNTH = ROOT / "tests" / "cases" / "synth"
 
 
-def folded(path):
-    return place.fold(cdl.read(path), BANDS, GRID)
+def folded(path, bands):
+    return place.fold(cdl.read(path), bands, GRID)
 
 
 def arranged(cell):
@@ -759,9 +780,15 @@ def chain(slots, row):
     return [fingers[0].left] + [finger.right for finger in fingers]
 
 
-@pytest.mark.parametrize("name, output", [("latch10", "Q"), ("latch20", "qi")])
-def test_clocked_inverter_takes_split_slots_and_fewer_breaks(name, output):
-    found = arranged(folded(CASES / f"{name}.cdl"))
+@pytest.mark.parametrize("name, output", [
+    ("latch10", "Q"),
+    pytest.param("latch20", "qi", marks=pytest.mark.xfail(strict=True, reason=(
+        "on the template's 1.12 um P band MP7 and MP8 stay one finger, and the best order by gate has 3 breaks "
+        "(8.54 um estimated); the split pairings reach 2 breaks (10.04 um) but price no lower than 40 against 28, "
+        "so they are not offered"))),
+])
+def test_clocked_inverter_takes_split_slots_and_fewer_breaks(bands, name, output):
+    found = arranged(folded(CASES / f"{name}.cdl", bands))
     by_gate = min(breaks for breaks, _, slots in found if not split(slots))
     breaks, _, slots = min(found, key=lambda entry: entry[:2])
     assert breaks < by_gate
@@ -771,8 +798,8 @@ def test_clocked_inverter_takes_split_slots_and_fewer_breaks(name, output):
     assert chain(clocked, 1) in (["VDD", "b1", "n1", "b2", "VDD"], ["VDD", "b2", "n1", "b1", "VDD"])
 
 
-def test_transmission_gate_mux_pairs_each_gate_with_its_complement():
-    cell = folded(CASES / "tgmux2.cdl")
+def test_transmission_gate_mux_pairs_each_gate_with_its_complement(bands):
+    cell = folded(CASES / "tgmux2.cdl", bands)
     pairs = [{(n and n.name, p and p.name) for n, p, _ in pairing} for pairing in offered(cell)]
     assert any({("MN0", "MP0"), ("MN1", "MP1")} <= found for found in pairs)
 
@@ -791,15 +818,15 @@ CLOCKED = ("synth_clkinv", "synth_dand2", "synth_dff", "synth_dlat", "synth_mux2
 
 @pytest.mark.parametrize("path", [path for path in sorted(SYNTH.glob("*.cdl")) if path.stem not in CLOCKED],
                          ids=lambda path: path.stem)
-def test_static_cells_keep_their_gates_in_every_slot(path):
-    found = arranged(folded(path))
+def test_static_cells_keep_their_gates_in_every_slot(bands, path):
+    found = arranged(folded(path, bands))
     assert found and not any(split(slots) for *_, slots in found)
 
 
 # synth_dff takes 9 s to arrange, so only the suite's build places it
 @pytest.mark.parametrize("name", [name for name in CLOCKED if name != "synth_dff"])
-def test_clocked_suite_cells_take_split_slots(name):
-    found = arranged(folded(SYNTH / f"{name}.cdl"))
+def test_clocked_suite_cells_take_split_slots(bands, name):
+    found = arranged(folded(SYNTH / f"{name}.cdl", bands))
     assert any(split(slots) for *_, slots in found)
 
 
@@ -807,8 +834,8 @@ def names(pairing):
     return tuple(sorted((n.name if n else "", p.name if p else "", count) for n, p, count in pairing))
 
 
-def test_split_pairings_are_bounded(monkeypatch):
-    cell = folded(CASES / "latch10.cdl")
+def test_split_pairings_are_bounded(monkeypatch, bands):
+    cell = folded(CASES / "latch10.cdl", bands)
     fingers = {device.name: device.nf * device.m for device in cell.devices}
     found = offered(cell)
     assert 1 < len(found) <= order.ALIGNED
@@ -821,10 +848,10 @@ def test_split_pairings_are_bounded(monkeypatch):
         assert offered(cell) == found[:limit]
 
 
-def test_split_pairings_repeat():
-    latch = folded(CASES / "latch20.cdl")
+def test_split_pairings_repeat(bands):
+    latch = folded(CASES / "latch20.cdl", bands)
     assert offered(latch) == offered(latch)
-    latch = folded(CASES / "latch10.cdl")
+    latch = folded(CASES / "latch10.cdl", bands)
     assert arranged(latch) == arranged(latch)
 
 
