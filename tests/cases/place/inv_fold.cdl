@@ -1,4 +1,4 @@
-* inverter whose PMOS is wider than the P band
+* inverter whose 1.12 um PMOS fills the P band and stays one finger
 .SUBCKT inv_fold A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
