@@ -1,11 +1,15 @@
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+RAILS = ("VDD", "VSS")
 DIRECTIONS = ("I", "O", "B")
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)$")
 SCALE = {"": 1e6, "u": 1.0, "n": 1e-3}
+
+# the template ties the substrate to VSS and the NWell to VDD
+BODIES = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VDD"}
 
 
 class CdlError(Exception):
@@ -46,6 +50,17 @@ class Cell:
     ports: tuple
     pininfo: dict
     devices: tuple
+    spelling: dict = field(default_factory=dict)
+
+    def spelt(self, net):
+        # the netlist's own spelling of a rail, which every view keeps
+        return self.spelling.get(net, net)
+
+
+def rail(net):
+    """VDD or VSS for a rail in any case, else None."""
+    upper = net.upper()
+    return upper if upper in RAILS else None
 
 
 def cards(text):
@@ -115,6 +130,40 @@ def device(path, number, fields):
                   values["w"], values["l"], values.get("ng", 1), values.get("m", 1))
 
 
+def check_body(path, number, found, spelt=None):
+    needed = BODIES[found.model]
+    if rail(found.bulk) != needed:
+        needed = (spelt or {}).get(needed.lower(), needed)
+        raise CdlError(path, number, f"device {found.name} has body {found.bulk}, "
+                                     f"but the template ties every {found.model} body to {needed}")
+
+
+def check_nets(path, cell, lines, subckt):
+    # an idle port or a floating gate stops here, not after every placement candidate has failed
+    diffusion = {net for found in cell.devices for net in (found.drain, found.source)}
+    reached = diffusion | {found.gate for found in cell.devices}
+    for port in cell.ports:
+        if rail(port) is None and port not in reached:
+            raise CdlError(path, subckt, f"port {port} reaches no device")
+    for found in cell.devices:
+        net = found.gate
+        if net in diffusion or net in cell.ports or rail(net):
+            continue
+        gates = [other.name for other in cell.devices if other.gate == net]
+        raise CdlError(path, lines[found.name], f"net {net} reaches only the gates of {', '.join(gates)}, "
+                                                "and no source, drain or port drives it")
+
+
+def canonical(cell):
+    """The cell with its rails named VDD and VSS, and their own spelling kept for the views."""
+    name = lambda net: rail(net) or net
+    spelling = {rail(port): port for port in cell.ports if rail(port) and rail(port) != port}
+    devices = tuple(replace(found, drain=name(found.drain), gate=name(found.gate), source=name(found.source),
+                            bulk=name(found.bulk)) for found in cell.devices)
+    return Cell(cell.name, tuple(name(port) for port in cell.ports),
+                {name(port): direction for port, direction in cell.pininfo.items()}, devices, spelling)
+
+
 def read(path):
     path = Path(path)
     try:
@@ -126,6 +175,8 @@ def read(path):
     spelt = {}
     pininfo = {}
     devices = []
+    lines = {}
+    subckt = 0
     ended = False
     end = max(1, len(text.splitlines()))
     for number, line in cards(text):
@@ -144,6 +195,7 @@ def read(path):
             if len({port.lower() for port in ports}) != len(ports):
                 raise CdlError(path, number, f"{name} lists a port twice (SPICE names ignore case)")
             spelt = {port.lower(): port for port in ports}
+            subckt = number
             continue
         if name is None:
             raise CdlError(path, number, f"{fields[0]} before any .SUBCKT")
@@ -152,9 +204,10 @@ def read(path):
                 port, colon, direction = field.rpartition(":")
                 if not colon or direction.upper() not in DIRECTIONS:
                     raise CdlError(path, number, f"PININFO entry {field} is not PORT:I, PORT:O or PORT:B")
-                if port not in ports:
+                own = spelt.get(port.lower())
+                if own is None or own not in ports:
                     raise CdlError(path, number, f"PININFO names {port}, which is not a port of {name}")
-                pininfo[port] = direction.upper()
+                pininfo[own] = direction.upper()
         elif head == ".ENDS":
             if len(fields) > 2 or (len(fields) == 2 and fields[1] != name):
                 raise CdlError(path, number, f".ENDS does not close {name}")
@@ -170,11 +223,15 @@ def read(path):
                 if first != net:
                     raise CdlError(path, number, f"device {found.name}: nets {first} and {net} differ only in case, "
                                                  "and SPICE reads them as one net")
+            check_body(path, number, found, spelt)
             devices.append(found)
+            lines[found.name] = number
         else:
             raise CdlError(path, number, f"card {fields[0]} is not understood (.SUBCKT, M device, .ENDS)")
     if name is None:
         raise CdlError(path, end, "no .SUBCKT")
     if not ended:
         raise CdlError(path, end, f"{name} has no .ENDS")
-    return Cell(name, ports, pininfo, tuple(devices))
+    cell = Cell(name, ports, pininfo, tuple(devices))
+    check_nets(path, cell, lines, subckt)
+    return canonical(cell)

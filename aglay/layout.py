@@ -572,6 +572,9 @@ class Assembly:
         metal = db.Region(self.top.shapes(self.index["Metal1"])).merged()
         text = self.index["Metal1.text"]
         pin = self.index["Metal1.pin"]
+
+        # labels keep the netlist's own spelling of the rails
+        spelling = getattr(self.cell, "spelling", {})
         for net in self.ports:
             if net in POWER:
                 centre = db.Point(self.width // 2, 0 if net == "VSS" else self.height)
@@ -581,7 +584,7 @@ class Assembly:
             pieces = [poly for poly in metal.each() if poly.inside(centre)]
             for poly in pieces:
                 self.top.shapes(pin).insert(poly)
-            self.top.shapes(text).insert(db.Text(net, db.Trans(centre.x, centre.y)))
+            self.top.shapes(text).insert(db.Text(spelling.get(net, net), db.Trans(centre.x, centre.y)))
 
     def write(self, path):
         path = Path(path)

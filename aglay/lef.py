@@ -70,9 +70,9 @@ def macro(gds_path, name, entry, template):
         if shape.is_empty():
             raise LefError(f"{name}: label {pin} is not on a Metal1 pin shape")
         covered += shape
-        use = POWER.get(pin, "SIGNAL")
+        use = POWER.get(pin.upper(), "SIGNAL")
         lines += [f"  PIN {pin}", f"    DIRECTION {directions.get(pin, 'INOUT')} ;", f"    USE {use} ;"]
-        if pin in POWER:
+        if use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        RECT {' '.join(box)} ;" for box in rectangles(shape, dbu)]

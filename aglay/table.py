@@ -23,14 +23,25 @@ def read(path=DEFAULT):
 
 
 def check_ports(name, entry, ports):
+    # rails in any case, as SPICE reads them; signal pins as the table spells them
     named = list(entry.get("inputs", [])) + list(entry.get("outputs", {})) + list(POWER)
-    missing = [pin for pin in named if pin not in ports]
+    own = {cdl.rail(port) or port: port for port in ports}
+    spelt = {port.lower(): port for port in ports}
+    for pin in named:
+        if pin not in own and pin.lower() in spelt:
+            raise TableError(f"{name}: the cell table names pin {pin}, "
+                             f"which its .SUBCKT line spells {spelt[pin.lower()]}")
+    missing = [pin for pin in named if pin not in own]
     if missing:
         raise TableError(f"{name}: the cell table names pins {missing} that its .SUBCKT line lacks")
-    unnamed = [port for port in ports if port not in named]
+    unnamed = [port for pin, port in own.items() if pin not in named]
     if unnamed:
         raise TableError(f"{name}: .SUBCKT ports {unnamed} are not pins in the cell table")
     return list(ports)
+
+
+def is_power(pin):
+    return cdl.rail(pin) is not None
 
 
 def ports(name, entry, folder=CELLS):
@@ -43,7 +54,8 @@ def ports(name, entry, folder=CELLS):
         raise TableError(f"{name}: no port order, {error}") from None
     if cell.name != name:
         raise TableError(f"{name}: {folder}/{name}.cdl holds {cell.name}")
-    return check_ports(name, entry, cell.ports)
+    check_ports(name, entry, cell.ports)
+    return [cell.spelt(port) for port in cell.ports]
 
 
 def from_pininfo(cell):
@@ -57,5 +69,5 @@ def from_pininfo(cell):
         "lef_class": "CORE",
         "inputs": [port for port in signal if cell.pininfo[port] == "I"],
         "outputs": {port: "" for port in signal if cell.pininfo[port] == "O"},
-        "ports": list(cell.ports),
+        "ports": [cell.spelt(port) for port in cell.ports],
     }

@@ -56,7 +56,7 @@ def module(name, entry, library):
     if pins != set(inputs) | set(outputs):
         raise VerilogError(f"{name}: Liberty pins {sorted(pins)} differ from the cell table")
 
-    ports = [pin for pin in table_file.ports(name, entry) if pin not in table_file.POWER]
+    ports = [pin for pin in table_file.ports(name, entry) if not table_file.is_power(pin)]
     lines.append(f"module {name} ({', '.join(ports)});")
     lines += [f"  {'input' if pin in inputs else 'output'} {pin};" for pin in ports]
     lines.append("")

@@ -29,6 +29,7 @@ synth_xor2_kitsize = "sg13g2_xor2_1"
 # to sg13g2_inv_1, and those with two fingers or the 2.24 um PMOS of sg13g2_inv_2 to that cell
 synth_inv_fold = "sg13g2_inv_1"
 synth_inv_l135 = "sg13g2_inv_1"
+synth_inv_lower = "sg13g2_inv_1"
 synth_inv_odd = "sg13g2_inv_1"
 synth_inv_small = "sg13g2_inv_1"
 synth_inv_fold3 = "sg13g2_inv_2"
