@@ -18,6 +18,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/aglay_%.lib)
 CORE_LIBS := $(CORNERS:%=build/lib/core_%.lib)
 VIEWS := build/lef/aglay.lef $(LIBS) $(CORE_LIBS) build/verilog/aglay.v
+ENERGY := build/lib/aglay_inv_1.energy
 
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 LAYER_MAP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
@@ -39,7 +40,7 @@ endef
 
 .PHONY: all venv cells extracted views blocks update-views test check signoff-core signoff-full pending suite clean
 
-all: $(VIEWS) blocks
+all: views blocks
 
 blocks: build/block/core.odb build/block/core.gds
 
@@ -59,6 +60,8 @@ cells: $(GDS)
 
 extracted: $(EXTRACTED)
 
+views: $(VIEWS) $(ENERGY)
+
 build/gds/%.gds: cells/%.cdl $(SOURCES) | $(READY)
 	$(PYTHON) -m aglay.build --out build $*
 
@@ -77,6 +80,12 @@ build/lib/core_%.lib: build/lib/aglay_%.lib | $(READY)
 
 build/verilog/aglay.v: build/lib/aglay_typ_1p20V_25C.lib | $(READY)
 	$(PYTHON) -m aglay.verilog --lib $< --out $@ $(CELLS)
+
+# rise less fall energy of aglay_inv_1 against its hand figure
+$(ENERGY): build/lib/aglay_typ_1p20V_25C.lib build/extracted/aglay_inv_1.spice | $(READY)
+	$(PYTHON) -m aglay.energy --liberty $< --netlist build/extracted/aglay_inv_1.spice > $@.tmp \
+		|| { cat $@.tmp; rm -f $@ $@.tmp; exit 1; }
+	@cat $@.tmp; mv $@.tmp $@
 
 build/block/settings.tcl: $(SOURCES) | $(READY)
 	@mkdir -p $(@D)
@@ -119,7 +128,7 @@ check:
 	@rm -f build/stages.txt
 	$(call stage,virtual environment,$(MAKE) --no-print-directory venv)
 	$(call stage,unit tests,$(MAKE) --no-print-directory test)
-	$(call stage,first-release cells and views,$(MAKE) --no-print-directory $(VIEWS))
+	$(call stage,first-release cells and views,$(MAKE) --no-print-directory views)
 	$(call stage,core block,$(MAKE) --no-print-directory blocks)
 	$(call stage,signoff core,$(MAKE) --no-print-directory signoff-core)
 	$(call stage,synthesis suite,$(MAKE) --no-print-directory suite)

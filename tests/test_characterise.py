@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from aglay import characterise as ch
+from aglay import energy
 from aglay import liberty
 
 CASES = Path(__file__).parent / "cases" / "characterise"
@@ -351,6 +352,17 @@ KIT_TABLES = {
 }
 
 
+def kit_library():
+    kit = liberty.read(KIT_LIB / "sg13g2_stdcell_typ_1p20V_25C.lib")
+    return kit, kit.one("cell", "sg13g2_inv_1").one("pin", "Y")
+
+
+def kit_cycle_energy(output):
+    group = output.one("internal_power")
+    rise, fall = (np.array(liberty.table_values(group.one(name))) for name in ("rise_power", "fall_power"))
+    return (rise + fall).tolist()
+
+
 @pytest.fixture(scope="module")
 def kit_inverter(tmp_path_factory):
     table = ch.read_cell_table(CASES / "kit_cells.toml")
@@ -358,13 +370,16 @@ def kit_inverter(tmp_path_factory):
     cell.netlist = KIT_SPICE
     cell.ports = ch.subckt_ports(KIT_SPICE, cell.name)
 
-    kit = liberty.read(KIT_LIB / "sg13g2_stdcell_typ_1p20V_25C.lib")
-    output = kit.one("cell", "sg13g2_inv_1").one("pin", "Y")
+    # energy is compared where the kit's own rise plus fall is steady, because its first
+    # two loads differ by 29 % at the fastest input
+    kit, output = kit_library()
     slews, loads = liberty.template_index(kit, output.one("timing").one("cell_rise"))
-    row, column = KIT_POINT
-    point = (slews[row], loads[column])
-    edges = ch.measure_points(cell, TYPICAL, [point], tmp_path_factory.mktemp("kit"), str(KIT_ROOT))
-    measured = {group.output_rises: group_edges[point] for group, group_edges in edges.items()}
+    energy_point, _ = energy.steady_point(kit_cycle_energy(output))
+    chosen = {quantity: energy_point if quantity == "energy" else KIT_POINT for quantity in KIT_TABLES}
+    points = {quantity: (slews[row], loads[column]) for quantity, (row, column) in chosen.items()}
+    edges = ch.measure_points(cell, TYPICAL, sorted(set(points.values())), tmp_path_factory.mktemp("kit"),
+                              str(KIT_ROOT))
+    measured = {group.output_rises: group_edges for group, group_edges in edges.items()}
 
     # our energy is supply energy per edge in pJ less the load's charge; the kit's Liberty does not
     # state how its rise_power and fall_power are split
@@ -372,13 +387,15 @@ def kit_inverter(tmp_path_factory):
     for quantity, (kind, rise, fall) in KIT_TABLES.items():
         group = output.one(kind)
         assert liberty.template_index(kit, group.one(rise)) == (slews, loads)
+        row, column = chosen[quantity]
         kit_pair = tuple(liberty.table_values(group.one(name))[row][column] for name in (rise, fall))
-        pairs[quantity] = ((getattr(measured[True], quantity), getattr(measured[False], quantity)), kit_pair)
+        ours = tuple(getattr(measured[rises][points[quantity]], quantity) for rises in (True, False))
+        pairs[quantity] = (ours, kit_pair)
     return pairs
 
 
-ENERGY_MISS = ("the kit's rise_power and fall_power differ by 1.5 % here, while ours puts the output node's charge "
-               "on the rising edge; only their sum agrees")
+ENERGY_MISS = ("the kit splits its energy about evenly between the edges (rise_power and fall_power 5 % apart "
+               "here), while ours puts the output node's charge on the rising edge; only their sum is compared")
 
 
 def match_edges(quantity, rise, fall, kit_rise, kit_fall):
@@ -417,6 +434,15 @@ def test_swapped_edges_fail(quantity):
         match_edges(quantity, 0.020, 0.030, 0.030, 0.020)
 
 
+def test_kit_energy_point_has_steady_neighbours():
+    table = kit_cycle_energy(kit_library()[1])
+    point, step = energy.steady_point(table)
+    old = energy.largest_step(table, *KIT_POINT)
+    print(f"kit rise plus fall: {point} steps {step:.1%} to a neighbour, {KIT_POINT} {old:.1%}")
+    assert point == (2, 4)
+    assert step <= energy.KIT_STEP < old
+
+
 @pytest.mark.parametrize("quantity", [
     "delay",
     "slew",
@@ -430,6 +456,8 @@ def test_kit_inverter_edges_match_kit_liberty(kit_inverter, quantity):
 def test_kit_inverter_cycle_energy_near_kit_liberty(kit_inverter):
     # a rise and a fall together, which does not depend on how the energy is split between them
     (rise, fall), (kit_rise, kit_fall) = kit_inverter["energy"]
+    print(f"rise plus fall {(rise + fall) * 1e3:.3f} fJ against the kit's {(kit_rise + kit_fall) * 1e3:.3f} fJ "
+          f"({(rise + fall) / (kit_rise + kit_fall) - 1:+.1%})")
     assert rise + fall == pytest.approx(kit_rise + kit_fall, rel=0.1)
 
 
