@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from aglay import liberty
+from aglay import cdl, liberty
 from aglay import table as table_file
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -213,7 +213,9 @@ def deck_header(cell, corner, pdk_root, title):
 
 
 def instance(cell, name, nodes, supply="vdd"):
-    nodes = {**nodes, "VDD": supply, "VSS": "0"}
+    # rails in any case, as the extracted netlist keeps the schematic's spelling
+    rails = {"VDD": supply, "VSS": "0"}
+    nodes = {**nodes, **{port: rails[cdl.rail(port)] for port in cell.ports if cdl.rail(port)}}
     missing = [port for port in cell.ports if port not in nodes]
     if missing:
         raise CharacteriseError(f"{cell.name}: port {', '.join(missing)} is neither a pin nor a supply")

@@ -204,6 +204,12 @@ def test_port_that_is_no_pin_fails():
         ch.instance(cell, "x1", {"A": "a", "Y": "y"})
 
 
+def test_rails_in_lower_case_take_the_supplies():
+    cell = spec()
+    cell.ports = ["A", "Y", "vdd", "Vss"]
+    assert ch.instance(cell, "x1", {"A": "a", "Y": "y"}, supply="vdd_corner") == "x1 a y vdd_corner 0 " + cell.name
+
+
 # measurement
 
 @pytest.mark.parametrize("output_rises", [False, True])
