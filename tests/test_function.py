@@ -479,9 +479,9 @@ def test_patch_that_does_not_apply_fails(tmp_path):
         apply_fault(SYNTH / "synth_mux2_tg.cdl", patch, tmp_path / "fault")
 
 
-@pytest.mark.parametrize("name", BENCHES)
-def test_fault_patch_says_it_is_a_test_bug(name):
-    first = (FAULTS / FAULT_PHASES[name][0]).read_text(encoding="utf-8").splitlines()[0]
+@pytest.mark.parametrize("patch", sorted(path.name for path in FAULTS.glob("*.patch")))
+def test_fault_patch_says_it_is_a_test_bug(patch):
+    first = (FAULTS / patch).read_text(encoding="utf-8").splitlines()[0]
     assert first.startswith("Deliberate test bug")
 
 
@@ -506,3 +506,20 @@ def test_broken_netlist_fails_its_bench(name, tmp_path):
     print("\n".join(text for _, text in failures))
     assert failures, f"{patch} passed the {name} bench"
     assert {phase for phase, _ in failures} == phases
+
+
+# breaks these benches cannot see, kept as listed misses
+UNSEEN = {
+    "synth_dlat": "synth_dlat_feedback.patch",
+    "synth_dand2": "synth_dand2_foot.patch",
+}
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the break leaves every sampled level right at tt (signoff/pending)")
+@pytest.mark.parametrize("name", UNSEEN)
+def test_unseen_break_fails_its_bench(name, tmp_path):
+    bench = BENCHES[name]()
+    netlist = apply_fault(SYNTH / f"{name}.cdl", FAULTS / UNSEEN[name], tmp_path / "fault")
+    values = simulate(bench, netlist, tmp_path / "run")
+    assert judge(bench, values), f"{UNSEEN[name]} passed the {name} bench"
