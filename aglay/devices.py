@@ -3,7 +3,6 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from aglay import layers
 
 GENERATOR = {"sg13_lv_nmos": "sg13g2::sg13_lv_nmos", "sg13_lv_pmos": "sg13g2::sg13_lv_pmos"}
 
@@ -90,22 +89,6 @@ def generate(cell, folder):
         path = folder / f"{kind.name}.gds"
         if not path.is_file() or path.stat().st_size < 200:
             raise DeviceError(f"{cell.name}: Magic wrote no layout for {kind.name}:\n{log[-800:]}")
-        drawn = gate_length(path)
-        if drawn != round(kind.l * 1000):
-            raise DeviceError(f"{cell.name}: Magic draws the {kind.model} gate of l = {kind.l:g} um "
-                              f"{drawn / 1000:g} um long, so the layout cannot match the netlist")
         result[kind] = path
     return result
 
-
-def gate_length(path):
-    # in nm, across the channel where the generated poly crosses the active
-    import klayout.db as db
-
-    written = db.Layout()
-    written.read(str(path))
-    top = written.top_cell()
-    channel = (layers.region(written, top, "GatPoly") & layers.region(written, top, "Activ")).bbox()
-    if channel.empty():
-        raise DeviceError(f"{path}: the generated device has no gate over its active")
-    return round(channel.width() * written.dbu * 1000)

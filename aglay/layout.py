@@ -72,44 +72,50 @@ class Assembly:
     # devices
 
     def place_devices(self):
-        # Magic's gate poly is kept; the active is drawn here, because Magic's runs 0.34 um past the gate
-        # and would come within Gat.d of a narrower neighbour's poly
-        sources = {}
+        # Magic's device is read only to confirm its active. The active is drawn here because Magic's runs 0.34 um
+        # past the gate and would come within Gat.d of a narrower neighbour's poly, and the gate because Magic
+        # rounds some lengths on the grid to 10 nm (0.135 um comes out 0.14 um)
+        generated = set()
         for kind, path in self.device_gds.items():
             source = db.Layout()
             source.read(str(path))
-            top = source.top_cell()
-            scale = db.ICplxTrans(source.dbu / self.layout.dbu)
-            found = {}
-            for name in ("GatPoly", "Activ"):
-                index = source.find_layer(*layers.GDS[name])
-                found[name] = db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).transformed(scale)
-            if found["Activ"].is_empty():
+            index = source.find_layer(*layers.GDS["Activ"])
+            if index is None or db.Region(source.top_cell().begin_shapes_rec(index)).is_empty():
                 raise LayoutError(f"{self.cell.name}: the generated layout of {kind.name} has no active")
-            sources[kind] = (found["GatPoly"], found["Activ"].bbox())
+            generated.add(kind)
         self.shared = self.shared_columns()
         self.spans = self.finger_spans()
         slots = self.placement.slots
         for left, row, column in self.shared:
             if len({self.spans[slots[k].x, row] for k in (left, left + 1)}) > 1:
                 self.unequal[row, column.x] = self.meeting(left, row, self.spans)
+        endcap = nm(self.rules["Gat.c"])
         for i, slot in enumerate(slots):
             for finger, row in ((slot.n, "n"), (slot.p, "p")):
                 if finger is None:
                     continue
                 device = self.cell_device(finger.device)
                 kind = devices.Kind(device.model, finger.w, device.l, 1)
-                if kind not in sources:
+                if kind not in generated:
                     raise LayoutError(f"{self.cell.name}: no generated layout for {kind.name}")
                 low, high = self.spans[slot.x, row]
 
-                # Magic draws a width of odd grid steps one step wider about its origin, so its active is
-                # matched at the band's outer edge and the extra step of its poly lies in the channel
-                poly, generated = sources[kind]
-                dy = low - generated.bottom if row == "n" else high - generated.top
-                self.top.shapes(self.index["GatPoly"]).insert(poly.transformed(db.Trans(nm(slot.x), dy)))
+                # gate over the active with Gat.c beyond its outer edge; the stripe to the channel is drawn by gates()
+                left, right = self.gate_edges(slot.x, finger.l)
+                bottom, top = (low - endcap, high) if row == "n" else (low, high + endcap)
+                self.box("GatPoly", (left, bottom, right, top))
                 for box in self.finger_active(i, row, finger, low, high):
                     self.box("Activ", box)
+
+    def gate_edges(self, x, length):
+        # both edges on the grid. A length of an odd number of grid steps leaves the gate's centre half a step left
+        # of the slot's x, inside the half length rounded up that the placer keeps clear on each side.
+        x, length = nm(x), nm(length)
+        if length <= 0 or length % self.grid or x % self.grid:
+            raise LayoutError(f"{self.cell.name}: a gate of {length / NM:g} um at x = {x / NM:g} um "
+                              f"cannot be drawn with both edges on the {self.grid / NM:g} um grid")
+        left = x - (length // self.grid + 1) // 2 * self.grid
+        return left, left + length
 
     def finger_active(self, i, row, finger, low, high):
         # diffusion out to both columns. On a column shared with a finger of another span, the full column is
@@ -127,8 +133,9 @@ class Assembly:
                 continue
             j, side = (left + 1, 1) if i == left else (left, -1)
             bottom, top = self.unequal[row, column.x]
-            stripe = max(nm(gate.l) for gate in (slots[j].n, slots[j].p) if gate is not None)
-            limit = nm(slots[j].x) - side * ((stripe + 1) // 2 + poly_space)
+            stripe = max(gate.l for gate in (slots[j].n, slots[j].p) if gate is not None)
+            near = self.gate_edges(slots[j].x, stripe)[0 if side > 0 else 1]
+            limit = near - side * poly_space
             core[side] = min(reach[side], limit) if side > 0 else max(reach[side], limit)
             pieces.append((min(x, reach[side]), bottom, max(x, reach[side]), top))
         return [(core[-1], low, core[1], high)] + pieces
@@ -375,7 +382,6 @@ class Assembly:
                 runs.append((None, []))
                 continue
             net = slot.gate_heads()[0].net
-            x = nm(slot.x)
             contact_x = nm(slot.contact_x)
 
             # each half of the stripe as long as its own gate, so that it meets the device's poly without a step
@@ -383,12 +389,13 @@ class Assembly:
             for finger, row in ((slot.n, "n"), (slot.p, "p")):
                 if finger is None:
                     continue
-                own = nm(finger.l)
-                length = max(length, own)
+                length = max(length, finger.l)
                 low, high = self.spans[slot.x, row]
                 bottom, top = (high, pad_y) if row == "n" else (pad_y, low)
-                self.box("GatPoly", (x - own // 2, bottom, x + own // 2, top))
-            self.box("GatPoly", (min(x - length // 2, contact_x - head), pad_y - head, max(x + length // 2, contact_x + head), pad_y + head))
+                left, right = self.gate_edges(slot.x, finger.l)
+                self.box("GatPoly", (left, bottom, right, top))
+            left, right = self.gate_edges(slot.x, length)
+            self.box("GatPoly", (min(left, contact_x - head), pad_y - head, max(right, contact_x + head), pad_y + head))
             pad = self.head(slot.gate_heads()[0], slot)
 
             # neighbouring gates of one net share their poly in the channel
@@ -439,20 +446,19 @@ class Assembly:
         # which runs to the P head on the right
         head = self.head_half()
         pad_y = nm(self.template.pad_y)
-        x = nm(slot.x)
         heads = {found.row: found for found in slot.gate_heads()}
         length = max(nm(slot.n.l), nm(slot.p.l))
         n_top, p_bottom, bridge = self.split_heights(length)
         for finger, row in ((slot.n, "n"), (slot.p, "p")):
-            own = nm(finger.l)
+            left, right = self.gate_edges(slot.x, finger.l)
             low, high = self.spans[slot.x, row]
             contact_x = nm(heads[row].contact_x)
             if row == "n":
-                self.box("GatPoly", (x - own // 2, high, x + own // 2, n_top))
-                self.box("GatPoly", (contact_x - head, n_top - bridge, x + own // 2, n_top))
+                self.box("GatPoly", (left, high, right, n_top))
+                self.box("GatPoly", (contact_x - head, n_top - bridge, right, n_top))
             else:
-                self.box("GatPoly", (x - own // 2, p_bottom, x + own // 2, low))
-                self.box("GatPoly", (x - own // 2, p_bottom, contact_x + head, p_bottom + bridge))
+                self.box("GatPoly", (left, p_bottom, right, low))
+                self.box("GatPoly", (left, p_bottom, contact_x + head, p_bottom + bridge))
             self.box("GatPoly", (contact_x - head, pad_y - head, contact_x + head, pad_y + head))
 
     # wells, implants, rails

@@ -171,6 +171,10 @@ def checked(cell, rules, site, grid):
                              f"but finger widths {device.widths}")
         if device.l < sizes.min_length:
             raise PlaceError(f"{cell.name}: {device.name} has l = {device.l} um, below Gat.a ({sizes.min_length} um)")
+        steps = device.l / grid
+        if abs(steps - round(steps)) > 1e-6:
+            raise PlaceError(f"{cell.name}: {device.name} has l = {device.l} um, not a whole number of "
+                             f"{grid:g} um grid steps, so its gate edges cannot both lie on the grid")
     return sizes
 
 

@@ -1,5 +1,4 @@
 import re
-from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -151,29 +150,6 @@ def test_device_generation_without_kit(monkeypatch, tmp_path):
     cell = cdl.read(build.ROOT / "cells" / "aglay_inv_1.cdl")
     with pytest.raises(devices.DeviceError, match="PDK_ROOT"):
         devices.generate(cell, tmp_path)
-
-
-@pytest.mark.parametrize("length, fails", [(0.13, False), (0.15, False), (0.135, True)])
-def test_generated_gate_length_must_be_the_netlists(tmp_path, length, fails):
-    # Magic draws a 0.135 um gate 0.14 um long
-    cell = cdl.read(build.ROOT / "cells" / "aglay_inv_1.cdl")
-    cell = replace(cell, devices=tuple(replace(device, l=length) for device in cell.devices))
-    if not fails:
-        generated = devices.generate(cell, tmp_path)
-        assert {devices.gate_length(path) for path in generated.values()} == {round(length * 1000)}
-        return
-    with pytest.raises(devices.DeviceError, match="l = 0.135 um 0.14 um long"):
-        devices.generate(cell, tmp_path)
-
-
-def test_generated_device_without_a_gate_fails(tmp_path):
-    path = tmp_path / "empty.gds"
-    layout = db.Layout()
-    top = layout.create_cell("empty")
-    top.shapes(layout.layer(*layers.GDS["Activ"])).insert(db.Box(0, 0, 500, 500))
-    layout.write(str(path))
-    with pytest.raises(devices.DeviceError, match="no gate over its active"):
-        devices.gate_length(path)
 
 
 def test_lef_makes_every_metal2_shape_an_obstruction(built, tmp_path):

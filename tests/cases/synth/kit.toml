@@ -6,6 +6,7 @@ synth_aoi21 = "sg13g2_a21oi_1"
 synth_aoi21_kitsize = "sg13g2_a21oi_1"
 synth_buf = "sg13g2_buf_1"
 synth_buf_keeper = "sg13g2_buf_1"
+synth_buf_keeper_l265 = "sg13g2_buf_1"
 synth_dand2 = "sg13g2_and2_1"
 synth_dlat = "sg13g2_dlhq_1"
 synth_dor3 = "sg13g2_or3_1"
@@ -29,6 +30,7 @@ synth_xor2_kitsize = "sg13g2_xor2_1"
 # to sg13g2_inv_1, and those with two fingers or the 2.24 um PMOS of sg13g2_inv_2 to that cell
 synth_inv_fold = "sg13g2_inv_1"
 synth_inv_l135 = "sg13g2_inv_1"
+synth_inv_l145_l155 = "sg13g2_inv_1"
 synth_inv_odd = "sg13g2_inv_1"
 synth_inv_small = "sg13g2_inv_1"
 synth_inv_fold3 = "sg13g2_inv_2"
