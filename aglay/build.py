@@ -35,6 +35,9 @@ def synthesise(cell, pins, entry, out, table, shape, gds):
     # candidates in rank order; one that cannot be placed or routed is dropped and the next tried
     bands = {"n": shape.n_active[1] - shape.n_active[0], "p": shape.p_active[1] - shape.p_active[0]}
     cell = place.fold(cell, bands, table.grid)
+
+    # lengths off the grid or below Gat.a stop here, before Magic rounds them
+    place.checked(cell, table, shape.site_width, table.grid)
     generated = devices.generate(cell, Path(out) / "cells" / cell.name / "devices")
     held = list(entry.get("inputs", []))
     found = list(place.candidates(cell, table, shape.site_width, table.grid, held))

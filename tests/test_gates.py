@@ -240,3 +240,4 @@ def test_build_stops_on_a_gate_length_before_placement(tmp_path, capsys, length,
     assert f"build: {name}: {line}" in printed.err
     assert "candidate" not in printed.out
     assert not (out / "gds" / f"{name}.gds").exists()
+    assert not (out / "cells" / name / "devices").exists()
