@@ -45,7 +45,7 @@ Liberty also lists pin A before Y now, in the order of the cell's .SUBCKT line.
 
 ## Template
 
-The row is 3.36 um high, eight Metal1 tracks of 0.42 um, on the site aglay_site of 0.48 by 3.36 um. template/aglay.toml states every value with its reason, and aglay.template checks each vertical gap against the rule table at every build. The drawing grid (GRID of the kit's deck, 5 nm) and the strap inset (Cnt.c) are read from the rule table, not written in the template.
+The row is 3.36 um high, eight Metal1 tracks of 0.42 um, on the site aglay_site of 0.48 by 3.36 um. template/aglay.toml states every value with its reason, and aglay.template checks each vertical gap against the rule table at every build, and a template that breaks any stops the build with every broken gap named, one a line, with its value and the rule's. The drawing grid (GRID of the kit's deck, 5 nm) and the strap inset (Cnt.c) are read from the rule table, not written in the template.
 
 | item | value |
 |---|---|
@@ -60,7 +60,9 @@ Logic cells are tapless. aglay_tap holds a ptap by VSS and an ntap by VDD, both 
 
 ## Synthesis
 
-aglay.build makes a layout from a CDL netlist, the template and the rule table alone. A device wider than its band (0.98 um N, 1.12 um P) is first folded into fingers of whole grid steps that add up to its width, the first fingers one step wider where the steps do not divide evenly, so a 1.12 um PMOS stays one finger, a 2.24 um PMOS becomes two fingers of 1.12 um and a 1.125 um PMOS fingers of 0.565 and 0.56 um. aglay.template computes the P band's bounds from the rule table: its top keeps pSD.i from the PFET gates to the pSD edge at the cell top, and its foot keeps M1.b from the gate pad on track 4 to the straps, which end Cnt.c inside the active. Magic draws a width of an odd number of grid steps one step wider about its origin, so the assembler draws the active itself at the finger's width and aligns Magic's poly to its outer edge. A gate that Magic draws at another length than the netlist's (0.135 um becomes 0.14 um) stops the build before placement.
+aglay.build makes a layout from a CDL netlist, the template and the rule table alone. A device wider than its band (0.98 um N, 1.12 um P) is first folded into fingers of whole grid steps that add up to its width, the first fingers one step wider where the steps do not divide evenly, so a 1.12 um PMOS stays one finger, a 2.24 um PMOS becomes two fingers of 1.12 um and a 1.125 um PMOS fingers of 0.565 and 0.56 um. aglay.template computes the P band's bounds from the rule table: its top keeps pSD.i from the PFET gates to the pSD edge at the cell top, and its foot keeps M1.b from the gate pad on track 4 to the straps, which end Cnt.c inside the active. The assembler draws the active and the gate itself and reads Magic's device only to confirm its active, because Magic draws a width of an odd number of grid steps one step wider and rounds some gate lengths to 10 nm (0.135 um becomes 0.14 um). Each gate is drawn at the netlist's length with both edges on the grid, so a length of an odd number of grid steps has its centre half a step left of the slot's centre, within the half length rounded up that the placer keeps clear on each side. A gate length below Gat.a or off the grid stops the build before Magic runs.
+
+The netlist reader stops at the netlist, naming the device or net, where an NMOS body is not VSS or a PMOS body is not VDD, because the template ties the substrate and the NWell to those rails. All 924 devices of the kit's CDL have their rail as body. The reader also stops where a signal port reaches no device, or where a net that is no port reaches only gates. Rails and .PININFO names are read in any case, as SPICE reads them, and the GDS labels and the LEF keep the netlist's own spelling.
 
 The placer (aglay.place) treats every finger as a unit of its own. A slot holds an N and a P finger of one gate net where possible, or one finger with the other band empty, or an N and a P finger on different gates (a split slot, the clocked pair of a transmission gate or a clocked inverter), and each finger may face either way, so the fingers of one device can sit apart where that saves a diffusion break. Fingers of one device are interchangeable and take their widths in index order, so each layout is offered once. The slot order is searched exhaustively for small cells and greedily with a fixed seed for large ones (aglay.order), and a system of difference constraints then sets every gate, diffusion column, gate contact and gate pad (aglay.geometry). Neighbours that share a net share a contact column, which puts the gates 0.51 um apart. A shared column whose net has no other terminal (the series node of a NAND stack) gets no contact, so its gates sit Gat.b apart. Each order is offered in two variants. In one, for each input pin, one of its gate pads is held with its centre on a Metal2 track, so that the pad itself covers the pin's Via1 landing, and the row is widened by up to 2 sites where the pads reach no track. In the other the pads stay where they pack, and the router joins the pin to a landing with Metal1. Candidates are ranked by diffusion breaks, then by the nets that must run along a band past a rail strap (a column of VSS in the N band or of VDD in the P band with columns of another net on both sides), then by their own sites. The best 8 orders are offered in both variants.Up to 16 further orders follow them, ranked by routing demand alone: the length along the row of every signal net from its first terminal to its last, counted in half slots, with the rails left out. Ranking by breaks favours long rows of shared diffusion, which in a flip-flop stretch the clock and latch nets over the whole row, so an order with more breaks but shorter nets can be the first that routes. A candidate that fails in placement or routing is dropped, and a cell stops only when all fail, with the error of the best.
 
@@ -76,13 +78,13 @@ A finger sits on its band's contact track (track 2 for N, 6 for P) with its cont
 | Metal1 | tracks 1 to 7 along the row, and up and down at every column, gate, pad and Metal2 track x | wires, rail straps, channel crossings, pins |
 | Via1 and Metal2 | Metal2 tracks (x = 0.24 + 0.48 j) between pin tracks 2 to 6, and along pin tracks 2 to 6 from a site centre to the next or the one after | vertical and horizontal hops that meet at site centres, ending at least Mn.b/2 inside the cell sides; the Via1's Metal1 is 0.29 by 0.32 um, M1.d on its own, except inside a gate pad, where it is only the enclosure (0.29 by 0.21 um, endcaps along either axis) |
 
-All nets of a cell are routed together on one grid graph (aglay.wiring builds it, aglay.route solves it). Negotiated congestion runs up to 40 iterations on every candidate in rank order, and the first candidate that it routes is taken. Only when it leaves every candidate in conflict are the first two of those candidates given, again in rank order, to an exact model of the same graph solved with OR-Tools CP-SAT, with seed 1, one worker and a limit of 2,000 conflicts. The others get none, because an undecided model of a 26-device cell takes minutes (527 s on the first candidate of synth_dff, in a suite run before the reserve orders let it negotiate). An undecided or infeasible model drops the candidate with the nets it names. The exact model can take minutes to prove a dense candidate infeasible, which negotiation settles in under a second, so a cell whose later candidate negotiates is not held up by an earlier one. Each net keeps M1.b (or Mn.b, V1.b) from the contacts, pads and rails of the other nets, and a pin net ends on one Via1 landing of the template. The Metal2 column through a pin's landing, as a block router would draw it, stays Mn.b clear of every Metal2 shape of the cell above the landing or below it. Both routers hold this as a guard, and negotiation moves a landing that its own net's Metal2 closes to another point of the net's tree, never to a landing that the fixed metal of another net bars. After routing, M1.a, M1.b, M1.d, Mn.a, Mn.b, M2.d and the pin columns are checked on the drawn shapes, and a small Metal1 piece is grown where there is room. Every Metal2 shape is an obstruction in the LEF, and pins stay on Metal1.
+All nets of a cell are routed together on one grid graph (aglay.wiring builds it, aglay.route solves it). Negotiated congestion runs up to 40 iterations on every candidate in rank order, and the first candidate that it routes is taken. Only when it leaves every candidate in conflict are the first two of those candidates given, again in rank order, to an exact model of the same graph solved with OR-Tools CP-SAT, with seed 1, one worker and a limit of 2,000 conflicts. The others get none, because an undecided model of a 26-device cell can take minutes. An undecided or infeasible model drops the candidate with the nets it names. A cell whose candidates all fail stops with the error of the first candidate in rank order, taken from the stage that dropped it last: the exact model's where that candidate was given one, otherwise negotiation's, the assembler's or the placer's. The exact model can take minutes to prove a dense candidate infeasible, which negotiation settles in under a second, so a cell whose later candidate negotiates is not held up by an earlier one. Each net keeps M1.b (or Mn.b, V1.b) from the contacts, pads and rails of the other nets, and a pin net ends on one Via1 landing of the template. The Metal2 column through a pin's landing, as a block router would draw it, stays Mn.b clear of every Metal2 shape of the cell above the landing or below it. Both routers hold this as a guard, and negotiation moves a landing that its own net's Metal2 closes to another point of the net's tree, never to a landing that the fixed metal of another net bars. After routing, M1.a, M1.b, M1.d, Mn.a, Mn.b, M2.d and the pin columns are checked on the drawn shapes, and a small Metal1 piece is grown where there is room. Every Metal2 shape is an obstruction in the LEF, and pins stay on Metal1.
 
 A cell's port order is the order of its .SUBCKT line, and the LEF, Liberty and Verilog views and the assembler follow it. For a library cell it is read from cells/NAME.cdl.
 
 Each candidate prints a line with its order, pad variant, sites, outcome, seconds and the router's iterations or solver conflicts, so a long build shows where its time goes, and a candidate given to the exact model prints a second line marked so. Each build then prints the cell's width, the router that finished it, its iterations, the wire length per layer and the Metal2 shapes counted on the written layout, and writes the same in build/cells/CELL/build.json.
 
-The suite (tests/cases/synth) holds thirty netlists written for this project. Twenty-four are static. Five of them (the *_kitsize netlists) are sized as the kit's cells of the same function, with 1.12 um PMOS and 0.74 um NMOS and 0.15 um gates in the OAI21, and synth_nand2_kitsize and synth_nor2_kitsize are written output first, as the kit writes its own. The others hold cases that earlier builds drew wrong: gates of 0.15 um, N and P gates of different lengths in one slot, PMOS of 0.50 and 0.30 um sharing a contact column, a 0.30 um keeper beside a 1.12 um PMOS, fingers of 0.56 and 0.565 um on one column, widths of an odd number of grid steps and a 2.24 um PMOS. Six hold clocked and domino structures: a clocked inverter with its enable inverter (synth_clkinv), a transmission-gate mux with inverted inputs (synth_mux2_tg), a positive-level latch with a transmission-gate input and a clocked-inverter feedback of 0.30 um devices (synth_dlat), a master-slave flip-flop without reset with both outputs (synth_dff), and the footed domino AND2 stack with a 0.30 um keeper and internal precharger and the OR3 stack without keeper (synth_dand2, synth_dor3). Each of the six was simulated once with ngspice at the typical corner when it was written, in scratch benches that are not committed: every input combination of the mux, the latch transparent and holding, the flip-flop changing only after a rising edge, and the domino stacks precharging low and evaluating every input combination. tests/cases/synth/kit.toml names the kit cell of the same function for each, and the suite reads its width from the kit's LEF. The kit has no single-drive tristate inverter and no flip-flop without reset, so synth_clkinv stands against sg13g2_einvn_2 and synth_dff against sg13g2_dfrbp_1. In the CI run of `.ci/run` on a clean clone of 8ab4937, 29 of the 30 passed drc, lvs and abutment in the suite stage of `make check`, and their 201 sites (96.48 um) stand against 183 sites (87.84 um) of their kit cells. synth_inv_l135 stops before placement and stands in signoff/pending with its error.
+The suite (tests/cases/synth) holds thirty-three netlists written for this project. Twenty-seven are static. Five of them (the *_kitsize netlists) are sized as the kit's cells of the same function, with 1.12 um PMOS and 0.74 um NMOS and 0.15 um gates in the OAI21, and synth_nand2_kitsize and synth_nor2_kitsize are written output first, as the kit writes its own. The others hold cases that earlier builds drew wrong: gates of 0.15 um, N and P gates of different lengths in one slot, gates of an odd number of grid steps (0.135 um in synth_inv_l135, an NMOS of 0.155 um and a PMOS of 0.145 um in one slot in synth_inv_l145_l155, and a 0.30 um keeper 0.265 um long beside a 1.12 um PMOS in synth_buf_keeper_l265), PMOS of 0.50 and 0.30 um sharing a contact column, a 0.30 um keeper beside a 1.12 um PMOS, fingers of 0.56 and 0.565 um on one column, widths of an odd number of grid steps and a 2.24 um PMOS. synth_inv_lower is written in lower case (vdd, vss, a, y). Six hold clocked and domino structures: a clocked inverter with its enable inverter (synth_clkinv), a transmission-gate mux with inverted inputs (synth_mux2_tg), a positive-level latch with a transmission-gate input and a clocked-inverter feedback of 0.30 um devices (synth_dlat), a master-slave flip-flop without reset with both outputs (synth_dff), and the footed domino AND2 stack with a 0.30 um keeper and internal precharger and the OR3 stack without keeper (synth_dand2, synth_dor3). tests/test_function.py simulates each of the six with ngspice at the typical corner (mos_tt, 1.2 V, 25 C), one transient per netlist, and judges every output at its sample time against 10 % and 90 % of VDD. It checks every input combination of the mux, the latch transparent and holding while D changes, the flip-flop changing only after a rising edge with data changing while CLK is high and low, the domino stacks precharging low and evaluating every input combination set during precharge, and the clocked inverter driving !A when enabled and keeping a preset output level when disabled. Each bench also runs on a copy of its netlist broken by a patch in tests/faults/, which must fail it. Two breaks pass their benches and stand in signoff/pending: the latch's feedback on the opposite clock, whose floating storage node held Q for 1 us, and the AND2 without its foot. tests/cases/synth/kit.toml names the kit cell of the same function for each, and the suite reads its width from the kit's LEF. The kit has no single-drive tristate inverter and no flip-flop without reset, so synth_clkinv stands against sg13g2_einvn_2 and synth_dff against sg13g2_dfrbp_1. In a `make suite` run on branch gates (77750bd) with the synth_inv_l135 rows taken out of signoff/pending, all 32 netlists it then held passed drc, lvs and abutment, and their 213 sites (102.24 um) stand against 193 sites (92.64 um) of their kit cells.
 
 | netlist | devices | sites | kit cell of the same function | kit sites |
 |---|---|---|---|---|
@@ -90,6 +92,7 @@ The suite (tests/cases/synth) holds thirty netlists written for this project. Tw
 | synth_aoi21_kitsize | 6 | 6 | sg13g2_a21oi_1 | 5 |
 | synth_buf | 4 | 5 | sg13g2_buf_1 | 4 |
 | synth_buf_keeper | 5 | 6 | sg13g2_buf_1 | 4 |
+| synth_buf_keeper_l265 | 5 | 6 | sg13g2_buf_1 | 4 |
 | synth_clkinv | 6 | 7 | sg13g2_einvn_2 | 9 |
 | synth_dand2 | 8 | 11 | sg13g2_and2_1 | 5 |
 | synth_dff | 26 | 25 | sg13g2_dfrbp_1 | 29 |
@@ -97,7 +100,9 @@ The suite (tests/cases/synth) holds thirty netlists written for this project. Tw
 | synth_dor3 | 7 | 8 | sg13g2_or3_1 | 7 |
 | synth_inv_fold | 2 | 3 | sg13g2_inv_1 | 3 |
 | synth_inv_fold3 | 2 | 4 | sg13g2_inv_2 | 4 |
-| synth_inv_l135 | 2 | not built | sg13g2_inv_1 | 3 |
+| synth_inv_l135 | 2 | 3 | sg13g2_inv_1 | 3 |
+| synth_inv_l145_l155 | 2 | 3 | sg13g2_inv_1 | 3 |
+| synth_inv_lower | 2 | 3 | sg13g2_inv_1 | 3 |
 | synth_inv_ng2 | 2 | 4 | sg13g2_inv_2 | 4 |
 | synth_inv_odd | 2 | 4 | sg13g2_inv_1 | 3 |
 | synth_inv_small | 2 | 3 | sg13g2_inv_1 | 3 |
@@ -117,7 +122,7 @@ The suite (tests/cases/synth) holds thirty netlists written for this project. Tw
 | synth_xor2 | 10 | 9 | sg13g2_xor2_1 | 8 |
 | synth_xor2_kitsize | 10 | 9 | sg13g2_xor2_1 | 8 |
 
-A kit site is 0.48 um wide like this library's, on rows of 3.78 um against 3.36 um, so the kit's cells have one more Metal1 track. Nine of the built cells use Metal2, synth_dff the most (5 shapes). The latch is one site narrower than sg13g2_dlhq_1 (16 against 17) and the flip-flop without reset four narrower than sg13g2_dfrbp_1 with reset (25 against 29), while the transmission-gate mux is three wider than sg13g2_mux2_1 (13 against 10), whose clocked inverters need no input inverters. synth_dand2 takes 11 sites where its pairing by gate alone placed at 10 in a scratch build, because its two split slots (A with the stack precharger, B with the keeper) save a diffusion break and breaks rank first. Ranking strap crossings ahead of sites costs synth_nor2, synth_nor2_kitsize and synth_nand2_mixed one site each: with sites ranked first they built at 4 sites in a scratch build, which was not run through `signoff`.
+A kit site is 0.48 um wide like this library's, on rows of 3.78 um against 3.36 um, so the kit's cells have one more Metal1 track. Nine of the built cells use Metal2, synth_dff the most (5 shapes). The latch is one site narrower than sg13g2_dlhq_1 (16 against 17) and the flip-flop without reset four narrower than sg13g2_dfrbp_1 with reset (25 against 29), while the transmission-gate mux is three wider than sg13g2_mux2_1 (13 against 10), whose clocked inverters need no input inverters. synth_dand2 takes two split slots (A with the stack precharger, B with the keeper), which save a diffusion break, and breaks rank ahead of sites.
 
 ## Core block
 
