@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Findings R1 to R16 and R19 to R24 come from the architecture's design review, held before any design work, and a second reading of the plan added three cases (S1 to S3). S1 to S3 were found by reading, and none of them has been simulated yet, because the cells they concern are not built. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row whose test is not built yet says so.
+Findings R1 to R16 and R19 to R24 come from the architecture's design review, held before any design work, and a second reading of the plan added three cases (S1 to S3). R32 and R36 come from the review of the third turn's changes, and T1 to T6 from the review of main at 5d8be9c that preceded it. S1 to S3 were found by reading, and none of them has been simulated yet, because the cells they concern are not built. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row whose test is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ Findings R1 to R16 and R19 to R24 come from the architecture's design review, he
      - NW.e was cited where NW.d applies, and N active up to 1.31 um left 0.29 um to the NWell edge. Drain straps came within 0.17 um of the rails.
      - high
      - N active 0.31 to 1.29 um, P active 1.96 to 3.05 um (1.94 to 3.06 um since R21), NWell and pSD edges at 1.625 um. aglay.template computes each gap from the rule table. The assembler ends each source and drain strap Cnt.c inside the active, which leaves 0.23 um to the rails.
-     - tests/test_template.py moves each gap one grid step of the rule table short, which must fail, and to exactly its limit, which must pass; `signoff run --only drc,abutment` on the first cells.
+     - tests/test_template.py moves each gap one grid step of the rule table short, which must fail with its row named in the check's one error, and to exactly its limit, which must pass; a gap 1 nm short fails, a float rounding error does not, and a garbled (nan) template value fails. `signoff run --only drc,abutment` on the first cells.
    * - R3
      - The core sign-off run used all 13 cells, six of which have no layout on a clean clone.
      - high
@@ -106,7 +106,7 @@ Findings R1 to R16 and R19 to R24 come from the architecture's design review, he
      - A P active top at 3.09 um leaves poly along the band's top edge 0.16 um from the flipped row's end cap and 0.14 um from its strap, against Gat.b of 0.18 um. A lone cell and the template check pass, and only the flipped abutment fails.
      - high
      - P active 1.94 to 3.06 um. aglay.template.p_band computes both bounds from the rule table (pSD.i from the PFET gates to the top edge, and M1.b from the track 4 gate pad to the straps, which end Cnt.c inside the active). A 1.12 um PMOS stays one finger.
-     - tests/test_template.py: both bounds from the rule table, the foot at 1.935 um and the top at 3.065 um each fail their row, and every row one grid step short and exactly met. The abutment check of `make suite`, which flips every suite cell against itself and the others.
+     - tests/test_template.py: both bounds from the rule table, the foot at 1.935 um and the top at 3.065 um each fail their row, and every row one grid step short and exactly met. The abutment check of `make suite`, which flips every suite cell against itself and the others. tests/test_place.py folds on the bands the build uses: a 1.12 um PMOS stays one finger, 2.24 um gives two of 1.12 um and 1.125 um gives 0.565 and 0.56 um.
    * - R22
      - Where spans nest, the wider finger's active ended 0.04 um from the narrower gate's end cap (Gat.d 0.07 um), and trimmed back, its contacts outside the narrow span kept only 0.04 um of Cnt.c.
      - medium
@@ -137,3 +137,43 @@ Findings R1 to R16 and R19 to R24 come from the architecture's design review, he
      - medium
      - The OR3 keeps no keeper. Its lowest clock is measured on an OR3 driven by a held-off OR3 (every input at 0) at the slow corner and at 1.2 V and 125 C, and stated in its datasheet and as a specification row.
      - Not built yet (listed in signoff/pending).
+   * - R32
+     - A gate drawn at 0.265 um over Magic's 0.27 um poly merged into the longer shape, so lvs saw 0.27 against 0.265 um and the contact placed for 0.265 um sat 0.105 um from the poly against Cnt.f of 0.11 um. Magic rounds 0.135, 0.145, 0.155 and 0.265 um up to the next 10 nm, so synth_inv_l135 could not be built.
+     - high
+     - The assembler reads Magic's device only to confirm its active and draws every gate at the netlist's length with both edges on the grid, its left edge at the slot's x less the half length rounded up to a grid step. The Gat.d cut on a shared column is taken from the drawn edge. A length below Gat.a or off the grid stops the build before Magic runs.
+     - tests/test_gates.py: gates of 0.135, 0.145, 0.155 and 0.265 um drawn at their length with both edges on the grid and the nearest contact exactly Cnt.f from the drawn poly, unequal N and P lengths in one slot in both orders, the 0.265 um keeper beside a 1.12 um PMOS, Magic's 0.14 um poly not drawn, and lengths of 0.125 and 0.1333 um stopping the build before Magic runs. drc, lvs and abutment of synth_inv_l135, synth_inv_l145_l155 and synth_buf_keeper_l265 in the suite.
+   * - R36
+     - The kit splits its energy about evenly between the edges (sg13g2_inv_1's rise less fall within 0.45 fJ over its table), while aglay puts the output node's charge on the rising edge, so only rise plus fall was held against the kit and a characteriser that swapped rise_power and fall_power passed every test. The kit's sum was compared at table point (0, 3), where it steps 6.3 % to a neighbour.
+     - medium
+     - aglay.energy holds aglay_inv_1's rise less fall at 0.01 ns and 0.5 fF to VDD squared times the extracted capacitance on Y plus twice the PMOS gate capacitance (7.07 fF/um2 at l = 0.13 um and pre_layout = 0, measured once with ngspice), within 30 %, and the views stage of `make check` runs it after characterisation. Rise plus fall is compared with the kit at the point whose neighbours one step along either index agree best, within 5 %.
+     - tests/test_energy.py: the limit 0.1 % inside and outside on each side, swapped rise_power and fall_power, garbled and missing netlists and Liberty files, the gate figure against an ngspice run of the kit's model, the point rule just inside and past 5 % and in both orders, and the Makefile running the check after the typical characterisation. tests/test_characterise.py: the rule picks (2, 4) and not (0, 3), and rise plus fall is within 10 % there.
+   * - T1
+     - A netlist whose NMOS body is VDD or a signal, or whose PMOS body is VSS or a signal, built without a word and failed lvs, because the template ties the substrate to VSS and the NWell to VDD.
+     - high
+     - aglay.cdl stops at the device's line, naming the device, its body net and the rail it needs, and no GDS is written. All 924 devices of the kit's CDL have their rail as body.
+     - tests/test_cdl.py: each wrong body for both device types, a correct netlist beside them, a wrong body in lower case, the build stopping without a GDS, and the kit's CDL.
+   * - T2
+     - A port that reaches no device stopped only after every placement candidate had failed, and a net that only reaches gates and is no port built without a word.
+     - medium
+     - aglay.cdl stops at the netlist, naming the port, or the net and its gates. Rails are exempt, so tap and fill netlists still read.
+     - tests/test_cdl.py: an idle port, a floating gate, a port on one gate and a gate net with one drain, and the build stopping before placement.
+   * - T3
+     - A netlist with lower-case rails stopped with "the cell table names pins ['VDD', 'VSS'] that its .SUBCKT line lacks".
+     - medium
+     - Rails and .PININFO names are read in any case. The GDS labels, the LEF and the Verilog keep the netlist's spelling, and the characteriser feeds rails in any case.
+     - tests/test_cdl.py (reader, table, GDS labels, LEF, Verilog), tests/test_characterise.py, and synth_inv_lower in the suite.
+   * - T4
+     - A cell whose first candidate failed in the assembler or in placement, and whose later candidates failed in the exact model, reported the error of the first candidate given the exact model as the best of all candidates.
+     - low
+     - The build keeps the error that last dropped each candidate and, when both passes fail, reports that of the first candidate in rank order.
+     - tests/test_build.py: an assembler or placement failure ahead of an exact-model failure and the other way round, a single candidate, every candidate failing in one stage, a candidate given no exact model, and the candidate lines of a mixed failure.
+   * - T5
+     - The template check stopped at the first short gap, so 10 of the 22 row cases one grid step short were caught by another row's failure and not their own, and a nan in the template passed.
+     - medium
+     - aglay.template.check reports every short row in one error, one a line, and a gap that is nan counts as short.
+     - tests/test_template.py: each row one grid step short names itself, each at its limit passes, a float rounding error passes and 1 nm fails, and a nan value fails.
+   * - T6
+     - The six clocked suite netlists were simulated once in benches that were never committed, so nothing held their function.
+     - medium
+     - A committed bench per netlist at tt, 1.2 V and 25 C, judged at sample times against 10 % and 90 % of VDD, and a broken copy of each netlist, made by a patch in tests/faults/, that must fail its bench.
+     - tests/test_function.py. Two breaks pass their benches and are strict misses in signoff/pending: the latch feedback on the opposite clock and the AND2 without its foot.
