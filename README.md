@@ -43,6 +43,17 @@ With the P band at 1.94 to 3.06 um, aglay_inv_1 keeps its 3 sites and its 1.09 u
 
 Liberty also lists pin A before Y now, in the order of the cell's .SUBCKT line.
 
+Internal energy is the supply energy of an edge less the load's C V^2 on the edge that charges it, so aglay puts the charge of the output node's own capacitance on the rising edge, and a falling output at a fast input carries negative energy because the PMOS gate's charge returns to VDD. The kit splits its energy about evenly between the edges, so only rise plus fall is compared with the kit, and aglay.energy holds aglay_inv_1's rise less fall to VDD^2 times the extracted capacitance on Y plus twice the PMOS gate capacitance, within 30 %, in the views stage of `make check`.
+
+| figure at 0.01 ns and 0.5 fF, typical corner | value |
+|---|---|
+| rise_power, fall_power | 3.560, -0.605 fJ |
+| capacitance on Y (5 extracted capacitors) | 0.278 fF |
+| PMOS gate capacitance (1.09 by 0.13 um at 7.07 fF/um2, measured once with ngspice at pre_layout = 0) | 1.002 fF |
+| rise less fall against the hand figure | 4.165 against 3.286 fJ (1.268) |
+
+These are the figures of the CI run of 95457a2. The ratio runs from 1.27 to 1.33 over the table, rising with input slew, so the check is made at the fastest input and the least load, where the crowbar current that the hand figure leaves out is least. Rise plus fall is compared with the kit at the table point whose neighbouring entries agree best (0.174 ns, 0.108 pF, within 3.7 %): 3.82 fJ for the kit's netlist through aglay's characteriser against the kit's 3.59 fJ (+6.2 %).
+
 ## Template
 
 The row is 3.36 um high, eight Metal1 tracks of 0.42 um, on the site aglay_site of 0.48 by 3.36 um. template/aglay.toml states every value with its reason, and aglay.template checks each vertical gap against the rule table at every build, and a template that breaks any stops the build with every broken gap named, one a line, with its value and the rule's. The drawing grid (GRID of the kit's deck, 5 nm) and the strap inset (Cnt.c) are read from the rule table, not written in the template.
@@ -84,7 +95,7 @@ A cell's port order is the order of its .SUBCKT line, and the LEF, Liberty and V
 
 Each candidate prints a line with its order, pad variant, sites, outcome, seconds and the router's iterations or solver conflicts, so a long build shows where its time goes, and a candidate given to the exact model prints a second line marked so. Each build then prints the cell's width, the router that finished it, its iterations, the wire length per layer and the Metal2 shapes counted on the written layout, and writes the same in build/cells/CELL/build.json.
 
-The suite (tests/cases/synth) holds thirty-three netlists written for this project. Twenty-seven are static. Five of them (the *_kitsize netlists) are sized as the kit's cells of the same function, with 1.12 um PMOS and 0.74 um NMOS and 0.15 um gates in the OAI21, and synth_nand2_kitsize and synth_nor2_kitsize are written output first, as the kit writes its own. The others hold cases that earlier builds drew wrong: gates of 0.15 um, N and P gates of different lengths in one slot, gates of an odd number of grid steps (0.135 um in synth_inv_l135, an NMOS of 0.155 um and a PMOS of 0.145 um in one slot in synth_inv_l145_l155, and a 0.30 um keeper 0.265 um long beside a 1.12 um PMOS in synth_buf_keeper_l265), PMOS of 0.50 and 0.30 um sharing a contact column, a 0.30 um keeper beside a 1.12 um PMOS, fingers of 0.56 and 0.565 um on one column, widths of an odd number of grid steps and a 2.24 um PMOS. synth_inv_lower is written in lower case (vdd, vss, a, y). Six hold clocked and domino structures: a clocked inverter with its enable inverter (synth_clkinv), a transmission-gate mux with inverted inputs (synth_mux2_tg), a positive-level latch with a transmission-gate input and a clocked-inverter feedback of 0.30 um devices (synth_dlat), a master-slave flip-flop without reset with both outputs (synth_dff), and the footed domino AND2 stack with a 0.30 um keeper and internal precharger and the OR3 stack without keeper (synth_dand2, synth_dor3). tests/test_function.py simulates each of the six with ngspice at the typical corner (mos_tt, 1.2 V, 25 C), one transient per netlist, and judges every output at its sample time against 10 % and 90 % of VDD. It checks every input combination of the mux, the latch transparent and holding while D changes, the flip-flop changing only after a rising edge with data changing while CLK is high and low, the domino stacks precharging low and evaluating every input combination set during precharge, and the clocked inverter driving !A when enabled and keeping a preset output level when disabled. Each bench also runs on a copy of its netlist broken by a patch in tests/faults/, which must fail it. Two breaks pass their benches and stand in signoff/pending: the latch's feedback on the opposite clock, whose floating storage node held Q for 1 us, and the AND2 without its foot. tests/cases/synth/kit.toml names the kit cell of the same function for each, and the suite reads its width from the kit's LEF. The kit has no single-drive tristate inverter and no flip-flop without reset, so synth_clkinv stands against sg13g2_einvn_2 and synth_dff against sg13g2_dfrbp_1. In a `make suite` run on branch gates (77750bd) with the synth_inv_l135 rows taken out of signoff/pending, all 32 netlists it then held passed drc, lvs and abutment, and their 213 sites (102.24 um) stand against 193 sites (92.64 um) of their kit cells.
+The suite (tests/cases/synth) holds thirty-three netlists written for this project. Twenty-seven are static. Five of them (the *_kitsize netlists) are sized as the kit's cells of the same function, with 1.12 um PMOS and 0.74 um NMOS and 0.15 um gates in the OAI21, and synth_nand2_kitsize and synth_nor2_kitsize are written output first, as the kit writes its own. The others hold cases that earlier builds drew wrong: gates of 0.15 um, N and P gates of different lengths in one slot, gates of an odd number of grid steps (0.135 um in synth_inv_l135, an NMOS of 0.155 um and a PMOS of 0.145 um in one slot in synth_inv_l145_l155, and a 0.30 um keeper 0.265 um long beside a 1.12 um PMOS in synth_buf_keeper_l265), PMOS of 0.50 and 0.30 um sharing a contact column, a 0.30 um keeper beside a 1.12 um PMOS, fingers of 0.56 and 0.565 um on one column, widths of an odd number of grid steps and a 2.24 um PMOS. synth_inv_lower is written in lower case (vdd, vss, a, y). Six hold clocked and domino structures: a clocked inverter with its enable inverter (synth_clkinv), a transmission-gate mux with inverted inputs (synth_mux2_tg), a positive-level latch with a transmission-gate input and a clocked-inverter feedback of 0.30 um devices (synth_dlat), a master-slave flip-flop without reset with both outputs (synth_dff), and the footed domino AND2 stack with a 0.30 um keeper and internal precharger and the OR3 stack without keeper (synth_dand2, synth_dor3). tests/test_function.py simulates each of the six with ngspice at the typical corner (mos_tt, 1.2 V, 25 C), one transient per netlist, and judges every output at its sample time against 10 % and 90 % of VDD. It checks every input combination of the mux, the latch transparent and holding while D changes, the flip-flop changing only after a rising edge with data changing while CLK is high and low, the domino stacks precharging low and evaluating every input combination set during precharge, and the clocked inverter driving !A when enabled and keeping a preset output level when disabled. Each bench also runs on a copy of its netlist broken by a patch in tests/faults/, which must fail it. Two breaks pass their benches and stand in signoff/pending: the latch's feedback on the opposite clock, whose floating storage node held Q for 1 us, and the AND2 without its foot. tests/cases/synth/kit.toml names the kit cell of the same function for each, and the suite reads its width from the kit's LEF. The kit has no single-drive tristate inverter and no flip-flop without reset, so synth_clkinv stands against sg13g2_einvn_2 and synth_dff against sg13g2_dfrbp_1. In the CI run of `.ci/run` on a clean clone of 95457a2, all 33 passed drc, lvs and abutment in the suite stage of `make check`, and their 216 sites (103.68 um) stand against 196 sites (94.08 um) of their kit cells.
 
 | netlist | devices | sites | kit cell of the same function | kit sites |
 |---|---|---|---|---|
