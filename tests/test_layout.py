@@ -554,3 +554,20 @@ def test_unequal_nand2_contacts_every_terminal(tmp_path, table, shape):
         band = shape.n_active if column.row == "n" else shape.p_active
         under = contacts.interacting(db.Region(db.Box(x - 1, nm(band[0]), x + 1, nm(band[1])))) & active
         assert not under.is_empty(), f"no contact on the {column.net} column at x = {column.x}"
+
+
+@pytest.mark.parametrize("net, short", [("Y", False), ("VDD", True)])
+def test_contact_of_another_net_on_the_active_is_a_short(tmp_path, table, shape, net, short):
+    # a second contact on MA's Y active, under Metal1 of Y or of VDD
+    built = pair(tmp_path, table, shape, "p", 0.73, 0.35, pitch=0.58)
+    contacted(built)
+    built.check_terminals(built.net_metal())
+    x = nm(built.placement.columns[0].x)
+    low, _ = spans(built, "p")[0]
+    built.box("Cont", (x - 80, low + 80, x + 80, low + 240))
+    built.routed.append(Shape("Metal1", (x - 80, low + 30, x + 80, low + 290), net, "wire"))
+    if not short:
+        built.check_terminals(built.net_metal())
+        return
+    with pytest.raises(layout.LayoutError, match="the Y side of MA at x = 0.945 shares its active with a contact of"):
+        built.check_terminals(built.net_metal())

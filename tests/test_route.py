@@ -2,7 +2,8 @@ import random
 
 import pytest
 
-from aglay.route import Edge, Graph, Net, RouteError, Unsettled, distance, exact, negotiate, route
+from aglay.route import (GROWTH, HISTORY, PRESENT, Edge, Graph, Net, RouteError, Unsettled, distance, exact, negotiate,
+                         route)
 
 
 SPACING = {"Metal1": 180, "Metal2": 210, "Via1": 220}
@@ -257,3 +258,112 @@ def test_negotiation_alone_names_the_nets_left_in_conflict():
     with pytest.raises(Unsettled, match="^nets B, Y still in conflict after negotiation$") as raised:
         route(graph, nets, exact_model=False)
     assert raised.value.effort == "40 iterations"
+
+
+# guard prices in negotiation
+
+def side_price_case(detour):
+    # C holds the first side of Y's guard, so B's direct wire (cost 20) would close the second. B's detour over
+    # y = 7000 has three edges of cost detour
+    c0 = wire((0, 0), (1000, 0), 10)
+    s, t = (0, 5000), (1000, 5000)
+    edges = [c0, wire(s, t, 20)] + path([s, (0, 7000), (1000, 7000), t], detour)
+    edges.append(Edge(node(0, 10000), node(0, 10000, "pin Y"), 0.0, (("Metal1", (-80, 9920, 80, 10080)),), "landing"))
+    graph = Graph(edges, SPACING, [(5, {0}, {1})])
+    nets = [Net("C", [[node(0, 0)], [node(1000, 0)]]),
+            Net("Y", [[node(0, 10000)], [node(0, 10000, "pin Y")]], choice=frozenset([1])),
+            Net("B", [[node(*s)], [node(*t)]])]
+    return graph, nets
+
+
+@pytest.mark.parametrize("detour, settled", [(9.5, True), (10.5, False)])
+def test_wire_that_would_close_a_used_landing_is_priced_up(detour, settled):
+    # with Y landed and C on one side, B's direct wire prices at 20 (1 + PRESENT) in the first iteration
+    assert (3 * detour < 20 * (1 + PRESENT)) == settled
+    graph, nets = side_price_case(detour)
+    routing, pairs = negotiate(graph, nets, 1)
+    if settled:
+        assert pairs == [] and routing.iterations == 1
+        assert routing.edges["B"] == frozenset({2, 3, 4})
+    else:
+        assert routing is None and pairs == [("C", "Y"), ("Y", "B")]
+
+
+def landing_price_case(detour):
+    # Y lands at a at no cost, or at u past a wire of cost detour. B and C close a's column on both sides
+    a, u = (0, 10000), (3000, 10000)
+    edges = [wire((0, 0), (1000, 0), 1000), wire((0, 5000), (1000, 5000), 1000), wire(a, u, detour),
+             Edge(node(*a), node(*a, "pin Y"), 0.0, (("Metal1", (-80, 9920, 80, 10080)),), "landing"),
+             Edge(node(*u), node(*u, "pin Y"), 0.0, (("Metal1", (2920, 9920, 3080, 10080)),), "landing")]
+    graph = Graph(edges, SPACING, [(3, {0}, {1})])
+    nets = [Net("Y", [[node(*a)], [node(*a, "pin Y"), node(*u, "pin Y")]], choice=frozenset([1])),
+            Net("B", [[node(0, 5000)], [node(1000, 5000)]]),
+            Net("C", [[node(0, 0)], [node(1000, 0)]])]
+    return graph, nets
+
+
+@pytest.mark.parametrize("detour, settled", [(400, True), (450, False)])
+def test_closed_landing_is_priced_up_once_it_has_a_history(detour, settled):
+    # after the first iteration the closed landing carries HISTORY times the mean edge cost, and in the second
+    # it prices at (1 + PRESENT GROWTH) times that; the detour to u is taken only below that price
+    step = HISTORY * (2000 + detour) / 3
+    assert step < detour
+    assert (detour < step * (1 + PRESENT * GROWTH)) == settled
+    graph, nets = landing_price_case(detour)
+    routing, pairs = negotiate(graph, nets, 2)
+    if settled:
+        assert pairs == [] and routing.iterations == 2
+        assert routing.edges["Y"] == frozenset({2, 4})
+    else:
+        assert routing is None and pairs == [("Y", "B"), ("Y", "C")]
+
+
+# landing moves
+
+def own_column_case(first, second, near=False):
+    # Y's wire s-m-t runs past its landings at s and t. The guard of s has the given sides and t is open.
+    # Negotiation lands at s first. Moves are tried in edge order, so t is numbered ahead of s to be tried before
+    # s meets itself. With near set, A runs within Metal1 spacing of the landing at t
+    s, m, t = (0, 0), (1000, 0), (2000, 0)
+    edges = [wire(s, m, 1), wire(m, t, 1),
+             Edge(node(*t), node(*t, "pin Y"), 0.0, (("Metal1", (1920, -80, 2080, 600)),), "landing"),
+             Edge(node(*s), node(*s, "pin Y"), 0.0, (("Metal1", (-80, -80, 80, 80)),), "landing")]
+    nets = [Net("Y", [[node(*s)], [node(*t)], [node(*s, "pin Y"), node(*t, "pin Y")]], choice=frozenset([2]))]
+    if near:
+        edges.append(wire((1500, 780), (2500, 780), 1))
+        nets.append(Net("A", [[node(1500, 780)], [node(2500, 780)]]))
+    return Graph(edges, SPACING, [(3, first, second), (2, set(), set())]), nets
+
+
+@pytest.mark.parametrize("first, second, moved", [({0}, {1}, True), ({0}, set(), False), (set(), {1}, False)],
+                         ids=["both", "first", "second"])
+def test_landing_moves_only_when_its_column_is_closed_on_both_sides(first, second, moved):
+    graph, nets = own_column_case(first, second)
+    routing, pairs = negotiate(graph, nets, 1)
+    assert pairs == [] and routing.iterations == 1
+    assert routing.edges["Y"] == frozenset({0, 1, 2 if moved else 3})
+
+
+def test_landing_does_not_move_beside_another_net():
+    # the open landing at t lies 100 nm from A's wire, so Y keeps its closed landing and the conflict stays its own
+    graph, nets = own_column_case({0}, {1}, near=True)
+    assert graph.conflicts[2] == [1, 4]
+    routing, pairs = negotiate(graph, nets, 1)
+    assert routing is None and pairs == [("Y", "Y")]
+
+
+def test_landing_does_not_move_off_the_tree():
+    # the landing at u is open but joins Y's tree only through the wire t-u. Negotiation joins the pin at s
+    # before it reaches t and keeps that closed landing, so only the exact model finds u
+    s, m, t, u = (0, 0), (1000, 0), (2000, 0), (2000, 2000)
+    edges = [wire(s, m, 1), wire(m, t, 1),
+             Edge(node(*s), node(*s, "pin Y"), 0.0, (("Metal1", (-80, -80, 80, 80)),), "landing"),
+             Edge(node(*u), node(*u, "pin Y"), 0.0, (("Metal1", (1920, 1920, 2080, 2080)),), "landing"),
+             wire(t, u, 1)]
+    graph = Graph(edges, SPACING, [(2, {0}, {1}), (3, set(), set())])
+    nets = [Net("Y", [[node(*s)], [node(*t)], [node(*s, "pin Y"), node(*u, "pin Y")]], choice=frozenset([2]))]
+    routing, pairs = negotiate(graph, nets, 5)
+    assert routing is None and pairs == [("Y", "Y")]
+    routing = route(graph, nets, iterations=5)
+    assert routing.router == "cp-sat"
+    assert routing.edges["Y"] == frozenset({0, 1, 3, 4})
