@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Findings R1 to R16 and R19 to R24 come from the architecture's design review, held before any design work, and a second reading of the plan added three cases (S1 to S3). R32 and R36 come from the review of the third turn's changes, and T1 to T6 from the review of main at 5d8be9c that preceded it. S1 to S3 were found by reading, and none of them has been simulated yet, because the cells they concern are not built. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row whose test is not built yet says so.
+Findings R1 to R16 and R19 to R24 come from the architecture's design review, held before any design work, and a second reading of the plan added three cases (S1 to S3). R32 and R36 come from the review of the third turn's changes, and T1 to T7 from the review of main at 5d8be9c that preceded it. S1 to S3 were found by reading, and none of them has been simulated yet, because the cells they concern are not built. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row whose test is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,8 @@ Findings R1 to R16 and R19 to R24 come from the architecture's design review, he
      - medium
      - A committed bench per netlist at tt, 1.2 V and 25 C, judged at sample times against 10 % and 90 % of VDD, and a broken copy of each netlist, made by a patch in tests/faults/, that must fail its bench.
      - tests/test_function.py. Two breaks pass their benches and are strict misses in signoff/pending: the latch feedback on the opposite clock and the AND2 without its foot.
+   * - T7
+     - The exhaustive-or-greedy switch at 1024 states, the split-pairing rules (half the top count, runs offered together, runs that leave more fingers unpaired, the strict price gate), the guard price, the landing-move conditions and the check for a contact of another net on an active could each be changed without any test failing.
+     - medium
+     - Tests only, with a case on each side of every limit. Each of 23 mutations was applied to a copy of the product file, and every one fails a test.
+     - tests/test_order.py, tests/test_route.py (guard prices and landing moves) and tests/test_layout.py (a contact of another net on an active), with the netlists chain9, tg_pair, tg_clocked, nor2_tg_clocked and nor2_tg_pullup in tests/cases/place.

@@ -232,12 +232,12 @@ def test_or3():
     assert (left.net, right.net, left.row, right.row) == ("dyn", "dyn", "n", "p")
 
 
-# greedy order above the exhaustive limit
+# greedy order at the exhaustive limit: ten single slots give 1024 states
 
 def test_chain_greedy():
     placement = placed("chain10")
     check_geometry(placement)
-    assert len(placement.slots) == 10 >= order.EXHAUSTIVE
+    assert 2 ** len(placement.slots) == 1 << order.EXHAUSTIVE
     assert placement.breaks == 8
     assert placement == placed("chain10")
 

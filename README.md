@@ -75,9 +75,9 @@ aglay.build makes a layout from a CDL netlist, the template and the rule table a
 
 The netlist reader stops at the netlist, naming the device or net, where an NMOS body is not VSS or a PMOS body is not VDD, because the template ties the substrate and the NWell to those rails. All 924 devices of the kit's CDL have their rail as body. The reader also stops where a signal port reaches no device, or where a net that is no port reaches only gates. Rails and .PININFO names are read in any case, as SPICE reads them, and the GDS labels and the LEF keep the netlist's own spelling.
 
-The placer (aglay.place) treats every finger as a unit of its own. A slot holds an N and a P finger of one gate net where possible, or one finger with the other band empty, or an N and a P finger on different gates (a split slot, the clocked pair of a transmission gate or a clocked inverter), and each finger may face either way, so the fingers of one device can sit apart where that saves a diffusion break. Fingers of one device are interchangeable and take their widths in index order, so each layout is offered once. The slot order is searched exhaustively for small cells and greedily with a fixed seed for large ones (aglay.order), and a system of difference constraints then sets every gate, diffusion column, gate contact and gate pad (aglay.geometry). Neighbours that share a net share a contact column, which puts the gates 0.51 um apart. A shared column whose net has no other terminal (the series node of a NAND stack) gets no contact, so its gates sit Gat.b apart. Each order is offered in two variants. In one, for each input pin, one of its gate pads is held with its centre on a Metal2 track, so that the pad itself covers the pin's Via1 landing, and the row is widened by up to 2 sites where the pads reach no track. In the other the pads stay where they pack, and the router joins the pin to a landing with Metal1. Candidates are ranked by diffusion breaks, then by the nets that must run along a band past a rail strap (a column of VSS in the N band or of VDD in the P band with columns of another net on both sides), then by their own sites. The best 8 orders are offered in both variants.Up to 16 further orders follow them, ranked by routing demand alone: the length along the row of every signal net from its first terminal to its last, counted in half slots, with the rails left out. Ranking by breaks favours long rows of shared diffusion, which in a flip-flop stretch the clock and latch nets over the whole row, so an order with more breaks but shorter nets can be the first that routes. A candidate that fails in placement or routing is dropped, and a cell stops only when all fail, with the error of the best.
+The placer (aglay.place) treats every finger as a unit of its own. A slot holds an N and a P finger of one gate net where possible, or one finger with the other band empty, or an N and a P finger on different gates (a split slot, the clocked pair of a transmission gate or a clocked inverter), and each finger may face either way, so the fingers of one device can sit apart where that saves a diffusion break. Fingers of one device are interchangeable and take their widths in index order, so each layout is offered once. The slot order is searched exhaustively for small cells and greedily with a fixed seed for large ones (aglay. The search is exhaustive where the slot types give fewer than 1024 states (the product of one more than each type's count), so nine single slots are searched exhaustively and ten greedily.order), and a system of difference constraints then sets every gate, diffusion column, gate contact and gate pad (aglay.geometry). Neighbours that share a net share a contact column, which puts the gates 0.51 um apart. A shared column whose net has no other terminal (the series node of a NAND stack) gets no contact, so its gates sit Gat.b apart. Each order is offered in two variants. In one, for each input pin, one of its gate pads is held with its centre on a Metal2 track, so that the pad itself covers the pin's Via1 landing, and the row is widened by up to 2 sites where the pads reach no track. In the other the pads stay where they pack, and the router joins the pin to a landing with Metal1. Candidates are ranked by diffusion breaks, then by the nets that must run along a band past a rail strap (a column of VSS in the N band or of VDD in the P band with columns of another net on both sides), then by their own sites. The best 8 orders are offered in both variants.Up to 16 further orders follow them, ranked by routing demand alone: the length along the row of every signal net from its first terminal to its last, counted in half slots, with the rails left out. Ranking by breaks favours long rows of shared diffusion, which in a flip-flop stretch the clock and latch nets over the whole row, so an order with more breaks but shorter nets can be the first that routes. A candidate that fails in placement or routing is dropped, and a cell stops only when all fail, with the error of the best.
 
-Split pairings are found by ordering each band's fingers on its own and aligning the two orders (a split costs more than one empty place and less than two, a break more than two splits). Runs of split slots that recur across the alignments, and that price below every pairing by gate, are offered with a pairing by gate of the other fingers, up to 4 such pairings. A split slot has a head for each gate: the N head on the left and the P head on the right, each with its contact Gat.a/2 + Gat.b + Cnt.a/2 + Cnt.d (0.395 um) from the gate, so that it clears the other gate's stub by Gat.b. Between two crossings its columns are 1.47 um apart, against 0.82 um for a shared gate. In the channel the N stub rises to a bridge that runs under the N head, and the P stub falls to a bridge that runs Gat.d below the P active to the P head, the stubs Gat.b apart.
+Split pairings are found by ordering each band's fingers on its own and aligning the two orders (a split costs more than one empty place and less than two, a break more than two splits). Runs of split slots that recur across the alignments, and that price below every pairing by gate, are offered with a pairing by gate of the other fingers, up to 4 such pairings. A run is offered where it recurs at least half as often as the most frequent one, and runs that share no device are offered together ahead of them. A run that leaves more fingers without a partner than the pairing by gate is dropped. A split pairing whose best order only equals the best order by gate is not offered, and an alignment at exactly that price adds no run. A split slot has a head for each gate: the N head on the left and the P head on the right, each with its contact Gat.a/2 + Gat.b + Cnt.a/2 + Cnt.d (0.395 um) from the gate, so that it clears the other gate's stub by Gat.b. Between two crossings its columns are 1.47 um apart, against 0.82 um for a shared gate. In the channel the N stub rises to a bridge that runs under the N head, and the P stub falls to a bridge that runs Gat.d below the P active to the P head, the stubs Gat.b apart.
 
 A finger sits on its band's contact track (track 2 for N, 6 for P) with its contact there. A finger under 0.40 um holds its contact with its Metal1 end caps to the sides, so from 0.30 um (Cnt.a + 2 Cnt.c) it still needs only Cnt.c above and below the contact and stays on the track, which leaves tracks 3 and 5 free. A device below 0.30 um stops the build with the active range it has. Where two fingers of different width share a contact column, each active reaches the column only over the y range that both spans share, and elsewhere stops Gat.d short of the other gate, so the column's contacts lie inside both spans with Cnt.c. Two fingers whose spans share less than one contact (or less than Act.a on a bare column) both move to the channel edge of the band, where their spans nest.
 
@@ -89,7 +89,7 @@ A finger sits on its band's contact track (track 2 for N, 6 for P) with its cont
 | Metal1 | tracks 1 to 7 along the row, and up and down at every column, gate, pad and Metal2 track x | wires, rail straps, channel crossings, pins |
 | Via1 and Metal2 | Metal2 tracks (x = 0.24 + 0.48 j) between pin tracks 2 to 6, and along pin tracks 2 to 6 from a site centre to the next or the one after | vertical and horizontal hops that meet at site centres, ending at least Mn.b/2 inside the cell sides; the Via1's Metal1 is 0.29 by 0.32 um, M1.d on its own, except inside a gate pad, where it is only the enclosure (0.29 by 0.21 um, endcaps along either axis) |
 
-All nets of a cell are routed together on one grid graph (aglay.wiring builds it, aglay.route solves it). Negotiated congestion runs up to 40 iterations on every candidate in rank order, and the first candidate that it routes is taken. Only when it leaves every candidate in conflict are the first two of those candidates given, again in rank order, to an exact model of the same graph solved with OR-Tools CP-SAT, with seed 1, one worker and a limit of 2,000 conflicts. The others get none, because an undecided model of a 26-device cell can take minutes. An undecided or infeasible model drops the candidate with the nets it names. A cell whose candidates all fail stops with the error of the first candidate in rank order, taken from the stage that dropped it last: the exact model's where that candidate was given one, otherwise negotiation's, the assembler's or the placer's. The exact model can take minutes to prove a dense candidate infeasible, which negotiation settles in under a second, so a cell whose later candidate negotiates is not held up by an earlier one. Each net keeps M1.b (or Mn.b, V1.b) from the contacts, pads and rails of the other nets, and a pin net ends on one Via1 landing of the template. The Metal2 column through a pin's landing, as a block router would draw it, stays Mn.b clear of every Metal2 shape of the cell above the landing or below it. Both routers hold this as a guard, and negotiation moves a landing that its own net's Metal2 closes to another point of the net's tree, never to a landing that the fixed metal of another net bars. After routing, M1.a, M1.b, M1.d, Mn.a, Mn.b, M2.d and the pin columns are checked on the drawn shapes, and a small Metal1 piece is grown where there is room. Every Metal2 shape is an obstruction in the LEF, and pins stay on Metal1.
+All nets of a cell are routed together on one grid graph (aglay.wiring builds it, aglay.route solves it). Negotiated congestion runs up to 40 iterations on every candidate in rank order, and the first candidate that it routes is taken. Only when it leaves every candidate in conflict are the first two of those candidates given, again in rank order, to an exact model of the same graph solved with OR-Tools CP-SAT, with seed 1, one worker and a limit of 2,000 conflicts. The others get none, because an undecided model of a 26-device cell can take minutes. An undecided or infeasible model drops the candidate with the nets it names. A cell whose candidates all fail stops with the error of the first candidate in rank order, taken from the stage that dropped it last: the exact model's where that candidate was given one, otherwise negotiation's, the assembler's or the placer's. The exact model can take minutes to prove a dense candidate infeasible, which negotiation settles in under a second, so a cell whose later candidate negotiates is not held up by an earlier one. Each net keeps M1.b (or Mn.b, V1.b) from the contacts, pads and rails of the other nets, and a pin net ends on one Via1 landing of the template. The Metal2 column through a pin's landing, as a block router would draw it, stays Mn.b clear of every Metal2 shape of the cell above the landing or below it. Both routers hold this as a guard, and negotiation moves a landing that is closed on both sides to another landing of the pin on the net's tree that is open on one side and that no other net comes near, never to a landing that the fixed metal of another net bars. A wire that would close the column of a used landing costs more while the other side is taken. After routing, M1.a, M1.b, M1.d, Mn.a, Mn.b, M2.d and the pin columns are checked on the drawn shapes, and a small Metal1 piece is grown where there is room. Every Metal2 shape is an obstruction in the LEF, and pins stay on Metal1.
 
 A cell's port order is the order of its .SUBCKT line, and the LEF, Liberty and Verilog views and the assembler follow it. For a library cell it is read from cells/NAME.cdl.
 
