@@ -75,7 +75,7 @@ aglay.build makes a layout from a CDL netlist, the template and the rule table a
 
 The netlist reader stops at the netlist, naming the device or net, where an NMOS body is not VSS or a PMOS body is not VDD, because the template ties the substrate and the NWell to those rails. All 924 devices of the kit's CDL have their rail as body. The reader also stops where a signal port reaches no device, or where a net that is no port reaches only gates. Rails and .PININFO names are read in any case, as SPICE reads them, and the GDS labels and the LEF keep the netlist's own spelling.
 
-The placer (aglay.place) treats every finger as a unit of its own. A slot holds an N and a P finger of one gate net where possible, or one finger with the other band empty, or an N and a P finger on different gates (a split slot, the clocked pair of a transmission gate or a clocked inverter), and each finger may face either way, so the fingers of one device can sit apart where that saves a diffusion break. Fingers of one device are interchangeable and take their widths in index order, so each layout is offered once. The slot order is searched exhaustively for small cells and greedily with a fixed seed for large ones (aglay. The search is exhaustive where the slot types give fewer than 1024 states (the product of one more than each type's count), so nine single slots are searched exhaustively and ten greedily.order), and a system of difference constraints then sets every gate, diffusion column, gate contact and gate pad (aglay.geometry). Neighbours that share a net share a contact column, which puts the gates 0.51 um apart. A shared column whose net has no other terminal (the series node of a NAND stack) gets no contact, so its gates sit Gat.b apart. Each order is offered in two variants. In one, for each input pin, one of its gate pads is held with its centre on a Metal2 track, so that the pad itself covers the pin's Via1 landing, and the row is widened by up to 2 sites where the pads reach no track. In the other the pads stay where they pack, and the router joins the pin to a landing with Metal1. Candidates are ranked by diffusion breaks, then by the nets that must run along a band past a rail strap (a column of VSS in the N band or of VDD in the P band with columns of another net on both sides), then by their own sites. The best 8 orders are offered in both variants.Up to 16 further orders follow them, ranked by routing demand alone: the length along the row of every signal net from its first terminal to its last, counted in half slots, with the rails left out. Ranking by breaks favours long rows of shared diffusion, which in a flip-flop stretch the clock and latch nets over the whole row, so an order with more breaks but shorter nets can be the first that routes. A candidate that fails in placement or routing is dropped, and a cell stops only when all fail, with the error of the best.
+The placer (aglay.place) treats every finger as a unit of its own. A slot holds an N and a P finger of one gate net where possible, or one finger with the other band empty, or an N and a P finger on different gates (a split slot, the clocked pair of a transmission gate or a clocked inverter), and each finger may face either way, so the fingers of one device can sit apart where that saves a diffusion break. Fingers of one device are interchangeable and take their widths in index order, so each layout is offered once. The slot order is searched exhaustively for small cells and greedily with a fixed seed for large ones (aglay.order), and a system of difference constraints then sets every gate, diffusion column, gate contact and gate pad (aglay.geometry). The search is exhaustive where the slot types give fewer than 1024 states (the product of one more than each type's count), so nine single slots are searched exhaustively and ten greedily. Neighbours that share a net share a contact column, which puts the gates 0.51 um apart. A shared column whose net has no other terminal (the series node of a NAND stack) gets no contact, so its gates sit Gat.b apart. Each order is offered in two variants. In one, for each input pin, one of its gate pads is held with its centre on a Metal2 track, so that the pad itself covers the pin's Via1 landing, and the row is widened by up to 2 sites where the pads reach no track. In the other the pads stay where they pack, and the router joins the pin to a landing with Metal1. Candidates are ranked by diffusion breaks, then by the nets that must run along a band past a rail strap (a column of VSS in the N band or of VDD in the P band with columns of another net on both sides), then by their own sites. The best 8 orders are offered in both variants.Up to 16 further orders follow them, ranked by routing demand alone: the length along the row of every signal net from its first terminal to its last, counted in half slots, with the rails left out. Ranking by breaks favours long rows of shared diffusion, which in a flip-flop stretch the clock and latch nets over the whole row, so an order with more breaks but shorter nets can be the first that routes. A candidate that fails in placement or routing is dropped, and a cell stops only when all fail, with the error of the best.
 
 Split pairings are found by ordering each band's fingers on its own and aligning the two orders (a split costs more than one empty place and less than two, a break more than two splits). Runs of split slots that recur across the alignments, and that price below every pairing by gate, are offered with a pairing by gate of the other fingers, up to 4 such pairings. A run is offered where it recurs at least half as often as the most frequent one, and runs that share no device are offered together ahead of them. A run that leaves more fingers without a partner than the pairing by gate is dropped. A split pairing whose best order only equals the best order by gate is not offered, and an alignment at exactly that price adds no run. A split slot has a head for each gate: the N head on the left and the P head on the right, each with its contact Gat.a/2 + Gat.b + Cnt.a/2 + Cnt.d (0.395 um) from the gate, so that it clears the other gate's stub by Gat.b. Between two crossings its columns are 1.47 um apart, against 0.82 um for a shared gate. In the channel the N stub rises to a bridge that runs under the N head, and the P stub falls to a bridge that runs Gat.d below the P active to the P head, the stubs Gat.b apart.
 
