@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from aglay import build, cdl, geometry, order, place
+from aglay import table as cell_table
 from aglay.place import PlaceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -192,6 +193,18 @@ def test_and2_first_candidate_puts_a_between_dyn_and_stack(shape, path, held, fr
     found = place.candidates(cdl.read(path), RULES, SITE, GRID, held=held, free=free)
     placement = next(candidate for candidate in found if isinstance(candidate, place.Placement))
     check_geometry(placement)
+    check_a_between_dyn_and_stack(placement, shape)
+
+
+def test_library_and2_is_built_with_a_between_dyn_and_stack(tmp_path, table, shape):
+    cell = cdl.read(ROOT / "cells" / "aglay_dand2_1.cdl")
+    entry = cell_table.read()["aglay_dand2_1"]
+    gds = tmp_path / "gds" / "aglay_dand2_1.gds"
+    result = build.synthesise(cell, build.ports(cell, entry), entry, tmp_path, table, shape, gds)
+    check_a_between_dyn_and_stack(result.placement, shape)
+
+
+def check_a_between_dyn_and_stack(placement, shape):
     index, slot = next((i, s) for i, s in enumerate(placement.slots) if s.n and s.n.gate == "A")
     (pad,) = [head for head in slot.gate_heads() if head.net == "A"]
     (left,), (right,) = neighbours(placement, replace(slot, p=None))
