@@ -10,6 +10,13 @@ CELL_TABLE = table_file.DEFAULT
 # specify delays come from this (input slew, load) entry of the typical tables
 SPECIFY_POINT = (2, 2)
 
+# setup and hold limits come from this (constrained pin slew, related pin slew) entry
+CONSTRAINT_POINT = (2, 2)
+CONSTRAINT_AXES = ("constrained_pin_transition", "related_pin_transition")
+
+DOMINO_CLOCK = "CLK"
+DELAY_TYPES = ("combinational", "combinational_rise", "combinational_fall")
+
 
 class VerilogError(Exception):
     pass
@@ -35,6 +42,152 @@ def arc_delays(library, cell, output, related):
     return delays, index
 
 
+def table_point(library, table, point, where):
+    """One entry of a table whose size matches its index, with the index values there."""
+    try:
+        first, second = liberty.template_index(library, table)
+        values = liberty.table_values(table)
+    except liberty.LibertyError as error:
+        raise VerilogError(f"{where}: {table.kind}: {error}") from None
+    if len(values) != len(first) or any(len(row) != len(second) for row in values):
+        raise VerilogError(f"{where}: {table.kind} is not {len(first)} by {len(second)} like its index")
+    row, column = point
+    if row >= len(first) or column >= len(second):
+        raise VerilogError(f"{where}: {table.kind} has no entry {point}")
+    return values[row][column], (first[row], second[column])
+
+
+def domino_delays(library, cell, output, related, kinds):
+    """The delay tables of one domino arc at SPECIFY_POINT, in the order of kinds."""
+    where = f"{cell.arguments[0]} pin {output}"
+    tables = {}
+    for timing in cell.one("pin", output).find("timing"):
+        if timing.attributes.get("related_pin") != related:
+            continue
+        if timing.attributes.get("timing_type", "combinational") not in DELAY_TYPES:
+            continue
+        for table in timing.groups:
+            if table.kind in ("cell_rise", "cell_fall"):
+                tables.setdefault(table.kind, []).append(table)
+    if sorted(tables) != sorted(kinds) or any(len(found) != 1 for found in tables.values()):
+        counts = ", ".join(f"{len(tables.get(kind, []))} {kind}" for kind in ("cell_rise", "cell_fall"))
+        raise VerilogError(f"{where}: the arc from {related} has {counts}, not one {' and one '.join(kinds)}")
+    delays = []
+    indexes = set()
+    for kind in kinds:
+        value, index = table_point(library, tables[kind][0], SPECIFY_POINT, where)
+        delays.append(value)
+        indexes.add(index)
+    return delays, indexes
+
+
+def domino_constraint(library, cell, pin, timing_type, kind):
+    """One setup or hold limit of a domino input against its clock, at CONSTRAINT_POINT."""
+    where = f"{cell.arguments[0]} pin {pin}"
+    groups = [timing for timing in cell.one("pin", pin).find("timing")
+              if timing.attributes.get("timing_type") == timing_type
+              and timing.attributes.get("related_pin") == DOMINO_CLOCK]
+    if len(groups) != 1:
+        raise VerilogError(f"{where}: {len(groups)} {timing_type} groups against {DOMINO_CLOCK}, not one")
+    tables = groups[0].find(kind)
+    if len(tables) != 1:
+        raise VerilogError(f"{where}: {timing_type} against {DOMINO_CLOCK} has {len(tables)} {kind} tables, "
+                           f"not one")
+    table = tables[0]
+    templates = library.find("lu_table_template", table.arguments[0]) if table.arguments else []
+    if len(templates) != 1:
+        raise VerilogError(f"{where}: {timing_type} {kind} has no template")
+    axes = tuple(templates[0].attributes.get(variable) for variable in ("variable_1", "variable_2"))
+    if axes != CONSTRAINT_AXES:
+        raise VerilogError(f"{where}: {timing_type} {kind} is indexed by {axes}, not {CONSTRAINT_AXES}")
+    return table_point(library, table, CONSTRAINT_POINT, where)
+
+
+# Verilog takes a negative limit only in $setuphold. The Liberty gives one side of each pair of edges,
+# so the other side is written as 0 and such a check has no window in a simulator.
+def setup_check(pin, limit):
+    if limit >= 0:
+        return f"    $setup(negedge {pin}, posedge {DOMINO_CLOCK}, {liberty.number(limit)});"
+    return f"    $setuphold(posedge {DOMINO_CLOCK}, negedge {pin}, {liberty.number(limit)}, 0);"
+
+
+def hold_check(pin, limit):
+    if limit >= 0:
+        return f"    $hold(negedge {DOMINO_CLOCK}, posedge {pin}, {liberty.number(limit)});"
+    return f"    $setuphold(negedge {DOMINO_CLOCK}, posedge {pin}, 0, {liberty.number(limit)});"
+
+
+def and_terms(expression):
+    if expression[0] == "and":
+        return and_terms(expression[1]) + and_terms(expression[2])
+    return [expression]
+
+
+def monotonic(expression):
+    if expression[0] == "var":
+        return True
+    return expression[0] in ("and", "or") and monotonic(expression[1]) and monotonic(expression[2])
+
+
+def evaluation(name, function):
+    """The condition that discharges dyn, from a function of the form CLK & (...)."""
+    terms = and_terms(liberty.parse_function(function))
+    data = [term for term in terms if term != ("var", DOMINO_CLOCK)]
+    if len(data) != len(terms) - 1 or not data:
+        raise VerilogError(f"{name}: domino function {function!r} is not {DOMINO_CLOCK} & (inputs)")
+    condition = data[0]
+    for term in data[1:]:
+        condition = ("and", condition, term)
+    if DOMINO_CLOCK in liberty.variables(condition) or not monotonic(condition):
+        raise VerilogError(f"{name}: domino function {function!r} must rise with its inputs and hold "
+                           f"{DOMINO_CLOCK} only as its outer term")
+    return condition
+
+
+def domino_body(name, cell, library, ports, inputs, outputs):
+    if len(outputs) != 1:
+        raise VerilogError(f"{name}: a domino cell has one output, not {len(outputs)}")
+    if DOMINO_CLOCK not in inputs:
+        raise VerilogError(f"{name}: a domino cell needs the input {DOMINO_CLOCK}")
+    (output, function), = outputs.items()
+    condition = evaluation(name, function)
+    used = liberty.variables(condition)
+    data = [pin for pin in ports if pin in used]
+
+    # dyn stays discharged once the stack has conducted, so Y holds 1 until precharge
+    lines = [
+        "  reg discharged = 1'b0;",
+        "",
+        "  always @*",
+        f"    if (!{DOMINO_CLOCK})",
+        "      discharged = 1'b0;",
+        f"    else if ({liberty.to_verilog(condition)})",
+        "      discharged = 1'b1;",
+        "",
+        f"  assign {output} = discharged;",
+        "",
+        "  specify",
+    ]
+    found = set()
+    (rise, fall), indexes = domino_delays(library, cell, output, DOMINO_CLOCK, ("cell_rise", "cell_fall"))
+    found |= {("delay", index) for index in indexes}
+    lines.append(f"    ({DOMINO_CLOCK} => {output}) = ({liberty.number(rise)}, {liberty.number(fall)});")
+
+    # a falling input never moves Y, so its path is edge-sensitive and carries the rise alone
+    for pin in data:
+        (rise,), indexes = domino_delays(library, cell, output, pin, ("cell_rise",))
+        found |= {("delay", index) for index in indexes}
+        lines.append(f"    (posedge {pin} => ({output} +: {pin})) = {liberty.number(rise)};")
+    for pin in data:
+        setup, index = domino_constraint(library, cell, pin, "setup_rising", "fall_constraint")
+        found.add(("constraint", index))
+        hold, index = domino_constraint(library, cell, pin, "hold_falling", "rise_constraint")
+        found.add(("constraint", index))
+        lines += [setup_check(pin, setup), hold_check(pin, hold)]
+    lines.append("  endspecify")
+    return lines, found
+
+
 def module(name, entry, library):
     inputs = list(entry.get("inputs", []))
     outputs = dict(entry.get("outputs", {}))
@@ -45,7 +198,7 @@ def module(name, entry, library):
             raise VerilogError(f"{name}: a {kind} cell has no signal pins")
         lines += [f"module {name} ();", "endmodule", "`endcelldefine"]
         return lines, []
-    if kind != "static":
+    if kind not in ("static", "domino"):
         raise VerilogError(f"{name}: kind {kind!r} has no Verilog model yet")
 
     cells = library.find("cell", name)
@@ -60,6 +213,10 @@ def module(name, entry, library):
     lines.append(f"module {name} ({', '.join(ports)});")
     lines += [f"  {'input' if pin in inputs else 'output'} {pin};" for pin in ports]
     lines.append("")
+    if kind == "domino":
+        body, found = domino_body(name, cell, library, ports, inputs, outputs)
+        lines += body + ["endmodule", "`endcelldefine"]
+        return lines, sorted(found)
     for output, function in outputs.items():
         expression = liberty.parse_function(function)
         lines.append(f"  assign {output} = {liberty.to_verilog(expression)};")
@@ -72,7 +229,7 @@ def module(name, entry, library):
             if pin not in used:
                 continue
             (rise, fall), index = arc_delays(library, cell, output, pin)
-            indexes.append(index)
+            indexes.append(("delay", index))
             lines.append(f"    ({pin} => {output}) = ({liberty.number(rise)}, {liberty.number(fall)});")
     lines.append("  endspecify")
     lines += ["endmodule", "`endcelldefine"]
@@ -83,20 +240,29 @@ def write_verilog(path, table, library_path, cells, command):
     library = liberty.read(library_path)
     body = []
     indexes = set()
+    limits = set()
     for name in cells:
         if name not in table:
             raise VerilogError(f"{name}: not in the cell table")
         lines, found = module(name, table[name], library)
-        indexes.update(found)
+        indexes.update(index for kind, index in found if kind == "delay")
+        limits.update(index for kind, index in found if kind == "constraint")
         body += lines + [""]
     if len(indexes) > 1:
         raise VerilogError(f"specify entries sit at different index values {sorted(indexes)}")
+    if len(limits) > 1:
+        raise VerilogError(f"setup and hold limits sit at different index values {sorted(limits)}")
     header = [f"// Generated by {command}"]
     if indexes:
         slew, load = indexes.pop()
         header.append(f"// specify delays are cell_rise and cell_fall at input slew index {SPECIFY_POINT[0]} "
                       f"({liberty.number(slew)} ns) and load index {SPECIFY_POINT[1]} "
                       f"({liberty.number(load)} pF) of {library_path}")
+    if limits:
+        constrained, related = limits.pop()
+        header.append(f"// setup and hold limits are fall_constraint and rise_constraint at constrained pin slew "
+                      f"index {CONSTRAINT_POINT[0]} ({liberty.number(constrained)} ns) and related pin slew "
+                      f"index {CONSTRAINT_POINT[1]} ({liberty.number(related)} ns) of {library_path}")
     header += ["", "`timescale 1ns / 1ps", ""]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

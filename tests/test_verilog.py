@@ -1,4 +1,5 @@
 import itertools
+from pathlib import Path
 import re
 import subprocess
 
@@ -152,3 +153,303 @@ def test_port_order_that_lacks_a_pin_fails(model):
     entry = dict(TABLE["aglay_nand2_1"], ports=["Y", "A", "VDD", "VSS"])
     with pytest.raises(table.TableError, match=r"names pins \['B'\]"):
         verilog.module("aglay_nand2_1", entry, liberty.read(lib))
+
+
+# domino cells
+
+DOMINO_LIB = Path(__file__).parent / "cases" / "verilog" / "domino_typ_1p20V_25C.lib"
+
+DAND2_MODULE = """`celldefine
+module aglay_dand2_1 (CLK, A, B, Y);
+  input CLK;
+  input A;
+  input B;
+  output Y;
+
+  reg discharged = 1'b0;
+
+  always @*
+    if (!CLK)
+      discharged = 1'b0;
+    else if (A & B)
+      discharged = 1'b1;
+
+  assign Y = discharged;
+
+  specify
+    (CLK => Y) = (0.0983, 0.1257);
+    (posedge A => (Y +: A)) = 0.0945;
+    (posedge B => (Y +: B)) = 0.0999;
+    $setup(negedge A, posedge CLK, 0.018);
+    $setuphold(negedge CLK, posedge A, 0, -0.0145);
+    $setuphold(posedge CLK, negedge B, -0.016, 0);
+    $hold(negedge CLK, posedge B, 0.0205);
+  endspecify
+endmodule
+`endcelldefine
+"""
+
+
+def domino_model(tmp_path, edit=None):
+    text = DOMINO_LIB.read_text()
+    if edit:
+        text = edit(text)
+    lib = tmp_path / DOMINO_LIB.name
+    lib.write_text(text)
+    cells = {"aglay_dand2_1": table.read()["aglay_dand2_1"]}
+    return verilog.write_verilog(tmp_path / "aglay.v", cells, lib, list(cells), "python -m aglay.verilog")
+
+
+def pin_section(pin, change):
+    """An edit of one pin group of the fixture."""
+    def edit(text):
+        start = text.index(f"pin ({pin})")
+        end = text.find("    pin (", start + 1)
+        end = len(text) if end < 0 else end
+        changed = change(text[start:end])
+        assert changed != text[start:end]
+        return text[:start] + changed + text[end:]
+    return edit
+
+
+def test_domino_module_text(tmp_path):
+    out = domino_model(tmp_path)
+    assert DAND2_MODULE in out.read_text()
+
+
+def test_domino_header_states_both_points(tmp_path):
+    lines = domino_model(tmp_path).read_text().splitlines()
+    assert "input slew index 2 (0.07 ns) and load index 2 (0.004 pF)" in lines[1]
+    assert lines[2].startswith("// setup and hold limits are fall_constraint and rise_constraint at constrained "
+                               "pin slew index 2 (0.07 ns) and related pin slew index 2 (0.07 ns) of ")
+
+
+def constraint_value(cell, pin, timing_type, kind):
+    groups = [group for group in cell.one("pin", pin).find("timing")
+              if group.attributes["timing_type"] == timing_type]
+    row, column = verilog.CONSTRAINT_POINT
+    return liberty.table_values(groups[0].one(kind))[row][column]
+
+
+def test_domino_specify_equals_liberty_points(tmp_path):
+    text = domino_model(tmp_path).read_text()
+    cell = liberty.read(DOMINO_LIB).one("cell", "aglay_dand2_1")
+    arcs = {group.attributes["related_pin"]: group for group in cell.one("pin", "Y").find("timing")}
+    row, column = verilog.SPECIFY_POINT
+    point = lambda pin, kind: liberty.table_values(arcs[pin].one(kind))[row][column]
+
+    rise, fall = re.search(r"\(CLK => Y\) = \(([^,]+), ([^)]+)\);", text).groups()
+    assert (float(rise), float(fall)) == (point("CLK", "cell_rise"), point("CLK", "cell_fall"))
+    for pin in ("A", "B"):
+        rise = re.search(rf"\(posedge {pin} => \(Y \+: {pin}\)\) = ([^;]+);", text).group(1)
+        assert float(rise) == point(pin, "cell_rise")
+
+    checks = {}
+    for name, arguments in re.findall(r"\$(setuphold|setup|hold)\(([^)]*)\);", text):
+        words = [word.strip() for word in arguments.split(",")]
+        if name == "setup":
+            checks[(words[0], words[1])] = float(words[2])
+        elif name == "hold":
+            checks[(words[0], words[1])] = float(words[2])
+        elif words[2] != "0":
+            checks[(words[1], words[0])] = float(words[2])
+        else:
+            checks[(words[0], words[1])] = float(words[3])
+    assert checks == {
+        ("negedge A", "posedge CLK"): constraint_value(cell, "A", "setup_rising", "fall_constraint"),
+        ("negedge CLK", "posedge A"): constraint_value(cell, "A", "hold_falling", "rise_constraint"),
+        ("negedge B", "posedge CLK"): constraint_value(cell, "B", "setup_rising", "fall_constraint"),
+        ("negedge CLK", "posedge B"): constraint_value(cell, "B", "hold_falling", "rise_constraint"),
+    }
+
+
+@pytest.mark.parametrize("limit, line", [
+    (0.0, "    $setup(negedge A, posedge CLK, 0);"),
+    (-0.0001, "    $setuphold(posedge CLK, negedge A, -0.0001, 0);"),
+    (0.0001, "    $setup(negedge A, posedge CLK, 0.0001);"),
+])
+def test_setup_turns_to_setuphold_below_zero(limit, line):
+    assert verilog.setup_check("A", limit) == line
+
+
+@pytest.mark.parametrize("limit, line", [
+    (0.0, "    $hold(negedge CLK, posedge B, 0);"),
+    (-0.0001, "    $setuphold(negedge CLK, posedge B, 0, -0.0001);"),
+    (0.0001, "    $hold(negedge CLK, posedge B, 0.0001);"),
+])
+def test_hold_turns_to_setuphold_below_zero(limit, line):
+    assert verilog.hold_check("B", limit) == line
+
+
+def test_rise_only_arc_as_combinational_reads_the_same(tmp_path):
+    plain = domino_model(tmp_path, lambda text: text.replace("combinational_rise", "combinational"))
+    assert DAND2_MODULE in plain.read_text()
+
+
+def test_last_point_of_the_tables_is_read_and_one_past_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(verilog, "CONSTRAINT_POINT", (6, 6))
+    monkeypatch.setattr(verilog, "SPECIFY_POINT", (6, 6))
+    text = domino_model(tmp_path).read_text()
+    assert "$setup(negedge A, posedge CLK, 0.304);" in text
+    assert "(CLK => Y) = (0.927, 2.106);" in text
+    monkeypatch.setattr(verilog, "CONSTRAINT_POINT", (6, 7))
+    with pytest.raises(verilog.VerilogError, match=r"aglay_dand2_1 pin A: fall_constraint has no entry \(6, 7\)"):
+        domino_model(tmp_path)
+    monkeypatch.setattr(verilog, "CONSTRAINT_POINT", (2, 2))
+    monkeypatch.setattr(verilog, "SPECIFY_POINT", (7, 6))
+    with pytest.raises(verilog.VerilogError, match=r"aglay_dand2_1 pin Y: cell_rise has no entry \(7, 6\)"):
+        domino_model(tmp_path)
+
+
+HOLD_B = 'related_pin : "CLK";\n        timing_type : hold_falling;'
+
+
+@pytest.mark.parametrize("edit, message", [
+    (pin_section("B", lambda text: text.replace("hold_falling", "hold_rising")),
+     r"pin B: 0 hold_falling groups against CLK"),
+    (pin_section("A", lambda text: text.replace("hold_falling;\n        rise_constraint",
+                                                "setup_rising;\n        fall_constraint")),
+     r"pin A: 2 setup_rising groups against CLK"),
+    (pin_section("A", lambda text: text.replace('related_pin : "CLK";\n        timing_type : setup_rising',
+                                                'related_pin : "B";\n        timing_type : setup_rising')),
+     r"pin A: 0 setup_rising groups against CLK"),
+    (pin_section("B", lambda text: text.replace("setup_rising;\n        fall_constraint",
+                                                "setup_rising;\n        rise_constraint")),
+     r"pin B: setup_rising against CLK has 0 fall_constraint tables"),
+    (pin_section("A", lambda text: text.replace('"0.024, 0.022, 0.018,', '"0.024, 0.022, 0.0.18,')),
+     r"pin A: fall_constraint: not a list of numbers"),
+    (pin_section("A", lambda text: text.replace('"0.024, 0.022, 0.018,', '"0.024, 0.018,')),
+     r"pin A: fall_constraint is not 7 by 7"),
+    (pin_section("B", lambda text: text.replace("rise_constraint (constraint_7x7)", "rise_constraint (hold_7x7)")),
+     r"pin B: hold_falling rise_constraint has no template"),
+    (lambda text: text.replace("variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;",
+                               "variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;"),
+     r"pin A: setup_rising fall_constraint is indexed by \('related_pin_transition', 'constrained_pin_transition'\)"),
+])
+def test_missing_or_garbled_constraint_names_cell_and_pin(tmp_path, edit, message):
+    with pytest.raises(verilog.VerilogError, match="aglay_dand2_1 " + message):
+        domino_model(tmp_path, edit)
+
+
+def cut_group(related):
+    def change(text):
+        start = text.index(f'related_pin : "{related}"')
+        start = text.rindex("      timing () {", 0, start)
+        end = text.index("\n      }\n", start) + len("\n      }\n")
+        return text[:start] + text[end:]
+    return change
+
+
+def add_fall_to_a(text):
+    start = text.index('related_pin : "A"')
+    end = text.index("\n      }\n", start) + 1
+    table = '        cell_fall (delay_7x7) {\n          values ("' + ", ".join(["0.05"] * 7) + '");\n        }\n'
+    return text[:end] + table + text[end:]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (pin_section("Y", cut_group("B")), r"pin Y: the arc from B has 0 cell_rise, 0 cell_fall, not one cell_rise"),
+    (pin_section("Y", add_fall_to_a), r"pin Y: the arc from A has 1 cell_rise, 1 cell_fall, not one cell_rise"),
+    (pin_section("Y", lambda text: text.replace("cell_fall (delay_7x7)", "cell_fall_x (delay_7x7)")),
+     r"pin Y: the arc from CLK has 1 cell_rise, 0 cell_fall, not one cell_rise and one cell_fall"),
+])
+def test_domino_arc_that_is_not_rise_only_or_is_missing_fails(tmp_path, edit, message):
+    with pytest.raises(verilog.VerilogError, match="aglay_dand2_1 " + message):
+        domino_model(tmp_path, edit)
+
+
+def test_constraints_at_other_index_values_fail(tmp_path):
+    override = 'fall_constraint (constraint_7x7) {\n          index_1 ("0.01, 0.03, 0.08, 0.15, 0.35, 0.75, 1.5");'
+    edit = pin_section("B", lambda text: text.replace("fall_constraint (constraint_7x7) {", override))
+    with pytest.raises(verilog.VerilogError, match="setup and hold limits sit at different index values"):
+        domino_model(tmp_path, edit)
+
+
+@pytest.mark.parametrize("function, condition", [
+    ("CLK & A & B", "A & B"),
+    ("A & CLK & B", "A & B"),
+    ("CLK & (A | B | C)", "(A | B) | C"),
+])
+def test_domino_evaluation_condition(function, condition):
+    assert liberty.to_verilog(verilog.evaluation("cell", function)) == condition
+
+
+@pytest.mark.parametrize("function", ["A & B", "CLK", "CLK & !A", "CLK & (A ^ B)", "CLK & (A | CLK)",
+                                      "CLK & CLK & A", "CLK | A"])
+def test_domino_function_of_another_form_fails(function):
+    with pytest.raises(verilog.VerilogError, match="domino function"):
+        verilog.evaluation("cell", function)
+
+
+def test_domino_yosys_reads(tmp_path):
+    out = domino_model(tmp_path)
+    result = subprocess.run(["yosys", "-p", f"read_verilog {out}; hierarchy -check"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+# gate-level runs of the domino model
+
+def simulate(tmp_path, steps, model=None):
+    """Runs the model from CLK = A = B = 0 through (time in ns, assignments) steps, and returns Y's changes."""
+    model = model or domino_model(tmp_path)
+    lines = ["`timescale 1ns / 1ps", "module bench;", "  reg CLK = 0, A = 0, B = 0;", "  wire Y;",
+             "  aglay_dand2_1 dut (.CLK(CLK), .A(A), .B(B), .Y(Y));",
+             '  always @(Y) $display("Y %0.4f %b", $realtime, Y);', "  initial begin"]
+    now = 0.0
+    for time, assignments in steps:
+        lines.append(f"    #{time - now:.4f} {assignments}")
+        now = time
+    lines += ["    #2 $finish;", "  end", "endmodule"]
+    bench = tmp_path / "bench.v"
+    bench.write_text("\n".join(lines) + "\n")
+    binary = tmp_path / "bench.vvp"
+    compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(binary), str(model), str(bench)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    changes = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("Y ")]
+    return [(float(time), value) for time, value in changes if float(time) > 0.5], compiled, run
+
+
+CLK_RISE, CLK_FALL, A_RISE, B_RISE = 0.0983, 0.1257, 0.0945, 0.0999
+
+
+def at(time, value):
+    # the bench runs at a 1 ps precision, so delays are rounded to it
+    return pytest.approx(time, abs=0.0006), value
+
+
+def test_late_falling_input_holds_y_until_clk_falls(tmp_path):
+    changes, _, _ = simulate(tmp_path, [(0.6, "A = 1; B = 1;"), (1, "CLK = 1;"), (1.5, "A = 0;"), (3, "CLK = 0;")])
+    assert changes == [at(1 + CLK_RISE, "1"), at(3 + CLK_FALL, "0")]
+
+
+def test_early_falling_input_keeps_y_low_through_evaluation(tmp_path):
+    changes, _, _ = simulate(tmp_path, [(0.6, "A = 1; B = 1;"), (0.9, "A = 0;"), (1, "CLK = 1;"), (3, "CLK = 0;")])
+    assert changes == []
+
+
+def test_input_rising_during_evaluation_raises_y(tmp_path):
+    changes, _, _ = simulate(tmp_path, [(0.6, "B = 1;"), (1, "CLK = 1;"), (1.4, "A = 1;"), (2.2, "A = 0;"),
+                                        (3, "CLK = 0;"), (4, "CLK = 1;"), (4.3, "B = 0;"), (4.6, "A = 1;"),
+                                        (4.8, "B = 1;"), (5, "CLK = 0;")])
+    assert changes == [at(1.4 + A_RISE, "1"), at(3 + CLK_FALL, "0"), at(4.8 + B_RISE, "1"), at(5 + CLK_FALL, "0")]
+
+
+def test_y_returns_to_zero_when_clk_falls_whatever_the_inputs(tmp_path):
+    # the inputs fall with CLK, which must not lend Y their own path delay
+    changes, _, _ = simulate(tmp_path, [(0.6, "A = 1; B = 1;"), (1, "CLK = 1;"), (2, "CLK = 0; A = 0; B = 0;"),
+                                        (2.5, "A = 1; B = 1;"), (3, "CLK = 1;"), (4, "CLK = 0;")])
+    assert changes == [at(1 + CLK_RISE, "1"), at(2 + CLK_FALL, "0"), at(3 + CLK_RISE, "1"), at(4 + CLK_FALL, "0")]
+
+
+def test_icarus_drops_the_timing_checks_and_reports_no_violation(tmp_path):
+    # A falls 10 ps before CLK rises, inside its 18 ps setup, and again during evaluation. Icarus Verilog
+    # parses $setup, $hold and $setuphold but checks none of them, and its compiler says so once a check.
+    _, compiled, run = simulate(tmp_path, [(0.6, "A = 1; B = 1;"), (0.99, "A = 0;"), (1, "CLK = 1;"),
+                                           (1.005, "A = 1;"), (1.5, "A = 0;"), (3, "CLK = 0;")])
+    warnings = [line for line in compiled.stderr.splitlines() if "warning" in line.lower()]
+    assert len(warnings) == 4
+    assert all(line.rstrip().endswith("warning: Timing checks are not supported.") for line in warnings)
+    assert "violation" not in (run.stdout + run.stderr).lower()
