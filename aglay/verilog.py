@@ -103,18 +103,15 @@ def domino_constraint(library, cell, pin, timing_type, kind):
     return table_point(library, table, CONSTRAINT_POINT, where)
 
 
-# Verilog takes a negative limit only in $setuphold. The Liberty gives one side of each pair of edges,
-# so the other side is written as 0 and such a check has no window in a simulator.
+# the limits keep the Liberty's sign. IEEE 1364 asks for non-negative $setup and $hold limits, but a
+# $setuphold with a 0 partner would put a limit in the model that no Liberty table holds, and Icarus Verilog
+# parses these checks without evaluating them
 def setup_check(pin, limit):
-    if limit >= 0:
-        return f"    $setup(negedge {pin}, posedge {DOMINO_CLOCK}, {liberty.number(limit)});"
-    return f"    $setuphold(posedge {DOMINO_CLOCK}, negedge {pin}, {liberty.number(limit)}, 0);"
+    return f"    $setup(negedge {pin}, posedge {DOMINO_CLOCK}, {liberty.number(limit)});"
 
 
 def hold_check(pin, limit):
-    if limit >= 0:
-        return f"    $hold(negedge {DOMINO_CLOCK}, posedge {pin}, {liberty.number(limit)});"
-    return f"    $setuphold(negedge {DOMINO_CLOCK}, posedge {pin}, 0, {liberty.number(limit)});"
+    return f"    $hold(negedge {DOMINO_CLOCK}, posedge {pin}, {liberty.number(limit)});"
 
 
 def and_terms(expression):

@@ -181,8 +181,8 @@ module aglay_dand2_1 (CLK, A, B, Y);
     (posedge A => (Y +: A)) = 0.0945;
     (posedge B => (Y +: B)) = 0.0999;
     $setup(negedge A, posedge CLK, 0.018);
-    $setuphold(negedge CLK, posedge A, 0, -0.0145);
-    $setuphold(posedge CLK, negedge B, -0.016, 0);
+    $hold(negedge CLK, posedge A, -0.0145);
+    $setup(negedge B, posedge CLK, -0.016);
     $hold(negedge CLK, posedge B, 0.0205);
   endspecify
 endmodule
@@ -245,16 +245,10 @@ def test_domino_specify_equals_liberty_points(tmp_path):
         assert float(rise) == point(pin, "cell_rise")
 
     checks = {}
-    for name, arguments in re.findall(r"\$(setuphold|setup|hold)\(([^)]*)\);", text):
+    assert "$setuphold" not in text
+    for name, arguments in re.findall(r"\$(setup|hold)\(([^)]*)\);", text):
         words = [word.strip() for word in arguments.split(",")]
-        if name == "setup":
-            checks[(words[0], words[1])] = float(words[2])
-        elif name == "hold":
-            checks[(words[0], words[1])] = float(words[2])
-        elif words[2] != "0":
-            checks[(words[1], words[0])] = float(words[2])
-        else:
-            checks[(words[0], words[1])] = float(words[3])
+        checks[(words[0], words[1])] = float(words[2])
     assert checks == {
         ("negedge A", "posedge CLK"): constraint_value(cell, "A", "setup_rising", "fall_constraint"),
         ("negedge CLK", "posedge A"): constraint_value(cell, "A", "hold_falling", "rise_constraint"),
@@ -265,19 +259,19 @@ def test_domino_specify_equals_liberty_points(tmp_path):
 
 @pytest.mark.parametrize("limit, line", [
     (0.0, "    $setup(negedge A, posedge CLK, 0);"),
-    (-0.0001, "    $setuphold(posedge CLK, negedge A, -0.0001, 0);"),
+    (-0.0001, "    $setup(negedge A, posedge CLK, -0.0001);"),
     (0.0001, "    $setup(negedge A, posedge CLK, 0.0001);"),
 ])
-def test_setup_turns_to_setuphold_below_zero(limit, line):
+def test_setup_keeps_the_liberty_sign(limit, line):
     assert verilog.setup_check("A", limit) == line
 
 
 @pytest.mark.parametrize("limit, line", [
     (0.0, "    $hold(negedge CLK, posedge B, 0);"),
-    (-0.0001, "    $setuphold(negedge CLK, posedge B, 0, -0.0001);"),
+    (-0.0001, "    $hold(negedge CLK, posedge B, -0.0001);"),
     (0.0001, "    $hold(negedge CLK, posedge B, 0.0001);"),
 ])
-def test_hold_turns_to_setuphold_below_zero(limit, line):
+def test_hold_keeps_the_liberty_sign(limit, line):
     assert verilog.hold_check("B", limit) == line
 
 
