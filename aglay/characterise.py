@@ -36,6 +36,24 @@ RAMP_SHARE = 0.6
 LEAD_NS = 0.02
 SETTLED = 0.01
 
+# domino cells: every run starts precharged with the clock at 0. An arc measured after an
+# evaluation gets a clock rise at this slew first, and the time below to settle in.
+DOMINO_CLOCK = "CLK"
+PRELUDE_SLEW = SLEWS[1]
+PRELUDE_SETTLE_NS = 1.0
+PRELUDE_SETTLE_NS_PER_PF = 40.0
+QUIET_TAIL_NS = 0.3
+
+# domino input setup and hold: a bisection of the data edge over a fixed range, 12 steps to 1 ps,
+# judged by the peak of the output over the whole evaluation. The smallest table load lets the
+# largest glitch through.
+CONSTRAINT_SLEWS = (SLEWS[0], SLEWS[2], SLEWS[4], SLEWS[6])
+CONSTRAINT_RANGE_NS = (-2.048, 2.048)
+CONSTRAINT_STEPS = 12
+CONSTRAINT_LOAD = LOADS[0]
+CONSTRAINT_TAIL_NS = 1.0
+GLITCH_SHARE = 0.1
+
 
 class CharacteriseError(Exception):
     pass
@@ -79,7 +97,9 @@ class CellSpec:
     ports: list = field(default_factory=list)
 
 
-# one input edge of one arc in one side state
+# one input edge of one arc in one side state; an output that holds (output_rises None) gives
+# the pin's charge only. A domino group starts with its clock at 0, and an evaluated one has the
+# clock rise and settle before the measured edge.
 @dataclass(frozen=True)
 class Group:
     pin: str
@@ -87,6 +107,8 @@ class Group:
     side: tuple
     input_rises: bool
     output_rises: bool
+    clock: str = ""
+    evaluated: bool = False
 
     @property
     def label(self):
@@ -94,8 +116,31 @@ class Group:
         return f"{self.pin}_{'rise' if self.input_rises else 'fall'}{side}_{self.output}"
 
     @property
+    def start(self):
+        levels = {self.pin: 0 if self.input_rises else 1, **dict(self.side)}
+        if self.evaluated:
+            levels[self.clock] = 0
+        return levels
+
+    @property
     def table(self):
         return "cell_rise" if self.output_rises else "cell_fall"
+
+
+# a domino input's setup (falling data against the rising clock) or hold (rising data against
+# the falling clock) in one side state of the other data inputs
+@dataclass(frozen=True)
+class Check:
+    kind: str
+    pin: str
+    related: str
+    output: str
+    side: tuple
+
+    @property
+    def label(self):
+        side = "".join(f"_{name}{value}" for name, value in self.side)
+        return f"{self.kind}_{self.pin}{side}_{self.related}"
 
 
 @dataclass
@@ -152,6 +197,8 @@ def lef_areas(path):
 # arcs
 
 def arc_groups(cell):
+    if cell.kind == "domino":
+        return domino_groups(cell)
     expressions = {output: liberty.parse_function(text) for output, text in cell.outputs.items()}
     groups = []
     senses = {}
@@ -177,6 +224,71 @@ def arc_groups(cell):
                 senses[(pin, output)] = ("positive_unate" if found == {True} else
                                          "negative_unate" if found == {False} else "non_unate")
     return groups, senses
+
+
+def domino_groups(cell):
+    clock = DOMINO_CLOCK
+    if clock not in cell.inputs:
+        raise CharacteriseError(f"{cell.name}: a domino cell needs the input {clock}")
+    data = [pin for pin in cell.inputs if pin != clock]
+    states = [dict(zip(data, levels)) for levels in itertools.product((0, 1), repeat=len(data))]
+    groups = []
+    senses = {}
+    for output, text in cell.outputs.items():
+        expression = liberty.parse_function(text)
+        unknown = liberty.variables(expression) - set(cell.inputs)
+        if unknown:
+            raise CharacteriseError(f"{cell.name}: {output} uses {', '.join(sorted(unknown))}, not an input")
+
+        def value(state, level):
+            return liberty.evaluate(expression, {**state, clock: level})
+
+        if any(value(state, 0) for state in states):
+            raise CharacteriseError(f"{cell.name}: {output} = {text} is not 0 while {clock} is 0")
+
+        # the clock evaluates in each state where every input at 1 is needed, as these are the slowest
+        needed = [state for state in states if value(state, 1)
+                  and not any(value({**state, pin: 0}, 1) for pin in data if state[pin])]
+        if not needed:
+            raise CharacteriseError(f"{cell.name}: {output} = {text} never evaluates to 1")
+        for state in needed:
+            side = tuple(state.items())
+            groups.append(Group(clock, output, side, True, True, clock))
+            groups.append(Group(clock, output, side, False, False, clock, evaluated=True))
+        senses[(clock, output)] = "positive_unate"
+
+        # data inputs rise during evaluation and fall during precharge
+        for pin in data:
+            found = False
+            for state in states:
+                if state[pin]:
+                    continue
+                low, high = value(state, 1), value({**state, pin: 1}, 1)
+                if low == high:
+                    continue
+                if high < low:
+                    raise CharacteriseError(f"{cell.name}: {output} falls as {pin} rises, "
+                                            f"which a domino stack cannot do")
+                others = [name for name in cell.inputs if name != pin]
+                evaluating = tuple((name, 1 if name == clock else state[name]) for name in others)
+                precharging = tuple((name, 0 if name == clock else state[name]) for name in others)
+                groups.append(Group(pin, output, evaluating, True, True, clock, evaluated=True))
+                groups.append(Group(pin, output, precharging, False, None, clock))
+                found = True
+            if not found:
+                raise CharacteriseError(f"{cell.name}: {output} = {text} does not depend on {pin}")
+            senses[(pin, output)] = "positive_unate"
+    return groups, senses
+
+
+def constraint_checks(groups):
+    checks = []
+    for group in groups:
+        if group.clock and group.pin != group.clock and group.output_rises:
+            side = tuple((name, level) for name, level in group.side if name != group.clock)
+            for kind in ("setup_rising", "hold_falling"):
+                checks.append(Check(kind, group.pin, group.clock, group.output, side))
+    return checks
 
 
 def slowest(tables):
@@ -231,6 +343,29 @@ def ramp(input_rises, slew, vdd):
     return [0.0, start, LEAD_NS, start, LEAD_NS + full, end]
 
 
+def shifted(points, offset):
+    return [value + offset if position % 2 == 0 else value for position, value in enumerate(points)]
+
+
+def origin(group, load):
+    # where the measured edge's run window starts
+    if not group.evaluated:
+        return 0.0
+    return LEAD_NS + PRELUDE_SLEW / RAMP_SHARE + PRELUDE_SETTLE_NS + PRELUDE_SETTLE_NS_PER_PF * load
+
+
+def waveforms(group, slew, load, vdd):
+    # the measured pin's PWL, and that of a clock which evaluates first when it is a side input
+    begin = origin(group, load)
+    measured = shifted(ramp(group.input_rises, slew, vdd), begin)
+    if not group.evaluated:
+        return measured, None
+    clock = ramp(True, PRELUDE_SLEW, vdd)
+    if group.pin == group.clock:
+        return clock + measured, None
+    return [0.0, measured[1]] + measured, clock
+
+
 def stop_time(slew, load):
     # the run stops once the output has settled, so this bound is reached only by a cell that never does
     return LEAD_NS + slew / RAMP_SHARE + 5.0 + 300.0 * load
@@ -247,9 +382,13 @@ def timing_deck(cell, corner, group, points, step_ps, pdk_root):
     lines.append(f"vvdd vdd 0 {vdd:g}")
     nodes = {pin: f"n_{pin.lower()}" for pin in cell.inputs + list(cell.outputs)}
     _, slew, load = points[0]
-    lines.append(f"vin {nodes[group.pin]} 0 pwl({pwl(ramp(group.input_rises, slew, vdd))})")
+    measured, clock = waveforms(group, slew, load, vdd)
+    lines.append(f"vin {nodes[group.pin]} 0 pwl({pwl(measured)})")
     for name, level in group.side:
-        lines.append(f"vside_{name.lower()} {nodes[name]} 0 {vdd * level:g}")
+        if clock and name == group.clock:
+            lines.append(f"vside_{name.lower()} {nodes[name]} 0 pwl({pwl(clock)})")
+        else:
+            lines.append(f"vside_{name.lower()} {nodes[name]} 0 {vdd * level:g}")
     lines.append(f"cload {nodes[group.output]} 0 {load:g}p")
     lines.append(instance(cell, "xdut", nodes))
     lines += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames"]
@@ -260,11 +399,19 @@ def timing_deck(cell, corner, group, points, step_ps, pdk_root):
     for number, (key, slew, load) in enumerate(points):
         name = f"point{number}.txt"
         files.append((key, slew, load, name))
+        measured, clock = waveforms(group, slew, load, vdd)
+        begin = origin(group, load)
+        lines += [f"alter cload {load:g}p", f"alter @vin[pwl] = [ {pwl(measured)} ]"]
+        if clock:
+            lines.append(f"alter @vside_{group.clock.lower()}[pwl] = [ {pwl(clock)} ]")
+        if group.output_rises is None:
+            stop = begin + LEAD_NS + slew / RAMP_SHARE + QUIET_TAIL_NS
+        else:
+            lines.append(f"stop when v({out}) {comparison} {threshold:g} "
+                         f"when time > {(begin + LEAD_NS + slew / RAMP_SHARE):g}n")
+            stop = begin + stop_time(slew, load)
         lines += [
-            f"alter cload {load:g}p",
-            f"alter @vin[pwl] = [ {pwl(ramp(group.input_rises, slew, vdd))} ]",
-            f"stop when v({out}) {comparison} {threshold:g} when time > {(LEAD_NS + slew / RAMP_SHARE):g}n",
-            f"tran 1p {stop_time(slew, load):g}n 0 {step_ps:g}p",
+            f"tran 1p {stop:g}n 0 {step_ps:g}p",
             f"wrdata {name} v({nodes[group.pin]}) v({out}) i(vvdd) i(vin)",
             "destroy all",
             "delete all",
@@ -274,7 +421,19 @@ def timing_deck(cell, corner, group, points, step_ps, pdk_root):
 
 
 def leakage_states(cell):
-    return list(itertools.product((0, 1), repeat=len(cell.inputs)))
+    states = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+    if cell.kind != "domino":
+        return states
+
+    # a DC point with the clock at 1 and the stack off leaves the dynamic node to the keeper's
+    # loop, which has two solutions, so only precharge and a discharged stack are taken
+    expressions = [liberty.parse_function(text) for text in cell.outputs.values()]
+    defined = []
+    for state in states:
+        levels = dict(zip(cell.inputs, state))
+        if levels.get(DOMINO_CLOCK) == 0 or all(liberty.evaluate(expression, levels) for expression in expressions):
+            defined.append(state)
+    return defined
 
 
 def leakage_deck(cell, corner, pdk_root):
@@ -380,34 +539,169 @@ def crossing(time, values, level, rising, after):
     return None
 
 
-def measure_edge(data, vdd, slew, load, output_rises, label="edge"):
+def measure_edge(data, vdd, slew, load, output_rises, label="edge", begin=0.0):
+    # the window starts at begin (ns), after any evaluation that the edge needs first
+    data = data[np.searchsorted(data[:, 0] * 1e9, begin - 1e-6):]
+    if len(data) < 3:
+        raise CharacteriseError(f"{label}: no data after {begin:.4g} ns")
     time = data[:, 0] * 1e9
     output = data[:, 2]
     supply = -data[:, 3]
     driver = -data[:, 4]
     full = slew / RAMP_SHARE
-    levels = {}
-    for share in (0.2, 0.5, 0.8):
-        found = crossing(time, output, share * vdd, output_rises, LEAD_NS)
-        if found is None:
-            raise CharacteriseError(f"{label}: output never crossed {share:.0%} of VDD")
-        levels[share] = found
-    settled = output[-1] >= (1 - SETTLED) * vdd if output_rises else output[-1] <= SETTLED * vdd
-    if not settled or time[-1] < LEAD_NS + full:
-        raise CharacteriseError(f"{label}: output did not settle by {time[-1]:.3g} ns")
-    delay = levels[0.5] - (LEAD_NS + full / 2)
-    slew_out = abs(levels[0.8] - levels[0.2])
-
-    # energy beyond the starting state's leakage, and beyond the load's charge when VDD supplies it
     seconds = data[:, 0]
-    charge = np.trapezoid(supply, seconds) - supply[0] * seconds[-1]
-    if output_rises:
-        charge -= load * 1e-12 * (output[-1] - output[0])
     swing = data[-1, 1] - data[0, 1]
     if abs(swing) < 0.9 * vdd:
         raise CharacteriseError(f"{label}: input swung {swing:.3g} V only")
     capacitance = np.trapezoid(driver, seconds) / swing * 1e12
+    if output_rises is None:
+        moved = np.max(np.abs(output - output[0]))
+        if moved >= GLITCH_SHARE * vdd:
+            raise CharacteriseError(f"{label}: output moved {moved:.3g} V on an edge that should hold it")
+        return Edge(delay=np.nan, slew=np.nan, energy=np.nan, capacitance=capacitance)
+
+    start = SETTLED * vdd if output_rises else (1 - SETTLED) * vdd
+    if (output[0] > start) if output_rises else (output[0] < start):
+        raise CharacteriseError(f"{label}: output at {output[0]:.3g} V had not settled when the edge began")
+    levels = {}
+    for share in (0.2, 0.5, 0.8):
+        found = crossing(time, output, share * vdd, output_rises, begin + LEAD_NS)
+        if found is None:
+            raise CharacteriseError(f"{label}: output never crossed {share:.0%} of VDD")
+        levels[share] = found
+    # the deck writes times to six digits, so a run may stop a hair before the ramp's exact end
+    settled = output[-1] >= (1 - SETTLED) * vdd if output_rises else output[-1] <= SETTLED * vdd
+    if not settled or time[-1] < begin + LEAD_NS + full - 1e-4:
+        raise CharacteriseError(f"{label}: output did not settle by {time[-1]:.3g} ns")
+    delay = levels[0.5] - (begin + LEAD_NS + full / 2)
+    slew_out = abs(levels[0.8] - levels[0.2])
+
+    # energy beyond the starting state's leakage, and beyond the load's charge when VDD supplies it
+    charge = np.trapezoid(supply, seconds) - supply[0] * (seconds[-1] - seconds[0])
+    if output_rises:
+        charge -= load * 1e-12 * (output[-1] - output[0])
     return Edge(delay=delay, slew=slew_out, energy=vdd * charge * 1e12, capacitance=capacitance)
+
+
+# domino input constraints
+
+def glitch_free(peak, vdd):
+    return peak < GLITCH_SHARE * vdd
+
+
+def check_waveforms(check, data_slew, clock_slew, offset, vdd):
+    """Data and clock PWL, the start of the evaluation and the run's end, all in ns.
+
+    offset is the setup (clock less data, 50 % points) or the hold (data less clock). The first
+    edge starts LEAD_NS into the run, or into the evaluation for a hold.
+    """
+    data_full = data_slew / RAMP_SHARE
+    clock_full = clock_slew / RAMP_SHARE
+    if check.kind == "setup_rising":
+        clock_middle = LEAD_NS + max(offset + data_full / 2, clock_full / 2)
+        data_middle = clock_middle - offset
+        clock = [0.0, 0.0, clock_middle - clock_full / 2, 0.0, clock_middle + clock_full / 2, vdd]
+        data = [0.0, vdd, data_middle - data_full / 2, vdd, data_middle + data_full / 2, 0.0]
+        evaluation = clock_middle - clock_full / 2
+    elif check.kind == "hold_falling":
+        prelude = ramp(True, PRELUDE_SLEW, vdd)
+        settled = prelude[-2] + PRELUDE_SETTLE_NS + PRELUDE_SETTLE_NS_PER_PF * CONSTRAINT_LOAD
+        clock_middle = settled + max(-offset + data_full / 2, clock_full / 2)
+        data_middle = clock_middle + offset
+        clock = prelude + [clock_middle - clock_full / 2, vdd, clock_middle + clock_full / 2, 0.0]
+        data = [0.0, 0.0, data_middle - data_full / 2, 0.0, data_middle + data_full / 2, vdd]
+        evaluation = LEAD_NS
+    else:
+        raise CharacteriseError(f"unknown constraint {check.kind}")
+    end = max(clock_middle + clock_full / 2, data_middle + data_full / 2) + CONSTRAINT_TAIL_NS
+    return data, clock, evaluation, end
+
+
+def constraint_deck(cell, corner, check, points, offsets, step_ps, pdk_root):
+    vdd = corner.vdd
+    lines = deck_header(cell, corner, pdk_root, f"{cell.name} {check.label} {corner.name}")
+    lines.append(f"vvdd vdd 0 {vdd:g}")
+    nodes = {pin: f"n_{pin.lower()}" for pin in cell.inputs + list(cell.outputs)}
+    data, clock, _, _ = check_waveforms(check, *points[0], offsets[0], vdd)
+    lines.append(f"vdata {nodes[check.pin]} 0 pwl({pwl(data)})")
+    lines.append(f"vclock {nodes[check.related]} 0 pwl({pwl(clock)})")
+    for name, level in check.side:
+        lines.append(f"vside_{name.lower()} {nodes[name]} 0 {vdd * level:g}")
+    lines.append(f"cload {nodes[check.output]} 0 {CONSTRAINT_LOAD:g}p")
+    lines.append(instance(cell, "xdut", nodes))
+    lines += [".control", "set noaskquit"]
+    names = []
+    out = f"v({nodes[check.output]})"
+    for number, ((data_slew, clock_slew), offset) in enumerate(zip(points, offsets)):
+        data, clock, evaluation, end = check_waveforms(check, data_slew, clock_slew, offset, vdd)
+        names.append((f"peak{number}", f"last{number}"))
+        lines += [
+            f"alter @vdata[pwl] = [ {pwl(data)} ]",
+            f"alter @vclock[pwl] = [ {pwl(clock)} ]",
+            f"tran 1p {end:g}n 0 {step_ps:g}p",
+            f"meas tran peak{number} max {out} from={evaluation:g}n to={end:g}n",
+            f"let last{number} = {out}[length({out}) - 1]",
+            f"print peak{number} last{number}",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def bisect(works, count, steps=CONSTRAINT_STEPS, bounds=CONSTRAINT_RANGE_NS, label="bisection"):
+    """Least offset at which works(offsets) holds, for count points at once.
+
+    works takes an array of offsets and gives one bool a point. Returns the least working offset
+    and the failing one a resolution below it, both arrays.
+    """
+    low, high = bounds
+    lows = np.full(count, float(low))
+    highs = np.full(count, float(high))
+    at_high = np.asarray(works(highs), dtype=bool)
+    at_low = np.asarray(works(lows), dtype=bool)
+    astray = [number for number in range(count) if not at_high[number] or at_low[number]]
+    if astray:
+        raise CharacteriseError(f"{label}: {low:g} to {high:g} ns does not bracket the answer at point "
+                                f"{', '.join(str(number) for number in astray)}")
+    for _ in range(steps):
+        middle = (lows + highs) / 2
+        passed = np.asarray(works(middle), dtype=bool)
+        highs = np.where(passed, middle, highs)
+        lows = np.where(passed, lows, middle)
+    return highs, lows
+
+
+def run_check(cell, corner, check, points, offsets, folder, pdk_root, init, step_ps=STEP_PS):
+    """Peak and final output level of each point, in V."""
+    deck, names = constraint_deck(cell, corner, check, points, offsets, step_ps, pdk_root)
+    log = run_ngspice(folder, deck, init)
+    values = read_prints(log, [name for pair in names for name in pair])
+    return [(values[peak], values[last]) for peak, last in names]
+
+
+def constraint_limits(cell, corner, check, points, folder, pdk_root, init, step_ps=STEP_PS):
+    runs = []
+
+    def works(offsets):
+        levels = run_check(cell, corner, check, points, offsets, Path(folder) / f"run{len(runs):02d}",
+                           pdk_root, init, step_ps)
+        runs.append(levels)
+        return [glitch_free(peak, corner.vdd) for peak, _ in levels]
+
+    return bisect(works, len(points), label=f"{cell.name} {corner.name} {check.label}")
+
+
+CONSTRAINT_POINTS = [(i, j) for i in range(len(CONSTRAINT_SLEWS)) for j in range(len(CONSTRAINT_SLEWS))]
+
+
+def constraint_table(cell, corner, check, work, pdk_root, init, step_ps=STEP_PS):
+    folder = Path(work) / corner.name / cell.name / check.label
+    points = [(CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j]) for i, j in CONSTRAINT_POINTS]
+    limits, _ = constraint_limits(cell, corner, check, points, folder, pdk_root, init, step_ps)
+    table = np.zeros((len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS)))
+    for (i, j), value in zip(CONSTRAINT_POINTS, limits):
+        table[i, j] = round(value, 6)
+    return table
 
 
 def step_floor(quantity, vdd):
@@ -442,6 +736,7 @@ def step_check(entries, vdd):
 # one cell
 
 ALL_POINTS = [(i, j) for i in range(len(SLEWS)) for j in range(len(LOADS))]
+QUIET_POINTS = [(i, 0) for i in range(len(SLEWS))]
 
 
 def indexed(points):
@@ -453,6 +748,10 @@ def plan_cell(cell, corner, work, pdk_root, step_ps=STEP_PS):
     folder = Path(work) / corner.name / cell.name
     runs = []
     for group in groups:
+        if group.output_rises is None:
+            deck, files = timing_deck(cell, corner, group, indexed(QUIET_POINTS), step_ps, pdk_root)
+            runs.append(("quiet", group, folder / group.label, deck, files))
+            continue
         deck, files = timing_deck(cell, corner, group, indexed(ALL_POINTS), step_ps, pdk_root)
         runs.append(("table", group, folder / group.label, deck, files))
         deck, files = timing_deck(cell, corner, group, indexed(STEP_POINTS), FINE_STEP_PS, pdk_root)
@@ -468,7 +767,7 @@ def measure_files(cell, corner, group, folder, files):
     for key, slew, load, name in files:
         data = read_waveform(Path(folder) / name, names)
         label = f"{cell.name} {corner.name} {group.label} at {slew:g} ns, {load:g} pF"
-        edges[key] = measure_edge(data, corner.vdd, slew, load, group.output_rises, label)
+        edges[key] = measure_edge(data, corner.vdd, slew, load, group.output_rises, label, origin(group, load))
     return edges
 
 
@@ -477,6 +776,8 @@ def measure_points(cell, corner, points, work, pdk_root, step_ps=STEP_PS):
     init = spiceinit(pdk_root)
     results = {}
     for group in groups:
+        if group.output_rises is None:
+            continue
         folder = Path(work) / corner.name / cell.name / f"spot_{group.label}"
         deck, files = timing_deck(cell, corner, group, [(point, *point) for point in points], step_ps, pdk_root)
         run_ngspice(folder, deck, init)
@@ -497,19 +798,31 @@ def leakage_power(cell, corner, currents):
     return states
 
 
-def finish_cell(cell, corner, groups, senses, outcomes):
+def constraint_lines(checks):
+    lines = []
+    for check, table in checks.items():
+        lines.append(f"{check.label} (ps): {check.pin} slew down, {check.related} slew across "
+                     + " ".join(f"{slew:g}" for slew in CONSTRAINT_SLEWS) + " ns")
+        for slew, row in zip(CONSTRAINT_SLEWS, table):
+            lines.append(f"  {slew:<6g} " + " ".join(f"{value * 1e3:8.0f}" for value in row))
+    return lines
+
+
+def finish_cell(cell, corner, groups, senses, outcomes, checks=None):
     shape = (len(SLEWS), len(LOADS))
     measured = {}
     fine = {}
+    quiet = {}
     leakage = None
     for kind, group, folder, payload, log in outcomes:
         if kind == "leakage":
             leakage = read_prints(log, [probe.lower() for probe in payload])
             continue
-        (measured if kind == "table" else fine)[group] = measure_files(cell, corner, group, folder, payload)
+        found = {"table": measured, "fine": fine, "quiet": quiet}[kind]
+        found[group] = measure_files(cell, corner, group, folder, payload)
 
     entries = []
-    for group in groups:
+    for group in measured:
         for point in STEP_POINTS:
             coarse, exact = measured[group][point], fine[group][point]
             name = f"{group.pin}->{group.output} {group.table}"
@@ -530,11 +843,11 @@ def finish_cell(cell, corner, groups, senses, outcomes):
 
     pins = {pin: liberty.Pin(pin, "input") for pin in cell.inputs}
     capacitance = {pin: {True: [], False: []} for pin in cell.inputs}
-    for group, edges in measured.items():
-        capacitance[group.pin][group.input_rises].append(grid(edges, "capacitance"))
+    for group, edges in [*measured.items(), *quiet.items()]:
+        capacitance[group.pin][group.input_rises].append([edge.capacitance for edge in edges.values()])
     for pin in cell.inputs:
-        rises = np.stack(capacitance[pin][True]) if capacitance[pin][True] else None
-        falls = np.stack(capacitance[pin][False]) if capacitance[pin][False] else None
+        rises = np.concatenate(capacitance[pin][True]) if capacitance[pin][True] else None
+        falls = np.concatenate(capacitance[pin][False]) if capacitance[pin][False] else None
         if rises is None or falls is None:
             raise CharacteriseError(f"{cell.name}: no arc from {pin}, so no capacitance")
         pins[pin].rise_capacitance = float(rises.mean())
@@ -548,25 +861,40 @@ def finish_cell(cell, corner, groups, senses, outcomes):
         for related in cell.inputs:
             if (related, output) not in senses:
                 continue
-            # timing from the slowest side state, energy averaged over them
+            # timing from the slowest side state, energy averaged over them; a domino data input
+            # has a rising output edge only
             tables = {}
             for rises in (True, False):
                 chosen = [edges for group, edges in measured.items()
                           if group.pin == related and group.output == output and group.output_rises == rises]
-                tables[rises] = (slowest([grid(edges, "delay") for edges in chosen]),
-                                 slowest([grid(edges, "slew") for edges in chosen]),
-                                 np.mean([grid(edges, "energy") for edges in chosen], axis=0))
+                if not chosen:
+                    tables[rises] = (None, None, None)
+                    continue
+                tables[rises] = (liberty.Table(slowest([grid(edges, "delay") for edges in chosen]).tolist()),
+                                 liberty.Table(slowest([grid(edges, "slew") for edges in chosen]).tolist()),
+                                 liberty.Table(np.mean([grid(edges, "energy") for edges in chosen], axis=0).tolist()))
+            if cell.kind != "domino" and None in (tables[True][0], tables[False][0]):
+                raise CharacteriseError(f"{cell.name}: {related} to {output} lacks an output edge")
             pin.timings.append(liberty.Timing(
                 related_pin=related, sense=senses[(related, output)],
-                cell_rise=liberty.Table(tables[True][0].tolist()),
-                cell_fall=liberty.Table(tables[False][0].tolist()),
-                rise_transition=liberty.Table(tables[True][1].tolist()),
-                fall_transition=liberty.Table(tables[False][1].tolist()),
-                rise_energy=liberty.Table(tables[True][2].tolist()),
-                fall_energy=liberty.Table(tables[False][2].tolist())))
+                cell_rise=tables[True][0], cell_fall=tables[False][0],
+                rise_transition=tables[True][1], fall_transition=tables[False][1],
+                rise_energy=tables[True][2], fall_energy=tables[False][2]))
         outputs.append(pin)
 
-    result = liberty.Cell(cell.name, cell.area, "static", leakage=leakage_power(cell, corner, leakage),
+    # setup and hold of each domino input, the latest over its side states
+    for check, table in (checks or {}).items():
+        kind = "fall_constraint" if check.kind == "setup_rising" else "rise_constraint"
+        found = [constraint for constraint in pins[check.pin].constraints
+                 if (constraint.related_pin, constraint.timing_type) == (check.related, check.kind)]
+        if found:
+            values = np.maximum(getattr(found[0], kind).values, table)
+            setattr(found[0], kind, liberty.Table(values.tolist()))
+            continue
+        pins[check.pin].constraints.append(liberty.Constraint(check.related, check.kind,
+                                                              **{kind: liberty.Table(table.tolist())}))
+
+    result = liberty.Cell(cell.name, cell.area, cell.kind, leakage=leakage_power(cell, corner, leakage),
                           pins=outputs + [pins[pin] for pin in cell.inputs], ports=tuple(cell.ports))
     return result, lines, failures
 
@@ -581,7 +909,7 @@ def characterise(cells, corner, work, jobs, pdk_root, step_ps=STEP_PS, report=pr
             if cell.kind in ("tap", "fill"):
                 results[cell.name] = liberty.Cell(cell.name, cell.area, cell.kind)
                 continue
-            if cell.kind != "static":
+            if cell.kind not in ("static", "domino"):
                 errors[cell.name] = f"{cell.name}: kind {cell.kind!r} is not characterised yet"
                 continue
             try:
@@ -589,22 +917,32 @@ def characterise(cells, corner, work, jobs, pdk_root, step_ps=STEP_PS, report=pr
             except (CharacteriseError, liberty.LibertyError) as error:
                 errors[cell.name] = str(error)
                 continue
+
+            # the bisections go first, as each runs its decks one after another
+            checks = [(check, pool.submit(constraint_table, cell, corner, check, work, pdk_root, init, step_ps))
+                      for check in constraint_checks(groups)]
             futures = [(kind, group, folder, payload, pool.submit(run_ngspice, folder, deck, init))
                        for kind, group, folder, deck, payload in runs]
-            plans[cell.name] = (cell, groups, senses, futures)
-        for name, (cell, groups, senses, futures) in plans.items():
+            plans[cell.name] = (cell, groups, senses, futures, checks)
+        for name, (cell, groups, senses, futures, checks) in plans.items():
             try:
                 outcomes = [(kind, group, folder, payload, future.result())
                             for kind, group, folder, payload, future in futures]
-                result, lines, failures = finish_cell(cell, corner, groups, senses, outcomes)
+                tables = {check: future.result() for check, future in checks}
+                result, lines, failures = finish_cell(cell, corner, groups, senses, outcomes, tables)
             except (CharacteriseError, OSError) as error:
-                for *_, future in futures:
+                for *_, future in futures + checks:
                     future.cancel()
                 errors[name] = str(error)
                 continue
             report(f"step check {name} {corner.name}: {STEP_PS:g} ps against {FINE_STEP_PS:g} ps maximum step")
             for line in lines:
                 report("  " + line)
+            if tables:
+                report(f"input constraints {name} {corner.name}: least setup and hold at which the output "
+                       f"peaks below {GLITCH_SHARE:.0%} of VDD, {CONSTRAINT_LOAD:g} pF load")
+                for line in constraint_lines(tables):
+                    report("  " + line)
             if failures:
                 errors[name] = f"{name}: step check failed: " + "; ".join(failures)
                 continue
@@ -685,7 +1023,8 @@ def main(argv=None):
         print(f"{arguments.out} not written", file=sys.stderr)
         return 1
     conditions = liberty.Conditions(corner.name, corner.vdd, corner.temperature)
-    liberty.write_library(arguments.out, results, conditions, SLEWS, LOADS, command_line(arguments))
+    liberty.write_library(arguments.out, results, conditions, SLEWS, LOADS, command_line(arguments),
+                          CONSTRAINT_SLEWS)
     print(f"wrote {arguments.out}: {len(results)} cells in {time.monotonic() - start:.1f} s")
     return 0
 

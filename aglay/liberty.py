@@ -162,16 +162,26 @@ class Table:
     values: list
 
 
+# a table left as None is not written, as for the falling output of a domino data input
 @dataclass
 class Timing:
     related_pin: str
     sense: str
-    cell_rise: Table
-    cell_fall: Table
-    rise_transition: Table
-    fall_transition: Table
-    rise_energy: Table
-    fall_energy: Table
+    cell_rise: Table = None
+    cell_fall: Table = None
+    rise_transition: Table = None
+    fall_transition: Table = None
+    rise_energy: Table = None
+    fall_energy: Table = None
+
+
+# setup_rising or hold_falling of an input against related_pin, on the constraint template
+@dataclass
+class Constraint:
+    related_pin: str
+    timing_type: str
+    rise_constraint: Table = None
+    fall_constraint: Table = None
 
 
 @dataclass
@@ -184,6 +194,7 @@ class Pin:
     rise_capacitance_range: tuple = ()
     fall_capacitance_range: tuple = ()
     timings: list = field(default_factory=list)
+    constraints: list = field(default_factory=list)
 
 
 @dataclass
@@ -241,7 +252,11 @@ def pin_order(cell):
     return sorted(cell.pins, key=lambda pin: list(cell.ports).index(pin.name))
 
 
-def write_library(path, cells, conditions, slews, loads, command):
+def constraint_template(slews):
+    return f"constraint_{len(slews)}x{len(slews)}"
+
+
+def write_library(path, cells, conditions, slews, loads, command, constraint_slews=()):
     path = Path(path)
     name = path.stem
     top_slew = max(slews)
@@ -292,6 +307,18 @@ def write_library(path, cells, conditions, slews, loads, command):
         f"    index_2 (\"{_index(loads)}\");",
         "  }",
     ]
+    constrained = any(pin.constraints for cell in cells for pin in cell.pins)
+    if constrained:
+        if not constraint_slews:
+            raise LibertyError("constraints but no constraint index")
+        lines += [
+            f"  lu_table_template ({constraint_template(constraint_slews)}) {{",
+            "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;",
+            f"    index_1 (\"{_index(constraint_slews)}\");",
+            f"    index_2 (\"{_index(constraint_slews)}\");",
+            "  }",
+        ]
     for cell in cells:
         lines.append(f"  cell ({cell.name}) {{")
         lines.append(f"    area : {number(cell.area)};")
@@ -323,6 +350,14 @@ def write_library(path, cells, conditions, slews, loads, command):
                     low, high = pin.fall_capacitance_range
                     lines.append(f"      fall_capacitance_range ({number(low)}, {number(high)});")
                 lines.append(f"      max_transition : {number(top_slew)};")
+                for constraint in pin.constraints:
+                    lines.append("      timing () {")
+                    lines.append(f"        related_pin : \"{constraint.related_pin}\";")
+                    lines.append(f"        timing_type : {constraint.timing_type};")
+                    for kind in ("rise_constraint", "fall_constraint"):
+                        if getattr(constraint, kind) is not None:
+                            _table(lines, 8, kind, constraint_template(constraint_slews), getattr(constraint, kind))
+                    lines.append("      }")
             else:
                 lines.append(f"      function : \"{pin.function}\";")
                 lines.append(f"      max_capacitance : {number(top_load)};")
@@ -333,13 +368,15 @@ def write_library(path, cells, conditions, slews, loads, command):
                 lines.append(f"        timing_sense : {timing.sense};")
                 lines.append("        timing_type : combinational;")
                 for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    _table(lines, 8, kind, "delay_7x7", getattr(timing, kind))
+                    if getattr(timing, kind) is not None:
+                        _table(lines, 8, kind, "delay_7x7", getattr(timing, kind))
                 lines.append("      }")
             for timing in pin.timings:
                 lines.append("      internal_power () {")
                 lines.append(f"        related_pin : \"{timing.related_pin}\";")
-                _table(lines, 8, "rise_power", "energy_7x7", timing.rise_energy)
-                _table(lines, 8, "fall_power", "energy_7x7", timing.fall_energy)
+                for kind, table in (("rise_power", timing.rise_energy), ("fall_power", timing.fall_energy)):
+                    if table is not None:
+                        _table(lines, 8, kind, "energy_7x7", table)
                 lines.append("      }")
             lines.append("    }")
         lines.append("  }")

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from aglay import cdl
 from aglay import characterise as ch
 from aglay import energy
 from aglay import liberty
@@ -483,3 +484,371 @@ def test_missing_or_garbled_limits_file_fails(tmp_path):
     empty.write_text('kind = "cells"\n')
     with pytest.raises(ch.CharacteriseError, match="no corner"):
         ch.load_corners(empty)
+
+
+# domino cells
+
+TABLE = ch.read_cell_table()
+DOMINO_NETLIST = ROOT / "cells" / "aglay_dand2_1.cdl"
+
+
+def domino(name="aglay_dand2_1", outputs=None, inputs=None):
+    cell = ch.cell_spec(name, TABLE) if name in TABLE else ch.CellSpec(name, "domino", [], {})
+    if outputs is not None:
+        cell.outputs = outputs
+    if inputs is not None:
+        cell.inputs = list(inputs)
+    cell.ports = cell.inputs + list(cell.outputs) + ["VDD", "VSS"]
+    return cell
+
+
+def summary(groups):
+    return {(group.pin, group.input_rises, group.output_rises, group.side, group.evaluated) for group in groups}
+
+
+def test_domino_groups_of_the_cell_table():
+    cell = domino()
+    assert (cell.kind, cell.outputs) == ("domino", {"Y": "CLK & A & B"})
+    groups, senses = ch.arc_groups(cell)
+    assert summary(groups) == {
+        ("CLK", True, True, (("A", 1), ("B", 1)), False),
+        ("CLK", False, False, (("A", 1), ("B", 1)), True),
+        ("A", True, True, (("CLK", 1), ("B", 1)), True),
+        ("B", True, True, (("CLK", 1), ("A", 1)), True),
+        ("A", False, None, (("CLK", 0), ("B", 1)), False),
+        ("B", False, None, (("CLK", 0), ("A", 1)), False),
+    }
+    assert len(groups) == 6
+    assert senses == {("CLK", "Y"): "positive_unate", ("A", "Y"): "positive_unate", ("B", "Y"): "positive_unate"}
+
+    # only rising output edges from the data inputs
+    assert not [group for group in groups if group.pin != "CLK" and group.output_rises is False]
+
+
+def test_every_domino_group_starts_precharged():
+    groups, _ = ch.arc_groups(domino())
+    for group in groups:
+        assert group.start["CLK"] == 0, group.label
+        assert group.clock == "CLK"
+    evaluated = {group.label for group in groups if group.evaluated}
+    assert evaluated == {"CLK_fall_A1_B1_Y", "A_rise_CLK1_B1_Y", "B_rise_CLK1_A1_Y"}
+
+
+def test_domino_decks_hold_the_clock_at_0_until_their_own_clock_edge():
+    cell = domino()
+    cell.netlist = DOMINO_NETLIST
+    groups, _ = ch.arc_groups(cell)
+    for group in groups:
+        deck, _ = ch.timing_deck(cell, TYPICAL, group, ch.indexed([(2, 2)]), ch.STEP_PS, str(KIT_ROOT))
+        assert " op" not in deck and ".ic" not in deck
+        clock = next(line for line in deck.splitlines() if line.startswith(("vin n_clk", "vside_clk")))
+        words = clock.split("pwl(")[1].rstrip(")").split() if "pwl(" in clock else ["0n", clock.split()[-1]]
+        assert words[:2] == ["0n", "0"], (group.label, clock)
+        if group.evaluated:
+            # the clock rises before the measured edge and is high when it starts
+            levels = [float(word) for word in words[1::2]]
+            assert levels[:3] == [0.0, 0.0, TYPICAL.vdd]
+
+
+def test_domino_or3_clock_sides_are_single_inputs():
+    cell = domino("or3", {"Y": "CLK & (A | B | C)"}, ("CLK", "A", "B", "C"))
+    groups, senses = ch.arc_groups(cell)
+    clock_sides = {group.side for group in groups if group.pin == "CLK" and group.input_rises}
+    assert clock_sides == {(("A", 1), ("B", 0), ("C", 0)), (("A", 0), ("B", 1), ("C", 0)),
+                           (("A", 0), ("B", 0), ("C", 1))}
+    assert {group.side for group in groups if group.pin == "A" and group.output_rises} == \
+        {(("CLK", 1), ("B", 0), ("C", 0))}
+    assert senses[("C", "Y")] == "positive_unate"
+
+
+@pytest.mark.parametrize("outputs, inputs, message", [
+    ({"Y": "A & B"}, ("A", "B"), "needs the input CLK"),
+    ({"Y": "!CLK & A & B"}, ("CLK", "A", "B"), "not 0 while CLK is 0"),
+    ({"Y": "CLK | A"}, ("CLK", "A"), "not 0 while CLK is 0"),
+    ({"Y": "CLK & !A & B"}, ("CLK", "A", "B"), "falls as A rises"),
+    ({"Y": "CLK & A"}, ("CLK", "A", "B"), "does not depend on B"),
+    ({"Y": "CLK & A & !A"}, ("CLK", "A"), "never evaluates"),
+])
+def test_function_that_no_domino_stage_has_fails(outputs, inputs, message):
+    with pytest.raises(ch.CharacteriseError, match=message):
+        ch.arc_groups(domino("bad", outputs, inputs))
+
+
+def test_domino_checks_are_setup_and_hold_of_each_data_input():
+    groups, _ = ch.arc_groups(domino())
+    checks = {(check.kind, check.pin, check.related, check.side) for check in ch.constraint_checks(groups)}
+    assert checks == {
+        ("setup_rising", "A", "CLK", (("B", 1),)), ("hold_falling", "A", "CLK", (("B", 1),)),
+        ("setup_rising", "B", "CLK", (("A", 1),)), ("hold_falling", "B", "CLK", (("A", 1),)),
+    }
+    assert ch.constraint_checks(ch.arc_groups(spec("nand", ("A", "B"), {"Y": "!(A&B)"}))[0]) == []
+
+
+def test_domino_leakage_states_keep_the_dynamic_node_defined():
+    cell = domino()
+    assert ch.leakage_states(cell) == [(0, 0, 0), (0, 0, 1), (0, 1, 0), (0, 1, 1), (1, 1, 1)]
+    probes = [f"i(vvdd{number})" for number in range(5)]
+    probes += [f"i(vin{number}_{pin.lower()})" for number in range(5) for pin in cell.inputs]
+    currents = {probe: -1e-10 if probe.startswith("i(vvdd") else 0.0 for probe in probes}
+    states = ch.leakage_power(cell, TYPICAL, currents)
+    assert [when for when, _ in states] == ["!CLK&!A&!B", "!CLK&!A&B", "!CLK&A&!B", "!CLK&A&B", "CLK&A&B"]
+    assert len(ch.leakage_states(spec("nand", ("A", "B"), {"Y": "!(A&B)"}))) == 4
+
+
+# peak of the output over the evaluation
+
+@pytest.mark.parametrize("vdd", [1.2, 1.08])
+def test_glitch_limit_is_10_percent_of_vdd(vdd):
+    assert ch.glitch_free(0.0999 * vdd, vdd)
+    assert not ch.glitch_free(0.1001 * vdd, vdd)
+    assert not ch.glitch_free(0.5, vdd)
+
+
+def threshold_judge(limits, calls=None):
+    limits = np.asarray(limits, dtype=float)
+
+    def works(offsets):
+        if calls is not None:
+            calls.append(np.array(offsets))
+        return np.asarray(offsets) >= limits
+    return works
+
+
+def test_bisection_finds_each_limit_to_1_ps():
+    limits = [-0.0583, 0.3141, -0.0583 + 0.0004]
+    calls = []
+    found, short = ch.bisect(threshold_judge(limits, calls), 3)
+    assert len(calls) == ch.CONSTRAINT_STEPS + 2
+    assert np.all(found - short == pytest.approx(0.001))
+    assert np.all(found >= limits) and np.all(short < limits)
+    assert found == pytest.approx(np.array(limits), abs=0.001)
+    # an edge just past each limit fails
+    assert not np.any(threshold_judge(limits)(short))
+
+
+@pytest.mark.parametrize("limit", [-2.049, -2.048, 2.0481, 5.0])
+def test_bisection_that_does_not_bracket_fails(limit):
+    # works at the lower bound, or not even at the upper one
+    with pytest.raises(ch.CharacteriseError, match="does not bracket the answer at point 1"):
+        ch.bisect(threshold_judge([0.0, limit]), 2)
+
+
+@pytest.mark.parametrize("limit", [-2.0479, 2.048])
+def test_bisection_just_inside_its_bounds_brackets(limit):
+    found, short = ch.bisect(threshold_judge([0.0, limit]), 2)
+    assert found[1] == pytest.approx(limit, abs=0.001) and short[1] < limit <= found[1]
+
+
+def test_missing_peak_stops_the_bisection(tmp_path, monkeypatch):
+    cell = domino()
+    cell.netlist = DOMINO_NETLIST
+    check = ch.constraint_checks(ch.arc_groups(cell)[0])[0]
+    monkeypatch.setattr(ch, "run_ngspice", lambda folder, deck, init: "peak0 = 0.01\nlast0 = 0.0\npeak1 = 0.01\n")
+    with pytest.raises(ch.CharacteriseError, match=r"missing measure last1"):
+        ch.constraint_limits(cell, TYPICAL, check, [(0.01, 0.01), (0.07, 0.07)], tmp_path, str(KIT_ROOT), "")
+
+
+def test_garbled_peak_stops_the_bisection(tmp_path, monkeypatch):
+    cell = domino()
+    cell.netlist = DOMINO_NETLIST
+    check = ch.constraint_checks(ch.arc_groups(cell)[0])[0]
+    monkeypatch.setattr(ch, "run_ngspice", lambda folder, deck, init: "peak0 = 0.0l\nlast0 = 0.0\n")
+    with pytest.raises(ch.CharacteriseError, match="cannot read"):
+        ch.constraint_limits(cell, TYPICAL, check, [(0.01, 0.01)], tmp_path, str(KIT_ROOT), "")
+
+
+def test_check_waveforms_place_the_edges_at_the_offset():
+    groups, _ = ch.arc_groups(domino())
+    setup, hold = ch.constraint_checks(groups)[:2]
+    for offset in (-0.3, 0.0, 0.2):
+        data, clock, evaluation, end = ch.check_waveforms(setup, 0.07, 0.35, offset, 1.2)
+        clock_middle = (clock[2] + clock[4]) / 2
+        assert (clock[1], clock[-1], data[1], data[-1]) == (0.0, 1.2, 1.2, 0.0)
+        assert clock_middle - (data[2] + data[4]) / 2 == pytest.approx(offset)
+        assert evaluation == pytest.approx(clock[2])
+        assert min(data[2], clock[2]) == pytest.approx(ch.LEAD_NS)
+        assert end == pytest.approx(max(data[4], clock[4]) + ch.CONSTRAINT_TAIL_NS)
+
+        data, clock, evaluation, end = ch.check_waveforms(hold, 0.07, 0.35, offset, 1.2)
+        assert clock[:6] == ch.ramp(True, ch.PRELUDE_SLEW, 1.2) and clock[-1] == 0.0
+        assert (data[2] + data[4]) / 2 - (clock[6] + clock[8]) / 2 == pytest.approx(offset)
+        assert (data[1], data[-1]) == (0.0, 1.2)
+        assert evaluation == ch.LEAD_NS
+
+
+# measurement after an evaluation
+
+def shifted_waveform(output_rises, begin):
+    data = edge_waveform(output_rises)
+    before = np.column_stack([np.linspace(0, begin, 50, endpoint=False) * 1e-9,
+                              np.full(50, data[0, 1]), np.full(50, data[0, 2]),
+                              np.full(50, data[0, 3]), np.zeros(50)])
+    data[:, 0] += begin * 1e-9
+    return np.vstack([before, data])
+
+
+@pytest.mark.parametrize("output_rises", [False, True])
+def test_edge_after_an_evaluation_matches_the_same_edge_alone(output_rises):
+    alone = ch.measure_edge(edge_waveform(output_rises), 1.2, 0.1, 0.01, output_rises)
+    later = ch.measure_edge(shifted_waveform(output_rises, 1.5), 1.2, 0.1, 0.01, output_rises, begin=1.5)
+    for quantity in ("delay", "slew", "energy", "capacitance"):
+        assert getattr(later, quantity) == pytest.approx(getattr(alone, quantity), rel=1e-6), quantity
+
+
+def test_edge_that_starts_before_its_output_settled_fails():
+    data = shifted_waveform(False, 1.5)
+    start = np.searchsorted(data[:, 0], 1.5e-9)
+    data[start, 2] = 0.98 * 1.2
+    with pytest.raises(ch.CharacteriseError, match="had not settled"):
+        ch.measure_edge(data, 1.2, 0.1, 0.01, False, begin=1.5)
+
+
+def test_quiet_edge_gives_the_pin_charge_only():
+    data = edge_waveform(False)
+    data[:, 2] = 0.001
+    edge = ch.measure_edge(data, 1.2, 0.1, 0.01, None)
+    assert edge.capacitance == pytest.approx(0.01, rel=0.01)
+    assert np.isnan(edge.delay) and np.isnan(edge.energy)
+
+
+def test_quiet_edge_whose_output_moves_fails():
+    data = edge_waveform(False)
+    data[:, 2] = np.where(data[:, 0] > 0.2e-9, 0.13, 0.0)
+    with pytest.raises(ch.CharacteriseError, match="should hold it"):
+        ch.measure_edge(data, 1.2, 0.1, 0.01, None)
+
+
+def fake_domino_edges(measure_calls):
+    def measure(cell, corner, group, folder, points):
+        measure_calls.append(group)
+        if group.output_rises is None:
+            return {point: ch.Edge(np.nan, np.nan, np.nan, 0.0013) for point in points}
+        delay = {"CLK": 0.08, "A": 0.07, "B": 0.09}[group.pin]
+        return {point: ch.Edge(delay, 0.03, 0.008, 0.002 if group.pin != "CLK" else 0.0045) for point in points}
+    return measure
+
+
+def domino_outcomes(cell, groups, tmp_path):
+    outcomes = []
+    for group in groups:
+        if group.output_rises is None:
+            outcomes.append(("quiet", group, tmp_path / group.label, ch.QUIET_POINTS, ""))
+            continue
+        outcomes.append(("table", group, tmp_path / group.label, ch.ALL_POINTS, ""))
+        outcomes.append(("fine", group, tmp_path / f"fine_{group.label}", list(ch.STEP_POINTS), ""))
+    states = ch.leakage_states(cell)
+    probes = [f"i(vvdd{number})" for number in range(len(states))]
+    probes += [f"i(vin{number}_{pin.lower()})" for number in range(len(states)) for pin in cell.inputs]
+    outcomes.append(("leakage", None, tmp_path / "leakage", probes,
+                     "\n".join(f"{probe} = -1e-11" for probe in probes)))
+    return outcomes
+
+
+def test_domino_cell_writes_rise_only_data_arcs_and_both_clock_edges(tmp_path, monkeypatch):
+    cell = domino()
+    groups, senses = ch.arc_groups(cell)
+    monkeypatch.setattr(ch, "measure_files", fake_domino_edges([]))
+    setup = np.full((4, 4), -0.05)
+    hold = np.full((4, 4), -0.03)
+    checks = {check: setup if check.kind == "setup_rising" else hold for check in ch.constraint_checks(groups)}
+    result, lines, failures = ch.finish_cell(cell, TYPICAL, groups, senses, domino_outcomes(cell, groups, tmp_path),
+                                             checks)
+    assert failures == []
+    assert result.kind == "domino"
+    pins = {pin.name: pin for pin in result.pins}
+    timings = {timing.related_pin: timing for timing in pins["Y"].timings}
+    assert timings["CLK"].cell_rise and timings["CLK"].cell_fall and timings["CLK"].fall_energy
+    for data in ("A", "B"):
+        assert timings[data].cell_rise.values[0][0] == pytest.approx({"A": 0.07, "B": 0.09}[data])
+        assert (timings[data].cell_fall, timings[data].fall_transition, timings[data].fall_energy) == (None,) * 3
+        assert pins[data].rise_capacitance == pytest.approx(0.002)
+        assert pins[data].fall_capacitance == pytest.approx(0.0013)
+        kinds = {(constraint.timing_type, constraint.related_pin): constraint for constraint in pins[data].constraints}
+        assert set(kinds) == {("setup_rising", "CLK"), ("hold_falling", "CLK")}
+        assert kinds[("setup_rising", "CLK")].rise_constraint is None
+        assert kinds[("setup_rising", "CLK")].fall_constraint.values[0][0] == pytest.approx(-0.05)
+        assert kinds[("hold_falling", "CLK")].fall_constraint is None
+        assert kinds[("hold_falling", "CLK")].rise_constraint.values[3][3] == pytest.approx(-0.03)
+    assert pins["CLK"].constraints == []
+    assert [when for when, _ in result.leakage][-1] == "CLK&A&B"
+    assert sum("fall_power" in line for line in lines) == len(ch.STEP_POINTS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_constraints_of_two_side_states_take_the_later(tmp_path, monkeypatch, order):
+    cell = domino("or2", {"Y": "CLK & (A | B)"}, ("CLK", "A", "B"))
+    groups, senses = ch.arc_groups(cell)
+    monkeypatch.setattr(ch, "measure_files", fake_domino_edges([]))
+    early = np.full((4, 4), -0.05)
+    late = np.full((4, 4), -0.05)
+    late[1, 2] = 0.04
+    early[2, 1] = 0.03
+    checks = [ch.Check("setup_rising", "A", "CLK", "Y", (("B", 0),)),
+              ch.Check("setup_rising", "A", "CLK", "Y", (("B", 1),))]
+    tables = dict(zip(checks[::order], [early, late]))
+    result, _, _ = ch.finish_cell(cell, TYPICAL, groups, senses, domino_outcomes(cell, groups, tmp_path), tables)
+    setup = next(pin for pin in result.pins if pin.name == "A").constraints[0].fall_constraint.values
+    assert setup[1][2] == pytest.approx(0.04) and setup[2][1] == pytest.approx(0.03)
+    assert setup[0][0] == pytest.approx(-0.05)
+
+
+# setup and hold of the schematic netlist at the slow corner, where a glitch of about 0.5 V returns to 0 (R18)
+
+SLOW = ch.CORNERS["slow_1p08V_125C"]
+CHECK_POINT = (0.35, 0.07)
+
+
+def schematic_domino(folder):
+    source = cdl.read(DOMINO_NETLIST)
+    lines = [f".subckt {source.name} {' '.join(source.ports)}"]
+    lines += [f"x{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
+              f"w={device.w:g}u l={device.l:g}u" for device in source.devices]
+    netlist = Path(folder) / "aglay_dand2_1.spice"
+    netlist.write_text("\n".join(lines + [".ends"]) + "\n", encoding="utf-8")
+    cell = domino()
+    cell.netlist = netlist
+    cell.ports = list(source.ports)
+    return cell
+
+
+@pytest.fixture(scope="module")
+def domino_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("domino")
+    cell = schematic_domino(folder)
+    init = ch.spiceinit(str(KIT_ROOT))
+    checks = {check.kind: check for check in ch.constraint_checks(ch.arc_groups(cell)[0]) if check.pin == "A"}
+    runs = []
+
+    def levels(kind, offsets):
+        runs.append(kind)
+        return ch.run_check(cell, SLOW, checks[kind], [CHECK_POINT] * len(offsets), offsets,
+                            folder / f"run{len(runs)}", str(KIT_ROOT), init)
+
+    limits = {kind: ch.constraint_limits(cell, SLOW, checks[kind], [CHECK_POINT], folder / kind, str(KIT_ROOT), init)
+              for kind in checks}
+    return levels, limits
+
+
+@pytest.mark.parametrize("kind", ["setup_rising", "hold_falling"])
+def test_edge_just_past_each_limit_fails(domino_bench, kind):
+    levels, limits = domino_bench
+    found, short = (values[0] for values in limits[kind])
+    assert found - short == pytest.approx(0.001)
+    (peak, last), (short_peak, _) = levels(kind, [found, short])
+    print(f"{kind}: {found * 1e3:.0f} ps, Y peaks {peak * 1e3:.1f} mV there and {short_peak * 1e3:.1f} mV 1 ps short")
+    assert ch.glitch_free(peak, SLOW.vdd) and last < 0.1 * SLOW.vdd
+    assert not ch.glitch_free(short_peak, SLOW.vdd)
+
+
+def test_glitch_that_returns_fails_the_setup(domino_bench):
+    # the latest falling A at which Y is back under 10 % by the end of evaluation lifts Y far
+    # past 10 % first, as a second domino stage would see
+    levels, limits = domino_bench
+    ends = ch.bisect(lambda offsets: [last < 0.1 * SLOW.vdd for _, last in levels("setup_rising", offsets)], 1)[0]
+    (peak, last), = levels("setup_rising", list(ends))
+    print(f"end of evaluation passes {ends[0] * 1e3:.0f} ps, where Y peaks at {peak:.3f} V; "
+          f"the peak passes {limits['setup_rising'][0][0] * 1e3:.0f} ps")
+    assert last < 0.1 * SLOW.vdd
+    assert 0.3 < peak < 0.9 * SLOW.vdd
+    assert not ch.glitch_free(peak, SLOW.vdd)
+    assert ends[0] < limits["setup_rising"][0][0]

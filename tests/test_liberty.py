@@ -288,3 +288,83 @@ def test_pin_groups_follow_the_subckt_line(tmp_path, ports, order):
 def test_pin_outside_the_port_order_fails(tmp_path, ports):
     with pytest.raises(liberty.LibertyError, match=r"pins \['Y'"):
         liberty.write_library(tmp_path / "x.lib", [inverter(ports)], CONDITIONS, SLEWS, LOADS, "x")
+
+
+# domino cells
+
+CONSTRAINT_SLEWS = (0.01, 0.07, 0.35, 1.5)
+
+
+def square(offset):
+    return liberty.Table([[offset + 0.01 * i - 0.001 * j for j in range(4)] for i in range(4)])
+
+
+def domino_and2():
+    clock = liberty.Timing("CLK", "positive_unate", grid(0.1), grid(0.2), grid(0.3), grid(0.4),
+                           grid(0.007), grid(0.016))
+    data = {name: liberty.Timing(name, "positive_unate", cell_rise=grid(offset), rise_transition=grid(0.3),
+                                 rise_energy=grid(0.008)) for name, offset in (("A", 0.07), ("B", 0.08))}
+    inputs = []
+    for name, setup, hold in (("A", -0.06, -0.03), ("B", -0.05, -0.047)):
+        inputs.append(liberty.Pin(name, "input", rise_capacitance=0.0019, fall_capacitance=0.0013, constraints=[
+            liberty.Constraint("CLK", "setup_rising", fall_constraint=square(setup)),
+            liberty.Constraint("CLK", "hold_falling", rise_constraint=square(hold))]))
+    return liberty.Cell(
+        "aglay_dand2_1", 16.128, "domino", leakage=[("!CLK&!A&!B", 89.6), ("CLK&A&B", 182.8)],
+        pins=[liberty.Pin("CLK", "input", rise_capacitance=0.0046, fall_capacitance=0.0045), *inputs,
+              liberty.Pin("Y", "output", function="CLK & A & B", timings=[clock, data["A"], data["B"]])],
+        ports=("CLK", "A", "B", "Y", "VDD", "VSS"))
+
+
+def domino_library(tmp_path):
+    return liberty.write_library(tmp_path / "aglay_typ_1p20V_25C.lib", [inverter(), domino_and2()], CONDITIONS,
+                                 SLEWS, LOADS, "x", CONSTRAINT_SLEWS)
+
+
+def test_domino_constraints_read_back(tmp_path):
+    top = liberty.read(domino_library(tmp_path))
+    template = top.one("lu_table_template", "constraint_4x4")
+    assert template.attributes["variable_1"] == "constrained_pin_transition"
+    assert template.attributes["variable_2"] == "related_pin_transition"
+    cell = top.one("cell", "aglay_dand2_1")
+    for name, setup, hold in (("A", -0.06, -0.03), ("B", -0.05, -0.047)):
+        timings = {group.attributes["timing_type"]: group for group in cell.one("pin", name).find("timing")}
+        assert set(timings) == {"setup_rising", "hold_falling"}
+        assert {group.attributes["related_pin"] for group in timings.values()} == {"CLK"}
+        assert [group.kind for group in timings["setup_rising"].groups] == ["fall_constraint"]
+        assert [group.kind for group in timings["hold_falling"].groups] == ["rise_constraint"]
+        fall = timings["setup_rising"].one("fall_constraint")
+        rise = timings["hold_falling"].one("rise_constraint")
+        assert liberty.template_index(top, fall) == (list(CONSTRAINT_SLEWS), list(CONSTRAINT_SLEWS))
+        assert liberty.table_values(fall, template)[0][0] == pytest.approx(setup)
+        assert liberty.table_values(rise, template)[3][1] == pytest.approx(hold + 0.03 - 0.001)
+    assert cell.one("pin", "CLK").find("timing") == []
+
+
+def test_domino_data_arcs_have_rising_tables_only(tmp_path):
+    cell = liberty.read(domino_library(tmp_path)).one("cell", "aglay_dand2_1")
+    output = cell.one("pin", "Y")
+    assert output.attributes["function"] == "CLK & A & B"
+    kinds = {group.attributes["related_pin"]: [table.kind for table in group.groups] for group in output.find("timing")}
+    assert kinds == {"CLK": ["cell_rise", "rise_transition", "cell_fall", "fall_transition"],
+                     "A": ["cell_rise", "rise_transition"], "B": ["cell_rise", "rise_transition"]}
+    power = {group.attributes["related_pin"]: [table.kind for table in group.groups]
+             for group in output.find("internal_power")}
+    assert power == {"CLK": ["rise_power", "fall_power"], "A": ["rise_power"], "B": ["rise_power"]}
+
+
+def test_domino_library_reads_in_opensta_and_yosys(tmp_path):
+    path = domino_library(tmp_path)
+    assert_opensta_reads(path, 2)
+    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "warning" not in result.stdout.lower()
+
+
+def test_static_library_has_no_constraint_template(tmp_path):
+    assert "constraint_" not in library(tmp_path).read_text()
+
+
+def test_constraints_without_their_index_fail(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="no constraint index"):
+        liberty.write_library(tmp_path / "x.lib", [domino_and2()], CONDITIONS, SLEWS, LOADS, "x")
