@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Findings R1 to R16 and R19 to R24 come from the architecture's design review, held before any design work, and a second reading of the plan added three cases (S1 to S3). R32 and R36 come from the review of the third turn's changes, and T1 to T7 from the review of main at 5d8be9c that preceded it. S1 to S3 were found by reading, and none of them has been simulated yet, because the cells they concern are not built. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row whose test is not built yet says so.
+Findings R1 to R25 come from the architecture's design review, held before any design work, and from its reviews of the synthesis plan and the toggle path. A second reading of the plan added three cases (S1 to S3). R32 and R36 come from the review of the third turn's changes, and T1 to T7 from the review of main at 5d8be9c that preceded it. S1 to S3 were found by reading. S1 is built with aglay_dand2_1, and S2 and S3 have not been simulated yet, because the cells they concern are not built. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row whose test is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ Findings R1 to R16 and R19 to R24 come from the architecture's design review, he
      - In the AND2 stack, gate A lies between the dyn and stack crossings, which leave no room for its pad.
      - high
      - The placer spreads the contact columns by pad + crossing + 2 M1.b less the gate pitch, 0.27 um, not the 0.29 um first estimated. Two pads between crossings one gate apart need 0.20 um more, which the placer also counts.
-     - tests/test_place.py on the AND2 and OR3 stacks. DRC of those cells is not built yet.
+     - tests/test_place.py on the AND2 and OR3 stacks, and on aglay_dand2_1 as built, whose A pad keeps M1.b from the dyn and stack crossings. drc and lvs of aglay_dand2_1 in both `signoff` runs and of synth_dand2 and synth_dor3 in the suite.
    * - R7
      - Vt by maximum transconductance is about 0.55 V, so 2.25 Vt lies above the 1.2 V point.
      - medium
@@ -56,7 +56,7 @@ Findings R1 to R16 and R19 to R24 come from the architecture's design review, he
      - OR3 arcs with side inputs at 1 have no edge, and a DC point with CLK at 1 leaves a domino node half way.
      - medium
      - Side inputs at their non-controlling value, domino arcs as transients from a precharged state.
-     - Not built yet: no domino cell exists (listed in signoff/pending).
+     - tests/test_characterise.py: the AND2's arcs from the cell table's function, each starting with CLK at 0 and the evaluated ones with CLK rising first, the OR3's single-input clock sides, and no deck with CLK at 1 at its DC point. The `signoff` arcs check re-simulates aglay_dand2_1 at both corners.
    * - R10
      - A plain DC sweep cannot agree with a timed search within 20 %.
      - medium
@@ -92,6 +92,16 @@ Findings R1 to R16 and R19 to R24 come from the architecture's design review, he
      - high
      - For each input net, the first of its gate pads whose range in the constraint system holds a Metal2 track is pinned with its centre on that track, before the gates are centred in the row (aglay.place.Geometry.hold). Pads are 0.30 by 0.30 um, so a pad on a track covers the pin's Via1 landing. Each order is also offered with its pads where they pack and the pin reached by a routed Metal1 wire, first where that saves a site. A candidate whose pads reach no track, even 2 sites wider, or whose routing fails, is dropped and the next tried, up to 8 orders in both variants (aglay.place.choose).
      - tests/test_place.py: a held pad with its contact pinned beside and on a track, two held pads of a NAND2, a first candidate whose pad reaches no track followed by one that places, an infeasible first candidate, every candidate infeasible, and a candidate that fails in routing. The pin-access check of every build on aglay_inv_1 and the suite cells in `make suite`. aglay_dand2_1 is not built yet.
+   * - R17
+     - The lowest-clock test held every input at its non-controlling value, which for the AND2 is A = B = 1, so the cell evaluated at once and the test failed by construction.
+     - high
+     - The hold-off test holds the stack off (A = 0, B = 1 and A = 1, B = 0) for 1 us after CLK rises, and Y must stay below 10 % of VDD at the slow corner and at 1.2 V and 125 C (aglay.keeper, specification row dand2_holdoff). The droop of dyn agrees with the stack's off-current over the keeper's conductance within a factor of 1.5, except at ss with A = 1, B = 0, where it is under 1 uV and lost in the simulator's tolerance.
+     - tests/test_keeper.py: peaks just inside and past 10 % of VDD, the worst state in both orders, the schematic at both points, and a copy with no keeper and the A device four times as wide that fails at 1.2 V. The row dand2_holdoff in the full `signoff` run. The OR3's hold-off is not built yet.
+   * - R18
+     - A domino input setup judged by Y at the end of evaluation passes an edge at which Y passes about 0.5 V and returns to 0, a glitch that the next domino stage sees as a falling input.
+     - medium
+     - Setup and hold of domino inputs are bisected to 1 ps and judged by the peak of Y over the whole evaluation, which must stay below 10 % of VDD.
+     - tests/test_characterise.py at ss on the schematic: the edge that the end-of-evaluation rule passes (-251 ps) peaks at 0.562 V and fails, the peak limit (-239 ps) passes and 1 ps past it fails, and the 10 % limit just inside and past.
    * - R19
      - A one-contact column on a series node (n1 of a NAND2) leaves a Metal1 island of 0.26 by 0.16 um (0.042 um2) against M1.d of 0.09 um2. Grown after routing, it blocks tracks that the router never saw.
      - medium
@@ -122,11 +132,16 @@ Findings R1 to R16 and R19 to R24 come from the architecture's design review, he
      - medium
      - .ci/run calls `make check` only, which makes the venv as its first stage.
      - tests/test_makefile.py, and the stage times that `make check` prints in the run of `.ci/run` on two cores.
+   * - R25
+     - The hold-off check passes with no keeper at all (dyn droops 0.2 V at 1.2 V and 125 C in 1 us while Y stays under 5 mV), so it cannot size the keeper.
+     - high
+     - The keeper is sized against a noise floor: the level on A, with B at 1 and CLK high, that lifts Y to 10 % of VDD, measured on a 200 us ramp of A from a precharged state, must be at least 0.6 V at the slow corner and at 1.2 V and 125 C (specification row dand2_noise_floor). Within it the keeper gate with the least A to Y delay is 0.26 um at 0.30 um wide, the longest that meets the floor at 1.2 V and 125 C.
+     - tests/test_keeper.py: floors just inside and past 0.6 V, a missing crossing, the schematic at both points, and a keeper one grid step longer and a copy with no keeper, both failing. The row dand2_noise_floor in the full `signoff` run.
    * - S1
      - A domino input that falls after CLK rises leaves Y at 1 until precharge, while Liberty and Verilog say CLK & A & B returns to 0, and no constraint covers the domino inputs.
      - high
-     - To build with the domino cells: setup and hold of falling A, B and C against rising CLK, judged by false or lost evaluation, in Liberty and Verilog, with a Verilog output that holds 1 until precharge.
-     - Not built yet: no domino cell exists (listed in signoff/pending).
+     - Setup of a falling A and B against rising CLK and hold of a rising A and B against falling CLK, judged by the peak of Y (R18), in the Liberty as setup_rising with a fall_constraint and hold_falling with a rise_constraint, and a Verilog model that holds Y at 1 from the first evaluation until CLK falls, with the Liberty's limits as $setup and $hold.
+     - tests/test_characterise.py (each limit and 1 ps past it at ss on the schematic) and tests/test_verilog.py (a late falling A holds Y at 1 until CLK falls in Icarus Verilog). `signoff` does not simulate setup and hold of a domino cell and says so in a note of its arcs check (listed in signoff/pending). The OR3's limits are not built yet.
    * - S2
      - A late falling GATE on aglay_icg_1 is stored correctly but lets a runt pulse through the AND, so a setup judged by the stored value admits runts.
      - high

@@ -26,6 +26,7 @@ Liberty is read through liberty-parser 0.0.29 (PyPI), for the kit's files and fo
 | cell | function | sites | area (um2) | nearest kit cell | kit area (um2) |
 |---|---|---|---|---|---|
 | aglay_inv_1 | Y = !A | 3 | 4.8384 | sg13g2_inv_1 | 5.4432 |
+| aglay_dand2_1 | Y = CLK & A & B (domino) | 10 | 16.128 | sg13g2_and2_1 | 9.072 |
 | aglay_tap | ntap and ptap | 2 | 3.2256 | none | |
 | aglay_fill_1 | fill | 1 | 1.6128 | sg13g2_fill_1 | |
 | aglay_fill_2 | fill | 2 | 3.2256 | sg13g2_fill_2 | |
@@ -137,7 +138,7 @@ A kit site is 0.48 um wide like this library's, on rows of 3.78 um against 3.36 
 
 ## Core block
 
-block/core.v holds the first-release row cells. Until the latch, the domino AND2 and the clock gate exist, it is a clock port CLK into two aglay_inv_1 that make GCLKB and GCLK, and four aglay_inv_1 from D to QB. block/flow.tcl places and routes it with OpenROAD, and block/stream.py merges the cell layouts into build/block/core.gds with KLayout. The routed check of both `signoff` runs holds this block to the cells as now drawn, with the kit's DRC (main and extra rules) and LVS.
+block/core.v holds the first-release row cells. Until the latch and the clock gate exist, it is a clock port CLK into two aglay_inv_1 that make GCLKB and GCLK, two aglay_dand2_1 in a chain on GCLK fed from the ports E (E[0] and E[1] into the first, its Y and E[2] into the second, whose Y is a port), and four aglay_inv_1 from D to QB. block/flow.tcl places and routes it with OpenROAD, and block/stream.py merges the cell layouts into build/block/core.gds with KLayout. The routed check of both `signoff` runs holds this block to the cells as now drawn, with the kit's DRC (main and extra rules) and LVS.
 
 | item | value |
 |---|---|
