@@ -31,7 +31,7 @@ Liberty is read through liberty-parser 0.0.29 (PyPI), for the kit's files and fo
 | aglay_fill_1 | fill | 1 | 1.6128 | sg13g2_fill_1 | |
 | aglay_fill_2 | fill | 2 | 3.2256 | sg13g2_fill_2 | |
 
-Areas are the lvs figures of the full `signoff` run of `.ci/run` on a clean clone of 594385f. The other cells of the library stand in signoff/pending.
+Areas are the lvs figures of the full `signoff` run of `.ci/run` on a clean clone of 594385f, and for aglay_dand2_1 of 5aa7601. The other cells of the library stand in signoff/pending.
 
 With the P band at 1.94 to 3.06 um, aglay_inv_1 keeps its 3 sites and its 1.09 um PMOS, whose active now runs from 1.94 to 3.03 um. Its Liberty changed by less than 0.1 %. The table compares the views committed before this change with those that `make update-views` wrote after it, at an input slew of 0.07 ns and a load of 4 fF.
 
@@ -54,6 +54,41 @@ Internal energy is the supply energy of an edge less the load's C V^2 on the edg
 | rise less fall against the hand figure | 4.165 against 3.286 fJ (1.268) |
 
 These are the figures of the CI run of 95457a2. The ratio runs from 1.27 to 1.33 over the table, rising with input slew, so the check is made at the fastest input and the least load, where the crowbar current that the hand figure leaves out is least. Rise plus fall is compared with the kit at the table point whose neighbouring entries agree best (0.174 ns, 0.108 pF, within 3.7 %): 3.82 fJ for the kit's netlist through aglay's characteriser against the kit's 3.59 fJ (+6.2 %).
+
+## Domino AND2
+
+aglay_dand2_1 is the footed domino AND2 with a keeper and an internal precharger of "Detecting Resistive Shorts for CMOS Domino Circuits" (Section 1). The dynamic node is named dyn and the node between the A and B devices stack, so that probes find both after extraction. Its signoff entry states precharge = "!CLK".
+
+| device | net | size (um) | reason |
+|---|---|---|---|
+| MP1 precharge | dyn, gate CLK | 0.70 / 0.13 | the toggle study's precharge |
+| MP2 stack precharger | stack, gate CLK | 0.30 / 0.13 | the least width; stack starts each evaluation high, against charge sharing |
+| MP3 keeper | dyn, gate Y | 0.30 / 0.26 | noise floor, below |
+| MN1, MN2 | A, B in series | 0.98 / 0.13 | the N band's width |
+| MN3 foot | gate CLK | 0.98 / 0.13 | the N band's width |
+| MP4, MN4 output inverter | Y | 1.12 / 0.13, 0.30 / 0.13 | skewed for a rising Y |
+
+The keeper is sized against a noise floor, because the hold-off check passes even with no keeper. aglay.keeper precharges the cell, raises CLK with B at 1, ramps A from 0 to VDD over 200 us and takes the level on A at which Y passes 10 % of VDD. A ramp ten times slower moves it by less than 0.1 mV. The floor must be at least 0.6 V at 125 C at both corners, which gives the slow corner and the typical models at 1.2 V and 125 C (specification row dand2_noise_floor). The A to Y delay falls with the keeper's gate length up to about 0.33 um, so the keeper takes the longest gate on the 5 nm grid that meets the floor at 1.2 V and 125 C. That length, 0.26 um, came from a sweep in a scratch study on the schematic netlist, which is not committed. tests/test_keeper.py holds the choice: a keeper one grid step longer fails the floor. The hold-off bench holds the stack off (A = 0, B = 1 and A = 1, B = 0) for 1 us after CLK rises, and Y must stay below 10 % of VDD (row dand2_holdoff). Both benches run as [[bench]] commands in the full `signoff` run on the extracted netlist.
+
+Every characterisation run of a domino cell starts at a DC point with CLK at 0. CLK to Y rise follows with A and B at 1, and CLK to Y fall and the A and B to Y rises follow a CLK rise that is given time to settle. Only rising output arcs exist from A and B. The fall capacitance of A and B is measured on a falling edge during precharge. Leakage is the mean of the five states that keep dyn defined (CLK at 0 in every input state, and CLK, A and B at 1), because with CLK at 1 and the stack off the keeper loop has two DC solutions.
+
+A domino input may rise during evaluation but must not fall. The setup of a falling A or B against rising CLK and the hold of a rising A or B against falling CLK are bisected in 12 steps over 4.096 ns to 1 ps, on a 4 by 4 grid of input and clock slews at 0.5 fF, and an edge passes only while Y stays below 10 % of VDD over the whole evaluation. Every limit is negative: an input may fall a little after CLK rises and rise a little before CLK falls. The Liberty holds them as setup_rising with a fall_constraint and hold_falling with a rise_constraint. `signoff` does not simulate these limits for a domino cell, which signoff/pending records, and tests/test_characterise.py runs each limit and 1 ps past it at the slow corner on the schematic netlist.
+
+The Verilog model holds Y at 0 while CLK is 0, sets it once CLK, A and B are all 1, and keeps it at 1 until CLK falls whatever the inputs do, as the discharged dyn does. A and B have rise delays only, on edge-sensitive paths, so that an input falling together with CLK does not lend Y its delay in Icarus Verilog. The Liberty's setup and hold are written as $setup and $hold with the Liberty's signed limits, read at 0.07 ns on both slews. IEEE 1364 asks for non-negative limits there, but a $setuphold with a zero partner would carry a limit that no Liberty table holds. Icarus Verilog parses these checks and evaluates none of them, so no gate-level run reports a late falling input. tests/test_verilog.py shows a late falling A leaving Y at 1 until CLK falls.
+
+| figure, 0.05 ns input slew, 4 fF | typical | slow |
+|---|---|---|
+| CLK to Y rise, fall (ps) | 116.5, 124.0 | 181.8, 191.7 |
+| A to Y rise, B to Y rise (ps) | 94.2, 111.2 | 142.6, 172.0 |
+| sg13g2_and2_1 A to X rise (ps) | 88.5 | 132.0 |
+| A setup, hold at 0.07 ns slews (ps) | -108, -63 | -147, -84 |
+| B setup, hold at 0.07 ns slews (ps) | -97, -85 | -132, -116 |
+| CLK, A, B capacitance (fF) | 4.54, 1.63, 1.72 | 4.41, 1.58, 1.68 |
+| leakage (pW) | 114.8 | 577.7 |
+| noise floor on A at 125 C (V) | 0.6005 (at 1.2 V) | 0.6256 |
+| hold-off margin at 125 C (mV) | 92.6 (at 1.2 V) | 78.3 |
+
+The delays are read from the committed Liberty files of 5aa7601 between their table points, and the kit's from its own Liberty files in the same way. The noise floor and the hold-off margin are the figures of the full `signoff` run in the CI run of `.ci/run` on a clean clone of 5aa7601, on the extracted netlist. sg13g2_and2_1's A and B inputs are 2.54 and 2.54 fF at the typical corner.
 
 ## Template
 
