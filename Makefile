@@ -8,7 +8,7 @@ JOBS ?= $(shell $(BASE_PYTHON) -c 'import os; print(len(os.sched_getaffinity(0))
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS = 1
 
-CORE_CELLS := aglay_inv_1 aglay_dand2_1 aglay_tap aglay_fill_1 aglay_fill_2
+CORE_CELLS := aglay_inv_1 aglay_dand2_1 aglay_dlat_1 aglay_tap aglay_fill_1 aglay_fill_2
 CELLS := $(CORE_CELLS)
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 SOURCES := $(wildcard aglay/*.py) template/aglay.toml cells/library.toml
