@@ -1,4 +1,5 @@
 import argparse
+import math
 import shlex
 import sys
 from pathlib import Path
@@ -57,21 +58,22 @@ def table_point(library, table, point, where):
     return values[row][column], (first[row], second[column])
 
 
-def domino_delays(library, cell, output, related, kinds):
-    """The delay tables of one domino arc at SPECIFY_POINT, in the order of kinds."""
+def path_delays(library, cell, output, related, kinds, types=DELAY_TYPES):
+    """The delay tables of one arc at SPECIFY_POINT, in the order of kinds."""
     where = f"{cell.arguments[0]} pin {output}"
     tables = {}
     for timing in cell.one("pin", output).find("timing"):
         if timing.attributes.get("related_pin") != related:
             continue
-        if timing.attributes.get("timing_type", "combinational") not in DELAY_TYPES:
+        if timing.attributes.get("timing_type", "combinational") not in types:
             continue
         for table in timing.groups:
             if table.kind in ("cell_rise", "cell_fall"):
                 tables.setdefault(table.kind, []).append(table)
     if sorted(tables) != sorted(kinds) or any(len(found) != 1 for found in tables.values()):
         counts = ", ".join(f"{len(tables.get(kind, []))} {kind}" for kind in ("cell_rise", "cell_fall"))
-        raise VerilogError(f"{where}: the arc from {related} has {counts}, not one {' and one '.join(kinds)}")
+        label = "" if types == DELAY_TYPES else " " + " or ".join(types)
+        raise VerilogError(f"{where}: the{label} arc from {related} has {counts}, not one {' and one '.join(kinds)}")
     delays = []
     indexes = set()
     for kind in kinds:
@@ -81,18 +83,17 @@ def domino_delays(library, cell, output, related, kinds):
     return delays, indexes
 
 
-def domino_constraint(library, cell, pin, timing_type, kind):
-    """One setup or hold limit of a domino input against its clock, at CONSTRAINT_POINT."""
+def constraint(library, cell, pin, related, timing_type, kind):
+    """One setup or hold limit of an input against related, at CONSTRAINT_POINT."""
     where = f"{cell.arguments[0]} pin {pin}"
     groups = [timing for timing in cell.one("pin", pin).find("timing")
               if timing.attributes.get("timing_type") == timing_type
-              and timing.attributes.get("related_pin") == DOMINO_CLOCK]
+              and timing.attributes.get("related_pin") == related]
     if len(groups) != 1:
-        raise VerilogError(f"{where}: {len(groups)} {timing_type} groups against {DOMINO_CLOCK}, not one")
+        raise VerilogError(f"{where}: {len(groups)} {timing_type} groups against {related}, not one")
     tables = groups[0].find(kind)
     if len(tables) != 1:
-        raise VerilogError(f"{where}: {timing_type} against {DOMINO_CLOCK} has {len(tables)} {kind} tables, "
-                           f"not one")
+        raise VerilogError(f"{where}: {timing_type} against {related} has {len(tables)} {kind} tables, not one")
     table = tables[0]
     templates = library.find("lu_table_template", table.arguments[0]) if table.arguments else []
     if len(templates) != 1:
@@ -106,12 +107,12 @@ def domino_constraint(library, cell, pin, timing_type, kind):
 # the limits keep the Liberty's sign. IEEE 1364 asks for non-negative $setup and $hold limits, but a
 # $setuphold with a 0 partner would put a limit in the model that no Liberty table holds, and Icarus Verilog
 # parses these checks without evaluating them
-def setup_check(pin, limit):
-    return f"    $setup(negedge {pin}, posedge {DOMINO_CLOCK}, {liberty.number(limit)});"
+def setup_check(pin, limit, data="negedge", reference=f"posedge {DOMINO_CLOCK}"):
+    return f"    $setup({data} {pin}, {reference}, {liberty.number(limit)});"
 
 
-def hold_check(pin, limit):
-    return f"    $hold(negedge {DOMINO_CLOCK}, posedge {pin}, {liberty.number(limit)});"
+def hold_check(pin, limit, data="posedge", reference=f"negedge {DOMINO_CLOCK}"):
+    return f"    $hold({reference}, {data} {pin}, {liberty.number(limit)});"
 
 
 def and_terms(expression):
@@ -166,21 +167,134 @@ def domino_body(name, cell, library, ports, inputs, outputs):
         "  specify",
     ]
     found = set()
-    (rise, fall), indexes = domino_delays(library, cell, output, DOMINO_CLOCK, ("cell_rise", "cell_fall"))
+    (rise, fall), indexes = path_delays(library, cell, output, DOMINO_CLOCK, ("cell_rise", "cell_fall"))
     found |= {("delay", index) for index in indexes}
     lines.append(f"    ({DOMINO_CLOCK} => {output}) = ({liberty.number(rise)}, {liberty.number(fall)});")
 
     # a falling input never moves Y, so its path is edge-sensitive and carries the rise alone
     for pin in data:
-        (rise,), indexes = domino_delays(library, cell, output, pin, ("cell_rise",))
+        (rise,), indexes = path_delays(library, cell, output, pin, ("cell_rise",))
         found |= {("delay", index) for index in indexes}
         lines.append(f"    (posedge {pin} => ({output} +: {pin})) = {liberty.number(rise)};")
     for pin in data:
-        setup, index = domino_constraint(library, cell, pin, "setup_rising", "fall_constraint")
+        setup, index = constraint(library, cell, pin, DOMINO_CLOCK, "setup_rising", "fall_constraint")
         found.add(("constraint", index))
-        hold, index = domino_constraint(library, cell, pin, "hold_falling", "rise_constraint")
+        hold, index = constraint(library, cell, pin, DOMINO_CLOCK, "hold_falling", "rise_constraint")
         found.add(("constraint", index))
         lines += [setup_check(pin, setup), hold_check(pin, hold)]
+    lines.append("  endspecify")
+    return lines, found
+
+
+# latches
+
+LATCH_KEYS = ("enable", "data_in")
+
+
+def latch_pins(name, entry):
+    """The enable and data pins of a latch row of the cell table."""
+    latch = entry.get("latch")
+    if not isinstance(latch, dict) or sorted(latch) != sorted(LATCH_KEYS):
+        raise VerilogError(f"{name}: a latch row needs latch = {{ enable = PIN, data_in = PIN }}, not {latch!r}")
+    enable, data = latch["enable"], latch["data_in"]
+    inputs = list(entry.get("inputs", []))
+    if enable == data or sorted(inputs) != sorted([enable, data]):
+        raise VerilogError(f"{name}: latch enable {enable!r} and data_in {data!r} must be its inputs {inputs}")
+    return enable, data
+
+
+def latch_state(name, cell, enable, data):
+    """The state variables of the Liberty latch group, which must name the same pins as the cell table."""
+    groups = cell.find("latch")
+    if len(groups) != 1:
+        raise VerilogError(f"{name}: {len(groups)} latch groups in the Liberty, not one")
+    group = groups[0]
+    if len(group.arguments) != 2:
+        raise VerilogError(f"{name}: latch group ({', '.join(group.arguments)}) does not name two state variables")
+    if group.attributes != {"enable": enable, "data_in": data}:
+        raise VerilogError(f"{name}: Liberty latch group has {group.attributes}, the cell table enable {enable!r} "
+                           f"and data_in {data!r}")
+    return group.arguments
+
+
+def latch_polarity(name, output, function, state, inverse):
+    expression = liberty.parse_function(function)
+    if expression in (("var", state), ("not", ("var", inverse))):
+        return "+"
+    if expression in (("var", inverse), ("not", ("var", state))):
+        return "-"
+    raise VerilogError(f"{name}: {output} = {function!r} is neither {state} nor {inverse}")
+
+
+def high_pulse_width(cell, pin):
+    """Least high pulse on pin, from a min_pulse_width group's constraint_high or min_pulse_width_high."""
+    where = f"{cell.arguments[0]} pin {pin}"
+    group = cell.one("pin", pin)
+    stated = [("min_pulse_width constraint_high", width.attributes.get("constraint_high"))
+              for width in group.find("min_pulse_width")]
+    if "min_pulse_width_high" in group.attributes:
+        stated.append(("min_pulse_width_high", group.attributes["min_pulse_width_high"]))
+    if len(stated) != 1:
+        raise VerilogError(f"{where}: {len(stated)} high pulse widths (min_pulse_width group or "
+                           f"min_pulse_width_high), not one")
+    (source, text), = stated
+    if text is None:
+        raise VerilogError(f"{where}: min_pulse_width has no constraint_high")
+    try:
+        width = float(text)
+    except ValueError:
+        width = math.nan
+    if not math.isfinite(width) or width < 0:
+        raise VerilogError(f"{where}: {source} {text!r} is not a width")
+    return width, source
+
+
+def width_check(pin, limit):
+    return f"    $width(posedge {pin}, {liberty.number(limit)});"
+
+
+def latch_body(name, entry, cell, library, outputs):
+    enable, data = latch_pins(name, entry)
+    state, inverse = latch_state(name, cell, enable, data)
+
+    # the state starts at 0, which is also what Liberty takes at power-up
+    lines = [
+        f"  reg {state} = 1'b0;",
+        "",
+        "  always @*",
+        f"    if ({enable})",
+        f"      {state} = {data};",
+        "",
+    ]
+    polarities = {output: latch_polarity(name, output, function, state, inverse)
+                  for output, function in outputs.items()}
+    for output, polarity in polarities.items():
+        lines.append(f"  assign {output} = {state if polarity == '+' else '~' + state};")
+    lines += ["", "  specify"]
+
+    found = set()
+    for output, polarity in polarities.items():
+        (rise, fall), indexes = path_delays(library, cell, output, enable, ("cell_rise", "cell_fall"),
+                                            ("rising_edge",))
+        found |= {("delay", index) for index in indexes}
+        lines.append(f"    (posedge {enable} => ({output} {polarity}: {data})) = "
+                     f"({liberty.number(rise)}, {liberty.number(fall)});")
+        (rise, fall), indexes = path_delays(library, cell, output, data, ("cell_rise", "cell_fall"))
+        found |= {("delay", index) for index in indexes}
+        lines.append(f"    ({data} => {output}) = ({liberty.number(rise)}, {liberty.number(fall)});")
+
+    # D is taken at the falling enable, on both of its own edges
+    closing = f"negedge {enable}"
+    checks = []
+    for timing_type, write in (("setup_falling", setup_check), ("hold_falling", hold_check)):
+        for edge, kind in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+            limit, index = constraint(library, cell, data, enable, timing_type, kind)
+            found.add(("constraint", index))
+            checks.append(write(data, limit, edge, closing))
+    lines += checks
+    width, source = high_pulse_width(cell, enable)
+    lines.append(width_check(enable, width))
+    found.add(("width", source))
     lines.append("  endspecify")
     return lines, found
 
@@ -195,7 +309,7 @@ def module(name, entry, library):
             raise VerilogError(f"{name}: a {kind} cell has no signal pins")
         lines += [f"module {name} ();", "endmodule", "`endcelldefine"]
         return lines, []
-    if kind not in ("static", "domino"):
+    if kind not in ("static", "domino", "latch"):
         raise VerilogError(f"{name}: kind {kind!r} has no Verilog model yet")
 
     cells = library.find("cell", name)
@@ -210,8 +324,11 @@ def module(name, entry, library):
     lines.append(f"module {name} ({', '.join(ports)});")
     lines += [f"  {'input' if pin in inputs else 'output'} {pin};" for pin in ports]
     lines.append("")
-    if kind == "domino":
-        body, found = domino_body(name, cell, library, ports, inputs, outputs)
+    if kind in ("domino", "latch"):
+        if kind == "domino":
+            body, found = domino_body(name, cell, library, ports, inputs, outputs)
+        else:
+            body, found = latch_body(name, entry, cell, library, outputs)
         lines += body + ["endmodule", "`endcelldefine"]
         return lines, sorted(found)
     for output, function in outputs.items():
@@ -238,12 +355,14 @@ def write_verilog(path, table, library_path, cells, command):
     body = []
     indexes = set()
     limits = set()
+    widths = set()
     for name in cells:
         if name not in table:
             raise VerilogError(f"{name}: not in the cell table")
         lines, found = module(name, table[name], library)
         indexes.update(index for kind, index in found if kind == "delay")
         limits.update(index for kind, index in found if kind == "constraint")
+        widths.update(source for kind, source in found if kind == "width")
         body += lines + [""]
     if len(indexes) > 1:
         raise VerilogError(f"specify entries sit at different index values {sorted(indexes)}")
@@ -260,6 +379,8 @@ def write_verilog(path, table, library_path, cells, command):
         header.append(f"// setup and hold limits are fall_constraint and rise_constraint at constrained pin slew "
                       f"index {CONSTRAINT_POINT[0]} ({liberty.number(constrained)} ns) and related pin slew "
                       f"index {CONSTRAINT_POINT[1]} ({liberty.number(related)} ns) of {library_path}")
+    if widths:
+        header.append(f"// $width limits are the {' and '.join(sorted(widths))} of {library_path}")
     header += ["", "`timescale 1ns / 1ps", ""]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -447,3 +447,345 @@ def test_icarus_drops_the_timing_checks_and_reports_no_violation(tmp_path):
     assert len(warnings) == 4
     assert all(line.rstrip().endswith("warning: Timing checks are not supported.") for line in warnings)
     assert "violation" not in (run.stdout + run.stderr).lower()
+
+
+# latches
+
+LATCH_LIB = Path(__file__).parent / "cases" / "verilog" / "latch_typ_1p20V_25C.lib"
+
+DLAT_MODULE = """`celldefine
+module aglay_dlat_1 (D, GATE, Q);
+  input D;
+  input GATE;
+  output Q;
+
+  reg IQ = 1'b0;
+
+  always @*
+    if (GATE)
+      IQ = D;
+
+  assign Q = IQ;
+
+  specify
+    (posedge GATE => (Q +: D)) = (0.0712, 0.0934);
+    (D => Q) = (0.0853, 0.1046);
+    $setup(posedge D, negedge GATE, 0.0412);
+    $setup(negedge D, negedge GATE, 0.0587);
+    $hold(negedge GATE, posedge D, -0.0213);
+    $hold(negedge GATE, negedge D, 0.0064);
+    $width(posedge GATE, 0.0915);
+  endspecify
+endmodule
+`endcelldefine
+"""
+
+WIDTH_GROUP = "      min_pulse_width () {\n        constraint_high : 0.0915;\n        constraint_low : 0.1203;\n      }\n"
+WIDTH_ATTRIBUTES = "      min_pulse_width_high : 0.0915;\n      min_pulse_width_low : 0.1203;\n"
+
+
+def width_attributes(text):
+    assert text.count(WIDTH_GROUP) == 1
+    return text.replace(WIDTH_GROUP, WIDTH_ATTRIBUTES)
+
+
+def latch_library(tmp_path, edit=None):
+    text = LATCH_LIB.read_text()
+    if edit:
+        text = edit(text)
+    lib = tmp_path / LATCH_LIB.name
+    lib.write_text(text)
+    return lib
+
+
+def latch_model(tmp_path, edit=None, row=None):
+    lib = latch_library(tmp_path, edit)
+    cells = {"aglay_dlat_1": row or table.read()["aglay_dlat_1"]}
+    return verilog.write_verilog(tmp_path / "aglay.v", cells, lib, list(cells), "python -m aglay.verilog")
+
+
+def test_latch_module_text(tmp_path):
+    assert DLAT_MODULE in latch_model(tmp_path).read_text()
+
+
+def test_latch_header_states_both_points_and_the_width(tmp_path):
+    lines = latch_model(tmp_path).read_text().splitlines()
+    assert "input slew index 2 (0.07 ns) and load index 2 (0.004 pF)" in lines[1]
+    assert "constrained pin slew index 2 (0.07 ns) and related pin slew index 2 (0.07 ns)" in lines[2]
+    assert lines[3].startswith("// $width limits are the min_pulse_width constraint_high of ")
+    assert lines[4:6] == ["", "`timescale 1ns / 1ps"]
+
+
+def test_latch_specify_equals_liberty_points(tmp_path):
+    text = latch_model(tmp_path).read_text()
+    cell = liberty.read(LATCH_LIB).one("cell", "aglay_dlat_1")
+    arcs = {group.attributes["related_pin"]: group for group in cell.one("pin", "Q").find("timing")}
+    assert arcs["GATE"].attributes["timing_type"] == "rising_edge"
+    row, column = verilog.SPECIFY_POINT
+    point = lambda pin, kind: liberty.table_values(arcs[pin].one(kind))[row][column]
+
+    rise, fall = re.search(r"\(posedge GATE => \(Q \+: D\)\) = \(([^,]+), ([^)]+)\);", text).groups()
+    assert (float(rise), float(fall)) == (point("GATE", "cell_rise"), point("GATE", "cell_fall"))
+    rise, fall = re.search(r"\(D => Q\) = \(([^,]+), ([^)]+)\);", text).groups()
+    assert (float(rise), float(fall)) == (point("D", "cell_rise"), point("D", "cell_fall"))
+
+    checks = {}
+    for name, arguments in re.findall(r"\$(setup|hold)\(([^)]*)\);", text):
+        words = [word.strip() for word in arguments.split(",")]
+        checks[(name, words[0], words[1])] = float(words[2])
+    assert checks == {
+        ("setup", "posedge D", "negedge GATE"): constraint_value(cell, "D", "setup_falling", "rise_constraint"),
+        ("setup", "negedge D", "negedge GATE"): constraint_value(cell, "D", "setup_falling", "fall_constraint"),
+        ("hold", "negedge GATE", "posedge D"): constraint_value(cell, "D", "hold_falling", "rise_constraint"),
+        ("hold", "negedge GATE", "negedge D"): constraint_value(cell, "D", "hold_falling", "fall_constraint"),
+    }
+    width = float(re.search(r"\$width\(posedge GATE, ([^)]+)\);", text).group(1))
+    assert width == float(cell.one("pin", "GATE").one("min_pulse_width").attributes["constraint_high"])
+
+
+def opensta_high_width(tmp_path, lib):
+    netlist = tmp_path / "top.v"
+    netlist.write_text("module top (d, g, q);\n  input d, g;\n  output q;\n"
+                       "  aglay_dlat_1 u (.D(d), .GATE(g), .Q(q));\nendmodule\n")
+    script = tmp_path / "width.tcl"
+    script.write_text(f"read_liberty {lib}\nread_verilog {netlist}\nlink_design top\n"
+                      "create_clock -name gate -period 0.2 -waveform {0 0.05} [get_ports g]\n"
+                      "report_check_types -min_pulse_width -verbose -digits 4\n")
+    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "warning" not in output.lower() and "error" not in output.lower(), output
+    required = re.findall(r"([-\d.]+)\s+required pulse width \(high\)", output)
+    return [float(value) for value in required]
+
+
+@pytest.mark.parametrize("edit, source, checked", [
+    (None, "min_pulse_width constraint_high", False),
+    (width_attributes, "min_pulse_width_high", True),
+])
+def test_either_width_form_gives_the_same_model_and_reads_in_opensta(tmp_path, edit, source, checked):
+    # OpenSTA 3.1.0 reads the min_pulse_width group without a warning but makes no pulse width check of it
+    text = latch_model(tmp_path, edit).read_text()
+    assert DLAT_MODULE in text
+    assert f"// $width limits are the {source} of " in text
+    widths = opensta_high_width(tmp_path, tmp_path / LATCH_LIB.name)
+    assert widths == ([0.0915] if checked else [])
+
+
+def test_latch_library_reads_in_yosys_with_its_model(tmp_path):
+    out = latch_model(tmp_path)
+    lib = tmp_path / LATCH_LIB.name
+    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {lib}"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    result = subprocess.run(["yosys", "-p", f"read_verilog {out}; hierarchy -check"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_latch_tables_are_read_to_their_last_point_and_one_past_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(verilog, "CONSTRAINT_POINT", (6, 6))
+    monkeypatch.setattr(verilog, "SPECIFY_POINT", (6, 6))
+    text = latch_model(tmp_path).read_text()
+    assert "$setup(posedge D, negedge GATE, 0.0612);" in text
+    assert "$hold(negedge GATE, negedge D, 0.0124);" in text
+    assert "(posedge GATE => (Q +: D)) = (0.2044, 0.2334);" in text
+    monkeypatch.setattr(verilog, "CONSTRAINT_POINT", (7, 6))
+    with pytest.raises(verilog.VerilogError, match=r"aglay_dlat_1 pin D: rise_constraint has no entry \(7, 6\)"):
+        latch_model(tmp_path)
+    monkeypatch.setattr(verilog, "CONSTRAINT_POINT", (2, 2))
+    monkeypatch.setattr(verilog, "SPECIFY_POINT", (6, 7))
+    with pytest.raises(verilog.VerilogError, match=r"aglay_dlat_1 pin Q: cell_rise has no entry \(6, 7\)"):
+        latch_model(tmp_path)
+
+
+def replace_in(pin, old, new):
+    return pin_section(pin, lambda text: text.replace(old, new, 1))
+
+
+def cut_table(pin, anchor, kind):
+    """Removes the first kind table after anchor in a pin group."""
+    def change(text):
+        start = text.index(f"        {kind} (", text.index(anchor))
+        end = text.index("\n        }\n", start) + len("\n        }\n")
+        return text[:start] + text[end:]
+    return pin_section(pin, change)
+
+
+LATCH_GROUP = '    latch (IQ, IQN) {\n      enable : "GATE";\n      data_in : "D";\n    }\n'
+
+
+@pytest.mark.parametrize("edit, message", [
+    (replace_in("D", "setup_falling", "setup_rising"), r"pin D: 0 setup_falling groups against GATE, not one"),
+    (replace_in("D", "hold_falling", "setup_falling"), r"pin D: 2 setup_falling groups against GATE, not one"),
+    (replace_in("D", '"GATE";\n        timing_type : hold_falling', '"D";\n        timing_type : hold_falling'),
+     r"pin D: 0 hold_falling groups against GATE, not one"),
+    (cut_table("D", "hold_falling", "fall_constraint"),
+     r"pin D: hold_falling against GATE has 0 fall_constraint tables, not one"),
+    (replace_in("D", '"0.0532, 0.0472, 0.0412,', '"0.0532, 0.0472, 0.04.12,'),
+     r"pin D: rise_constraint: not a list of numbers"),
+    (replace_in("D", '"0.0532, 0.0472, 0.0412,', '"0.0532, 0.0412,'), r"pin D: rise_constraint is not 7 by 7"),
+    (replace_in("D", "rise_constraint (constraint_7x7)", "rise_constraint (delay_7x7)"),
+     r"pin D: setup_falling rise_constraint is indexed by \('input_net_transition', "
+     r"'total_output_net_capacitance'\)"),
+    (replace_in("Q", "rising_edge", "combinational"),
+     r"pin Q: the rising_edge arc from GATE has 0 cell_rise, 0 cell_fall, not one cell_rise and one cell_fall"),
+    (cut_table("Q", '"D"', "cell_fall"), r"pin Q: the arc from D has 1 cell_rise, 0 cell_fall, not one cell_rise"),
+    (cut_table("Q", '"GATE"', "cell_rise"),
+     r"pin Q: the rising_edge arc from GATE has 0 cell_rise, 1 cell_fall, not one cell_rise"),
+    (replace_in("GATE", WIDTH_GROUP, ""), r"pin GATE: 0 high pulse widths \(min_pulse_width group or "
+                                          r"min_pulse_width_high\), not one"),
+    (replace_in("GATE", WIDTH_GROUP, WIDTH_GROUP + WIDTH_ATTRIBUTES), r"pin GATE: 2 high pulse widths"),
+    (replace_in("GATE", WIDTH_GROUP, WIDTH_GROUP + WIDTH_GROUP), r"pin GATE: 2 high pulse widths"),
+    (replace_in("GATE", "        constraint_high : 0.0915;\n", ""),
+     r"pin GATE: min_pulse_width has no constraint_high"),
+    (replace_in("GATE", "constraint_high : 0.0915", "constraint_high : 0.09.15"),
+     r"pin GATE: min_pulse_width constraint_high '0.09.15' is not a width"),
+    (lambda text: width_attributes(text).replace("min_pulse_width_high : 0.0915", "min_pulse_width_high : nan"),
+     r"pin GATE: min_pulse_width_high 'nan' is not a width"),
+])
+def test_missing_or_garbled_latch_group_names_cell_and_pin(tmp_path, edit, message):
+    with pytest.raises(verilog.VerilogError, match="aglay_dlat_1 " + message):
+        latch_model(tmp_path, edit)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace(LATCH_GROUP, ""), r"aglay_dlat_1: 0 latch groups in the Liberty, not one"),
+    (lambda text: text.replace(LATCH_GROUP, LATCH_GROUP + LATCH_GROUP), r"aglay_dlat_1: 2 latch groups"),
+    (lambda text: text.replace('enable : "GATE"', 'enable : "D"').replace('data_in : "D"', 'data_in : "GATE"'),
+     r"aglay_dlat_1: Liberty latch group has .*, the cell table enable 'GATE' and data_in 'D'"),
+    (lambda text: text.replace('enable : "GATE"', 'enable : "!GATE"'), r"aglay_dlat_1: Liberty latch group has"),
+    (lambda text: text.replace('data_in : "D";', 'data_in : "D";\n      clear : "D";'),
+     r"aglay_dlat_1: Liberty latch group has"),
+    (lambda text: text.replace("latch (IQ, IQN)", "latch (IQ)"), r"aglay_dlat_1: latch group \(IQ\) does not name"),
+])
+def test_latch_group_that_differs_from_the_cell_table_fails(tmp_path, edit, message):
+    with pytest.raises(verilog.VerilogError, match=message):
+        latch_model(tmp_path, edit)
+
+
+@pytest.mark.parametrize("value, written", [("0", "0"), ("0.0001", "0.0001"), ("-0.0001", None)])
+def test_width_just_past_zero_fails(tmp_path, value, written):
+    edit = replace_in("GATE", "constraint_high : 0.0915", f"constraint_high : {value}")
+    if written is None:
+        with pytest.raises(verilog.VerilogError, match=rf"pin GATE: min_pulse_width constraint_high '{value}' is not"):
+            latch_model(tmp_path, edit)
+    else:
+        assert f"$width(posedge GATE, {written});" in latch_model(tmp_path, edit).read_text()
+
+
+DLAT_ROW = {"kind": "latch", "inputs": ["D", "GATE"], "outputs": {"Q": "IQ"},
+            "latch": {"enable": "GATE", "data_in": "D"}}
+
+
+def test_library_latch_row_names_gate_and_d():
+    assert verilog.latch_pins("aglay_dlat_1", table.read()["aglay_dlat_1"]) == ("GATE", "D")
+    assert verilog.latch_pins("aglay_dlat_1", DLAT_ROW) == ("GATE", "D")
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"latch": None}, r"a latch row needs latch = \{ enable = PIN, data_in = PIN \}, not None"),
+    ({"latch": {"enable": "GATE"}}, r"a latch row needs latch"),
+    ({"latch": {"enable": "GATE", "data_in": "D", "clear": "D"}}, r"a latch row needs latch"),
+    ({"latch": {"enable": "G", "data_in": "D"}}, r"latch enable 'G' and data_in 'D' must be its inputs"),
+    ({"latch": {"enable": "D", "data_in": "D"}}, r"latch enable 'D' and data_in 'D' must be its inputs"),
+    ({"inputs": ["D", "GATE", "RESET_B"]}, r"latch enable 'GATE' and data_in 'D' must be its inputs "
+                                           r"\['D', 'GATE', 'RESET_B'\]"),
+])
+def test_latch_row_of_another_form_fails(change, message):
+    row = {key: value for key, value in dict(DLAT_ROW, **change).items() if value is not None}
+    with pytest.raises(verilog.VerilogError, match="aglay_dlat_1: " + message):
+        verilog.latch_pins("aglay_dlat_1", row)
+
+
+@pytest.mark.parametrize("function, polarity", [("IQ", "+"), ("!IQN", "+"), ("IQN", "-"), ("!IQ", "-")])
+def test_latch_output_polarity(function, polarity):
+    assert verilog.latch_polarity("cell", "Q", function, "IQ", "IQN") == polarity
+
+
+@pytest.mark.parametrize("function", ["IQ & D", "D", "IQ ^ IQN", "Q"])
+def test_latch_output_of_another_function_fails(function):
+    with pytest.raises(verilog.VerilogError, match=r"cell: Q = .* is neither IQ nor IQN"):
+        verilog.latch_polarity("cell", "Q", function, "IQ", "IQN")
+
+
+def test_inverted_latch_output_is_written_with_a_negative_edge_path(tmp_path):
+    row = dict(table.read()["aglay_dlat_1"], outputs={"Q": "IQN"})
+    text = latch_model(tmp_path, row=row).read_text()
+    assert "  assign Q = ~IQ;\n" in text
+    assert "    (posedge GATE => (Q -: D)) = (0.0712, 0.0934);\n" in text
+
+
+# gate-level runs of the latch model
+
+def simulate_latch(tmp_path, steps, probes=()):
+    """Runs the model from GATE = D = 0 through (time in ns, assignments) steps, and returns Q's changes."""
+    model = latch_model(tmp_path)
+    lines = ["`timescale 1ns / 1ps", "module bench;", "  reg GATE = 0, D = 0;", "  wire Q;",
+             "  aglay_dlat_1 dut (.D(D), .GATE(GATE), .Q(Q));",
+             '  always @(Q) $display("Q %0.4f %b", $realtime, Q);']
+    lines += [f'  initial #{time} $display("probe %0.4f %b", $realtime, Q);' for time in probes]
+    lines.append("  initial begin")
+    now = 0.0
+    for time, assignments in steps:
+        lines.append(f"    #{time - now:.4f} {assignments}")
+        now = time
+    lines += ["    #2 $finish;", "  end", "endmodule"]
+    bench = tmp_path / "bench.v"
+    bench.write_text("\n".join(lines) + "\n")
+    binary = tmp_path / "bench.vvp"
+    compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(binary), str(model), str(bench)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    changes = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("Q ")]
+    probed = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("probe ")]
+    changes = [(float(time), value) for time, value in changes if float(time) > 0.5]
+    return changes, [(float(time), value) for time, value in probed], compiled, run
+
+
+GATE_RISE, GATE_FALL, D_RISE, D_FALL = 0.0712, 0.0934, 0.0853, 0.1046
+
+
+def test_q_follows_d_while_gate_is_high(tmp_path):
+    changes, _, _, _ = simulate_latch(tmp_path, [(1, "GATE = 1;"), (1.5, "D = 1;"), (2, "D = 0;"), (2.6, "D = 1;"),
+                                                 (3, "D = 0;"), (4, "GATE = 0;")])
+    assert changes == [at(1.5 + D_RISE, "1"), at(2 + D_FALL, "0"), at(2.6 + D_RISE, "1"), at(3 + D_FALL, "0")]
+
+
+def test_q_takes_d_at_the_rising_gate_when_d_moved_while_closed(tmp_path):
+    changes, _, _, _ = simulate_latch(tmp_path, [(0.7, "D = 1;"), (1, "GATE = 1;"), (1.5, "GATE = 0;"),
+                                                 (1.8, "D = 0;"), (2.5, "GATE = 1;"), (3, "GATE = 0;")])
+    assert changes == [at(1 + GATE_RISE, "1"), at(2.5 + GATE_FALL, "0")]
+
+
+def test_q_holds_while_gate_is_low_whatever_d_does(tmp_path):
+    steps = [(0.7, "D = 1;"), (1, "GATE = 1;"), (1.5, "GATE = 0;")]
+    steps += [(2 + 0.3 * count, f"D = {count % 2};") for count in range(8)]
+    steps += [(5, "GATE = 1;"), (5.5, "GATE = 0;")]
+    changes, _, _, _ = simulate_latch(tmp_path, steps)
+    assert changes == [at(1 + GATE_RISE, "1")]
+
+
+def test_last_d_before_the_falling_gate_is_held(tmp_path):
+    # D falls 30 ps before GATE, so Q falls after GATE has closed and stays low
+    changes, _, _, _ = simulate_latch(tmp_path, [(1, "GATE = 1;"), (1.3, "D = 1;"), (1.97, "D = 0;"), (2, "GATE = 0;"),
+                                                 (2.4, "D = 1;"), (3, "D = 0;"), (3.2, "D = 1;")])
+    assert changes == [at(1.3 + D_RISE, "1"), at(1.97 + D_FALL, "0")]
+    assert 1.97 + D_FALL > 2
+
+
+def test_q_starts_at_the_stated_zero(tmp_path):
+    changes, probed, _, _ = simulate_latch(tmp_path, [(0.2, "D = 1;"), (2, "GATE = 1;")], probes=(0.5, 1.5))
+    assert probed == [(0.5, "0"), (1.5, "0")]
+    assert changes == [at(2 + GATE_RISE, "1")]
+
+
+def test_icarus_drops_the_latch_checks_and_reports_no_violation(tmp_path):
+    # D rises 10 ps before GATE falls, inside its 41 ps setup, and a GATE pulse of 50 ps is under its 91.5 ps width
+    changes, _, compiled, run = simulate_latch(tmp_path, [(1, "GATE = 1;"), (1.49, "D = 1;"), (1.5, "GATE = 0;"),
+                                                          (2, "GATE = 1;"), (2.05, "GATE = 0;")])
+    warnings = [line for line in compiled.stderr.splitlines() if "warning" in line.lower()]
+    assert len(warnings) == 5
+    assert all(line.rstrip().endswith("warning: Timing checks are not supported.") for line in warnings)
+    assert "violation" not in (run.stdout + run.stderr).lower()
+    assert changes == [at(1.49 + D_RISE, "1")]
