@@ -74,7 +74,7 @@ Every characterisation run of a domino cell starts at a DC point with CLK at 0. 
 
 A domino input may rise during evaluation but must not fall. The setup of a falling A or B against rising CLK and the hold of a rising A or B against falling CLK are bisected in 12 steps over 4.096 ns to 1 ps, on a 4 by 4 grid of input and clock slews at 0.5 fF, and an edge passes only while Y stays below 10 % of VDD over the whole evaluation. Every limit is negative: an input may fall a little after CLK rises and rise a little before CLK falls. The Liberty holds them as setup_rising with a fall_constraint and hold_falling with a rise_constraint. `signoff` does not simulate these limits for a domino cell, which signoff/pending records, and tests/test_characterise.py runs each limit and 1 ps past it at the slow corner on the schematic netlist.
 
-The Verilog model holds Y at 0 while CLK is 0, sets it once CLK, A and B are all 1, and keeps it at 1 until CLK falls whatever the inputs do, as the discharged dyn does. A and B have rise delays only, on edge-sensitive paths, so that an input falling together with CLK does not lend Y its delay in Icarus Verilog. The Liberty's setup and hold are written as $setup and $hold with the Liberty's signed limits, read at 0.07 ns on both slews. IEEE 1364 asks for non-negative limits there, but a $setuphold with a zero partner would carry a limit that no Liberty table holds. Icarus Verilog parses these checks and evaluates none of them, so no gate-level run reports a late falling input. tests/test_verilog.py shows a late falling A leaving Y at 1 until CLK falls.
+The Verilog model holds Y at 0 while CLK is 0, sets it once CLK, A and B are all 1, and keeps it at 1 until CLK falls whatever the inputs do, as the discharged dyn does. A and B have rise delays only, on edge-sensitive paths, so that an input falling together with CLK does not lend Y its delay in Icarus Verilog. The Liberty's setup and hold are written as $setup and $hold with the Liberty's signed limits, read at 0.35 ns on both slews, the third index of the constraint tables. IEEE 1364 asks for non-negative limits there, but a $setuphold with a zero partner would carry a limit that no Liberty table holds. Icarus Verilog parses these checks and evaluates none of them, so no gate-level run reports a late falling input. tests/test_verilog.py shows a late falling A leaving Y at 1 until CLK falls.
 
 | figure, 0.05 ns input slew, 4 fF | typical | slow |
 |---|---|---|
