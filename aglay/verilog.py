@@ -226,14 +226,47 @@ def latch_polarity(name, output, function, state, inverse):
     raise VerilogError(f"{name}: {output} = {function!r} is neither {state} nor {inverse}")
 
 
-def high_pulse_width(cell, pin):
-    """Least high pulse on pin, from a min_pulse_width group's constraint_high or min_pulse_width_high."""
+def pulse_table_point(library, table, where):
+    """The entry of a one-index pulse-width table at the related slew of CONSTRAINT_POINT."""
+    try:
+        templates = library.find("lu_table_template", table.arguments[0]) if table.arguments else []
+        if len(templates) != 1:
+            raise VerilogError(f"{where}: {table.kind} names no single template")
+        variable = templates[0].attributes.get("variable_1")
+        if variable != "related_pin_transition":
+            raise VerilogError(f"{where}: {table.kind} is indexed by {variable}, not related_pin_transition")
+        index = liberty.numbers(templates[0].complex_values("index_1")[0][0])
+        if table.complex_values("index_1"):
+            index = liberty.numbers(table.complex_values("index_1")[0][0])
+        rows = liberty.table_values(table)
+    except (liberty.LibertyError, IndexError) as error:
+        raise VerilogError(f"{where}: {table.kind}: {error}") from None
+    if len(rows) != 1 or len(rows[0]) != len(index):
+        raise VerilogError(f"{where}: {table.kind} is not one row of {len(index)} like its index")
+    column = CONSTRAINT_POINT[1]
+    if column >= len(index):
+        raise VerilogError(f"{where}: {table.kind} has no entry {column}")
+    return rows[0][column]
+
+
+def high_pulse_width(cell, pin, library=None):
+    """Least high pulse on pin, from a min_pulse_width timing group's rise_constraint, a min_pulse_width
+    group's constraint_high or min_pulse_width_high."""
     where = f"{cell.arguments[0]} pin {pin}"
     group = cell.one("pin", pin)
     stated = [("min_pulse_width constraint_high", width.attributes.get("constraint_high"))
               for width in group.find("min_pulse_width")]
     if "min_pulse_width_high" in group.attributes:
         stated.append(("min_pulse_width_high", group.attributes["min_pulse_width_high"]))
+    for timing in group.find("timing"):
+        if timing.attributes.get("timing_type") != "min_pulse_width":
+            continue
+        if timing.attributes.get("related_pin") != pin:
+            raise VerilogError(f"{where}: min_pulse_width is related to {timing.attributes.get('related_pin')}")
+        tables = timing.find("rise_constraint")
+        if len(tables) != 1 or library is None:
+            raise VerilogError(f"{where}: min_pulse_width timing has {len(tables)} rise_constraint tables")
+        stated.append(("min_pulse_width rise_constraint", str(pulse_table_point(library, tables[0], where))))
     if len(stated) != 1:
         raise VerilogError(f"{where}: {len(stated)} high pulse widths (min_pulse_width group or "
                            f"min_pulse_width_high), not one")
@@ -292,7 +325,7 @@ def latch_body(name, entry, cell, library, outputs):
             found.add(("constraint", index))
             checks.append(write(data, limit, edge, closing))
     lines += checks
-    width, source = high_pulse_width(cell, enable)
+    width, source = high_pulse_width(cell, enable, library)
     lines.append(width_check(enable, width))
     found.add(("width", source))
     lines.append("  endspecify")

@@ -789,3 +789,45 @@ def test_icarus_drops_the_latch_checks_and_reports_no_violation(tmp_path):
     assert all(line.rstrip().endswith("warning: Timing checks are not supported.") for line in warnings)
     assert "violation" not in (run.stdout + run.stderr).lower()
     assert changes == [at(1.49 + D_RISE, "1")]
+
+
+# the kit's form of the pulse width: a timing group over the clock's own slew
+
+PULSE_GROUP = '''      min_pulse_width () {
+        constraint_high : 0.0915;
+        constraint_low : 0.1203;
+      }
+'''
+
+PULSE_TEMPLATE = '''  lu_table_template (pulse_7) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.01, 0.03, 0.07, 0.15, 0.35, 0.75, 1.5");
+  }
+'''
+
+
+def pulse_timing(values, related="GATE", variable="related_pin_transition"):
+    def edit(text):
+        timing = (f'      timing () {{\n        related_pin : "{related}";\n        timing_type : min_pulse_width;\n'
+                  f'        rise_constraint (pulse_7) {{\n          values ("{values}");\n        }}\n      }}\n')
+        text = text.replace(PULSE_GROUP, timing)
+        template = PULSE_TEMPLATE.replace("related_pin_transition", variable)
+        return text.replace("  lu_table_template (constraint_7x7) {", template + "  lu_table_template (constraint_7x7) {")
+    return edit
+
+
+def test_width_from_a_pulse_timing_group(tmp_path):
+    text = latch_model(tmp_path, pulse_timing("0.05, 0.06, 0.0777, 0.09, 0.11, 0.13, 0.15")).read_text()
+    assert "    $width(posedge GATE, 0.0777);" in text
+    assert "min_pulse_width rise_constraint" in text.splitlines()[3]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (pulse_timing("0.05, 0.06"), "rise_constraint is not one row of 7"),
+    (pulse_timing("0.05, 0.06, 0.0777, 0.09, 0.11, 0.13, 0.15", related="D"), "related to D"),
+    (pulse_timing("0.05, 0.06, 0.0777, 0.09, 0.11, 0.13, 0.15", variable="constrained_pin_transition"),
+     "not related_pin_transition"),
+])
+def test_garbled_pulse_timing_group_names_the_pin(tmp_path, edit, message):
+    with pytest.raises(verilog.VerilogError, match=f"aglay_dlat_1 pin GATE: .*{message}"):
+        latch_model(tmp_path, edit)
