@@ -36,6 +36,11 @@ RAMP_SHARE = 0.6
 LEAD_NS = 0.02
 SETTLED = 0.01
 
+# a run stops once its output is within SETTLED of the rail and the supply current is below this
+# (A), because a latch's inner nodes are still moving when Q has settled and stopping on Q alone
+# left 17 % of D to Q's energy out
+SETTLED_CURRENT = 1e-6
+
 # domino cells: every run starts precharged with the clock at 0. An arc measured after an
 # evaluation gets a clock rise at this slew first, and the time below to settle in.
 DOMINO_CLOCK = "CLK"
@@ -43,6 +48,9 @@ PRELUDE_SLEW = SLEWS[1]
 PRELUDE_SETTLE_NS = 1.0
 PRELUDE_SETTLE_NS_PER_PF = 40.0
 QUIET_TAIL_NS = 0.3
+
+# a closed latch's leakage: the step of the DC sweep that carries it into each state
+LEAKAGE_SWEEP_STEP = 0.01
 
 # domino input setup and hold: a bisection of the data edge over a fixed range, 12 steps to 1 ps,
 # judged by the peak of the output over the whole evaluation. The smallest table load lets the
@@ -53,6 +61,17 @@ CONSTRAINT_STEPS = 12
 CONSTRAINT_LOAD = LOADS[0]
 CONSTRAINT_TAIL_NS = 1.0
 GLITCH_SHARE = 0.1
+
+# latch setup and hold of D against the closing GATE: setup by D to Q at most this share over its
+# value with early data, hold by Q moving less than GLITCH_SHARE of VDD, since the stored value
+# alone sits on the metastable point, where a finer step can flip it. The least GATE pulse writes
+# the new D; it is bisected over its own range to 1 ps. Setup and pulse also need Q to end within
+# GLITCH_SHARE of its new rail and never sag back by as much, because a rising D can switch Q
+# before GATE closes and leave the loop near VDD/2 for 400 ps at the slow corner with no push-out
+# at Q's crossing.
+PUSH_OUT_SHARE = 0.1
+PULSE_RANGE_NS = (0.0, 2.048)
+PULSE_STEPS = 11
 
 
 class CharacteriseError(Exception):
@@ -95,11 +114,13 @@ class CellSpec:
     area: float = 0.0
     netlist: Path = None
     ports: list = field(default_factory=list)
+    latch: dict = field(default_factory=dict)
 
 
 # one input edge of one arc in one side state; an output that holds (output_rises None) gives
-# the pin's charge only. A domino group starts with its clock at 0, and an evaluated one has the
-# clock rise and settle before the measured edge.
+# the pin's charge only. The prelude is a list of (pin, level) edges that run one after another
+# before the measured edge, each at PRELUDE_SLEW and settled: a domino group that is evaluated
+# has its clock rise first, and a latch group closes and loads its stored value first.
 @dataclass(frozen=True)
 class Group:
     pin: str
@@ -108,7 +129,7 @@ class Group:
     input_rises: bool
     output_rises: bool
     clock: str = ""
-    evaluated: bool = False
+    prelude: tuple = ()
 
     @property
     def label(self):
@@ -116,10 +137,14 @@ class Group:
         return f"{self.pin}_{'rise' if self.input_rises else 'fall'}{side}_{self.output}"
 
     @property
+    def evaluated(self):
+        return bool(self.prelude)
+
+    @property
     def start(self):
         levels = {self.pin: 0 if self.input_rises else 1, **dict(self.side)}
-        if self.evaluated:
-            levels[self.clock] = 0
+        for pin, level in reversed(self.prelude):
+            levels[pin] = 1 - level
         return levels
 
     @property
@@ -128,7 +153,8 @@ class Group:
 
 
 # a domino input's setup (falling data against the rising clock) or hold (rising data against
-# the falling clock) in one side state of the other data inputs
+# the falling clock) in one side state of the other data inputs; a latch's setup and hold of D
+# against the closing GATE, and its least GATE pulse, for each edge of D
 @dataclass(frozen=True)
 class Check:
     kind: str
@@ -136,11 +162,19 @@ class Check:
     related: str
     output: str
     side: tuple
+    data_rises: bool = False
 
     @property
     def label(self):
         side = "".join(f"_{name}{value}" for name, value in self.side)
-        return f"{self.kind}_{self.pin}{side}_{self.related}"
+        return f"{self.kind}_{self.pin}_{'rise' if self.data_rises else 'fall'}{side}_{self.related}"
+
+    @property
+    def table(self):
+        # a pulse check is of the high pulse, whichever value it writes
+        if self.kind == "min_pulse_width":
+            return "rise_constraint"
+        return "rise_constraint" if self.data_rises else "fall_constraint"
 
 
 @dataclass
@@ -165,7 +199,7 @@ def cell_spec(name, table):
         raise CharacteriseError(f"{name}: not in the cell table")
     entry = table[name]
     return CellSpec(name=name, kind=entry["kind"], inputs=list(entry.get("inputs", [])),
-                    outputs=dict(entry.get("outputs", {})))
+                    outputs=dict(entry.get("outputs", {})), latch=dict(entry.get("latch", {})))
 
 
 def subckt_ports(path, name):
@@ -199,6 +233,8 @@ def lef_areas(path):
 def arc_groups(cell):
     if cell.kind == "domino":
         return domino_groups(cell)
+    if cell.kind == "latch":
+        return latch_groups(cell)
     expressions = {output: liberty.parse_function(text) for output, text in cell.outputs.items()}
     groups = []
     senses = {}
@@ -254,7 +290,7 @@ def domino_groups(cell):
         for state in needed:
             side = tuple(state.items())
             groups.append(Group(clock, output, side, True, True, clock))
-            groups.append(Group(clock, output, side, False, False, clock, evaluated=True))
+            groups.append(Group(clock, output, side, False, False, clock, ((clock, 1),)))
         senses[(clock, output)] = "positive_unate"
 
         # data inputs rise during evaluation and fall during precharge
@@ -272,7 +308,7 @@ def domino_groups(cell):
                 others = [name for name in cell.inputs if name != pin]
                 evaluating = tuple((name, 1 if name == clock else state[name]) for name in others)
                 precharging = tuple((name, 0 if name == clock else state[name]) for name in others)
-                groups.append(Group(pin, output, evaluating, True, True, clock, evaluated=True))
+                groups.append(Group(pin, output, evaluating, True, True, clock, ((clock, 1),)))
                 groups.append(Group(pin, output, precharging, False, None, clock))
                 found = True
             if not found:
@@ -281,13 +317,75 @@ def domino_groups(cell):
     return groups, senses
 
 
-def constraint_checks(groups):
+def latch_pins(cell):
+    """Enable, data input, and each output with whether it is the stored value's inverse."""
+    enable = cell.latch.get("enable")
+    data = cell.latch.get("data_in")
+    if not enable or not data:
+        raise CharacteriseError(f"{cell.name}: a latch needs latch = {{ enable, data_in }} in the cell table")
+    for pin in (enable, data):
+        if pin not in cell.inputs:
+            raise CharacteriseError(f"{cell.name}: latch pin {pin} is not an input")
+    if sorted(cell.inputs) != sorted((enable, data)):
+        raise CharacteriseError(f"{cell.name}: inputs {cell.inputs} are not the latch's {enable} and {data}")
+    outputs = {}
+    for output, text in cell.outputs.items():
+        expression = liberty.parse_function(text)
+        if expression in (("var", "IQ"), ("not", ("var", "IQN"))):
+            outputs[output] = False
+        elif expression in (("var", "IQN"), ("not", ("var", "IQ"))):
+            outputs[output] = True
+        else:
+            raise CharacteriseError(f"{cell.name}: {output} = {text} is not the stored value IQ or its inverse")
+    if not outputs:
+        raise CharacteriseError(f"{cell.name}: a latch needs an output")
+    return enable, data, outputs
+
+
+def latch_groups(cell):
+    enable, data, outputs = latch_pins(cell)
+    groups = []
+    senses = {}
+    for output, inverted in outputs.items():
+        # the opening edge, with D at the other value from the one stored
+        for level in (1, 0):
+            groups.append(Group(enable, output, ((data, level),), True, (level == 1) != inverted, enable,
+                                ((enable, 0), (data, level))))
+        senses[(enable, output)] = "non_unate"
+
+        # D through the open latch
+        for rises in (True, False):
+            groups.append(Group(data, output, ((enable, 1),), rises, rises != inverted, enable))
+        senses[(data, output)] = "negative_unate" if inverted else "positive_unate"
+
+        # the closing edge, and D moving while the latch is closed, hold the output
+        for level in (0, 1):
+            groups.append(Group(enable, output, ((data, level),), False, None, enable))
+        for rises in (True, False):
+            groups.append(Group(data, output, ((enable, 0),), rises, None, enable, ((enable, 0),)))
+    return groups, senses
+
+
+def timing_type(cell, pin):
+    if cell.kind == "latch" and pin == cell.latch.get("enable"):
+        return "rising_edge"
+    return "combinational"
+
+
+def constraint_checks(cell, groups):
     checks = []
+    if cell.kind == "latch":
+        enable, data, outputs = latch_pins(cell)
+        output = next(iter(outputs))
+        for kind, pin in (("setup_falling", data), ("hold_falling", data), ("min_pulse_width", enable)):
+            for rises in (True, False):
+                checks.append(Check(kind, pin, enable, output, (), rises))
+        return checks
     for group in groups:
         if group.clock and group.pin != group.clock and group.output_rises:
             side = tuple((name, level) for name, level in group.side if name != group.clock)
-            for kind in ("setup_rising", "hold_falling"):
-                checks.append(Check(kind, group.pin, group.clock, group.output, side))
+            for kind, rises in (("setup_rising", False), ("hold_falling", True)):
+                checks.append(Check(kind, group.pin, group.clock, group.output, side, rises))
     return checks
 
 
@@ -347,27 +445,36 @@ def shifted(points, offset):
     return [value + offset if position % 2 == 0 else value for position, value in enumerate(points)]
 
 
-def origin(group, load):
-    # where the measured edge's run window starts
-    if not group.evaluated:
-        return 0.0
+def prelude_period(load):
     return LEAD_NS + PRELUDE_SLEW / RAMP_SHARE + PRELUDE_SETTLE_NS + PRELUDE_SETTLE_NS_PER_PF * load
 
 
+def origin(group, load):
+    # where the measured edge's run window starts
+    return len(group.prelude) * prelude_period(load)
+
+
 def waveforms(group, slew, load, vdd):
-    # the measured pin's PWL, and that of a clock which evaluates first when it is a side input
-    begin = origin(group, load)
-    measured = shifted(ramp(group.input_rises, slew, vdd), begin)
-    if not group.evaluated:
-        return measured, None
-    clock = ramp(True, PRELUDE_SLEW, vdd)
-    if group.pin == group.clock:
-        return clock + measured, None
-    return [0.0, measured[1]] + measured, clock
+    """PWL of every pin that moves: the prelude's edges one period apart, then the measured edge."""
+    period = prelude_period(load)
+    edges = [(pin, level, number * period, PRELUDE_SLEW) for number, (pin, level) in enumerate(group.prelude)]
+    edges.append((group.pin, 1 if group.input_rises else 0, origin(group, load), slew))
+    levels = group.start
+    shapes = {}
+    for pin, level, offset, edge_slew in edges:
+        if levels[pin] == level:
+            raise CharacteriseError(f"{group.label}: {pin} is already at {level} for its edge")
+        shape = shapes.setdefault(pin, [0.0, vdd * levels[pin]])
+        shape += shifted(ramp(level == 1, edge_slew, vdd), offset)[2:]
+        levels[pin] = level
+    unmet = [name for name, level in group.side if levels[name] != level]
+    if unmet:
+        raise CharacteriseError(f"{group.label}: the prelude leaves {', '.join(unmet)} off its side level")
+    return shapes
 
 
 def stop_time(slew, load):
-    # the run stops once the output has settled, so this bound is reached only by a cell that never does
+    # the run stops once the output and supply have settled; only a cell that never does reaches this
     return LEAD_NS + slew / RAMP_SHARE + 5.0 + 300.0 * load
 
 
@@ -382,13 +489,14 @@ def timing_deck(cell, corner, group, points, step_ps, pdk_root):
     lines.append(f"vvdd vdd 0 {vdd:g}")
     nodes = {pin: f"n_{pin.lower()}" for pin in cell.inputs + list(cell.outputs)}
     _, slew, load = points[0]
-    measured, clock = waveforms(group, slew, load, vdd)
-    lines.append(f"vin {nodes[group.pin]} 0 pwl({pwl(measured)})")
+    shapes = waveforms(group, slew, load, vdd)
+    sources = {group.pin: "vin", **{name: f"vside_{name.lower()}" for name, _ in group.side}}
+    lines.append(f"vin {nodes[group.pin]} 0 pwl({pwl(shapes[group.pin])})")
     for name, level in group.side:
-        if clock and name == group.clock:
-            lines.append(f"vside_{name.lower()} {nodes[name]} 0 pwl({pwl(clock)})")
+        if name in shapes:
+            lines.append(f"{sources[name]} {nodes[name]} 0 pwl({pwl(shapes[name])})")
         else:
-            lines.append(f"vside_{name.lower()} {nodes[name]} 0 {vdd * level:g}")
+            lines.append(f"{sources[name]} {nodes[name]} 0 {vdd * level:g}")
     lines.append(f"cload {nodes[group.output]} 0 {load:g}p")
     lines.append(instance(cell, "xdut", nodes))
     lines += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames"]
@@ -399,16 +507,15 @@ def timing_deck(cell, corner, group, points, step_ps, pdk_root):
     for number, (key, slew, load) in enumerate(points):
         name = f"point{number}.txt"
         files.append((key, slew, load, name))
-        measured, clock = waveforms(group, slew, load, vdd)
         begin = origin(group, load)
-        lines += [f"alter cload {load:g}p", f"alter @vin[pwl] = [ {pwl(measured)} ]"]
-        if clock:
-            lines.append(f"alter @vside_{group.clock.lower()}[pwl] = [ {pwl(clock)} ]")
+        lines.append(f"alter cload {load:g}p")
+        for pin, shape in waveforms(group, slew, load, vdd).items():
+            lines.append(f"alter @{sources[pin]}[pwl] = [ {pwl(shape)} ]")
         if group.output_rises is None:
             stop = begin + LEAD_NS + slew / RAMP_SHARE + QUIET_TAIL_NS
         else:
-            lines.append(f"stop when v({out}) {comparison} {threshold:g} "
-                         f"when time > {(begin + LEAD_NS + slew / RAMP_SHARE):g}n")
+            lines.append(f"stop when v({out}) {comparison} {threshold:g} when i(vvdd) > {-SETTLED_CURRENT:g} "
+                         f"when i(vvdd) < {SETTLED_CURRENT:g} when time > {(begin + LEAD_NS + slew / RAMP_SHARE):g}n")
             stop = begin + stop_time(slew, load)
         lines += [
             f"tran 1p {stop:g}n 0 {step_ps:g}p",
@@ -420,8 +527,24 @@ def timing_deck(cell, corner, group, points, step_ps, pdk_root):
     return "\n".join(lines) + "\n", files
 
 
+def leakage_names(cell):
+    # a latch's states name its output too, as a closed latch holds either value
+    if cell.kind == "latch":
+        return cell.inputs + list(latch_pins(cell)[2])
+    return list(cell.inputs)
+
+
 def leakage_states(cell):
+    """Levels of leakage_names(cell) in each state where the cell is defined."""
     states = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+    if cell.kind == "latch":
+        enable, data, outputs = latch_pins(cell)
+        defined = []
+        for state in states:
+            levels = dict(zip(cell.inputs, state))
+            for stored in ([levels[data]] if levels[enable] else [0, 1]):
+                defined.append(state + tuple(stored ^ inverted for inverted in outputs.values()))
+        return defined
     if cell.kind != "domino":
         return states
 
@@ -437,6 +560,8 @@ def leakage_states(cell):
 
 
 def leakage_deck(cell, corner, pdk_root):
+    if cell.kind == "latch":
+        return latch_leakage_deck(cell, corner, pdk_root)
     lines = deck_header(cell, corner, pdk_root, f"{cell.name} leakage {corner.name}")
     probes = []
     for number, state in enumerate(leakage_states(cell)):
@@ -450,6 +575,44 @@ def leakage_deck(cell, corner, pdk_root):
         lines.append(instance(cell, f"x{number}", nodes, supply))
     lines += [".control", "op"]
     lines += [f"print {probe}" for probe in probes]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes
+
+
+def latch_leakage_deck(cell, corner, pdk_root):
+    # a closed latch has two DC solutions, and a transient into one still drew 1.3 nA against
+    # 0.2 nA of leakage 20 ns after GATE fell, so each state is reached by a DC sweep of one
+    # variable whose solutions follow on from each other: GATE falls over its first unit with D at
+    # the stored value, and D moves to its level over the second
+    enable, data, outputs = latch_pins(cell)
+    output, inverted = next(iter(outputs.items()))
+    vdd = corner.vdd
+    lines = deck_header(cell, corner, pdk_root, f"{cell.name} leakage {corner.name}")
+    lines.append("vsweep sweep 0 0")
+    probes = []
+    names = leakage_names(cell)
+    for number, state in enumerate(leakage_states(cell)):
+        levels = dict(zip(names, state))
+        stored = levels[output] ^ inverted
+        supply = f"vdd{number}"
+        nodes = {pin: f"n{number}_{pin.lower()}" for pin in cell.inputs + list(cell.outputs)}
+        lines.append(f"v{supply} {supply} 0 {vdd:g}")
+        probes.append(f"i(v{supply})")
+        paths = {enable: (1, levels[enable], 0), data: (stored, levels[data], 1)}
+        for pin in cell.inputs:
+            first, last, phase = paths[pin]
+            level = f"{vdd * first:g}"
+            if first != last:
+                level += f" + {vdd * (last - first):g} * max(0, min(1, v(sweep) - {phase}))"
+            lines.append(f"b{number}_{pin.lower()} m{number}_{pin.lower()} 0 v = {level}")
+            lines.append(f"vin{number}_{pin.lower()} {nodes[pin]} m{number}_{pin.lower()} 0")
+            probes.append(f"i(vin{number}_{pin.lower()})")
+        lines.append(instance(cell, f"x{number}", nodes, supply))
+    lines += [".control", "set noaskquit", f"dc vsweep 0 2 {LEAKAGE_SWEEP_STEP:g}",
+              "let last = length(v(sweep)) - 1"]
+    for number, probe in enumerate(probes):
+        lines.append(f"let final{number} = {probe}[last]")
+        lines.append(f'echo "{probe} = $&final{number}"')
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
 
@@ -680,6 +843,8 @@ def run_check(cell, corner, check, points, offsets, folder, pdk_root, init, step
 
 
 def constraint_limits(cell, corner, check, points, folder, pdk_root, init, step_ps=STEP_PS):
+    if cell.kind == "latch":
+        return latch_limits(cell, corner, check, points, folder, pdk_root, init, step_ps)
     runs = []
 
     def works(offsets):
@@ -696,12 +861,179 @@ CONSTRAINT_POINTS = [(i, j) for i in range(len(CONSTRAINT_SLEWS)) for j in range
 
 def constraint_table(cell, corner, check, work, pdk_root, init, step_ps=STEP_PS):
     folder = Path(work) / corner.name / cell.name / check.label
+    if check.kind == "min_pulse_width":
+        # one row, by GATE's own slew
+        points = [(PRELUDE_SLEW, slew) for slew in CONSTRAINT_SLEWS]
+        limits, _ = latch_limits(cell, corner, check, points, folder, pdk_root, init, step_ps)
+        return np.round(np.asarray(limits, dtype=float), 6)
     points = [(CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j]) for i, j in CONSTRAINT_POINTS]
     limits, _ = constraint_limits(cell, corner, check, points, folder, pdk_root, init, step_ps)
     table = np.zeros((len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS)))
     for (i, j), value in zip(CONSTRAINT_POINTS, limits):
         table[i, j] = round(value, 6)
     return table
+
+
+# latch constraints
+
+def latch_levels(check):
+    """D before and after its edge."""
+    return (0, 1) if check.data_rises else (1, 0)
+
+
+def pulse(start, width, slew, vdd):
+    """A high pulse from start whose 50 % points are width apart; one narrower than its ramp
+    is a triangle that stops short of VDD."""
+    full = slew / RAMP_SHARE
+    if width > full:
+        return [start, 0.0, start + full, vdd, start + width, vdd, start + width + full, 0.0]
+    half = (width + full) / 2
+    return [start, 0.0, start + half, vdd * half / full, start + 2 * half, 0.0]
+
+
+def latch_check_waveforms(check, data_slew, clock_slew, offset, vdd):
+    """Data and GATE PWL, the data edge's 50 % time and the run's end, all in ns.
+
+    offset is the setup (GATE less data), the hold (data less GATE) or the pulse width. Every run
+    starts with GATE at 1, where the latch has one DC solution.
+    """
+    old, new = latch_levels(check)
+    data_full = data_slew / RAMP_SHARE
+    clock_full = clock_slew / RAMP_SHARE
+    if check.kind in ("setup_falling", "hold_falling"):
+        before = offset if check.kind == "setup_falling" else -offset
+        clock_middle = LEAD_NS + max(before + data_full / 2, clock_full / 2)
+        data_middle = clock_middle - before
+        clock = [0.0, vdd, clock_middle - clock_full / 2, vdd, clock_middle + clock_full / 2, 0.0]
+        last = max(clock_middle + clock_full / 2, data_middle + data_full / 2)
+    elif check.kind == "min_pulse_width":
+        # GATE closes on the old value, D moves, then GATE opens for the pulse
+        period = prelude_period(CONSTRAINT_LOAD)
+        data_middle = period + LEAD_NS + data_full / 2
+        clock = ramp(False, PRELUDE_SLEW, vdd) + pulse(2 * period, offset, clock_slew, vdd)
+        last = clock[-2]
+    else:
+        raise CharacteriseError(f"unknown latch constraint {check.kind}")
+    data = [0.0, vdd * old, data_middle - data_full / 2, vdd * old, data_middle + data_full / 2, vdd * new]
+    return data, clock, data_middle, last + CONSTRAINT_TAIL_NS
+
+
+def latch_check_deck(cell, corner, check, points, offsets, step_ps, pdk_root):
+    enable, data_pin, _ = latch_pins(cell)
+    vdd = corner.vdd
+    lines = deck_header(cell, corner, pdk_root, f"{cell.name} {check.label} {corner.name}")
+    lines.append(f"vvdd vdd 0 {vdd:g}")
+    nodes = {pin: f"n_{pin.lower()}" for pin in cell.inputs + list(cell.outputs)}
+    data, clock, _, _ = latch_check_waveforms(check, *points[0], offsets[0], vdd)
+    lines.append(f"vdata {nodes[data_pin]} 0 pwl({pwl(data)})")
+    lines.append(f"vclock {nodes[enable]} 0 pwl({pwl(clock)})")
+    lines.append(f"cload {nodes[check.output]} 0 {CONSTRAINT_LOAD:g}p")
+    lines.append(instance(cell, "xdut", nodes))
+
+    # each run stops on v(timer), the time in ns, short of its stop time: ngspice 45 gave up with
+    # a timestep too small at the stop time, or at a stop on time itself, in 3 of about 270 decks
+    lines.append("vtimer timer 0 pwl(0 0 1u 1000)")
+    lines += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames"]
+    files = []
+    for number, ((data_slew, clock_slew), offset) in enumerate(zip(points, offsets)):
+        data, clock, middle, end = latch_check_waveforms(check, data_slew, clock_slew, offset, vdd)
+        files.append((f"check{number}.txt", middle))
+        lines += [
+            f"alter @vdata[pwl] = [ {pwl(data)} ]",
+            f"alter @vclock[pwl] = [ {pwl(clock)} ]",
+            f"stop when v(timer) > {end:g}",
+            f"tran 1p {end + CONSTRAINT_TAIL_NS:g}n 0 {step_ps:g}p",
+            f"wrdata check{number}.txt v({nodes[check.output]})",
+            "destroy all",
+            "delete all",
+        ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", files
+
+
+def last_crossing(time, values, level, rising):
+    for index in range(len(time) - 1, 0, -1):
+        before, now = values[index - 1], values[index]
+        if (rising and before < level <= now) or (not rising and before > level >= now):
+            return time[index - 1] + (level - before) / (now - before) * (time[index] - time[index - 1])
+    return None
+
+
+@dataclass
+class LatchPoint:
+    # D to Q (ns, nan where Q never reaches the new value), then in V Q's greatest distance from
+    # its old rail, its last distance from the new rail, and its greatest move back away from the
+    # new rail after the closest it had come
+    delay: float
+    disturbance: float
+    final: float
+    sag: float
+
+
+def latch_point(check, inverted, data, vdd, data_middle):
+    old, new = latch_levels(check)
+    time = data[:, 0] * 1e9
+    output = data[:, 1]
+    old_rail = vdd * (old ^ inverted)
+    new_rail = vdd * (new ^ inverted)
+    crossed = last_crossing(time, output, vdd / 2, new_rail > old_rail)
+    delay = np.nan if crossed is None else crossed - data_middle
+    off = np.abs(output - new_rail)
+    sag = float(np.max(off - np.minimum.accumulate(off)))
+    return LatchPoint(delay, float(np.max(np.abs(output - old_rail))), float(off[-1]), sag)
+
+
+def settled(point, vdd):
+    return bool(point.final < GLITCH_SHARE * vdd and point.sag < GLITCH_SHARE * vdd)
+
+
+def latch_works(check, point, vdd, reference=None):
+    if check.kind == "setup_falling":
+        if reference is None:
+            raise CharacteriseError("a setup needs its D to Q with early data")
+        return bool(point.delay <= (1 + PUSH_OUT_SHARE) * reference and settled(point, vdd))
+    if check.kind == "hold_falling":
+        return bool(point.disturbance < GLITCH_SHARE * vdd)
+    if check.kind == "min_pulse_width":
+        return settled(point, vdd)
+    raise CharacteriseError(f"unknown latch constraint {check.kind}")
+
+
+def run_latch_check(cell, corner, check, points, offsets, folder, pdk_root, init, step_ps=STEP_PS):
+    inverted = latch_pins(cell)[2][check.output]
+    deck, files = latch_check_deck(cell, corner, check, points, offsets, step_ps, pdk_root)
+    run_ngspice(folder, deck, init)
+    output = f"v(n_{check.output.lower()})"
+    return [latch_point(check, inverted, read_waveform(Path(folder) / name, [output]), corner.vdd, middle)
+            for name, middle in files]
+
+
+def latch_limits(cell, corner, check, points, folder, pdk_root, init, step_ps=STEP_PS):
+    label = f"{cell.name} {corner.name} {check.label}"
+    runs = []
+
+    def measured(offsets, name):
+        found = run_latch_check(cell, corner, check, points, offsets, Path(folder) / name, pdk_root, init, step_ps)
+        runs.append(found)
+        return found
+
+    bounds, steps = (PULSE_RANGE_NS, PULSE_STEPS) if check.kind == "min_pulse_width" else \
+        (CONSTRAINT_RANGE_NS, CONSTRAINT_STEPS)
+    references = [None] * len(points)
+    if check.kind == "setup_falling":
+        early = measured(np.full(len(points), bounds[1]), "early")
+        lost = [number for number, point in enumerate(early)
+                if not np.isfinite(point.delay) or not settled(point, corner.vdd)]
+        if lost:
+            raise CharacteriseError(f"{label}: with D {bounds[1]:g} ns early, Q does not take it at point "
+                                    f"{', '.join(str(number) for number in lost)}")
+        references = [point.delay for point in early]
+
+    def works(offsets):
+        found = measured(offsets, f"run{len(runs):02d}")
+        return [latch_works(check, point, corner.vdd, reference) for point, reference in zip(found, references)]
+
+    return bisect(works, len(points), steps, bounds, label)
 
 
 def step_floor(quantity, vdd):
@@ -789,11 +1121,13 @@ def leakage_power(cell, corner, currents):
     # inputs held high feed gate leakage through the cell, so their power counts as well;
     # the kit's inverter figures agree with this sum and not with the supply alone
     states = []
+    names = leakage_names(cell)
     for number, state in enumerate(leakage_states(cell)):
         power = -currents[f"i(vvdd{number})"] * corner.vdd
-        for pin, level in zip(cell.inputs, state):
-            power -= currents[f"i(vin{number}_{pin.lower()})"] * corner.vdd * level
-        when = "&".join(pin if level else f"!{pin}" for pin, level in zip(cell.inputs, state))
+        for pin, level in zip(names, state):
+            if pin in cell.inputs:
+                power -= currents[f"i(vin{number}_{pin.lower()})"] * corner.vdd * level
+        when = "&".join(pin if level else f"!{pin}" for pin, level in zip(names, state))
         states.append((when, power * 1e12))
     return states
 
@@ -801,11 +1135,26 @@ def leakage_power(cell, corner, currents):
 def constraint_lines(checks):
     lines = []
     for check, table in checks.items():
+        if np.ndim(table) == 1:
+            lines.append(f"{check.label} (ps): {check.pin} slew across "
+                         + " ".join(f"{slew:g}" for slew in CONSTRAINT_SLEWS) + " ns")
+            lines.append("  " + " ".join(f"{value * 1e3:8.0f}" for value in table))
+            continue
         lines.append(f"{check.label} (ps): {check.pin} slew down, {check.related} slew across "
                      + " ".join(f"{slew:g}" for slew in CONSTRAINT_SLEWS) + " ns")
         for slew, row in zip(CONSTRAINT_SLEWS, table):
             lines.append(f"  {slew:<6g} " + " ".join(f"{value * 1e3:8.0f}" for value in row))
     return lines
+
+
+def constraint_heading(cell, corner):
+    if cell.kind == "latch":
+        return (f"latch constraints {cell.name} {corner.name}: least setup at which D to Q is at most "
+                f"{PUSH_OUT_SHARE:.0%} over its value with early data, least hold at which Q moves less than "
+                f"{GLITCH_SHARE:.0%} of VDD, least GATE pulse that writes D, Q ending within {GLITCH_SHARE:.0%} "
+                f"of VDD of its new rail and never sagging back by as much, {CONSTRAINT_LOAD:g} pF load")
+    return (f"input constraints {cell.name} {corner.name}: least setup and hold at which the output peaks below "
+            f"{GLITCH_SHARE:.0%} of VDD, {CONSTRAINT_LOAD:g} pF load")
 
 
 def finish_cell(cell, corner, groups, senses, outcomes, checks=None):
@@ -876,26 +1225,33 @@ def finish_cell(cell, corner, groups, senses, outcomes, checks=None):
             if cell.kind != "domino" and None in (tables[True][0], tables[False][0]):
                 raise CharacteriseError(f"{cell.name}: {related} to {output} lacks an output edge")
             pin.timings.append(liberty.Timing(
-                related_pin=related, sense=senses[(related, output)],
+                related_pin=related, sense=senses[(related, output)], timing_type=timing_type(cell, related),
                 cell_rise=tables[True][0], cell_fall=tables[False][0],
                 rise_transition=tables[True][1], fall_transition=tables[False][1],
                 rise_energy=tables[True][2], fall_energy=tables[False][2]))
         outputs.append(pin)
 
-    # setup and hold of each domino input, the latest over its side states
+    # setup, hold and pulse width, the latest over side states and over a latch's two data edges
     for check, table in (checks or {}).items():
-        kind = "fall_constraint" if check.kind == "setup_rising" else "rise_constraint"
+        table = np.atleast_2d(table)
         found = [constraint for constraint in pins[check.pin].constraints
                  if (constraint.related_pin, constraint.timing_type) == (check.related, check.kind)]
-        if found:
-            values = np.maximum(getattr(found[0], kind).values, table)
-            setattr(found[0], kind, liberty.Table(values.tolist()))
-            continue
-        pins[check.pin].constraints.append(liberty.Constraint(check.related, check.kind,
-                                                              **{kind: liberty.Table(table.tolist())}))
+        if found and getattr(found[0], check.table) is not None:
+            values = np.maximum(getattr(found[0], check.table).values, table)
+            setattr(found[0], check.table, liberty.Table(values.tolist()))
+        elif found:
+            setattr(found[0], check.table, liberty.Table(table.tolist()))
+        else:
+            pins[check.pin].constraints.append(liberty.Constraint(check.related, check.kind,
+                                                                  **{check.table: liberty.Table(table.tolist())}))
 
+    latch = ()
+    if cell.kind == "latch":
+        enable, data, _ = latch_pins(cell)
+        pins[enable].clock = True
+        latch = (enable, data)
     result = liberty.Cell(cell.name, cell.area, cell.kind, leakage=leakage_power(cell, corner, leakage),
-                          pins=outputs + [pins[pin] for pin in cell.inputs], ports=tuple(cell.ports))
+                          pins=outputs + [pins[pin] for pin in cell.inputs], ports=tuple(cell.ports), latch=latch)
     return result, lines, failures
 
 
@@ -909,7 +1265,7 @@ def characterise(cells, corner, work, jobs, pdk_root, step_ps=STEP_PS, report=pr
             if cell.kind in ("tap", "fill"):
                 results[cell.name] = liberty.Cell(cell.name, cell.area, cell.kind)
                 continue
-            if cell.kind not in ("static", "domino"):
+            if cell.kind not in ("static", "domino", "latch"):
                 errors[cell.name] = f"{cell.name}: kind {cell.kind!r} is not characterised yet"
                 continue
             try:
@@ -920,7 +1276,7 @@ def characterise(cells, corner, work, jobs, pdk_root, step_ps=STEP_PS, report=pr
 
             # the bisections go first, as each runs its decks one after another
             checks = [(check, pool.submit(constraint_table, cell, corner, check, work, pdk_root, init, step_ps))
-                      for check in constraint_checks(groups)]
+                      for check in constraint_checks(cell, groups)]
             futures = [(kind, group, folder, payload, pool.submit(run_ngspice, folder, deck, init))
                        for kind, group, folder, deck, payload in runs]
             plans[cell.name] = (cell, groups, senses, futures, checks)
@@ -939,8 +1295,7 @@ def characterise(cells, corner, work, jobs, pdk_root, step_ps=STEP_PS, report=pr
             for line in lines:
                 report("  " + line)
             if tables:
-                report(f"input constraints {name} {corner.name}: least setup and hold at which the output "
-                       f"peaks below {GLITCH_SHARE:.0%} of VDD, {CONSTRAINT_LOAD:g} pF load")
+                report(constraint_heading(cell, corner))
                 for line in constraint_lines(tables):
                     report("  " + line)
             if failures:

@@ -173,9 +173,11 @@ class Timing:
     fall_transition: Table = None
     rise_energy: Table = None
     fall_energy: Table = None
+    timing_type: str = "combinational"
 
 
-# setup_rising or hold_falling of an input against related_pin, on the constraint template
+# setup or hold of an input against related_pin, on the constraint template, or the least high
+# pulse of a clock pin (min_pulse_width against itself, rise_constraint only) on the pulse template
 @dataclass
 class Constraint:
     related_pin: str
@@ -195,8 +197,10 @@ class Pin:
     fall_capacitance_range: tuple = ()
     timings: list = field(default_factory=list)
     constraints: list = field(default_factory=list)
+    clock: bool = False
 
 
+# latch is (enable, data_in) for a cell that stores IQ
 @dataclass
 class Cell:
     name: str
@@ -205,6 +209,7 @@ class Cell:
     leakage: list = field(default_factory=list)
     pins: list = field(default_factory=list)
     ports: tuple = ()
+    latch: tuple = ()
 
 
 @dataclass
@@ -254,6 +259,13 @@ def pin_order(cell):
 
 def constraint_template(slews):
     return f"constraint_{len(slews)}x{len(slews)}"
+
+
+def pulse_template(slews):
+    return f"pulse_{len(slews)}"
+
+
+PULSE_TYPES = ("min_pulse_width",)
 
 
 def write_library(path, cells, conditions, slews, loads, command, constraint_slews=()):
@@ -307,16 +319,23 @@ def write_library(path, cells, conditions, slews, loads, command, constraint_sle
         f"    index_2 (\"{_index(loads)}\");",
         "  }",
     ]
-    constrained = any(pin.constraints for cell in cells for pin in cell.pins)
-    if constrained:
-        if not constraint_slews:
-            raise LibertyError("constraints but no constraint index")
+    kinds = {constraint.timing_type for cell in cells for pin in cell.pins for constraint in pin.constraints}
+    if kinds and not constraint_slews:
+        raise LibertyError("constraints but no constraint index")
+    if kinds - set(PULSE_TYPES):
         lines += [
             f"  lu_table_template ({constraint_template(constraint_slews)}) {{",
             "    variable_1 : constrained_pin_transition;",
             "    variable_2 : related_pin_transition;",
             f"    index_1 (\"{_index(constraint_slews)}\");",
             f"    index_2 (\"{_index(constraint_slews)}\");",
+            "  }",
+        ]
+    if kinds & set(PULSE_TYPES):
+        lines += [
+            f"  lu_table_template ({pulse_template(constraint_slews)}) {{",
+            "    variable_1 : constrained_pin_transition;",
+            f"    index_1 (\"{_index(constraint_slews)}\");",
             "  }",
         ]
     for cell in cells:
@@ -338,6 +357,8 @@ def write_library(path, cells, conditions, slews, loads, command, constraint_sle
         for pin in pin_order(cell):
             lines.append(f"    pin ({pin.name}) {{")
             lines.append(f"      direction : {pin.direction};")
+            if pin.clock:
+                lines.append("      clock : true;")
             if pin.direction == "input":
                 capacitance = (pin.rise_capacitance + pin.fall_capacitance) / 2
                 lines.append(f"      capacitance : {number(capacitance)};")
@@ -351,12 +372,14 @@ def write_library(path, cells, conditions, slews, loads, command, constraint_sle
                     lines.append(f"      fall_capacitance_range ({number(low)}, {number(high)});")
                 lines.append(f"      max_transition : {number(top_slew)};")
                 for constraint in pin.constraints:
+                    template = (pulse_template(constraint_slews) if constraint.timing_type in PULSE_TYPES
+                                else constraint_template(constraint_slews))
                     lines.append("      timing () {")
                     lines.append(f"        related_pin : \"{constraint.related_pin}\";")
                     lines.append(f"        timing_type : {constraint.timing_type};")
                     for kind in ("rise_constraint", "fall_constraint"):
                         if getattr(constraint, kind) is not None:
-                            _table(lines, 8, kind, constraint_template(constraint_slews), getattr(constraint, kind))
+                            _table(lines, 8, kind, template, getattr(constraint, kind))
                     lines.append("      }")
             else:
                 lines.append(f"      function : \"{pin.function}\";")
@@ -366,7 +389,7 @@ def write_library(path, cells, conditions, slews, loads, command, constraint_sle
                 lines.append("      timing () {")
                 lines.append(f"        related_pin : \"{timing.related_pin}\";")
                 lines.append(f"        timing_sense : {timing.sense};")
-                lines.append("        timing_type : combinational;")
+                lines.append(f"        timing_type : {timing.timing_type};")
                 for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                     if getattr(timing, kind) is not None:
                         _table(lines, 8, kind, "delay_7x7", getattr(timing, kind))
@@ -379,6 +402,9 @@ def write_library(path, cells, conditions, slews, loads, command, constraint_sle
                         _table(lines, 8, kind, "energy_7x7", table)
                 lines.append("      }")
             lines.append("    }")
+        if cell.latch:
+            enable, data = cell.latch
+            lines += ["    latch (IQ, IQN) {", f"      enable : \"{enable}\";", f"      data_in : \"{data}\";", "    }"]
         lines.append("  }")
     lines.append("}")
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -227,14 +227,15 @@ def latch_polarity(name, output, function, state, inverse):
 
 
 def pulse_table_point(library, table, where):
-    """The entry of a one-index pulse-width table at the related slew of CONSTRAINT_POINT."""
+    """The entry of a one-index pulse-width table at the slew of CONSTRAINT_POINT."""
     try:
         templates = library.find("lu_table_template", table.arguments[0]) if table.arguments else []
         if len(templates) != 1:
             raise VerilogError(f"{where}: {table.kind} names no single template")
+        # the pulse's own pin is both the constrained and the related one
         variable = templates[0].attributes.get("variable_1")
-        if variable != "related_pin_transition":
-            raise VerilogError(f"{where}: {table.kind} is indexed by {variable}, not related_pin_transition")
+        if variable not in ("related_pin_transition", "constrained_pin_transition"):
+            raise VerilogError(f"{where}: {table.kind} is indexed by {variable}, not the pin's transition")
         index = liberty.numbers(templates[0].complex_values("index_1")[0][0])
         if table.complex_values("index_1"):
             index = liberty.numbers(table.complex_values("index_1")[0][0])

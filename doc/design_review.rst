@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Findings R1 to R25 come from the architecture's design review, held before any design work, and from its reviews of the synthesis plan and the toggle path. A second reading of the plan added three cases (S1 to S3). R32 and R36 come from the review of the third turn's changes, and T1 to T7 from the review of main at 5d8be9c that preceded it. S1 to S3 were found by reading. S1 is built with aglay_dand2_1, and S2 and S3 have not been simulated yet, because the cells they concern are not built. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row whose test is not built yet says so.
+Findings R1 to R31 come from the architecture's design review, held before any design work, and from its reviews of the synthesis plan, the toggle path and the latch. A second reading of the plan added three cases (S1 to S3). R32 and R36 come from the review of the third turn's changes, and T1 to T7 from the review of main at 5d8be9c that preceded it. S1 to S3 were found by reading. S1 is built with aglay_dand2_1, and S2 and S3 have not been simulated yet, because the cells they concern are not built. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row whose test is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +137,16 @@ Findings R1 to R25 come from the architecture's design review, held before any d
      - high
      - The keeper is sized against a noise floor: the level on A, with B at 1 and CLK high, that lifts Y to 10 % of VDD, measured on a 200 us ramp of A from a precharged state, must be at least 0.6 V at the slow corner and at 1.2 V and 125 C (specification row dand2_noise_floor). Within it the keeper gate with the least A to Y delay is 0.26 um at 0.30 um wide, the longest that meets the floor at 1.2 V and 125 C.
      - tests/test_keeper.py: floors just inside and past 0.6 V, a missing crossing, the schematic at both points, and a keeper one grid step longer and a copy with no keeper, both failing. The row dand2_noise_floor in the full `signoff` run.
+   * - R28
+     - The clock's shortest low phase is set by the launch latch's falling output, so a latch sized for its rising clock to Q alone could be slower falling than sg13g2_dlhq_1 and lose the operating point.
+     - medium
+     - aglay_dlat_1 is sized for clock to Q on both edges and for setup; its falling GATE to Q must be no slower than sg13g2_dlhq_1's.
+     - aglay_dlat_1's Liberty against the kit's at 0.05 ns slews and 4 fF: 103.8 against 182.0 ps at tt and 156.9 against 279.6 ps at ss (README).
+   * - R31
+     - Setup and hold judged by the stored value alone sit on the metastable point, where setup and minus hold agree within a fraction of a picosecond and a re-simulation at a finer step can fail.
+     - medium
+     - Setup by push-out (D to Q at most 10 % over its value with early data) and hold by Q disturbed by less than 10 % of VDD, each bisected to 1 ps.
+     - tests/test_characterise.py (each limit and an edge just past it), and the `signoff` arcs check, which simulates aglay_dlat_1 at each setup and hold and 30 % short of it at both corners.
    * - S1
      - A domino input that falls after CLK rises leaves Y at 1 until precharge, while Liberty and Verilog say CLK & A & B returns to 0, and no constraint covers the domino inputs.
      - high

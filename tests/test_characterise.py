@@ -575,13 +575,15 @@ def test_function_that_no_domino_stage_has_fails(outputs, inputs, message):
 
 
 def test_domino_checks_are_setup_and_hold_of_each_data_input():
-    groups, _ = ch.arc_groups(domino())
-    checks = {(check.kind, check.pin, check.related, check.side) for check in ch.constraint_checks(groups)}
+    cell = domino()
+    groups, _ = ch.arc_groups(cell)
+    checks = {(check.kind, check.pin, check.related, check.side) for check in ch.constraint_checks(cell, groups)}
     assert checks == {
         ("setup_rising", "A", "CLK", (("B", 1),)), ("hold_falling", "A", "CLK", (("B", 1),)),
         ("setup_rising", "B", "CLK", (("A", 1),)), ("hold_falling", "B", "CLK", (("A", 1),)),
     }
-    assert ch.constraint_checks(ch.arc_groups(spec("nand", ("A", "B"), {"Y": "!(A&B)"}))[0]) == []
+    nand = spec("nand", ("A", "B"), {"Y": "!(A&B)"})
+    assert ch.constraint_checks(nand, ch.arc_groups(nand)[0]) == []
 
 
 def test_domino_leakage_states_keep_the_dynamic_node_defined():
@@ -642,7 +644,7 @@ def test_bisection_just_inside_its_bounds_brackets(limit):
 def test_missing_peak_stops_the_bisection(tmp_path, monkeypatch):
     cell = domino()
     cell.netlist = DOMINO_NETLIST
-    check = ch.constraint_checks(ch.arc_groups(cell)[0])[0]
+    check = ch.constraint_checks(cell, ch.arc_groups(cell)[0])[0]
     monkeypatch.setattr(ch, "run_ngspice", lambda folder, deck, init: "peak0 = 0.01\nlast0 = 0.0\npeak1 = 0.01\n")
     with pytest.raises(ch.CharacteriseError, match=r"missing measure last1"):
         ch.constraint_limits(cell, TYPICAL, check, [(0.01, 0.01), (0.07, 0.07)], tmp_path, str(KIT_ROOT), "")
@@ -651,15 +653,15 @@ def test_missing_peak_stops_the_bisection(tmp_path, monkeypatch):
 def test_garbled_peak_stops_the_bisection(tmp_path, monkeypatch):
     cell = domino()
     cell.netlist = DOMINO_NETLIST
-    check = ch.constraint_checks(ch.arc_groups(cell)[0])[0]
+    check = ch.constraint_checks(cell, ch.arc_groups(cell)[0])[0]
     monkeypatch.setattr(ch, "run_ngspice", lambda folder, deck, init: "peak0 = 0.0l\nlast0 = 0.0\n")
     with pytest.raises(ch.CharacteriseError, match="cannot read"):
         ch.constraint_limits(cell, TYPICAL, check, [(0.01, 0.01)], tmp_path, str(KIT_ROOT), "")
 
 
 def test_check_waveforms_place_the_edges_at_the_offset():
-    groups, _ = ch.arc_groups(domino())
-    setup, hold = ch.constraint_checks(groups)[:2]
+    cell = domino()
+    setup, hold = ch.constraint_checks(cell, ch.arc_groups(cell)[0])[:2]
     for offset in (-0.3, 0.0, 0.2):
         data, clock, evaluation, end = ch.check_waveforms(setup, 0.07, 0.35, offset, 1.2)
         clock_middle = (clock[2] + clock[4]) / 2
@@ -750,7 +752,7 @@ def test_domino_cell_writes_rise_only_data_arcs_and_both_clock_edges(tmp_path, m
     monkeypatch.setattr(ch, "measure_files", fake_domino_edges([]))
     setup = np.full((4, 4), -0.05)
     hold = np.full((4, 4), -0.03)
-    checks = {check: setup if check.kind == "setup_rising" else hold for check in ch.constraint_checks(groups)}
+    checks = {check: setup if check.kind == "setup_rising" else hold for check in ch.constraint_checks(cell, groups)}
     result, lines, failures = ch.finish_cell(cell, TYPICAL, groups, senses, domino_outcomes(cell, groups, tmp_path),
                                              checks)
     assert failures == []
@@ -816,7 +818,7 @@ def domino_bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("domino")
     cell = schematic_domino(folder)
     init = ch.spiceinit(str(KIT_ROOT))
-    checks = {check.kind: check for check in ch.constraint_checks(ch.arc_groups(cell)[0]) if check.pin == "A"}
+    checks = {check.kind: check for check in ch.constraint_checks(cell, ch.arc_groups(cell)[0]) if check.pin == "A"}
     runs = []
 
     def levels(kind, offsets):
@@ -852,3 +854,479 @@ def test_glitch_that_returns_fails_the_setup(domino_bench):
     assert 0.3 < peak < 0.9 * SLOW.vdd
     assert not ch.glitch_free(peak, SLOW.vdd)
     assert ends[0] < limits["setup_rising"][0][0]
+
+
+# latch cells
+
+LATCH_NETLIST = ROOT / "cells" / "aglay_dlat_1.cdl"
+
+
+def latch(name="aglay_dlat_1", **entry):
+    cell = ch.cell_spec(name, TABLE) if name in TABLE else ch.CellSpec(name, "latch", [], {})
+    for key, value in entry.items():
+        setattr(cell, key, value)
+    cell.ports = cell.inputs + list(cell.outputs) + ["VDD", "VSS"]
+    return cell
+
+
+def test_latch_groups_of_the_cell_table():
+    cell = latch()
+    assert (cell.kind, cell.outputs, cell.latch) == ("latch", {"Q": "IQ"}, {"enable": "GATE", "data_in": "D"})
+    groups, senses = ch.arc_groups(cell)
+    assert summary(groups) == {
+        ("GATE", True, True, (("D", 1),), True),
+        ("GATE", True, False, (("D", 0),), True),
+        ("D", True, True, (("GATE", 1),), False),
+        ("D", False, False, (("GATE", 1),), False),
+        ("GATE", False, None, (("D", 0),), False),
+        ("GATE", False, None, (("D", 1),), False),
+        ("D", True, None, (("GATE", 0),), True),
+        ("D", False, None, (("GATE", 0),), True),
+    }
+    assert len(groups) == 8
+    assert senses == {("GATE", "Q"): "non_unate", ("D", "Q"): "positive_unate"}
+    assert (ch.timing_type(cell, "GATE"), ch.timing_type(cell, "D")) == ("rising_edge", "combinational")
+
+
+def test_latch_opening_edge_finds_the_other_value_stored():
+    groups, _ = ch.arc_groups(latch())
+    for group in groups:
+        if group.pin == "GATE" and group.input_rises:
+            level = dict(group.side)["D"]
+            # open on the old value, close, move D, then open
+            assert group.start == {"GATE": 1, "D": 1 - level}
+            assert group.prelude == (("GATE", 0), ("D", level))
+            shapes = ch.waveforms(group, 0.07, 0.004, 1.2)
+            gate = [value for value in shapes["GATE"][1::2]]
+            data = [value for value in shapes["D"][1::2]]
+            assert gate == [1.2, 1.2, 0.0, 0.0, 1.2]
+            assert data == [1.2 * (1 - level)] * 2 + [1.2 * level]
+            times = shapes["GATE"][::2]
+            assert times == sorted(times) and shapes["D"][2] > times[2] and shapes["D"][4] < times[3]
+            assert times[3] == pytest.approx(ch.origin(group, 0.004) + ch.LEAD_NS)
+
+
+def test_latch_holds_while_closed_from_a_stored_value():
+    cell = latch()
+    cell.netlist = LATCH_NETLIST
+    groups, _ = ch.arc_groups(cell)
+    closed = [group for group in groups if group.pin == "D" and group.output_rises is None]
+    for group in closed:
+        assert group.start == {"GATE": 1, "D": 0 if group.input_rises else 1}
+        deck, _ = ch.timing_deck(cell, TYPICAL, group, ch.indexed([(1, 0)]), ch.STEP_PS, str(KIT_ROOT))
+        assert "vside_gate n_gate 0 pwl(0n 1.2 0.02n 1.2 0.07n 0)" in deck
+        assert "stop when" not in deck
+
+
+def test_prelude_that_misses_its_side_level_fails():
+    for prelude in ((("GATE", 0), ("GATE", 0)), (("GATE", 1),)):
+        with pytest.raises(ch.CharacteriseError, match="GATE is already at"):
+            ch.waveforms(ch.Group("GATE", "Q", (("D", 1),), True, True, "GATE", prelude), 0.07, 0.004, 1.2)
+    group = ch.Group("GATE", "Q", (("D", 1),), True, True, "GATE", (("GATE", 0), ("D", 1), ("D", 0)))
+    with pytest.raises(ch.CharacteriseError, match="leaves D off its side level"):
+        ch.waveforms(group, 0.07, 0.004, 1.2)
+
+
+@pytest.mark.parametrize("entry, message", [
+    ({"latch": {}}, "needs latch"),
+    ({"latch": {"enable": "G", "data_in": "D"}}, "latch pin G is not an input"),
+    ({"inputs": ["D", "GATE", "R"]}, "are not the latch's"),
+    ({"outputs": {"Q": "D & GATE"}}, "is not the stored value"),
+    ({"outputs": {}}, "needs an output"),
+])
+def test_latch_row_that_no_latch_has_fails(entry, message):
+    with pytest.raises(ch.CharacteriseError, match=message):
+        ch.arc_groups(latch(**entry))
+
+
+def test_inverted_latch_output_swaps_its_edges():
+    cell = latch(outputs={"QN": "IQN"})
+    groups, senses = ch.arc_groups(cell)
+    opening = {dict(group.side)["D"]: group.output_rises for group in groups
+               if group.pin == "GATE" and group.input_rises}
+    assert opening == {1: False, 0: True}
+    assert senses[("D", "QN")] == "negative_unate"
+    assert ch.leakage_states(cell)[:3] == [(0, 0, 1), (0, 0, 0), (0, 1, 1)]
+
+
+def test_latch_checks_are_setup_hold_and_pulse_of_each_data_edge():
+    cell = latch()
+    checks = ch.constraint_checks(cell, ch.arc_groups(cell)[0])
+    found = {(check.kind, check.pin, check.related, check.data_rises, check.table) for check in checks}
+    assert found == {
+        ("setup_falling", "D", "GATE", True, "rise_constraint"), ("setup_falling", "D", "GATE", False, "fall_constraint"),
+        ("hold_falling", "D", "GATE", True, "rise_constraint"), ("hold_falling", "D", "GATE", False, "fall_constraint"),
+        ("min_pulse_width", "GATE", "GATE", True, "rise_constraint"),
+        ("min_pulse_width", "GATE", "GATE", False, "rise_constraint"),
+    }
+    assert len({check.label for check in checks}) == 6
+
+
+def test_latch_leakage_states_name_the_stored_value():
+    cell = latch()
+    assert ch.leakage_names(cell) == ["D", "GATE", "Q"]
+    assert ch.leakage_states(cell) == [(0, 0, 0), (0, 0, 1), (0, 1, 0), (1, 0, 0), (1, 0, 1), (1, 1, 1)]
+    probes = [f"i(vvdd{number})" for number in range(6)]
+    probes += [f"i(vin{number}_{pin})" for number in range(6) for pin in ("d", "gate")]
+    currents = {probe: -1e-10 if probe.startswith("i(vvdd") else -1e-11 for probe in probes}
+    states = ch.leakage_power(cell, TYPICAL, currents)
+    assert [when for when, _ in states] == ["!D&!GATE&!Q", "!D&!GATE&Q", "!D&GATE&!Q", "D&!GATE&!Q", "D&!GATE&Q",
+                                           "D&GATE&Q"]
+    # inputs held high add their own current
+    assert states[0][1] == pytest.approx(120.0) and states[5][1] == pytest.approx(120.0 + 2 * 12.0)
+
+
+def test_latch_leakage_deck_sweeps_into_each_state():
+    cell = latch()
+    cell.netlist = LATCH_NETLIST
+    deck, probes = ch.leakage_deck(cell, TYPICAL, str(KIT_ROOT))
+    assert " op" not in deck and "dc vsweep 0 2" in deck
+    # D&!GATE&!Q: GATE falls over the first unit with D at 0, then D rises over the second
+    assert "b3_gate m3_gate 0 v = 1.2 + -1.2 * max(0, min(1, v(sweep) - 0))" in deck
+    assert "b3_d m3_d 0 v = 0 + 1.2 * max(0, min(1, v(sweep) - 1))" in deck
+    # D&GATE&Q: nothing moves
+    assert "b5_gate m5_gate 0 v = 1.2\n" in deck and "b5_d m5_d 0 v = 1.2\n" in deck
+    assert len(probes) == 18 and f'echo "{probes[-1]} = $&final17"' in deck
+
+
+# latch setup, hold and pulse width
+
+def test_pulse_has_its_width_between_the_50_percent_points():
+    for width, slew in ((0.2, 0.07), (0.05, 0.35), (0.0, 0.07)):
+        shape = ch.pulse(1.0, width, slew, 1.2)
+        times = np.array(shape[::2])
+        levels = np.array(shape[1::2])
+        assert np.all(np.diff(times) > 0) and levels[0] == levels[-1] == 0.0
+        fine = np.linspace(times[0], times[-1], 200001)
+        high = fine[np.interp(fine, times, levels) >= 0.6]
+        assert high[-1] - high[0] == pytest.approx(width, abs=1e-4)
+        # a narrow pulse is a triangle at the given slope, short of VDD
+        slope = np.max(np.abs(np.diff(levels) / np.diff(times)))
+        assert slope == pytest.approx(1.2 * ch.RAMP_SHARE / slew)
+        assert (levels.max() < 1.2) == (width < slew / ch.RAMP_SHARE)
+
+
+def latch_checks():
+    cell = latch()
+    return cell, {(check.kind, check.data_rises): check for check in ch.constraint_checks(cell, ch.arc_groups(cell)[0])}
+
+
+def test_latch_check_waveforms_place_the_edges_at_the_offset():
+    _, checks = latch_checks()
+    for offset in (-0.3, 0.0, 0.2):
+        for rises in (True, False):
+            old, new = (0.0, 1.2) if rises else (1.2, 0.0)
+            data, clock, middle, end = ch.latch_check_waveforms(checks[("setup_falling", rises)], 0.07, 0.35,
+                                                                offset, 1.2)
+            assert (clock[1], clock[-1], data[1], data[-1]) == (1.2, 0.0, old, new)
+            assert (clock[2] + clock[4]) / 2 - (data[2] + data[4]) / 2 == pytest.approx(offset)
+            assert middle == pytest.approx((data[2] + data[4]) / 2)
+            assert min(data[2], clock[2]) == pytest.approx(ch.LEAD_NS)
+            assert end == pytest.approx(max(data[4], clock[4]) + ch.CONSTRAINT_TAIL_NS)
+
+            data, clock, middle, end = ch.latch_check_waveforms(checks[("hold_falling", rises)], 0.07, 0.35,
+                                                                offset, 1.2)
+            assert (data[2] + data[4]) / 2 - (clock[2] + clock[4]) / 2 == pytest.approx(offset)
+            assert min(data[2], clock[2]) == pytest.approx(ch.LEAD_NS)
+
+
+def test_pulse_check_closes_moves_d_then_opens():
+    _, checks = latch_checks()
+    data, clock, middle, end = ch.latch_check_waveforms(checks[("min_pulse_width", True)], 0.03, 0.35, 0.1, 1.2)
+    assert clock[:6] == ch.ramp(False, ch.PRELUDE_SLEW, 1.2)
+    assert clock[4] < data[2] < data[4] < clock[6]
+    assert clock[6:] == ch.pulse(2 * ch.prelude_period(ch.CONSTRAINT_LOAD), 0.1, 0.35, 1.2)
+    assert end == pytest.approx(clock[-2] + ch.CONSTRAINT_TAIL_NS)
+    assert (data[1], data[-1]) == (0.0, 1.2)
+
+
+def test_last_crossing_takes_the_last():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 1.0, 0.2, 0.4, 1.2])
+    assert ch.last_crossing(time, values, 0.6, True) == pytest.approx(3.25)
+    assert ch.last_crossing(time, values, 0.6, False) == pytest.approx(1.5)
+    assert ch.last_crossing(time, values, 1.3, True) is None
+
+
+def q_wave(points):
+    times, levels = zip(*points)
+    time = np.linspace(times[0], times[-1], 2001)
+    return np.column_stack([time * 1e-9, np.interp(time, times, levels)])
+
+
+def test_latch_point_measures_d_to_q_and_the_moves_of_q():
+    _, checks = latch_checks()
+    rising = q_wave([(0, 0.0), (0.2, 0.0), (0.3, 1.2), (1.0, 1.19)])
+    point = ch.latch_point(checks[("setup_falling", True)], False, rising, 1.2, 0.1)
+    assert point.delay == pytest.approx(0.15, abs=1e-3)
+    assert point.disturbance == pytest.approx(1.2)
+    assert point.final == pytest.approx(0.01) and point.sag == pytest.approx(0.01)
+
+    # at the new rail, then back down by 0.18 V before it settles
+    sagging = q_wave([(0, 0.0), (0.2, 0.0), (0.3, 1.2), (0.5, 1.02), (0.7, 1.2), (1.0, 1.2)])
+    point = ch.latch_point(checks[("setup_falling", True)], False, sagging, 1.2, 0.1)
+    assert point.delay == pytest.approx(0.15, abs=1e-3) and point.final == pytest.approx(0.0)
+    assert point.sag == pytest.approx(0.18, abs=1e-3)
+
+    # held at 1 with a dip, for a falling D whose hold is checked
+    dip = q_wave([(0, 1.2), (0.2, 1.2), (0.3, 1.05), (0.4, 1.2), (1.0, 1.2)])
+    point = ch.latch_point(checks[("hold_falling", False)], False, dip, 1.2, 0.1)
+    assert np.isnan(point.delay)
+    assert point.disturbance == pytest.approx(0.15, abs=1e-3)
+    assert point.final == pytest.approx(1.2) and point.sag == pytest.approx(0.15, abs=1e-3)
+
+    # an inverted output holds the other rail
+    point = ch.latch_point(checks[("hold_falling", True)], True, dip, 1.2, 0.1)
+    assert point.disturbance == pytest.approx(0.15, abs=1e-3)
+
+
+@pytest.mark.parametrize("vdd", [1.2, 1.08])
+def test_setup_limit_is_10_percent_over_early_data(vdd):
+    _, checks = latch_checks()
+    setup = checks[("setup_falling", True)]
+    assert ch.latch_works(setup, ch.LatchPoint(0.1099, 0.0, 0.0, 0.0), vdd, 0.1)
+    assert not ch.latch_works(setup, ch.LatchPoint(0.1101, 0.0, 0.0, 0.0), vdd, 0.1)
+    assert not ch.latch_works(setup, ch.LatchPoint(np.nan, 0.0, 0.0, 0.0), vdd, 0.1)
+    # quick, but Q sags back from its new rail before it settles, or does not end there
+    assert ch.latch_works(setup, ch.LatchPoint(0.1, 0.0, 0.0, 0.0999 * vdd), vdd, 0.1)
+    assert not ch.latch_works(setup, ch.LatchPoint(0.1, 0.0, 0.0, 0.1001 * vdd), vdd, 0.1)
+    assert ch.latch_works(setup, ch.LatchPoint(0.1, 0.0, 0.0999 * vdd, 0.0), vdd, 0.1)
+    assert not ch.latch_works(setup, ch.LatchPoint(0.1, 0.0, 0.1001 * vdd, 0.0), vdd, 0.1)
+    with pytest.raises(ch.CharacteriseError, match="early data"):
+        ch.latch_works(setup, ch.LatchPoint(0.1, 0.0, 0.0, 0.0), vdd)
+
+
+@pytest.mark.parametrize("vdd", [1.2, 1.08])
+def test_hold_and_pulse_limits_are_10_percent_of_vdd(vdd):
+    _, checks = latch_checks()
+    hold = checks[("hold_falling", False)]
+    assert ch.latch_works(hold, ch.LatchPoint(np.nan, 0.0999 * vdd, vdd, vdd), vdd)
+    assert not ch.latch_works(hold, ch.LatchPoint(np.nan, 0.1001 * vdd, vdd, vdd), vdd)
+    width = checks[("min_pulse_width", True)]
+    assert ch.latch_works(width, ch.LatchPoint(0.05, vdd, 0.0, 0.0999 * vdd), vdd)
+    assert not ch.latch_works(width, ch.LatchPoint(0.05, vdd, 0.0, 0.1001 * vdd), vdd)
+    assert ch.latch_works(width, ch.LatchPoint(0.05, vdd, 0.0999 * vdd, 0.0), vdd)
+    assert not ch.latch_works(width, ch.LatchPoint(0.05, vdd, 0.1001 * vdd, 0.0), vdd)
+    with pytest.raises(ch.CharacteriseError, match="unknown"):
+        ch.latch_works(ch.Check("recovery_rising", "D", "GATE", "Q", ()), ch.LatchPoint(0.05, 0.0, 0.0, 0.0), vdd)
+
+
+def fake_latch_runs(delay, disturbance, off, calls):
+    def run(cell, corner, check, points, offsets, folder, pdk_root, init, step_ps=ch.STEP_PS):
+        calls.append((Path(folder).name, np.array(offsets)))
+        return [ch.LatchPoint(delay(offset), disturbance(offset), off(offset), off(offset))
+                for offset in offsets]
+    return run
+
+
+def test_latch_bisection_finds_the_push_out_limit(monkeypatch):
+    cell, checks = latch_checks()
+    calls = []
+    # D to Q grows as D comes later than 0.0613 ns before GATE falls, and Q is lost past 0.02
+    delay = lambda offset: 0.08 if offset >= 0.0613 else (0.08 + (0.0613 - offset) * 2 if offset > 0.02 else np.nan)
+    monkeypatch.setattr(ch, "run_latch_check", fake_latch_runs(delay, lambda offset: 1.2, lambda offset: 0.0, calls))
+    found, short = ch.latch_limits(cell, TYPICAL, checks[("setup_falling", True)], [(0.07, 0.07)], "run", "", "")
+    assert calls[0][0] == "early" and calls[0][1][0] == ch.CONSTRAINT_RANGE_NS[1]
+    assert len(calls) == 1 + 2 + ch.CONSTRAINT_STEPS
+    # 10 % of 80 ps is 8 ps, 4 ps of offset at this slope
+    assert found[0] == pytest.approx(0.0613 - 0.004, abs=0.001) and found[0] - short[0] == pytest.approx(0.001)
+
+
+def test_pulse_bisection_runs_over_its_own_range(monkeypatch):
+    cell, checks = latch_checks()
+    calls = []
+    off = lambda width: 0.0 if width >= 0.0471 else 1.2
+    monkeypatch.setattr(ch, "run_latch_check", fake_latch_runs(lambda width: 0.05, lambda width: 1.2, off, calls))
+    found, short = ch.latch_limits(cell, TYPICAL, checks[("min_pulse_width", True)], [(0.03, 0.07)], "run", "", "")
+    assert len(calls) == 2 + ch.PULSE_STEPS
+    assert {tuple(offsets) for _, offsets in calls[:2]} == {(ch.PULSE_RANGE_NS[0],), (ch.PULSE_RANGE_NS[1],)}
+    assert short[0] < 0.0471 <= found[0] and found[0] - short[0] == pytest.approx(0.001)
+
+
+@pytest.mark.parametrize("kind, limit", [("hold_falling", -2.049), ("hold_falling", 2.0481),
+                                         ("min_pulse_width", -0.001), ("min_pulse_width", 2.0481)])
+def test_latch_bisection_that_does_not_bracket_fails(monkeypatch, kind, limit):
+    cell, checks = latch_checks()
+    disturbance = lambda offset: 0.0 if offset >= limit else 1.2
+    monkeypatch.setattr(ch, "run_latch_check", fake_latch_runs(lambda offset: 0.05, disturbance, disturbance, []))
+    with pytest.raises(ch.CharacteriseError, match="does not bracket the answer at point 0"):
+        ch.latch_limits(cell, TYPICAL, checks[(kind, False)], [(0.07, 0.07)], "run", "", "")
+
+
+def test_setup_without_early_capture_fails(monkeypatch):
+    cell, checks = latch_checks()
+    runs = fake_latch_runs(lambda offset: np.nan, lambda offset: 0.0, lambda offset: 1.2, [])
+    monkeypatch.setattr(ch, "run_latch_check", runs)
+    with pytest.raises(ch.CharacteriseError, match="Q does not take it at point 0, 1"):
+        ch.latch_limits(cell, TYPICAL, checks[("setup_falling", False)], [(0.07, 0.07)] * 2, "run", "", "")
+
+
+def test_missing_or_garbled_latch_waveform_fails(tmp_path, monkeypatch):
+    cell, checks = latch_checks()
+    cell.netlist = LATCH_NETLIST
+    check = checks[("hold_falling", True)]
+    monkeypatch.setattr(ch, "run_ngspice", lambda folder, deck, init: "")
+    with pytest.raises(ch.CharacteriseError, match="check0.txt: ngspice wrote no data"):
+        ch.run_latch_check(cell, TYPICAL, check, [(0.07, 0.07)], [0.0], tmp_path, str(KIT_ROOT), "")
+    write_rows(tmp_path / "check0.txt", " time v(n_q)", ["0 0", "1e-11 0.1", "2e-11 0.x"])
+    with pytest.raises(ch.CharacteriseError, match="cannot read"):
+        ch.run_latch_check(cell, TYPICAL, check, [(0.07, 0.07)], [0.0], tmp_path, str(KIT_ROOT), "")
+
+
+def test_latch_bisection_that_does_not_bracket_stops_the_cell(tmp_path, monkeypatch):
+    cell = latch()
+    cell.netlist = LATCH_NETLIST
+    cell.area = 8.16 * 3.36
+    # every setup and hold works from the lowest offset, so no limit is found
+    monkeypatch.setattr(ch, "run_ngspice", lambda folder, deck, init: "")
+    monkeypatch.setattr(ch, "run_latch_check",
+                        fake_latch_runs(lambda offset: 0.05, lambda offset: 0.0, lambda offset: 0.0, []))
+    results, errors = ch.characterise([cell], TYPICAL, tmp_path, 2, str(KIT_ROOT), report=lambda line: None)
+    assert results == []
+    assert "does not bracket" in errors["aglay_dlat_1"]
+
+
+def latch_outcomes(cell, groups, tmp_path):
+    outcomes = domino_outcomes(cell, groups, tmp_path)
+    probes = [f"i(vvdd{number})" for number in range(6)]
+    probes += [f"i(vin{number}_{pin})" for number in range(6) for pin in ("d", "gate")]
+    outcomes[-1] = ("leakage", None, tmp_path / "leakage", probes, "\n".join(f"{probe} = -1e-11" for probe in probes))
+    return outcomes
+
+
+def fake_latch_edges(group_edges):
+    def measure(cell, corner, group, folder, points):
+        if group.output_rises is None:
+            return {point: ch.Edge(np.nan, np.nan, np.nan, 0.0047) for point in points}
+        delay = {"GATE": 0.06, "D": 0.07}[group.pin] + (0.01 if group.output_rises else 0.0)
+        return {point: ch.Edge(delay, 0.02, 0.009, 0.005) for point in points}
+    return measure
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_latch_cell_writes_its_arcs_checks_and_latch(tmp_path, monkeypatch, order):
+    cell = latch()
+    groups, senses = ch.arc_groups(cell)
+    monkeypatch.setattr(ch, "measure_files", fake_latch_edges([]))
+    checks = ch.constraint_checks(cell, groups)
+    tables = {}
+    for check in checks:
+        if check.kind == "min_pulse_width":
+            # the two written values need unequal pulses, the wider one taken either way
+            widths = [np.array([0.047, 0.089, 0.165, 0.147]), np.array([0.044, 0.095, 0.128, 0.121])]
+            tables[check] = widths[check.data_rises] if order == 1 else widths[not check.data_rises]
+        else:
+            tables[check] = np.full((4, 4), 0.06 if check.kind == "setup_falling" else -0.04) + 0.01 * check.data_rises
+    result, lines, failures = ch.finish_cell(cell, TYPICAL, groups, senses, latch_outcomes(cell, groups, tmp_path),
+                                             tables)
+    assert failures == [] and result.latch == ("GATE", "D")
+    pins = {pin.name: pin for pin in result.pins}
+    assert pins["GATE"].clock and not pins["D"].clock
+    timings = {timing.related_pin: timing for timing in pins["Q"].timings}
+    assert (timings["GATE"].timing_type, timings["GATE"].sense) == ("rising_edge", "non_unate")
+    assert (timings["D"].timing_type, timings["D"].sense) == ("combinational", "positive_unate")
+    assert timings["GATE"].cell_rise.values[0][0] == pytest.approx(0.07)
+    assert timings["GATE"].cell_fall.values[0][0] == pytest.approx(0.06)
+    assert pins["GATE"].rise_capacitance == pytest.approx(0.005)
+    assert pins["GATE"].fall_capacitance == pytest.approx(0.0047)
+    # the mean over every point measured, 49 open and 7 closed
+    assert pins["D"].rise_capacitance == pytest.approx((49 * 0.005 + 7 * 0.0047) / 56)
+
+    constraints = {(constraint.timing_type, constraint.related_pin): constraint for constraint in pins["D"].constraints}
+    assert set(constraints) == {("setup_falling", "GATE"), ("hold_falling", "GATE")}
+    assert constraints[("setup_falling", "GATE")].rise_constraint.values[0][0] == pytest.approx(0.07)
+    assert constraints[("setup_falling", "GATE")].fall_constraint.values[3][3] == pytest.approx(0.06)
+    assert constraints[("hold_falling", "GATE")].rise_constraint.values[2][1] == pytest.approx(-0.03)
+    width, = pins["GATE"].constraints
+    assert (width.timing_type, width.related_pin, width.fall_constraint) == ("min_pulse_width", "GATE", None)
+    assert width.rise_constraint.values == [pytest.approx([0.047, 0.095, 0.165, 0.147])]
+    assert [when for when, _ in result.leakage][0] == "!D&!GATE&!Q"
+
+
+# setup, hold and pulse width of the schematic latch at the slow corner
+
+PULSE_POINT = (ch.PRELUDE_SLEW, 0.07)
+
+
+def schematic_latch(folder):
+    source = cdl.read(LATCH_NETLIST)
+    lines = [f".subckt {source.name} {' '.join(source.ports)}"]
+    lines += [f"x{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
+              f"w={device.w:g}u l={device.l:g}u" for device in source.devices]
+    netlist = Path(folder) / "aglay_dlat_1.spice"
+    netlist.write_text("\n".join(lines + [".ends"]) + "\n", encoding="utf-8")
+    cell = latch()
+    cell.netlist = netlist
+    cell.ports = list(source.ports)
+    return cell
+
+
+@pytest.fixture(scope="module")
+def latch_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("latch")
+    cell = schematic_latch(folder)
+    init = ch.spiceinit(str(KIT_ROOT))
+    checks = {(check.kind, check.data_rises): check for check in ch.constraint_checks(cell, ch.arc_groups(cell)[0])}
+    point = {key: PULSE_POINT if key[0] == "min_pulse_width" else CHECK_POINT for key in checks}
+    runs = []
+
+    def measured(key, offsets):
+        runs.append(key)
+        return ch.run_latch_check(cell, SLOW, checks[key], [point[key]] * len(offsets), offsets,
+                                  folder / f"run{len(runs)}", str(KIT_ROOT), init)
+
+    limits = {key: ch.latch_limits(cell, SLOW, check, [point[key]], folder / check.label, str(KIT_ROOT), init)
+              for key, check in checks.items()}
+    early = {rises: measured(("setup_falling", rises), [ch.CONSTRAINT_RANGE_NS[1]])[0].delay for rises in (True, False)}
+    return checks, measured, limits, early
+
+
+@pytest.mark.parametrize("key", [("setup_falling", True), ("setup_falling", False), ("hold_falling", True),
+                                 ("hold_falling", False), ("min_pulse_width", True), ("min_pulse_width", False)])
+def test_latch_edge_just_past_each_limit_fails(latch_bench, key):
+    checks, measured, limits, early = latch_bench
+    found, short = (values[0] for values in limits[key])
+    assert found - short == pytest.approx(0.001)
+    at, past = measured(key, [found, short])
+    reference = early[key[1]] if key[0] == "setup_falling" else None
+    print(f"{checks[key].label}: {found * 1e3:.0f} ps; D to Q {at.delay * 1e3:.1f} and {past.delay * 1e3:.1f} ps, "
+          f"Q moves {at.disturbance * 1e3:.0f} and {past.disturbance * 1e3:.0f} mV off its old rail and "
+          f"sags {at.sag * 1e3:.0f} and {past.sag * 1e3:.0f} mV, ends {at.final * 1e3:.0f} and {past.final * 1e3:.0f} mV "
+          f"off its new rail, there and 1 ps short")
+    assert ch.latch_works(checks[key], at, SLOW.vdd, reference)
+    assert not ch.latch_works(checks[key], past, SLOW.vdd, reference)
+
+
+@pytest.mark.parametrize("rises", [True, False])
+def test_stored_value_alone_passes_a_late_setup(latch_bench, rises):
+    # the latest D edge that still ends stored fails the setup: a falling D by its push-out, and a
+    # rising one because Q switches before GATE closes and then sags while the loop sits near VDD/2
+    checks, measured, limits, early = latch_bench
+    key = ("setup_falling", rises)
+    stored = ch.bisect(lambda offsets: [point.final < ch.GLITCH_SHARE * SLOW.vdd for point in measured(key, offsets)],
+                       1)[0]
+    point, = measured(key, list(stored))
+    print(f"{checks[key].label}: stored from {stored[0] * 1e3:.0f} ps, where D to Q is {point.delay * 1e3:.0f} ps "
+          f"against {early[rises] * 1e3:.0f} ps early and Q sags {point.sag * 1e3:.0f} mV; the limit is "
+          f"{limits[key][0][0] * 1e3:.0f} ps")
+    assert stored[0] < limits[key][0][0]
+    assert not ch.latch_works(checks[key], point, SLOW.vdd, early[rises])
+
+
+def test_energy_runs_until_the_inner_nodes_settle(tmp_path):
+    # D to Q of the open latch, as a static arc: Q settles before the feedback node does, and a run
+    # stopped on Q alone left 17 % of the energy out
+    cell = schematic_latch(tmp_path)
+    cell.kind = "static"
+    cell.outputs = {"Q": "D & GATE"}
+    group = next(group for group in ch.arc_groups(cell)[0] if group.pin == "D" and group.input_rises)
+    init = ch.spiceinit(str(KIT_ROOT))
+    points = ch.indexed([(0, 0)])
+    deck, files = ch.timing_deck(cell, TYPICAL, group, points, ch.STEP_PS, str(KIT_ROOT))
+    ch.run_ngspice(tmp_path / "stopped", deck, init)
+    stopped = ch.measure_files(cell, TYPICAL, group, tmp_path / "stopped", files)[(0, 0)]
+    whole = "\n".join(line for line in deck.splitlines() if not line.startswith("stop when")) + "\n"
+    ch.run_ngspice(tmp_path / "whole", whole, init)
+    full = ch.measure_files(cell, TYPICAL, group, tmp_path / "whole", files)[(0, 0)]
+    print(f"D to Q rise energy {stopped.energy * 1e3:.3f} fJ stopped, {full.energy * 1e3:.3f} fJ over the whole run")
+    assert stopped.energy == pytest.approx(full.energy, rel=ch.STEP_TOLERANCE)

@@ -368,3 +368,118 @@ def test_static_library_has_no_constraint_template(tmp_path):
 def test_constraints_without_their_index_fail(tmp_path):
     with pytest.raises(liberty.LibertyError, match="no constraint index"):
         liberty.write_library(tmp_path / "x.lib", [domino_and2()], CONDITIONS, SLEWS, LOADS, "x")
+
+
+# latch cells
+
+def dlat():
+    enable = liberty.Timing("GATE", "non_unate", grid(0.06), grid(0.08), grid(0.02), grid(0.03),
+                            grid(0.008), grid(0.012), timing_type="rising_edge")
+    data = liberty.Timing("D", "positive_unate", grid(0.07), grid(0.09), grid(0.02), grid(0.03),
+                          grid(0.009), grid(0.02))
+    constraints = [
+        liberty.Constraint("GATE", "setup_falling", rise_constraint=square(0.09), fall_constraint=square(0.08)),
+        liberty.Constraint("GATE", "hold_falling", rise_constraint=square(-0.06), fall_constraint=square(-0.05)),
+    ]
+    width = liberty.Constraint("GATE", "min_pulse_width",
+                               rise_constraint=liberty.Table([[0.047, 0.089, 0.165, 0.147]]))
+    leakage = [("!D&!GATE&!Q", 193.5), ("!D&!GATE&Q", 233.9), ("!D&GATE&!Q", 225.6), ("D&!GATE&!Q", 340.7),
+               ("D&!GATE&Q", 220.0), ("D&GATE&Q", 259.7)]
+    return liberty.Cell(
+        "aglay_dlat_1", 27.4176, "latch", leakage=leakage,
+        pins=[liberty.Pin("Q", "output", function="IQ", timings=[data, enable]),
+              liberty.Pin("D", "input", rise_capacitance=0.0049, fall_capacitance=0.0049, constraints=constraints),
+              liberty.Pin("GATE", "input", rise_capacitance=0.0047, fall_capacitance=0.0046, constraints=[width],
+                          clock=True)],
+        ports=("D", "GATE", "Q", "VDD", "VSS"), latch=("GATE", "D"))
+
+
+def latch_library(tmp_path):
+    return liberty.write_library(tmp_path / "aglay_typ_1p20V_25C.lib", [inverter(), domino_and2(), dlat()],
+                                 CONDITIONS, SLEWS, LOADS, "x", CONSTRAINT_SLEWS)
+
+
+def test_latch_group_and_arcs_read_back(tmp_path):
+    top = liberty.read(latch_library(tmp_path))
+    cell = top.one("cell", "aglay_dlat_1")
+    group = cell.one("latch")
+    assert group.arguments == ["IQ", "IQN"]
+    assert (group.attributes["enable"], group.attributes["data_in"]) == ("GATE", "D")
+    output = cell.one("pin", "Q")
+    assert output.attributes["function"] == "IQ"
+    timings = {timing.attributes["related_pin"]: timing for timing in output.find("timing")}
+    assert (timings["GATE"].attributes["timing_type"], timings["GATE"].attributes["timing_sense"]) == \
+        ("rising_edge", "non_unate")
+    assert (timings["D"].attributes["timing_type"], timings["D"].attributes["timing_sense"]) == \
+        ("combinational", "positive_unate")
+    assert liberty.table_values(timings["GATE"].one("cell_fall"))[0][0] == pytest.approx(0.08)
+    assert cell.one("pin", "GATE").attributes["clock"] == "true"
+    assert "clock" not in cell.one("pin", "D").attributes
+    assert [leak.attributes["when"] for leak in cell.find("leakage_power")][:2] == ["!D&!GATE&!Q", "!D&!GATE&Q"]
+
+
+def test_latch_setup_hold_and_pulse_width_read_back(tmp_path):
+    top = liberty.read(latch_library(tmp_path))
+    cell = top.one("cell", "aglay_dlat_1")
+    template = top.one("lu_table_template", "constraint_4x4")
+    checks = {timing.attributes["timing_type"]: timing for timing in cell.one("pin", "D").find("timing")}
+    assert set(checks) == {"setup_falling", "hold_falling"}
+    for kind, rise, fall in (("setup_falling", 0.09, 0.08), ("hold_falling", -0.06, -0.05)):
+        assert checks[kind].attributes["related_pin"] == "GATE"
+        assert [group.kind for group in checks[kind].groups] == ["rise_constraint", "fall_constraint"]
+        assert liberty.table_values(checks[kind].one("rise_constraint"), template)[0][0] == pytest.approx(rise)
+        assert liberty.table_values(checks[kind].one("fall_constraint"), template)[0][0] == pytest.approx(fall)
+
+    width = cell.one("pin", "GATE").one("timing")
+    assert (width.attributes["related_pin"], width.attributes["timing_type"]) == ("GATE", "min_pulse_width")
+    assert [group.kind for group in width.groups] == ["rise_constraint"]
+    pulse = top.one("lu_table_template", "pulse_4")
+    assert pulse.attributes["variable_1"] == "constrained_pin_transition" and "variable_2" not in pulse.attributes
+    assert liberty.numbers(pulse.complex_values("index_1")[0][0]) == list(CONSTRAINT_SLEWS)
+    assert width.one("rise_constraint").arguments == ["pulse_4"]
+    assert liberty.table_values(width.one("rise_constraint")) == [[0.047, 0.089, 0.165, 0.147]]
+
+
+def test_pulse_template_only_with_a_pulse_check(tmp_path):
+    assert "pulse_4" not in domino_library(tmp_path).read_text()
+    alone = liberty.write_library(tmp_path / "alone.lib", [dlat()], CONDITIONS, SLEWS, LOADS, "x", CONSTRAINT_SLEWS)
+    assert "pulse_4" in alone.read_text()
+    cell = dlat()
+    cell.pins[1].constraints = []
+    text = liberty.write_library(tmp_path / "width.lib", [cell], CONDITIONS, SLEWS, LOADS, "x",
+                                 CONSTRAINT_SLEWS).read_text()
+    assert "pulse_4" in text and "constraint_4x4" not in text
+    with pytest.raises(liberty.LibertyError, match="no constraint index"):
+        liberty.write_library(tmp_path / "x.lib", [cell], CONDITIONS, SLEWS, LOADS, "x")
+
+
+def test_latch_library_reads_in_opensta(tmp_path):
+    path = latch_library(tmp_path)
+    assert_opensta_reads(path, 3)
+    netlist = tmp_path / "top.v"
+    netlist.write_text("module top (d, g, q);\n  input d, g;\n  output q;\n"
+                       "  aglay_dlat_1 u1 (.D(d), .GATE(g), .Q(q));\nendmodule\n")
+    script = tmp_path / "latch.tcl"
+    script.write_text(f"read_liberty {path}\nread_verilog {netlist}\nlink_design top\n"
+                      "create_clock -name g -period 1 -waveform {0 0.05} [get_ports g]\n"
+                      "set_input_transition 0.07 [get_ports g]\nset_input_transition 0.07 [get_ports d]\n"
+                      "set_input_delay 0.1 -clock g [get_ports d]\n"
+                      "report_check_types -min_pulse_width -verbose\nreport_checks -from [get_ports d]\n")
+    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0 and "warning" not in output.lower(), output
+    # the GATE high pulse at its own 70 ps slew, and the setup of D
+    assert re.search(r"0\.09\s+required pulse width \(high\)", output), output
+    assert "positive level-sensitive latch clocked by g" in output
+    # 0.09 + 0.01 - 0.001 at the 70 ps entry of both slews
+    assert re.search(r"library setup time\s+-0\.10\b", output), output
+
+
+def test_latch_library_reads_in_yosys_as_a_latch(tmp_path):
+    path = latch_library(tmp_path)
+    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
+    assert result.returncode == 0 and "warning" not in result.stdout.lower(), result.stdout + result.stderr
+    result = subprocess.run(["yosys", "-p", f"read_liberty {path}; cd aglay_dlat_1; stat"], capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert re.search(r"\b2\s+\$_DLATCH_P_", result.stdout), result.stdout

@@ -816,8 +816,9 @@ def pulse_timing(values, related="GATE", variable="related_pin_transition"):
     return edit
 
 
-def test_width_from_a_pulse_timing_group(tmp_path):
-    text = latch_model(tmp_path, pulse_timing("0.05, 0.06, 0.0777, 0.09, 0.11, 0.13, 0.15")).read_text()
+@pytest.mark.parametrize("variable", ["related_pin_transition", "constrained_pin_transition"])
+def test_width_from_a_pulse_timing_group(tmp_path, variable):
+    text = latch_model(tmp_path, pulse_timing("0.05, 0.06, 0.0777, 0.09, 0.11, 0.13, 0.15", variable=variable)).read_text()
     assert "    $width(posedge GATE, 0.0777);" in text
     assert "min_pulse_width rise_constraint" in text.splitlines()[3]
 
@@ -825,8 +826,8 @@ def test_width_from_a_pulse_timing_group(tmp_path):
 @pytest.mark.parametrize("edit, message", [
     (pulse_timing("0.05, 0.06"), "rise_constraint is not one row of 7"),
     (pulse_timing("0.05, 0.06, 0.0777, 0.09, 0.11, 0.13, 0.15", related="D"), "related to D"),
-    (pulse_timing("0.05, 0.06, 0.0777, 0.09, 0.11, 0.13, 0.15", variable="constrained_pin_transition"),
-     "not related_pin_transition"),
+    (pulse_timing("0.05, 0.06, 0.0777, 0.09, 0.11, 0.13, 0.15", variable="total_output_net_capacitance"),
+     "not the pin's transition"),
 ])
 def test_garbled_pulse_timing_group_names_the_pin(tmp_path, edit, message):
     with pytest.raises(verilog.VerilogError, match=f"aglay_dlat_1 pin GATE: .*{message}"):

@@ -27,11 +27,12 @@ Liberty is read through liberty-parser 0.0.29 (PyPI), for the kit's files and fo
 |---|---|---|---|---|---|
 | aglay_inv_1 | Y = !A | 3 | 4.8384 | sg13g2_inv_1 | 5.4432 |
 | aglay_dand2_1 | Y = CLK & A & B (domino) | 10 | 16.128 | sg13g2_and2_1 | 9.072 |
+| aglay_dlat_1 | Q follows D while GATE is 1 | 17 | 27.418 | sg13g2_dlhq_1 | 30.8448 |
 | aglay_tap | ntap and ptap | 2 | 3.2256 | none | |
 | aglay_fill_1 | fill | 1 | 1.6128 | sg13g2_fill_1 | |
 | aglay_fill_2 | fill | 2 | 3.2256 | sg13g2_fill_2 | |
 
-Areas are the lvs figures of the full `signoff` run of `.ci/run` on a clean clone of 594385f, and for aglay_dand2_1 of 5aa7601. The other cells of the library stand in signoff/pending.
+Areas are the lvs figures of the full `signoff` run of `.ci/run` on a clean clone of 594385f, for aglay_dand2_1 of 5aa7601, and for aglay_dlat_1 of a `signoff run --only drc,lvs` on the branch dlat. The other cells of the library stand in signoff/pending.
 
 With the P band at 1.94 to 3.06 um, aglay_inv_1 keeps its 3 sites and its 1.09 um PMOS, whose active now runs from 1.94 to 3.03 um. Its Liberty changed by less than 0.1 %. The table compares the views committed before this change with those that `make update-views` wrote after it, at an input slew of 0.07 ns and a load of 4 fF.
 
@@ -89,6 +90,22 @@ The Verilog model holds Y at 0 while CLK is 0, sets it once CLK, A and B are all
 | hold-off margin at 125 C (mV) | 92.6 (at 1.2 V) | 78.3 |
 
 The delays are read from the committed Liberty files of 5aa7601 between their table points, and the kit's from its own Liberty files in the same way. The noise floor and the hold-off margin are the figures of the full `signoff` run in the CI run of `.ci/run` on a clean clone of 5aa7601, on the extracted netlist. sg13g2_and2_1's A and B inputs are 2.54 and 2.54 fF at the typical corner.
+
+## Latch
+
+aglay_dlat_1 is a positive-level static latch. D drives an inverter (0.98 um N, 1.68 um P folded into two fingers) into a transmission gate (0.98 um NMOS on GATE, 1.12 um PMOS on the local inverted clock gb) onto the storage node s. A feedback inverter and a clocked inverter of 0.30 um devices hold s while GATE is 0, and Q is buffered off s by an output inverter (0.74 um N, 1.12 um P), so that noise on the output wire cannot flip the stored value. A clock inverter (0.74 um N, 0.42 um P) makes gb. The sizes are those of the latch study in the architecture.
+
+The Liberty carries the latch group (IQ, IQN) with enable GATE and data_in D, GATE to Q and D to Q arcs, the setup and hold of both D edges against the falling GATE, and the least high pulse on GATE as a min_pulse_width timing group. Setup is the earliest D edge at which D to Q is at most 10 % over its value with early data, and hold the latest D edge after GATE falls at which Q is disturbed by less than 10 % of VDD, because the stored value alone sits on the metastable point. Both are bisected to 1 ps. The Verilog model is a level-sensitive latch whose state starts at 0, with these limits as $setup, $hold and $width.
+
+| figure, 0.05 ns slews, 4 fF | aglay_dlat_1 typical | sg13g2_dlhq_1 typical | aglay_dlat_1 slow | sg13g2_dlhq_1 slow |
+|---|---|---|---|---|
+| GATE to Q rise, fall (ps) | 81.1, 103.8 | 173.0, 182.0 | 121.1, 156.9 | 263.0, 279.6 |
+| D to Q rise, fall (ps) | 96.8, 111.2 | 199.0, 177.2 | 147.2, 169.6 | 303.3, 269.5 |
+| setup of rising, falling D (ps) | 93, 84 | 109, 46 | 128, 113 | 167, 75 |
+| hold of rising, falling D (ps) | -62, -50 | -100, -36 | -90, -72 | -154, -61 |
+| D, GATE capacitance (fF) | 4.90, 4.66 | | 4.73, 4.53 | |
+
+The figures are read between the table points of the Liberty files that the build of the branch dlat wrote, and the kit's from its own Liberty files in the same way. The falling GATE to Q, which sets the shortest low phase of the clock, is 43 to 44 % faster than sg13g2_dlhq_1's at the two corners.
 
 ## Template
 
@@ -173,7 +190,7 @@ A kit site is 0.48 um wide like this library's, on rows of 3.78 um against 3.36 
 
 ## Core block
 
-block/core.v holds the first-release row cells. Until the latch and the clock gate exist, it is a clock port CLK into two aglay_inv_1 that make GCLKB and GCLK, two aglay_dand2_1 in a chain on GCLK fed from the ports E (E[0] and E[1] into the first, its Y and E[2] into the second, whose Y is a port), and four aglay_inv_1 from D to QB. block/flow.tcl places and routes it with OpenROAD, and block/stream.py merges the cell layouts into build/block/core.gds with KLayout. The routed check of both `signoff` runs holds this block to the cells as now drawn, with the kit's DRC (main and extra rules) and LVS.
+block/core.v holds the first-release row cells. Until the clock gate exists, it is a clock port CLK into two aglay_inv_1 that make GCLKB and GCLK, three launch aglay_dlat_1 on GCLKB fed from the ports E, two aglay_dand2_1 in a chain on GCLK (the first two latches into the first, its Y and the third latch into the second), a capture aglay_dlat_1 on GCLK whose Q is a port, and four aglay_inv_1 from D to QB. block/flow.tcl places and routes it with OpenROAD, and block/stream.py merges the cell layouts into build/block/core.gds with KLayout. The routed check of both `signoff` runs holds this block to the cells as now drawn, with the kit's DRC (main and extra rules) and LVS.
 
 | item | value |
 |---|---|
