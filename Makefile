@@ -19,6 +19,7 @@ LIBS := $(CORNERS:%=build/lib/aglay_%.lib)
 CORE_LIBS := $(CORNERS:%=build/lib/core_%.lib)
 VIEWS := build/lef/aglay.lef $(LIBS) $(CORE_LIBS) build/verilog/aglay.v
 ENERGY := build/lib/aglay_inv_1.energy
+POWERUP := build/verilog/aglay.powerup
 
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 LAYER_MAP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
@@ -60,7 +61,7 @@ cells: $(GDS)
 
 extracted: $(EXTRACTED)
 
-views: $(VIEWS) $(ENERGY)
+views: $(VIEWS) $(ENERGY) $(POWERUP)
 
 build/gds/%.gds: cells/%.cdl $(SOURCES) | $(READY)
 	$(PYTHON) -m aglay.build --out build $*
@@ -84,6 +85,12 @@ build/verilog/aglay.v: build/lib/aglay_typ_1p20V_25C.lib | $(READY)
 # rise less fall energy of aglay_inv_1 against its hand figure
 $(ENERGY): build/lib/aglay_typ_1p20V_25C.lib build/extracted/aglay_inv_1.spice | $(READY)
 	$(PYTHON) -m aglay.energy --liberty $< --netlist build/extracted/aglay_inv_1.spice > $@.tmp \
+		|| { cat $@.tmp; rm -f $@ $@.tmp; exit 1; }
+	@cat $@.tmp; mv $@.tmp $@
+
+# power-up state of each clocked model against its extracted cell at every corner
+$(POWERUP): build/verilog/aglay.v $(EXTRACTED) | $(READY)
+	$(PYTHON) -m aglay.powerup --verilog build/verilog/aglay.v --netlists build/extracted $(CELLS) > $@.tmp \
 		|| { cat $@.tmp; rm -f $@ $@.tmp; exit 1; }
 	@cat $@.tmp; mv $@.tmp $@
 

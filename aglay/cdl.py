@@ -235,3 +235,13 @@ def read(path):
     cell = Cell(name, ports, pininfo, tuple(devices))
     check_nets(path, cell, lines, subckt)
     return canonical(cell)
+
+
+def subckt(cell):
+    """The cell as SPICE lines. The kit's devices are subcircuits, so the M cards become X instances."""
+    lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
+    for device in cell.devices:
+        lines.append(f"x{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
+                     f"w={device.w:g}u l={device.l:g}u ng={device.nf} m={device.m}")
+    lines.append(".ends")
+    return lines

@@ -59,21 +59,15 @@ class Run:
 # netlist and header
 
 def spice_from_cdl(path, folder):
-    # the kit's devices are subcircuits, so the CDL's M cards become X instances
     try:
         cell = cdl.read(path)
     except cdl.CdlError as error:
         raise KeeperError(str(error)) from None
     if cell.name != CELL:
         raise KeeperError(f"{path}: holds {cell.name}, not {CELL}")
-    lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
-    for device in cell.devices:
-        lines.append(f"x{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
-                     f"w={device.w:g}u l={device.l:g}u ng={device.nf} m={device.m}")
-    lines.append(".ends")
     Path(folder).mkdir(parents=True, exist_ok=True)
     target = Path(folder) / f"{CELL}.spice"
-    target.write_text("\n".join(lines) + "\n", encoding="utf-8")
+    target.write_text("\n".join(cdl.subckt(cell)) + "\n", encoding="utf-8")
     return target
 
 

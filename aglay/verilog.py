@@ -291,9 +291,9 @@ def latch_body(name, entry, cell, library, outputs):
     enable, data = latch_pins(name, entry)
     state, inverse = latch_state(name, cell, enable, data)
 
-    # the state starts at 0, which is also what Liberty takes at power-up
+    # no initial value: the extracted latch powers up at either level
     lines = [
-        f"  reg {state} = 1'b0;",
+        f"  reg {state};",
         "",
         "  always @*",
         f"    if ({enable})",

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Findings R1 to R31 come from the architecture's design review, held before any design work, and from its reviews of the synthesis plan, the toggle path and the latch. A second reading of the plan added three cases (S1 to S3). R32 and R36 come from the review of the third turn's changes, and T1 to T7 from the review of main at 5d8be9c that preceded it. S1 to S3 were found by reading. S1 is built with aglay_dand2_1, and S2 and S3 have not been simulated yet, because the cells they concern are not built. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row whose test is not built yet says so.
+Findings R1 to R31 come from the architecture's design review, held before any design work, and from its reviews of the synthesis plan, the toggle path and the latch. A second reading of the plan added three cases (S1 to S3). R32 and R36 come from the review of the third turn's changes, and T1 to T7 from the review of main at 5d8be9c that preceded it. T8 comes from a power-up run of the extracted latch. S1 to S3 were found by reading. S1 is built with aglay_dand2_1, and S2 and S3 have not been simulated yet, because the cells they concern are not built. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row whose test is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,8 @@ Findings R1 to R31 come from the architecture's design review, held before any d
      - medium
      - Tests only, with a case on each side of every limit. Each of 23 mutations was applied to a copy of the product file, and every one fails a test.
      - tests/test_order.py, tests/test_route.py (guard prices and landing moves) and tests/test_layout.py (a contact of another net on an active), with the netlists chain9, tg_pair, tg_clocked, nor2_tg_clocked and nor2_tg_pullup in tests/cases/place.
+   * - T8
+     - The latch model started at 0, while the extracted aglay_dlat_1 powers up with Q at VDD (supply ramped, GATE at 0, both corners).
+     - low
+     - The model's state starts unknown.
+     - aglay.powerup in the views stage; tests/test_powerup.py.

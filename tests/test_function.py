@@ -220,16 +220,6 @@ def cell_ports(netlist, bench):
     return cell
 
 
-def subcircuit(cell):
-    # the kit's devices are subcircuits, so the CDL's M cards become X instances
-    lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
-    for device in cell.devices:
-        lines.append(f"x{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
-                     f"w={device.w:g}u l={device.l:g}u ng={device.nf} m={device.m}")
-    lines.append(".ends")
-    return lines
-
-
 def waveform(bench, name):
     level = bench.slots[0].drive[name]
     points = [0.0, level]
@@ -245,7 +235,7 @@ def deck(bench, cell, pdk_root):
     models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
     lines = [f"* {bench.cell} function {CORNER.name}", f".lib {models} {CORNER.section}",
              f".temp {CORNER.temperature:g}"]
-    lines += subcircuit(cell)
+    lines += cdl.subckt(cell)
     lines.append(f"vvdd vdd 0 {CORNER.vdd:g}")
     for name in bench.inputs + bench.aux:
         lines.append(f"v{name.lower()} {node(name)} 0 pwl({waveform(bench, name)})")

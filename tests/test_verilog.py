@@ -459,7 +459,7 @@ module aglay_dlat_1 (D, GATE, Q);
   input GATE;
   output Q;
 
-  reg IQ = 1'b0;
+  reg IQ;
 
   always @*
     if (GATE)
@@ -749,7 +749,8 @@ GATE_RISE, GATE_FALL, D_RISE, D_FALL = 0.0712, 0.0934, 0.0853, 0.1046
 def test_q_follows_d_while_gate_is_high(tmp_path):
     changes, _, _, _ = simulate_latch(tmp_path, [(1, "GATE = 1;"), (1.5, "D = 1;"), (2, "D = 0;"), (2.6, "D = 1;"),
                                                  (3, "D = 0;"), (4, "GATE = 0;")])
-    assert changes == [at(1.5 + D_RISE, "1"), at(2 + D_FALL, "0"), at(2.6 + D_RISE, "1"), at(3 + D_FALL, "0")]
+    assert changes == [at(1 + GATE_FALL, "0"), at(1.5 + D_RISE, "1"), at(2 + D_FALL, "0"), at(2.6 + D_RISE, "1"),
+                       at(3 + D_FALL, "0")]
 
 
 def test_q_takes_d_at_the_rising_gate_when_d_moved_while_closed(tmp_path):
@@ -770,13 +771,13 @@ def test_last_d_before_the_falling_gate_is_held(tmp_path):
     # D falls 30 ps before GATE, so Q falls after GATE has closed and stays low
     changes, _, _, _ = simulate_latch(tmp_path, [(1, "GATE = 1;"), (1.3, "D = 1;"), (1.97, "D = 0;"), (2, "GATE = 0;"),
                                                  (2.4, "D = 1;"), (3, "D = 0;"), (3.2, "D = 1;")])
-    assert changes == [at(1.3 + D_RISE, "1"), at(1.97 + D_FALL, "0")]
+    assert changes == [at(1 + GATE_FALL, "0"), at(1.3 + D_RISE, "1"), at(1.97 + D_FALL, "0")]
     assert 1.97 + D_FALL > 2
 
 
-def test_q_starts_at_the_stated_zero(tmp_path):
+def test_q_is_unknown_until_gate_is_first_1(tmp_path):
     changes, probed, _, _ = simulate_latch(tmp_path, [(0.2, "D = 1;"), (2, "GATE = 1;")], probes=(0.5, 1.5))
-    assert probed == [(0.5, "0"), (1.5, "0")]
+    assert probed == [(0.5, "x"), (1.5, "x")]
     assert changes == [at(2 + GATE_RISE, "1")]
 
 
@@ -788,7 +789,7 @@ def test_icarus_drops_the_latch_checks_and_reports_no_violation(tmp_path):
     assert len(warnings) == 5
     assert all(line.rstrip().endswith("warning: Timing checks are not supported.") for line in warnings)
     assert "violation" not in (run.stdout + run.stderr).lower()
-    assert changes == [at(1.49 + D_RISE, "1")]
+    assert changes == [at(1 + GATE_FALL, "0"), at(1.49 + D_RISE, "1")]
 
 
 # the kit's form of the pulse width: a timing group over the clock's own slew

@@ -53,7 +53,7 @@ module aglay_dlat_1 (D, GATE, Q);
   input GATE;
   output Q;
 
-  reg IQ = 1'b0;
+  reg IQ;
 
   always @*
     if (GATE)

@@ -95,7 +95,7 @@ The delays are read from the committed Liberty files of 5aa7601 between their ta
 
 aglay_dlat_1 is a positive-level static latch. D drives an inverter (0.98 um N, 1.68 um P folded into two fingers) into a transmission gate (0.98 um NMOS on GATE, 1.12 um PMOS on the local inverted clock gb) onto the storage node s. A feedback inverter and a clocked inverter of 0.30 um devices hold s while GATE is 0, and Q is buffered off s by an output inverter (0.74 um N, 1.12 um P), so that noise on the output wire cannot flip the stored value. A clock inverter (0.74 um N, 0.42 um P) makes gb. The sizes are those of the latch study in the architecture.
 
-The Liberty carries the latch group (IQ, IQN) with enable GATE and data_in D, GATE to Q and D to Q arcs, the setup and hold of both D edges against the falling GATE, and the least high pulse on GATE as a min_pulse_width timing group. Setup is the earliest D edge at which D to Q is at most 10 % over its value with early data, and hold the latest D edge after GATE falls at which Q is disturbed by less than 10 % of VDD, because the stored value alone sits on the metastable point. Both are bisected to 1 ps. The Verilog model is a level-sensitive latch whose state starts at 0, with these limits as $setup, $hold and $width.
+The Liberty carries the latch group (IQ, IQN) with enable GATE and data_in D, GATE to Q and D to Q arcs, the setup and hold of both D edges against the falling GATE, and the least high pulse on GATE as a min_pulse_width timing group. Setup is the earliest D edge at which D to Q is at most 10 % over its value with early data, and hold the latest D edge after GATE falls at which Q is disturbed by less than 10 % of VDD, because the stored value alone sits on the metastable point. Both are bisected to 1 ps. The Verilog model is a level-sensitive latch with these limits as $setup, $hold and $width. Its state is unknown (x) until GATE is first 1, because the latch can power up at either level. aglay.powerup, in the views stage of `make check`, ramps the supply of each extracted latch and domino cell from 0 V in 100 ps with the clock at 0 and the other inputs at 0 or rising with the supply, at both corners, and fails where a model's defined starting value is not the level at which the transistors settle (within 10 % of a rail over the last 1 ns of a 5.1 ns run). The domino model's starting 0 holds there.
 
 | figure, 0.05 ns slews, 4 fF | aglay_dlat_1 typical | sg13g2_dlhq_1 typical | aglay_dlat_1 slow | sg13g2_dlhq_1 slow |
 |---|---|---|---|---|
