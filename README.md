@@ -73,7 +73,7 @@ The keeper is sized against a noise floor, because the hold-off check passes eve
 
 Every characterisation run of a domino cell starts at a DC point with CLK at 0. CLK to Y rise follows with A and B at 1, and CLK to Y fall and the A and B to Y rises follow a CLK rise that is given time to settle. Only rising output arcs exist from A and B. The fall capacitance of A and B is measured on a falling edge during precharge. Leakage is the mean of the five states that keep dyn defined (CLK at 0 in every input state, and CLK, A and B at 1), because with CLK at 1 and the stack off the keeper loop has two DC solutions.
 
-A domino input may rise during evaluation but must not fall. The setup of a falling A or B against rising CLK and the hold of a rising A or B against falling CLK are bisected in 12 steps over 4.096 ns to 1 ps, on a 4 by 4 grid of input and clock slews at 0.5 fF, and an edge passes only while Y stays below 10 % of VDD over the whole evaluation. Every limit is negative: an input may fall a little after CLK rises and rise a little before CLK falls. The Liberty holds them as setup_rising with a fall_constraint and hold_falling with a rise_constraint. `signoff` does not simulate these limits for a domino cell, which signoff/pending records, and tests/test_characterise.py runs each limit and 1 ps past it at the slow corner on the schematic netlist.
+A domino input may rise during evaluation but must not fall. The setup of a falling A or B against rising CLK and the hold of a rising A or B against falling CLK are bisected in 12 steps over 4.096 ns to 1 ps, on a 4 by 4 grid of input and clock slews at 0.5 fF, and an edge passes only while Y stays below 10 % of VDD over the whole evaluation. Every limit is negative: an input may fall a little after CLK rises and rise a little before CLK falls. The Liberty holds them as setup_rising with a fall_constraint and hold_falling with a rise_constraint. `signoff` does not simulate these limits for a domino cell, which signoff/pending records, and tests/test_characterise.py runs each limit and 1 ps past it at the slow corner on the schematic netlist. The Liberty and the Verilog model carry no least low phase of CLK, so neither STA nor a gate-level run checks that dyn precharges. The low phase must be long enough for Y to fall below 10 % of VDD before CLK rises, and it is not characterised.
 
 The Verilog model holds Y at 0 while CLK is 0, sets it once CLK, A and B are all 1, and keeps it at 1 until CLK falls whatever the inputs do, as the discharged dyn does. A and B have rise delays only, on edge-sensitive paths, so that an input falling together with CLK does not lend Y its delay in Icarus Verilog. The Liberty's setup and hold are written as $setup and $hold with the Liberty's signed limits, read at 0.35 ns on both slews, the third index of the constraint tables. IEEE 1364 asks for non-negative limits there, but a $setuphold with a zero partner would carry a limit that no Liberty table holds. Icarus Verilog parses these checks and evaluates none of them, so no gate-level run reports a late falling input. tests/test_verilog.py shows a late falling A leaving Y at 1 until CLK falls.
 
