@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -239,13 +238,8 @@ def test_steady_point_of_a_garbled_table_fails(table):
 
 # build
 
-def test_views_stage_runs_the_check_after_characterisation():
-    environment = {key: value for key, value in os.environ.items()
-                   if key not in ("PYTHON", "MAKEFLAGS", "MAKEOVERRIDES", "MFLAGS", "MAKELEVEL")}
-    run = subprocess.run(["make", "-n", "-B", "--no-print-directory", "views"],
-                         cwd=ROOT, env=environment, capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    lines = run.stdout.splitlines()
+def test_views_stage_runs_the_check_after_characterisation(dry_run):
+    lines = dry_run("views")
     typical = next(k for k, line in enumerate(lines) if "aglay.characterise --corner typ_1p20V_25C" in line)
     check = next(k for k, line in enumerate(lines) if "-m aglay.energy" in line)
     assert typical < check

@@ -33,16 +33,7 @@ def test_jobs_follow_the_affinity_not_omp_threads():
     assert characteriser_jobs(f"{cpus[0]},{cpus[1]}") == 2
 
 
-def dry_run(target):
-    environment = {key: value for key, value in os.environ.items()
-                   if key not in ("PYTHON", "MAKEFLAGS", "MAKEOVERRIDES", "MFLAGS", "MAKELEVEL")}
-    run = subprocess.run(["make", "-n", "-B", "--no-print-directory", target],
-                         cwd=ROOT, env=environment, capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    return run.stdout.splitlines()
-
-
-def test_fresh_clone_makes_the_venv_before_any_python_step():
+def test_fresh_clone_makes_the_venv_before_any_python_step(dry_run):
     lines = dry_run("all")
     first = lambda pattern: next(k for k, line in enumerate(lines) if re.search(pattern, line))
     venv = first(r"-m venv --system-site-packages \.venv$")
@@ -51,7 +42,7 @@ def test_fresh_clone_makes_the_venv_before_any_python_step():
     assert venv < install < python
 
 
-def test_venv_installs_the_pinned_packages():
+def test_venv_installs_the_pinned_packages(dry_run):
     lines = dry_run("venv")
     install = "\n".join(line for line in lines if "pip install" in line or "tomllib" in line)
     snippet = re.search(r"-c '(import tomllib.*?)'\)", install, re.S)

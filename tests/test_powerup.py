@@ -209,13 +209,8 @@ def test_domino_model_starts_at_0_as_its_precharged_output(tmp_path):
 
 # build
 
-def test_views_stage_runs_the_check_after_the_verilog_writer():
-    environment = {key: value for key, value in os.environ.items()
-                   if key not in ("PYTHON", "MAKEFLAGS", "MAKEOVERRIDES", "MFLAGS", "MAKELEVEL")}
-    run = subprocess.run(["make", "-n", "-B", "--no-print-directory", "views"],
-                         cwd=ROOT, env=environment, capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    lines = run.stdout.splitlines()
+def test_views_stage_runs_the_check_after_the_verilog_writer(dry_run):
+    lines = dry_run("views")
     writer = next(k for k, line in enumerate(lines) if "-m aglay.verilog" in line)
     check = next(k for k, line in enumerate(lines) if "-m aglay.powerup" in line)
     assert writer < check
