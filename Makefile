@@ -88,7 +88,7 @@ $(ENERGY): build/lib/aglay_typ_1p20V_25C.lib build/extracted/aglay_inv_1.spice |
 		|| { cat $@.tmp; rm -f $@ $@.tmp; exit 1; }
 	@cat $@.tmp; mv $@.tmp $@
 
-# power-up state of each clocked model against its extracted cell at every corner
+# starting state of each clocked model, supply ramped or held from time zero, against its extracted cell
 $(POWERUP): build/verilog/aglay.v $(EXTRACTED) | $(READY)
 	$(PYTHON) -m aglay.powerup --verilog build/verilog/aglay.v --netlists build/extracted $(CELLS) > $@.tmp \
 		|| { cat $@.tmp; rm -f $@ $@.tmp; exit 1; }

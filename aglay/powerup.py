@@ -14,15 +14,18 @@ from aglay import verilog
 LEVEL = 0.1
 TAIL_NS = 1.0
 
-# the supply rises from 0 V with no initial condition; the clock stays at 0
+# the supply rises from 0 V with no initial condition, or stands at VDD from a DC point
 RAMP_NS = 0.1
 SETTLE_NS = 5.0
 STEP_PS = 1.0
 LOAD_FF = 4.0
 
-# other inputs held at 0, or rising with the supply
+# ramped: clock at 0, other inputs held at 0 or rising with the supply
 DATA = ("low", "rising")
 UNKNOWN = ("x", "z")
+
+# icarus modes: 1800-2012 sets declared values before time zero without an event
+MODES = {"default": [], "-g2012": ["-g2012"]}
 
 
 class PowerUpError(Exception):
@@ -30,23 +33,43 @@ class PowerUpError(Exception):
 
 
 @dataclass(frozen=True)
+class Start:
+    """Input levels ('0', '1' or 'rising') with the supply ramped or at VDD from time zero."""
+    ramp: bool
+    levels: tuple
+
+    @property
+    def name(self):
+        inputs = ", ".join(f"{pin} {level}" for pin, level in self.levels)
+        return f"{'supply ramp' if self.ramp else 'VDD from time zero'}, {inputs}"
+
+    @property
+    def folder(self):
+        words = ["ramp" if self.ramp else "steady"] + [f"{pin}{level[0]}" for pin, level in self.levels]
+        return "_".join(words)
+
+
+@dataclass(frozen=True)
 class Case:
     cell: str
     corner: str
-    data: str
+    start: str
+    mode: str
     output: str
     volts: float
     level: str
     model: str
+    decided: bool = False
 
     @property
     def passed(self):
-        return self.model in UNKNOWN or self.model == self.level
+        """x or z passes only where the inputs leave the state open."""
+        return self.model == self.level or (self.model in UNKNOWN and not self.decided)
 
     def line(self):
         verdict = "pass" if self.passed else "FAIL"
-        return (f"{self.cell} {self.corner} data {self.data}: {self.output} = {self.volts:.4g} V ({self.level}), "
-                f"model {self.model}: {verdict}")
+        return (f"{self.cell} {self.corner} {self.start}: {self.output} = {self.volts:.4g} V ({self.level}), "
+                f"model {self.model} ({self.mode}): {verdict}")
 
 
 def clock_pin(cell):
@@ -64,19 +87,31 @@ def stop_ns():
     return RAMP_NS + SETTLE_NS
 
 
+def starts(cell):
+    """The ramped starts with the clock at 0, then the starts at VDD with the clock at 1 that decide the
+    state: a latch transparent at each D, a domino with every input at 1."""
+    clock = clock_pin(cell)
+    if not [pin for pin in cell.inputs if pin != clock]:
+        raise PowerUpError(f"{cell.name}: no input besides {clock}")
+    found = [Start(True, tuple((pin, "0" if pin == clock or level == "low" else "rising") for pin in cell.inputs))
+             for level in DATA]
+    for value in ("0", "1") if cell.kind == "latch" else ("1",):
+        found.append(Start(False, tuple((pin, "1" if pin == clock else value) for pin in cell.inputs)))
+    return found
+
+
 def node(pin):
     return f"n_{pin.lower()}"
 
 
-def deck(cell, corner, header, data):
-    clock = clock_pin(cell)
+def deck(cell, corner, header, start):
     vdd = corner.vdd
-    supply = f"pwl(0 0 {RAMP_NS:g}n {vdd:g})"
-    lines = [f"* {cell.name} power-up at {corner.name}, data {data}", *header,
+    supply = f"pwl(0 0 {RAMP_NS:g}n {vdd:g})" if start.ramp else f"{vdd:g}"
+    lines = [f"* {cell.name} at {corner.name}: {start.name}", *header,
              f"vvdd vdd 0 {supply}"]
-    for pin in cell.inputs:
-        level = supply if data == "rising" and pin != clock else "0"
-        lines.append(f"v{pin.lower()} {node(pin)} 0 {level}")
+    sources = {"0": "0", "1": f"{vdd:g}", "rising": supply}
+    for pin, level in start.levels:
+        lines.append(f"v{pin.lower()} {node(pin)} 0 {sources[level]}")
     for pin in cell.outputs:
         lines.append(f"c{pin.lower()} {node(pin)} 0 {LOAD_FF:g}f")
     lines.append(ch.instance(cell, "xdut", {pin: node(pin) for pin in cell.inputs + list(cell.outputs)}))
@@ -99,13 +134,13 @@ def settled_level(time_ns, volts, vdd):
     return "between"
 
 
-def transistor_levels(cell, corner, header, data, folder, pdk_root):
+def transistor_levels(cell, corner, header, start, folder, pdk_root):
     names = [f"v({node(pin)})" for pin in cell.outputs]
     try:
-        ch.run_ngspice(folder, deck(cell, corner, header, data), ch.spiceinit(pdk_root))
+        ch.run_ngspice(folder, deck(cell, corner, header, start), ch.spiceinit(pdk_root))
         wave = ch.read_waveform(Path(folder) / "powerup.txt", names)
     except (ch.CharacteriseError, OSError) as error:
-        raise PowerUpError(f"{cell.name} {corner.name} data {data}: {error}") from None
+        raise PowerUpError(f"{cell.name} {corner.name} {start.name}: {error}") from None
     time_ns = wave[:, 0] * 1e9
     return {pin: (float(wave[-1, column]), settled_level(time_ns, wave[:, column], corner.vdd))
             for column, pin in enumerate(cell.outputs, start=1)}
@@ -113,11 +148,10 @@ def transistor_levels(cell, corner, header, data, folder, pdk_root):
 
 # gate-level
 
-def bench(cell, data):
-    clock = clock_pin(cell)
+def bench(cell, start):
     lines = ["`timescale 1ns / 1ps", "module bench;"]
-    for pin in cell.inputs:
-        lines.append(f"  reg {pin} = 1'b{1 if data == 'rising' and pin != clock else 0};")
+    for pin, level in start.levels:
+        lines.append(f"  reg {pin} = 1'b{0 if level == '0' else 1};")
     for pin in cell.outputs:
         lines.append(f"  wire {pin};")
     connections = ", ".join(f".{pin}({pin})" for pin in cell.inputs + list(cell.outputs))
@@ -146,43 +180,46 @@ def read_states(text, outputs):
     return states
 
 
-def model_states(cell, data, model, folder):
-    """Each output's value in the Verilog model at the end of the ngspice run."""
+def model_states(cell, start, model, folder):
+    """Each output's value in the Verilog model at the end of the ngspice run, in each Icarus mode."""
     model = Path(model)
     if not model.is_file():
         raise PowerUpError(f"{model}: no Verilog model")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "bench.v").write_text(bench(cell, data), encoding="utf-8")
-    binary = folder / "bench.vvp"
-    try:
-        compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(binary), str(model.resolve()), "bench.v"],
-                                  cwd=folder, capture_output=True, text=True)
-        if compiled.returncode != 0:
-            raise PowerUpError(f"{cell.name}: iverilog failed: {compiled.stderr.strip()}")
-        run = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise PowerUpError(f"{cell.name}: {error}") from None
-    if run.returncode != 0:
-        raise PowerUpError(f"{cell.name}: vvp failed: {(run.stdout + run.stderr).strip()}")
-    return read_states(run.stdout, list(cell.outputs))
+    (folder / "bench.v").write_text(bench(cell, start), encoding="utf-8")
+    states = {}
+    for mode, flags in MODES.items():
+        binary = folder / f"bench{flags[0] if flags else ''}.vvp"
+        try:
+            compiled = subprocess.run(["iverilog", "-gspecify", *flags, "-o", str(binary), str(model.resolve()),
+                                       "bench.v"], cwd=folder, capture_output=True, text=True)
+            if compiled.returncode != 0:
+                raise PowerUpError(f"{cell.name}: iverilog failed ({mode}): {compiled.stderr.strip()}")
+            run = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True)
+        except OSError as error:
+            raise PowerUpError(f"{cell.name}: {error}") from None
+        if run.returncode != 0:
+            raise PowerUpError(f"{cell.name}: vvp failed ({mode}): {(run.stdout + run.stderr).strip()}")
+        states[mode] = read_states(run.stdout, list(cell.outputs))
+    return states
 
 
 # check
 
-def compare(cell, corner, data, levels, states):
-    return [Case(cell.name, corner.name, data, pin, volts, level, states[pin])
-            for pin, (volts, level) in levels.items()]
+def compare(cell, corner, start, levels, states):
+    return [Case(cell.name, corner.name, start.name, mode, pin, volts, level, states[mode][pin], not start.ramp)
+            for pin, (volts, level) in levels.items() for mode in MODES]
 
 
 def cell_cases(cell, corners, model, work, pdk_root):
     cases = []
     for corner in corners:
         header = ch.deck_header(cell, corner, pdk_root, "")[1:]
-        for data in DATA:
-            folder = Path(work) / cell.name / f"{corner.name}_{data}"
-            levels = transistor_levels(cell, corner, header, data, folder, pdk_root)
-            cases += compare(cell, corner, data, levels, model_states(cell, data, model, folder))
+        for start in starts(cell):
+            folder = Path(work) / cell.name / f"{corner.name}_{start.folder}"
+            levels = transistor_levels(cell, corner, header, start, folder, pdk_root)
+            cases += compare(cell, corner, start, levels, model_states(cell, start, model, folder))
     return cases
 
 

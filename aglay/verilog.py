@@ -23,6 +23,42 @@ class VerilogError(Exception):
     pass
 
 
+# state as sequential udps, which both icarus modes evaluate at time zero; an always block runs only on an
+# input event, and -g2012 makes none for a declared value. neither has an initial statement, so each starts at x
+PRIMITIVES = {
+    "aglay_udp_latch": """// q follows data while enable is 1 and holds while it is 0
+primitive aglay_udp_latch (q, enable, data);
+  output q;
+  input enable, data;
+  reg q;
+
+  table
+  // enable data : q : q+
+       1      0  : ? : 0;
+       1      1  : ? : 1;
+       0      ?  : ? : -;
+       x      0  : 0 : -;
+       x      1  : 1 : -;
+  endtable
+endprimitive""",
+    "aglay_udp_domino": """// q is 0 while clock is 0, 1 once stack is 1 with clock at 1, and holds until clock falls
+primitive aglay_udp_domino (q, clock, stack);
+  output q;
+  input clock, stack;
+  reg q;
+
+  table
+  // clock stack : q : q+
+       0     ?   : ? : 0;
+       1     1   : ? : 1;
+       1     0   : ? : -;
+       1     x   : 1 : -;
+       x     0   : 0 : -;
+  endtable
+endprimitive""",
+}
+
+
 def arc_delays(library, cell, output, related):
     """cell_rise and cell_fall of one arc at SPECIFY_POINT, with the index values there."""
     timings = [timing for timing in cell.one("pin", output).find("timing")
@@ -154,19 +190,15 @@ def domino_body(name, cell, library, ports, inputs, outputs):
 
     # dyn stays discharged once the stack has conducted, so Y holds 1 until precharge
     lines = [
-        "  reg discharged = 1'b0;",
+        "  wire discharged;",
         "",
-        "  always @*",
-        f"    if (!{DOMINO_CLOCK})",
-        "      discharged = 1'b0;",
-        f"    else if ({liberty.to_verilog(condition)})",
-        "      discharged = 1'b1;",
+        f"  aglay_udp_domino udp (discharged, {DOMINO_CLOCK}, {liberty.to_verilog(condition)});",
         "",
         f"  assign {output} = discharged;",
         "",
         "  specify",
     ]
-    found = set()
+    found = {("primitive", "aglay_udp_domino")}
     (rise, fall), indexes = path_delays(library, cell, output, DOMINO_CLOCK, ("cell_rise", "cell_fall"))
     found |= {("delay", index) for index in indexes}
     lines.append(f"    ({DOMINO_CLOCK} => {output}) = ({liberty.number(rise)}, {liberty.number(fall)});")
@@ -291,13 +323,11 @@ def latch_body(name, entry, cell, library, outputs):
     enable, data = latch_pins(name, entry)
     state, inverse = latch_state(name, cell, enable, data)
 
-    # no initial value: the extracted latch powers up at either level
+    # starts at x: the extracted latch powers up at either level
     lines = [
-        f"  reg {state};",
+        f"  wire {state};",
         "",
-        "  always @*",
-        f"    if ({enable})",
-        f"      {state} = {data};",
+        f"  aglay_udp_latch udp ({state}, {enable}, {data});",
         "",
     ]
     polarities = {output: latch_polarity(name, output, function, state, inverse)
@@ -306,7 +336,7 @@ def latch_body(name, entry, cell, library, outputs):
         lines.append(f"  assign {output} = {state if polarity == '+' else '~' + state};")
     lines += ["", "  specify"]
 
-    found = set()
+    found = {("primitive", "aglay_udp_latch")}
     for output, polarity in polarities.items():
         (rise, fall), indexes = path_delays(library, cell, output, enable, ("cell_rise", "cell_fall"),
                                             ("rising_edge",))
@@ -390,14 +420,19 @@ def write_verilog(path, table, library_path, cells, command):
     indexes = set()
     limits = set()
     widths = set()
+    primitives = set()
     for name in cells:
         if name not in table:
             raise VerilogError(f"{name}: not in the cell table")
+        if name in PRIMITIVES:
+            raise VerilogError(f"{name}: the name of a primitive of the model")
         lines, found = module(name, table[name], library)
         indexes.update(index for kind, index in found if kind == "delay")
         limits.update(index for kind, index in found if kind == "constraint")
         widths.update(source for kind, source in found if kind == "width")
+        primitives.update(source for kind, source in found if kind == "primitive")
         body += lines + [""]
+    body = [line for name in PRIMITIVES if name in primitives for line in (PRIMITIVES[name], "")] + body
     if len(indexes) > 1:
         raise VerilogError(f"specify entries sit at different index values {sorted(indexes)}")
     if len(limits) > 1:

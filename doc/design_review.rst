@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Findings R1 to R31 come from the architecture's design review, held before any design work, and from its reviews of the synthesis plan, the toggle path and the latch. A second reading of the plan added three cases (S1 to S3). R32 and R36 come from the review of the third turn's changes, and T1 to T7 from the review of main at 5d8be9c that preceded it. T8 comes from a power-up run of the extracted latch. S1 to S3 were found by reading. S1 is built with aglay_dand2_1, and S2 and S3 have not been simulated yet, because the cells they concern are not built. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row whose test is not built yet says so.
+Findings R1 to R31 come from the architecture's design review, held before any design work, and from its reviews of the synthesis plan, the toggle path and the latch. A second reading of the plan added three cases (S1 to S3). R32 and R36 come from the review of the third turn's changes, and T1 to T7 from the review of main at 5d8be9c that preceded it. T8 comes from a power-up run of the extracted latch, and T9 from runs of the clocked models in Icarus Verilog's -g2012 mode. S1 to S3 were found by reading. S1 is built with aglay_dand2_1, and S2 and S3 have not been simulated yet, because the cells they concern are not built. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row whose test is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,8 @@ Findings R1 to R31 come from the architecture's design review, held before any d
      - low
      - The model's state starts unknown.
      - aglay.powerup in the views stage; tests/test_powerup.py.
+   * - T9
+     - Under -g2012 the clocked models waited for an input change: a latch transparent from time zero gave x, an evaluating domino 0.
+     - low
+     - State in sequential primitives.
+     - aglay.powerup, inputs held from time zero; tests/test_powerup.py, tests/test_verilog.py.

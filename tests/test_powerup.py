@@ -1,6 +1,7 @@
 import os
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -65,12 +66,21 @@ def test_short_run_fails():
     ("0", "1", False), ("1", "0", False), ("1", "between", False), ("0", "between", False),
 ])
 def test_verdict(model, level, passed):
-    assert powerup.Case("c", "typ", "low", "Q", 0.0, level, model).passed is passed
+    assert powerup.Case("c", "typ", "ramp", "default", "Q", 0.0, level, model).passed is passed
+
+
+@pytest.mark.parametrize("model, level, passed", [
+    ("x", "1", False), ("z", "0", False), ("x", "between", False), ("1", "1", True), ("0", "0", True),
+    ("0", "1", False), ("1", "0", False),
+])
+def test_verdict_where_the_inputs_decide_the_state(model, level, passed):
+    assert powerup.Case("c", "typ", "steady", "-g2012", "Q", 0.0, level, model, True).passed is passed
 
 
 @pytest.mark.parametrize("order", [(True, False), (False, True)])
 def test_one_failing_case_fails_the_run_in_either_order(tmp_path, monkeypatch, order, capsys):
-    cases = [powerup.Case("aglay_dlat_1", "typ", "low", "Q", 1.2, "1", "1" if passed else "0") for passed in order]
+    cases = [powerup.Case("aglay_dlat_1", "typ", "ramp", "default", "Q", 1.2, "1", "1" if passed else "0")
+             for passed in order]
     monkeypatch.setattr(powerup, "cell_cases", lambda *arguments: cases)
     netlists = tmp_path / "netlists"
     netlists.mkdir()
@@ -86,17 +96,42 @@ def test_no_stateful_cell_fails(capsys):
 
 # inputs
 
-def test_bench_holds_the_clock_and_moves_the_data():
-    text = powerup.bench(latch(), "rising")
+def start(ramp, **levels):
+    return powerup.Start(ramp, tuple(levels.items()))
+
+
+def test_starts_of_a_latch_and_a_domino():
+    assert [(one.ramp, dict(one.levels)) for one in powerup.starts(latch())] == [
+        (True, {"D": "0", "GATE": "0"}), (True, {"D": "rising", "GATE": "0"}),
+        (False, {"D": "0", "GATE": "1"}), (False, {"D": "1", "GATE": "1"})]
+    domino = ch.cell_spec("aglay_dand2_1", TABLE)
+    assert [(one.ramp, dict(one.levels)) for one in powerup.starts(domino)][2:] == [
+        (False, {"CLK": "1", "A": "1", "B": "1"})]
+
+
+def test_domino_with_no_data_input_fails():
+    with pytest.raises(powerup.PowerUpError, match="nokit_dclk: no input besides CLK"):
+        powerup.starts(SimpleNamespace(name="nokit_dclk", kind="domino", inputs=["CLK"]))
+
+
+def test_bench_sets_each_input_by_its_declaration():
+    text = powerup.bench(latch(), start(True, D="rising", GATE="0"))
     assert "reg GATE = 1'b0;" in text and "reg D = 1'b1;" in text
-    assert "reg D = 1'b0;" in powerup.bench(latch(), "low")
+    text = powerup.bench(latch(), start(False, D="0", GATE="1"))
+    assert "reg GATE = 1'b1;" in text and "reg D = 1'b0;" in text
 
 
 def test_deck_holds_the_clock_at_0_and_ramps_the_data_with_the_supply():
-    text = powerup.deck(latch(), TYPICAL, [], "rising")
+    text = powerup.deck(latch(), TYPICAL, [], start(True, D="rising", GATE="0"))
     assert "vgate n_gate 0 0\n" in text
     assert "vd n_d 0 pwl(0 0 0.1n 1.2)\n" in text
     assert "vvdd vdd 0 pwl(0 0 0.1n 1.2)\n" in text
+
+
+def test_steady_deck_holds_the_supply_and_inputs_from_time_zero():
+    text = powerup.deck(latch(), TYPICAL, [], start(False, D="0", GATE="1"))
+    assert "vvdd vdd 0 1.2\n" in text and "vgate n_gate 0 1.2\n" in text and "vd n_d 0 0\n" in text
+    assert "pwl" not in text
 
 
 @pytest.mark.parametrize("text, message", [
@@ -113,14 +148,14 @@ def test_garbled_model_output_fails(text, message):
 
 def test_missing_model_fails(tmp_path):
     with pytest.raises(powerup.PowerUpError, match="no Verilog model"):
-        powerup.model_states(latch(), "low", tmp_path / "none.v", tmp_path)
+        powerup.model_states(latch(), powerup.starts(latch())[0], tmp_path / "none.v", tmp_path)
 
 
 def test_model_without_the_cell_fails(tmp_path):
     other = tmp_path / "other.v"
     other.write_text("module other (A);\n  input A;\nendmodule\n")
     with pytest.raises(powerup.PowerUpError, match="iverilog failed"):
-        powerup.model_states(latch(), "low", other, tmp_path / "run")
+        powerup.model_states(latch(), powerup.starts(latch())[0], other, tmp_path / "run")
 
 
 def test_missing_netlist_fails(tmp_path, capsys):
@@ -136,11 +171,12 @@ def test_cell_not_in_the_table_fails(capsys):
 def test_failing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     cell = schematic(tmp_path, "aglay_dlat_1")
-    with pytest.raises(powerup.PowerUpError, match="aglay_dlat_1 typ_1p20V_25C data low"):
-        powerup.transistor_levels(cell, TYPICAL, header(cell, TYPICAL), "low", tmp_path / "run", KIT_ROOT)
+    first = powerup.starts(cell)[0]
+    with pytest.raises(powerup.PowerUpError, match="aglay_dlat_1 typ_1p20V_25C supply ramp, D 0, GATE 0"):
+        powerup.transistor_levels(cell, TYPICAL, header(cell, TYPICAL), first, tmp_path / "run", KIT_ROOT)
 
 
-# the schematic against the committed model and a copy that starts at 0
+# the schematic against the committed model and copies broken by a patch
 
 def schematic(folder, name):
     cell = ch.cell_spec(name, TABLE)
@@ -154,57 +190,72 @@ def header(cell, corner):
     return ch.deck_header(cell, corner, KIT_ROOT, "")[1:]
 
 
-def model_starting_at_0(folder):
+def broken_model(folder, patch):
     copy = Path(folder) / "aglay.v"
     copy.write_text(MODEL.read_text())
-    result = subprocess.run(["patch", "--batch", "--forward", "--silent", str(copy),
-                             str(FAULTS / "dlat_model_starts_at_0.patch")], capture_output=True, text=True)
+    result = subprocess.run(["patch", "--batch", "--forward", "--silent", str(copy), str(FAULTS / patch)],
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return copy
 
 
 @pytest.fixture(scope="module")
-def latch_runs(tmp_path_factory):
+def runs(tmp_path_factory):
+    """Transistor levels of each start of the latch and the domino at both corners."""
     folder = tmp_path_factory.mktemp("powerup")
-    cell = schematic(folder, "aglay_dlat_1")
-    runs = {}
-    for corner in ch.CORNERS.values():
-        for data in powerup.DATA:
-            runs[corner.name, data] = powerup.transistor_levels(cell, corner, header(cell, corner), data,
-                                                                folder / f"{corner.name}_{data}", KIT_ROOT)
-    return cell, folder, runs
+    found = {}
+    for name in ("aglay_dlat_1", "aglay_dand2_1"):
+        cell = schematic(folder, name)
+        for corner in ch.CORNERS.values():
+            for one in powerup.starts(cell):
+                where = folder / name / f"{corner.name}_{one.folder}"
+                found[name, corner.name, one] = (cell, where, powerup.transistor_levels(
+                    cell, corner, header(cell, corner), one, where, KIT_ROOT))
+    return found
 
 
-def judged(latch_runs, model):
-    cell, folder, runs = latch_runs
+def judged(runs, model, name, ramp):
     cases = []
-    for (corner, data), levels in runs.items():
-        states = powerup.model_states(cell, data, model, folder / f"{corner}_{data}")
-        cases += powerup.compare(cell, ch.CORNERS[corner], data, levels, states)
+    for (cell_name, corner, one), (cell, where, levels) in runs.items():
+        if cell_name == name and one.ramp == ramp:
+            states = powerup.model_states(cell, one, model, where)
+            cases += powerup.compare(cell, ch.CORNERS[corner], one, levels, states)
     return cases
 
 
-def test_latch_powers_up_high_at_both_corners(latch_runs):
-    _, _, runs = latch_runs
-    assert {levels["Q"][1] for levels in runs.values()} == {"1"}
-    assert len(runs) == 2 * len(ch.CORNERS)
+def test_latch_powers_up_high_at_both_corners(runs):
+    levels = [found[2]["Q"][1] for key, found in runs.items() if key[0] == "aglay_dlat_1" and key[2].ramp]
+    assert levels == ["1"] * 2 * len(ch.CORNERS)
 
 
-def test_committed_latch_model_starts_unknown_and_passes(latch_runs):
-    cases = judged(latch_runs, MODEL)
-    assert {case.model for case in cases} == {"x"}
+def test_committed_latch_model_starts_unknown_and_passes(runs):
+    cases = judged(runs, MODEL, "aglay_dlat_1", True)
+    assert len(cases) == 8 and {case.model for case in cases} == {"x"}
     assert all(case.passed for case in cases)
 
 
-def test_latch_model_starting_at_0_fails(latch_runs, tmp_path):
-    cases = judged(latch_runs, model_starting_at_0(tmp_path))
-    assert len(cases) == 4 and not any(case.passed for case in cases)
+def test_latch_model_starting_at_0_fails(runs, tmp_path):
+    cases = judged(runs, broken_model(tmp_path, "dlat_model_starts_at_0.patch"), "aglay_dlat_1", True)
+    assert len(cases) == 8 and not any(case.passed for case in cases)
 
 
-def test_domino_model_starts_at_0_as_its_precharged_output(tmp_path):
-    cell = schematic(tmp_path, "aglay_dand2_1")
-    cases = powerup.cell_cases(cell, [TYPICAL], MODEL, tmp_path / "work", KIT_ROOT)
-    assert [(case.level, case.model) for case in cases] == [("0", "0"), ("0", "0")]
+def test_domino_model_starts_at_0_as_its_precharged_output(runs):
+    cases = judged(runs, MODEL, "aglay_dand2_1", True)
+    assert [(case.level, case.model) for case in cases] == [("0", "0")] * 8
+
+
+@pytest.mark.parametrize("name", ["aglay_dlat_1", "aglay_dand2_1"])
+def test_committed_model_follows_inputs_held_from_time_zero(runs, name):
+    cases = judged(runs, MODEL, name, False)
+    assert len(cases) == (8 if name == "aglay_dlat_1" else 4)
+    assert [case.line() for case in cases if not case.passed] == []
+
+
+def test_models_that_wait_for_an_input_event_fail_in_1800_2012_alone(runs, tmp_path):
+    model = broken_model(tmp_path, "models_wait_for_an_input_event.patch")
+    cases = judged(runs, model, "aglay_dlat_1", False) + judged(runs, model, "aglay_dand2_1", False)
+    assert {(case.mode, case.passed) for case in cases} == {("default", True), ("-g2012", False)}
+    assert sorted({case.model for case in cases if case.mode == "-g2012"}) == ["0", "x"]
 
 
 # build

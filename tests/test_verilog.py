@@ -166,13 +166,9 @@ module aglay_dand2_1 (CLK, A, B, Y);
   input B;
   output Y;
 
-  reg discharged = 1'b0;
+  wire discharged;
 
-  always @*
-    if (!CLK)
-      discharged = 1'b0;
-    else if (A & B)
-      discharged = 1'b1;
+  aglay_udp_domino udp (discharged, CLK, A & B);
 
   assign Y = discharged;
 
@@ -375,16 +371,38 @@ def test_domino_function_of_another_form_fails(function):
         verilog.evaluation("cell", function)
 
 
-def test_domino_yosys_reads(tmp_path):
+def yosys(script):
+    return subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
+
+
+def test_domino_model_reads_in_read_slang_with_its_primitive_as_a_black_box(tmp_path):
     out = domino_model(tmp_path)
-    result = subprocess.run(["yosys", "-p", f"read_verilog {out}; hierarchy -check"], capture_output=True, text=True)
+    result = yosys(f"read_slang --udp-handling=blackboxes {out}")
     assert result.returncode == 0, result.stdout + result.stderr
+    assert yosys(f"read_verilog {out}").returncode != 0
 
 
 # gate-level runs of the domino model
 
+# icarus default and 1800-2012 modes, which differ in whether a declared value makes an event at time zero
+MODES = ([], ["-g2012"])
+
+
+def run_bench(tmp_path, model, lines, flags):
+    bench = tmp_path / "bench.v"
+    bench.write_text("\n".join(lines) + "\n")
+    binary = tmp_path / "bench.vvp"
+    compiled = subprocess.run(["iverilog", "-gspecify", *flags, "-o", str(binary), str(model), str(bench)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return compiled, run
+
+
 def simulate(tmp_path, steps, model=None):
-    """Runs the model from CLK = A = B = 0 through (time in ns, assignments) steps, and returns Y's changes."""
+    """Runs the model from CLK = A = B = 0 through (time in ns, assignments) steps in both Icarus modes,
+    and returns Y's changes, which must be the same in both."""
     model = model or domino_model(tmp_path)
     lines = ["`timescale 1ns / 1ps", "module bench;", "  reg CLK = 0, A = 0, B = 0;", "  wire Y;",
              "  aglay_dand2_1 dut (.CLK(CLK), .A(A), .B(B), .Y(Y));",
@@ -394,16 +412,13 @@ def simulate(tmp_path, steps, model=None):
         lines.append(f"    #{time - now:.4f} {assignments}")
         now = time
     lines += ["    #2 $finish;", "  end", "endmodule"]
-    bench = tmp_path / "bench.v"
-    bench.write_text("\n".join(lines) + "\n")
-    binary = tmp_path / "bench.vvp"
-    compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(binary), str(model), str(bench)],
-                              capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stderr
-    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    changes = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("Y ")]
-    return [(float(time), value) for time, value in changes if float(time) > 0.5], compiled, run
+    found = []
+    for flags in MODES:
+        compiled, run = run_bench(tmp_path, model, lines, flags)
+        changes = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("Y ")]
+        found.append(([(float(time), value) for time, value in changes if float(time) > 0.5], compiled, run))
+    assert found[0][0] == found[1][0]
+    return found[0]
 
 
 CLK_RISE, CLK_FALL, A_RISE, B_RISE = 0.0983, 0.1257, 0.0945, 0.0999
@@ -459,11 +474,9 @@ module aglay_dlat_1 (D, GATE, Q);
   input GATE;
   output Q;
 
-  reg IQ;
+  wire IQ;
 
-  always @*
-    if (GATE)
-      IQ = D;
+  aglay_udp_latch udp (IQ, GATE, D);
 
   assign Q = IQ;
 
@@ -572,12 +585,12 @@ def test_either_width_form_gives_the_same_model_and_reads_in_opensta(tmp_path, e
     assert widths == ([0.0915] if checked else [])
 
 
-def test_latch_library_reads_in_yosys_with_its_model(tmp_path):
+def test_latch_library_reads_in_yosys_and_its_model_in_read_slang(tmp_path):
     out = latch_model(tmp_path)
     lib = tmp_path / LATCH_LIB.name
-    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {lib}"], capture_output=True, text=True)
+    result = yosys(f"read_liberty -lib {lib}")
     assert result.returncode == 0, result.stdout + result.stderr
-    result = subprocess.run(["yosys", "-p", f"read_verilog {out}; hierarchy -check"], capture_output=True, text=True)
+    result = yosys(f"read_slang --udp-handling=blackboxes {out}")
     assert result.returncode == 0, result.stdout + result.stderr
 
 
@@ -717,7 +730,8 @@ def test_inverted_latch_output_is_written_with_a_negative_edge_path(tmp_path):
 # gate-level runs of the latch model
 
 def simulate_latch(tmp_path, steps, probes=()):
-    """Runs the model from GATE = D = 0 through (time in ns, assignments) steps, and returns Q's changes."""
+    """Runs the model from GATE = D = 0 through (time in ns, assignments) steps in both Icarus modes, and
+    returns Q's changes and probes, which must be the same in both."""
     model = latch_model(tmp_path)
     lines = ["`timescale 1ns / 1ps", "module bench;", "  reg GATE = 0, D = 0;", "  wire Q;",
              "  aglay_dlat_1 dut (.D(D), .GATE(GATE), .Q(Q));",
@@ -729,18 +743,15 @@ def simulate_latch(tmp_path, steps, probes=()):
         lines.append(f"    #{time - now:.4f} {assignments}")
         now = time
     lines += ["    #2 $finish;", "  end", "endmodule"]
-    bench = tmp_path / "bench.v"
-    bench.write_text("\n".join(lines) + "\n")
-    binary = tmp_path / "bench.vvp"
-    compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(binary), str(model), str(bench)],
-                              capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stderr
-    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    changes = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("Q ")]
-    probed = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("probe ")]
-    changes = [(float(time), value) for time, value in changes if float(time) > 0.5]
-    return changes, [(float(time), value) for time, value in probed], compiled, run
+    found = []
+    for flags in MODES:
+        compiled, run = run_bench(tmp_path, model, lines, flags)
+        changes = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("Q ")]
+        probed = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("probe ")]
+        changes = [(float(time), value) for time, value in changes if float(time) > 0.5]
+        found.append((changes, [(float(time), value) for time, value in probed], compiled, run))
+    assert found[0][:2] == found[1][:2]
+    return found[0]
 
 
 GATE_RISE, GATE_FALL, D_RISE, D_FALL = 0.0712, 0.0934, 0.0853, 0.1046
@@ -779,6 +790,48 @@ def test_q_is_unknown_until_gate_is_first_1(tmp_path):
     changes, probed, _, _ = simulate_latch(tmp_path, [(0.2, "D = 1;"), (2, "GATE = 1;")], probes=(0.5, 1.5))
     assert probed == [(0.5, "x"), (1.5, "x")]
     assert changes == [at(2 + GATE_RISE, "1")]
+
+
+def held_from_time_zero(tmp_path, model, cell, inputs, output, flags):
+    """The output at 1.5 ns with each input set by its declaration and never changed."""
+    lines = ["`timescale 1ns / 1ps", "module bench;"]
+    lines += [f"  reg {pin} = 1'b{value};" for pin, value in inputs.items()]
+    lines += [f"  wire {output};", f"  {cell} dut ({', '.join(f'.{pin}({pin})' for pin in [*inputs, output])});",
+              f'  initial begin #1.5 $display("state %b", {output}); $finish; end', "endmodule"]
+    _, run = run_bench(tmp_path, model, lines, flags)
+    return run.stdout.split()[1]
+
+
+@pytest.mark.parametrize("flags", MODES)
+@pytest.mark.parametrize("gate, d, q", [(1, 0, "0"), (1, 1, "1"), (0, 1, "x"), (0, 0, "x")])
+def test_latch_is_evaluated_at_time_zero_in_either_mode(tmp_path, flags, gate, d, q):
+    model = latch_model(tmp_path)
+    assert held_from_time_zero(tmp_path, model, "aglay_dlat_1", {"D": d, "GATE": gate}, "Q", flags) == q
+
+
+@pytest.mark.parametrize("flags", MODES)
+@pytest.mark.parametrize("clk, a, b, y", [(1, 1, 1, "1"), (0, 1, 1, "0"), (0, 0, 0, "0"), (1, 1, 0, "x")])
+def test_domino_is_evaluated_at_time_zero_in_either_mode(tmp_path, flags, clk, a, b, y):
+    # with CLK at 1 and the stack off from time zero the keeper loop may hold either level
+    model = domino_model(tmp_path)
+    assert held_from_time_zero(tmp_path, model, "aglay_dand2_1", {"CLK": clk, "A": a, "B": b}, "Y", flags) == y
+
+
+def test_each_primitive_is_written_once_and_only_where_used(tmp_path, model):
+    _, out = model
+    assert "endprimitive" not in out.read_text()
+    text = domino_model(tmp_path).read_text()
+    assert text.count("primitive aglay_udp_domino ") == 1 and "aglay_udp_latch" not in text
+    text = latch_model(tmp_path).read_text()
+    assert text.count("primitive aglay_udp_latch ") == 1 and "aglay_udp_domino" not in text
+    assert text.index("endprimitive") < text.index("module aglay_dlat_1")
+
+
+def test_cell_named_as_a_primitive_fails(tmp_path):
+    lib = latch_library(tmp_path)
+    cells = {"aglay_udp_latch": table.read()["aglay_dlat_1"]}
+    with pytest.raises(verilog.VerilogError, match="aglay_udp_latch: the name of a primitive"):
+        verilog.write_verilog(tmp_path / "aglay.v", cells, lib, list(cells), "python -m aglay.verilog")
 
 
 def test_icarus_drops_the_latch_checks_and_reports_no_violation(tmp_path):

@@ -5,6 +5,38 @@
 
 `timescale 1ns / 1ps
 
+// q follows data while enable is 1 and holds while it is 0
+primitive aglay_udp_latch (q, enable, data);
+  output q;
+  input enable, data;
+  reg q;
+
+  table
+  // enable data : q : q+
+       1      0  : ? : 0;
+       1      1  : ? : 1;
+       0      ?  : ? : -;
+       x      0  : 0 : -;
+       x      1  : 1 : -;
+  endtable
+endprimitive
+
+// q is 0 while clock is 0, 1 once stack is 1 with clock at 1, and holds until clock falls
+primitive aglay_udp_domino (q, clock, stack);
+  output q;
+  input clock, stack;
+  reg q;
+
+  table
+  // clock stack : q : q+
+       0     ?   : ? : 0;
+       1     1   : ? : 1;
+       1     0   : ? : -;
+       1     x   : 1 : -;
+       x     0   : 0 : -;
+  endtable
+endprimitive
+
 `celldefine
 module aglay_inv_1 (A, Y);
   input A;
@@ -25,13 +57,9 @@ module aglay_dand2_1 (CLK, A, B, Y);
   input B;
   output Y;
 
-  reg discharged = 1'b0;
+  wire discharged;
 
-  always @*
-    if (!CLK)
-      discharged = 1'b0;
-    else if (A & B)
-      discharged = 1'b1;
+  aglay_udp_domino udp (discharged, CLK, A & B);
 
   assign Y = discharged;
 
@@ -53,11 +81,9 @@ module aglay_dlat_1 (D, GATE, Q);
   input GATE;
   output Q;
 
-  reg IQ;
+  wire IQ;
 
-  always @*
-    if (GATE)
-      IQ = D;
+  aglay_udp_latch udp (IQ, GATE, D);
 
   assign Q = IQ;
 

@@ -75,7 +75,7 @@ Every characterisation run of a domino cell starts at a DC point with CLK at 0. 
 
 A domino input may rise during evaluation but must not fall. The setup of a falling A or B against rising CLK and the hold of a rising A or B against falling CLK are bisected in 12 steps over 4.096 ns to 1 ps, on a 4 by 4 grid of input and clock slews at 0.5 fF, and an edge passes only while Y stays below 10 % of VDD over the whole evaluation. Every limit is negative: an input may fall a little after CLK rises and rise a little before CLK falls. The Liberty holds them as setup_rising with a fall_constraint and hold_falling with a rise_constraint. `signoff` does not simulate these limits for a domino cell, which signoff/pending records, and tests/test_characterise.py runs each limit and 1 ps past it at the slow corner on the schematic netlist. The Liberty and the Verilog model carry no least low phase of CLK, so neither STA nor a gate-level run checks that dyn precharges. The low phase must be long enough for Y to fall below 10 % of VDD before CLK rises, and it is not characterised.
 
-The Verilog model holds Y at 0 while CLK is 0, sets it once CLK, A and B are all 1, and keeps it at 1 until CLK falls whatever the inputs do, as the discharged dyn does. A and B have rise delays only, on edge-sensitive paths, so that an input falling together with CLK does not lend Y its delay in Icarus Verilog. The Liberty's setup and hold are written as $setup and $hold with the Liberty's signed limits, read at 0.35 ns on both slews, the third index of the constraint tables. IEEE 1364 asks for non-negative limits there, but a $setuphold with a zero partner would carry a limit that no Liberty table holds. Icarus Verilog parses these checks and evaluates none of them, so no gate-level run reports a late falling input. tests/test_verilog.py shows a late falling A leaving Y at 1 until CLK falls.
+The Verilog model holds Y at 0 while CLK is 0, sets it once CLK, A and B are all 1, and keeps it at 1 until CLK falls whatever the inputs do, as the discharged dyn does. That state is a sequential user-defined primitive (aglay_udp_domino), which Icarus Verilog evaluates at time zero in its default and -g2012 modes alike. With CLK at 1 and the stack off from time zero, Y is unknown (x) until CLK falls, because the keeper loop can then hold either level. Yosys's read_verilog rejects user-defined primitives, the kit's too, and read_slang reads the model only with --udp-handling=blackboxes, so Yosys takes the library from its Liberty. A and B have rise delays only, on edge-sensitive paths, so that an input falling together with CLK does not lend Y its delay in Icarus Verilog. The Liberty's setup and hold are written as $setup and $hold with the Liberty's signed limits, read at 0.35 ns on both slews, the third index of the constraint tables. IEEE 1364 asks for non-negative limits there, but a $setuphold with a zero partner would carry a limit that no Liberty table holds. Icarus Verilog parses these checks and evaluates none of them, so no gate-level run reports a late falling input. tests/test_verilog.py shows a late falling A leaving Y at 1 until CLK falls.
 
 | figure, 0.05 ns input slew, 4 fF | typical | slow |
 |---|---|---|
@@ -95,7 +95,7 @@ The delays are read from the committed Liberty files of 5aa7601 between their ta
 
 aglay_dlat_1 is a positive-level static latch. D drives an inverter (0.98 um N, 1.68 um P folded into two fingers) into a transmission gate (0.98 um NMOS on GATE, 1.12 um PMOS on the local inverted clock gb) onto the storage node s. A feedback inverter and a clocked inverter of 0.30 um devices hold s while GATE is 0, and Q is buffered off s by an output inverter (0.74 um N, 1.12 um P), so that noise on the output wire cannot flip the stored value. A clock inverter (0.74 um N, 0.42 um P) makes gb. The sizes are those of the latch study in the architecture.
 
-The Liberty carries the latch group (IQ, IQN) with enable GATE and data_in D, GATE to Q and D to Q arcs, the setup and hold of both D edges against the falling GATE, and the least high pulse on GATE as a min_pulse_width timing group. Setup is the earliest D edge at which D to Q is at most 10 % over its value with early data, and hold the latest D edge after GATE falls at which Q is disturbed by less than 10 % of VDD, because the stored value alone sits on the metastable point. Both are bisected to 1 ps. The Verilog model is a level-sensitive latch with these limits as $setup, $hold and $width. Its state is unknown (x) until GATE is first 1, because the latch can power up at either level. aglay.powerup, in the views stage of `make check`, ramps the supply of each extracted latch and domino cell from 0 V in 100 ps with the clock at 0 and the other inputs at 0 or rising with the supply, at both corners, and fails where a model's defined starting value is not the level at which the transistors settle (within 10 % of a rail over the last 1 ns of a 5.1 ns run). The domino model's starting 0 holds there.
+The Liberty carries the latch group (IQ, IQN) with enable GATE and data_in D, GATE to Q and D to Q arcs, the setup and hold of both D edges against the falling GATE, and the least high pulse on GATE as a min_pulse_width timing group. Setup is the earliest D edge at which D to Q is at most 10 % over its value with early data, and hold the latest D edge after GATE falls at which Q is disturbed by less than 10 % of VDD, because the stored value alone sits on the metastable point. Both are bisected to 1 ps. The Verilog model is a level-sensitive latch with these limits as $setup, $hold and $width. Its state is the sequential user-defined primitive aglay_udp_latch, as in the kit's latches, so Q follows D from time zero where GATE is 1, and is unknown (x) until GATE is first 1, because the latch can power up at either level. aglay.powerup, in the views stage of `make check`, runs each extracted latch and domino cell at both corners from two kinds of start. In the first the supply rises from 0 V in 100 ps with the clock at 0 and the other inputs at 0 or rising with the supply. In the second the supply and inputs stand from time zero at a DC point, with the clock at 1: the latch with D at 0 and at 1, the domino with every input at 1. Each model runs in Icarus Verilog in its default and -g2012 modes with its inputs set by declaration, and the check fails where the model's value at the end of the 5.1 ns run is defined and not the level at which the transistors settle (within 10 % of a rail over the last 1 ns), or, in the second kind, where it is unknown. The domino model's starting 0 holds in the first kind.
 
 | figure, 0.05 ns slews, 4 fF | aglay_dlat_1 typical | sg13g2_dlhq_1 typical | aglay_dlat_1 slow | sg13g2_dlhq_1 slow |
 |---|---|---|---|---|
