@@ -190,7 +190,7 @@ def model_states(cell, start, model, folder):
     (folder / "bench.v").write_text(bench(cell, start), encoding="utf-8")
     states = {}
     for mode, flags in MODES.items():
-        binary = folder / f"bench{flags[0] if flags else ''}.vvp"
+        binary = folder / f"bench.{mode.lstrip('-')}.vvp"
         try:
             compiled = subprocess.run(["iverilog", "-gspecify", *flags, "-o", str(binary), str(model.resolve()),
                                        "bench.v"], cwd=folder, capture_output=True, text=True)
